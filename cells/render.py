@@ -1,0 +1,76 @@
+"""Render the cells' Jinja2 SPICE templates for one kit.
+
+`python -m cells.render <kit> <outdir>` writes <outdir>/<cell>.spice for every cell.
+Templates are shared by the kits; how a device line is written comes from the kit file.
+"""
+import sys
+from pathlib import Path
+
+import jinja2
+
+from kits.load import CELLS, KitError, load_kit
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
+def _fmt(value):
+    """A size as SPICE text: no float noise (1.0 -> 1, 0.5 -> 0.5)."""
+    return f"{float(value):.6g}"
+
+
+def device_writers(kit):
+    """The functions the templates call to write one device line."""
+    form = kit["spice"]
+    dev = kit["devices"]
+
+    def mos(name, d, g, s, b, kind, size):
+        return form["mos"].format(name=name.upper(), d=d, g=g,
+                                  s=s, b=b, model=dev[kind], w=_fmt(size["w"]),
+                                  l=_fmt(size["l"]), nf=int(size.get("nf", 1)))
+
+    def diode(name, anode, cathode, size):
+        return form["diode"].format(name=name.upper(), anode=anode, cathode=cathode,
+                                    model=dev["photodiode"], area=_fmt(size["area"]),
+                                    perim=_fmt(size["perim"]))
+
+    def cap(name, top, bot, size):
+        return form["cap"].format(name=name.upper(), top=top, bot=bot, model=dev["mim_cap"],
+                                  w=_fmt(size["w"]), l=_fmt(size["l"]))
+
+    return {"mos": mos, "diode": diode, "cap": cap}
+
+
+def render_cell(kit, cell):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = env.get_template(f"{cell}.spice.j2")
+    return template.render(kit=kit, sizes=kit["sizes"][cell], **device_writers(kit))
+
+
+def render_all(kit, outdir):
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell in CELLS:
+        path = outdir / f"{cell}.spice"
+        path.write_text(render_cell(kit, cell))
+        paths.append(path)
+    return paths
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python -m cells.render <kit> <outdir>", file=sys.stderr)
+        return 2
+    try:
+        kit = load_kit(argv[1])
+        for path in render_all(kit, argv[2]):
+            print(path)
+    except (KitError, jinja2.TemplateError) as err:
+        print(f"render error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

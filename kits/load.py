@@ -1,0 +1,93 @@
+"""Load and check a kit file (kits/<kit>.yaml).
+
+A garbled file, a missing key or an unknown kit is an error, never a default:
+`python -m kits.load <kit>` exits non-zero with the reason.
+"""
+import os
+import sys
+from pathlib import Path
+
+import yaml
+
+KITS_DIR = Path(__file__).resolve().parent
+
+# Every key a kit file must have, and the type of its value.
+REQUIRED = {
+    "kit": str, "pdk_dir": str, "supply_v": (int, float), "devices": dict, "spice": dict,
+    "models": dict, "ci_corners": list, "rc_corner": str, "sizes": dict, "bench": dict,
+}
+DEVICES = ("nmos", "pmos", "photodiode", "mim_cap")
+SPICE_FORMS = ("mos", "diode", "cap")
+CELLS = ("pixel", "bias_sink", "buffer", "cds_sample_hold")
+
+
+class KitError(Exception):
+    """The kit file is missing, unknown or malformed."""
+
+
+def known_kits():
+    return sorted(p.stem for p in KITS_DIR.glob("*.yaml"))
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return root
+
+
+def load_kit(name, path=None):
+    """Return the kit as a dict; raise KitError on any fault in the file."""
+    path = Path(path) if path else KITS_DIR / f"{name}.yaml"
+    if not path.is_file():
+        raise KitError(f"unknown kit '{name}': no {path.name} in {path.parent} "
+                       f"(known: {', '.join(known_kits())})")
+    try:
+        kit = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as err:
+        raise KitError(f"{path}: not valid YAML: {err}") from err
+    if not isinstance(kit, dict):
+        raise KitError(f"{path}: top level is not a mapping")
+    for key, kind in REQUIRED.items():
+        if key not in kit:
+            raise KitError(f"{path}: missing key '{key}'")
+        if not isinstance(kit[key], kind):
+            raise KitError(f"{path}: key '{key}' has the wrong type")
+    if kit["kit"] != name:
+        raise KitError(f"{path}: names kit '{kit['kit']}', expected '{name}'")
+    for key in DEVICES:
+        if not kit["devices"].get(key):
+            raise KitError(f"{path}: devices.{key} missing")
+    for key in SPICE_FORMS:
+        if not kit["spice"].get(key):
+            raise KitError(f"{path}: spice.{key} missing")
+    for cell in CELLS:
+        if not isinstance(kit["sizes"].get(cell), dict):
+            raise KitError(f"{path}: sizes.{cell} missing")
+    for c in kit["ci_corners"]:
+        if not isinstance(c, dict) or c.get("corner") not in kit["models"].get("sections", []) \
+                or not isinstance(c.get("temp_c"), (int, float)):
+            raise KitError(f"{path}: bad ci_corners entry {c!r}")
+    return kit
+
+
+def model_library(kit):
+    return kit["models"]["library"].format(pdk_root=pdk_root())
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m kits.load <kit>", file=sys.stderr)
+        return 2
+    try:
+        kit = load_kit(argv[1])
+    except KitError as err:
+        print(f"kit error: {err}", file=sys.stderr)
+        return 1
+    print(f"{kit['kit']}: supply {kit['supply_v']} V, corners "
+          + ", ".join(f"{c['corner']} {c['temp_c']} C" for c in kit["ci_corners"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
