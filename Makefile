@@ -1,0 +1,86 @@
+# Rastel: the pixel column slice, from kit file and templates to extracted sign-off.
+#   make          the main job on sky130A: render, simulate, lay out, sign off, extract,
+#                 re-simulate, then print the verdict table and the list of unmet figures
+#   make test     the main job, then the tests (the planted faults included)
+#   make unmet    the list of unmet figures (runs what it needs first)
+# Each check writes a JSON report (kept for reading, pass or fail) and exits non-zero on a
+# miss; its make target is a .ok stamp made only on a pass, so a failed check runs again.
+
+KIT   ?= sky130A
+PY    ?= python3
+BUILD ?= build
+B     := $(BUILD)/$(KIT)
+CELL  := pixel
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+.PHONY: all netlists sim layout drc lvs shield rc sim-extracted signoff unmet test clean
+
+all: $(B)/verdict.txt
+
+KIT_FILE  := kits/$(KIT).yaml kits/load.py
+TEMPLATES := $(wildcard cells/templates/*.j2) cells/render.py
+BENCHES   := $(wildcard benches/*.py benches/templates/*)
+LAYOUT    := $(wildcard layout/*.py)
+
+# Python packages the project imports (the EDA tools come with the machine image).
+DEPS := $(BUILD)/.deps-installed
+$(DEPS): requirements.txt
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(BUILD) && touch $@
+
+netlists: $(B)/netlists/$(CELL).spice
+$(B)/netlists/$(CELL).spice: $(DEPS) $(KIT_FILE) $(TEMPLATES)
+	$(PY) -m cells.render $(KIT) $(B)/netlists
+
+sim: $(B)/results/chain_gain-schematic.json
+$(B)/results/chain_gain-schematic.json: $(B)/netlists/$(CELL).spice $(BENCHES)
+	$(PY) -m benches.run $(KIT) --stage schematic --build $(BUILD)
+
+layout: $(B)/layout/$(CELL).gds
+$(B)/layout/$(CELL).gds: $(DEPS) $(KIT_FILE) $(LAYOUT)
+	$(PY) -m layout.build $(KIT) $(B)/layout
+
+drc: $(B)/signoff/$(CELL)-drc.ok
+$(B)/signoff/$(CELL)-drc.ok: $(B)/layout/$(CELL).gds signoff/drc.py
+	$(PY) -m signoff.drc $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
+	touch $@
+
+lvs: $(B)/signoff/$(CELL)-lvs.ok
+$(B)/signoff/$(CELL)-lvs.ok: $(B)/layout/$(CELL).gds $(B)/netlists/$(CELL).spice signoff/lvs.py
+	$(PY) -m signoff.lvs $(KIT) $(CELL) --layout $(B)/layout \
+	    --reference $(B)/netlists/$(CELL).spice --out $(B)/signoff
+	touch $@
+
+shield: $(B)/signoff/$(CELL)-shield.ok
+$(B)/signoff/$(CELL)-shield.ok: $(B)/layout/$(CELL).gds signoff/shield.py
+	$(PY) -m signoff.shield $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
+	touch $@
+
+rc: $(B)/signoff/$(CELL)-rc.spice
+$(B)/signoff/$(CELL)-rc.spice: $(B)/layout/$(CELL).gds signoff/rc_extract.py
+	$(PY) -m signoff.rc_extract $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
+
+sim-extracted: $(B)/results/chain_gain-extracted.json
+$(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/chain_gain-schematic.json
+	$(PY) -m benches.run $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
+
+signoff: drc lvs shield
+
+# The verdict: table, stretch rows and the list of unmet figures. Rows met now are recorded
+# in spec/met.yaml; a recorded row that is missed fails here.
+$(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-lvs.ok \
+                  $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
+                  $(wildcard spec/*.py spec/*.yaml)
+	$(PY) -m spec.unmet --build $(BUILD) --no-faults --record --check-regressions | tee $@.part
+	mv $@.part $@
+
+unmet: $(B)/verdict.txt
+	$(PY) -m spec.unmet --build $(BUILD) --no-faults
+
+test: all
+	$(PY) -m pytest tests -q -p no:cacheprovider
+	$(PY) -m spec.unmet --build $(BUILD) --check-regressions
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,111 @@
+"""Hand checks of the bench figures, from the op point and not from the DC sweep.
+
+Chain gain: small-signal KCL of the two followers, written out here. It is the slope of the
+follower output with body effect (Marston, Solid-state imaging: a critique of the CMOS
+sensor, §2.3.5.1 The source follower, eq. 2.18), plus the output conductances of the column
+load that the same section names; Kuroda, Essential Principles of Image Sensors, §2.3.2
+Source Follower Amplifier, puts such gains at 0.7 to 0.9.
+- pixel NMOS follower SF (bulk at VSS) with the row select SEL in series, into the sink's
+  output conductance gL. KCL at SF's source (sfo) and at the column (col), gate and bulk of
+  SEL at AC ground:
+      v_sfo = k v_col,  k = (gds_sel + gm_sel + gmbs_sel + gL) / gds_sel
+      v_col / v_sn = gm_sf / ((gm_sf + gmbs_sf + gds_sf) k + gL)
+  (with an ideal select, k = 1: gm/(gm + gmbs + gds + gL));
+- buffer PMOS follower, well tied to its source (so no gmbs term), loaded by its mirror
+  source's output conductance:  v_out / v_col = gm / (gm + gds + gds_src).
+Bias current: the sink is a saturated mirror; to first order in the drain voltage the output
+carries ratio x Iref at the reference's Vds plus its output conductance times the Vds
+difference, the conductance taken as the mean of the two devices' (the output's scaled to the
+reference's size).
+"""
+import math
+
+# Tolerances, relative unless named _V. Chosen from the first runs of these benches (sky130A,
+# ngspice 45): gain 0.8047 / 0.7937 / 0.8141 V/V and column current 2.950 / 2.939 / 2.959 uA
+# at tt 27 C / ss 85 C / ff -20 C.
+# - gain vs hand: agreed within 0.013 % at all three corners; the corners differ from each
+#   other by 1.1 % or more, so 0.5 % catches a factor 2, a negative gain and one corner's hand
+#   value set against another corner's slope (min for max).
+GAIN_TOL = 0.005
+# - current vs mirror hand estimate, sink devices of equal L (the design): agreed within 0.7 %
+#   (ss 85 C worst); 2 % catches a factor 2, a swapped sign and a mirror ratio off by 2 %.
+CURRENT_TOL = 0.02
+# - the same with unequal L (e.g. the planted fault bias_sink_l_halved, L 2 against 4): the
+#   shorter device carries more than W/L says (short-channel effects), 9 % to 14 % over the
+#   estimate at the three corners; 25 % still catches a factor 2 and a swapped sign.
+CURRENT_TOL_UNEQUAL_L = 0.25
+# - current in the column line vs current out of the pixel's own VDD source (KCL; only
+#   junction leakage may differ): agreed within 0.003 %.
+KCL_TOL = 1e-3
+# - extracted vs schematic figure at the same corner: DC through an RC-extracted pixel differs
+#   only by series-resistance drops and junction areas.
+STAGE_TOL = 0.02
+# - operating point: SN (or PD) equals VRST, follows it with slope 1, and the reset switch is
+#   in strong inversion (tt 27 C: 0.33 V overdrive, SN - VRST below 1 uV).
+SN_TOL_V = 1e-3
+SN_SLOPE_TOL = 1e-3
+RST_OVERDRIVE_MIN_V = 0.1
+
+
+def compare(value, reference, tol):
+    """value against a positive reference within a relative tolerance."""
+    ok_ref = math.isfinite(reference) and reference > 0
+    rel = (value - reference) / reference if ok_ref else math.nan
+    return {"reference": reference, "rel_diff": rel, "tolerance": tol,
+            "pass": bool(ok_ref and math.isfinite(rel) and abs(rel) <= tol)}
+
+
+def pixel_follower_gain(op):
+    """v_col / v_sn of the pixel follower with the row select in series."""
+    gl = op["sink_out_gds"]
+    k = (op["sel_gds"] + op["sel_gm"] + op["sel_gmbs"] + gl) / op["sel_gds"]
+    return op["sf_gm"] / ((op["sf_gm"] + op["sf_gmbs"] + op["sf_gds"]) * k + gl)
+
+
+def buffer_gain(op):
+    """v_out / v_col of the PMOS follower with its well tied to its source."""
+    return op["buf_sf_gm"] / (op["buf_sf_gm"] + op["buf_sf_gds"] + op["buf_src_gds"])
+
+
+def chain_gain_hand(op):
+    return pixel_follower_gain(op) * buffer_gain(op)
+
+
+def mirror_ratio(sizes):
+    """(W/L)out / (W/L)ref of the bias sink; W is the total width (BSIM4 NF splits it)."""
+    out, ref = sizes["out"], sizes["ref"]
+    return (out["w"] / out["l"]) / (ref["w"] / ref["l"])
+
+
+def current_tolerance(sizes):
+    """The mirror hand estimate's tolerance: tight for equal L, loose otherwise."""
+    return CURRENT_TOL if sizes["out"]["l"] == sizes["ref"]["l"] else CURRENT_TOL_UNEQUAL_L
+
+
+def bias_current_hand(op, iref, ratio):
+    gds = (op["sink_out_gds"] / ratio + op["sink_ref_gds"]) / 2
+    return ratio * (iref + gds * (op["sink_out_vds"] - op["sink_ref_vds"]))
+
+
+def op_point_check(op):
+    """SN (PD where SN is not named) equals VRST and follows it; the reset switch conducts."""
+    node = "sn" if "vsn" in op else "pd"
+    offset = op[f"v{node}"] - op["vrst"]
+    slope = op[f"{node}_slope"]
+    result = {"node": node, "vrst": op["vrst"], "offset_v": offset, "offset_max_v": SN_TOL_V,
+              "slope": slope, "slope_tolerance": SN_SLOPE_TOL}
+    ok = abs(offset) <= SN_TOL_V and abs(slope - 1) <= SN_SLOPE_TOL
+    if "rst_vgs" in op:
+        overdrive = op["rst_vgs"] - op["rst_vth"]
+        result.update(rst_overdrive_v=overdrive, rst_overdrive_min_v=RST_OVERDRIVE_MIN_V)
+        ok = ok and overdrive >= RST_OVERDRIVE_MIN_V
+    result["pass"] = bool(ok)
+    return result
+
+
+def worst_rel_diff(checks):
+    """The greatest |rel_diff| over a list of compare() results (NaN counts as worst)."""
+    values = [abs(c["rel_diff"]) for c in checks]
+    if not values:
+        raise ValueError("no checks to summarise")
+    return math.inf if any(math.isnan(v) for v in values) else max(values)

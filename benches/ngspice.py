@@ -1,0 +1,83 @@
+"""Run one bench deck in batch ngspice in its run folder, and parse the figures from its log.
+
+ngspice exits 0 after errors inside a .control block, so the log decides: an error line, a
+non-convergence, a warning not listed below, a missing, repeated, NaN or unparsable figure, or
+a log without the closing `rastel_done` is a MeasurementError, never a zero.
+"""
+import math
+import re
+from pathlib import Path
+
+from flow import tools
+
+LOG = "ngspice.log"
+DECK = "deck.sp"
+
+FIGURE = re.compile(r"^rastel_(\w+)\s*=\s*(\S+)\s*$")
+DONE = "rastel_done"
+FAILURE = re.compile(
+    r"error|fatal|fail|abort|not converge|no convergence|timestep too small|singular|"
+    r"iteration limit|too many iterations|can't|cannot|could not|unknown|undefined|"
+    r"not available|not found|no such|invalid|\bnan\b|\binf\b", re.IGNORECASE)
+# Warnings seen on this machine and judged harmless; any other warning fails the run.
+HARMLESS_WARNINGS = (
+    # sky130A's photodiode model disables its high-injection knee (IKR) at load time.
+    re.compile(r"^Warning: [\w.]+:ndiode: IKR too small - model effect disabled!$"),
+)
+
+
+class MeasurementError(Exception):
+    """The run's log holds an error, a non-convergence, or a missing or bad figure."""
+
+
+def problems(text):
+    """Lines of the log that mean the run can't be trusted."""
+    bad = []
+    for line in text.splitlines():
+        s = line.strip()
+        if FIGURE.match(s):
+            continue  # a figure's value is judged by parse(); its name may hold any word
+        if s.lower().startswith("warning") and not any(p.match(s) for p in HARMLESS_WARNINGS):
+            bad.append(s)
+        elif FAILURE.search(s) and not s.lower().startswith("warning"):
+            bad.append(s)
+    return bad
+
+
+def parse(text, names):
+    """Return {name: float} for every expected figure; raise MeasurementError otherwise."""
+    bad = problems(text)
+    if bad:
+        raise MeasurementError("ngspice reported: " + " | ".join(bad[:5]))
+    lines = [line.strip() for line in text.splitlines()]
+    if DONE not in lines:
+        raise MeasurementError(f"log ends before '{DONE}': the control script did not finish")
+    found = {}
+    for line in lines:
+        m = FIGURE.match(line)
+        if not m:
+            continue
+        name, raw = m.groups()
+        if name in found:
+            raise MeasurementError(f"figure '{name}' printed twice")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise MeasurementError(f"figure '{name}' unparsable: {raw!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"figure '{name}' is {raw}")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasurementError("figures missing: " + ", ".join(missing))
+    extra = sorted(set(found) - set(names))
+    if extra:
+        raise MeasurementError("figures not expected: " + ", ".join(extra))
+    return found
+
+
+def run(folder, names):
+    """Run deck.sp in `folder` (which holds its .spiceinit and netlists); return its figures."""
+    folder = Path(folder)
+    text = tools.run(["ngspice", "-b", DECK], cwd=folder, log=folder / LOG)
+    return parse(text, names)

@@ -1,0 +1,36 @@
+# What the project has built, per block and kit (the lead extends it as work lands).
+# `python3 -m spec.unmet` demands a result for everything named here (a missing or garbled result
+# fails), and lists everything in spec/table.yaml that is not named here as not built yet.
+#   rows:    binding row -> stages built (schematic, extracted); results in
+#            build/<kit>/results/<row>-<stage>.json
+#   stretch: stretch row -> stages measured (printed, gating nothing)
+#   layout:  cell -> sign-off checks built (drc, lvs, shield: build/<kit>/signoff/<cell>-<check>.json;
+#            extraction: the rows at stage extracted)
+#   faults:  faults applied on this kit; results in build/faults/*.json, each must be caught
+#   views:   views built; results in build/<kit>/views/<view>.json
+# ci_minutes: true once CI writes build/ci-minutes.json (judged against signoff ci_minutes_max).
+
+column_slice:
+  kits:
+    sky130A:
+      rows:
+        chain_gain: [schematic, extracted]
+        bias_current: [schematic, extracted]
+      stretch: {}
+      layout:
+        pixel: [drc, lvs, shield, extraction]
+      faults:
+        - bias_sink_l_halved
+        - sample_switch_opened_in_layout
+        - row_select_shorted_to_column
+        - photodiode_to_reset_spacing_cut
+        - light_shield_removed
+        - device_w_or_l_just_past_tolerance
+        - two_ports_swapped_in_subckt_line
+      views: []
+    # ihp-sg13g2: nothing built yet
+  ci_minutes: false
+
+line_memory:
+  kits: {}          # nothing built yet
+  ci_minutes: false

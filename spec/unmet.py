@@ -1,0 +1,462 @@
+"""The verdict table and THE LIST OF UNMET FIGURES.
+
+    python3 -m spec.unmet [--build build] [--record] [--check-regressions]
+
+Reads spec/table.yaml (compared with the shared specification first), spec/plan.yaml, and under
+the build tree: <kit>/results/<row>-<stage>.json, <kit>/signoff/<cell>-<check>.json,
+<kit>/layout/<cell>.gds, <kit>/views/<view>.json, faults/*.json, ci-minutes.json.
+Prints the verdicts of the binding rows, the stretch rows, the sign-off checks and faults, then
+the list of unmet figures: every binding row missed, and everything in the specification the plan
+does not name. The list is empty only when everything is built and met.
+
+Exit 1 when anything the plan names has no result or a garbled one, a result names a row, kit or
+fault the specification does not hold, a planned sign-off check, view or fault did not pass, or
+(with --check-regressions) a row recorded as met in spec/met.yaml is missed now. A binding row
+that was never met and is missed is listed, and does not change the exit code. Stretch rows gate
+nothing (a garbled stretch result still fails: the file is broken). --record adds the planned
+rows met now to spec/met.yaml; it never removes one.
+"""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import yaml
+
+from spec.plan import (BLOCKS, PLAN, STAGES, load_plan, planned, row_index, signoff_path,
+                       spec_items, view_path)
+from spec.table import ROOT, SPEC_DIR, TABLE, SpecError, checked_table, load_yaml, shared_dir
+from spec.verdict import VerdictError, judge_row, number, spread, terms
+
+MET = SPEC_DIR / "met.yaml"
+CI_MINUTES = "ci-minutes.json"
+
+
+def _no_constant(name):
+    raise SpecError(f"{name} is not a number")
+
+
+def read_json(path):
+    """A JSON object from path; missing, unparsable, NaN/Infinity or not an object raises SpecError."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"missing result: {path}")
+    try:
+        data = json.loads(path.read_text(), parse_constant=_no_constant)
+    except (ValueError, SpecError) as err:
+        raise SpecError(f"{path}: garbled JSON: {err}") from err
+    if not isinstance(data, dict):
+        raise SpecError(f"{path}: not a JSON object")
+    return data
+
+
+def _text(data, key, path, empty=False):
+    value = data.get(key)
+    if not isinstance(value, str) or (not empty and not value.strip()):
+        raise SpecError(f"{path}: '{key}' missing or not a string")
+    return value
+
+
+def read_result(path, table, index):
+    """One bench result, checked against its file name and the specification."""
+    data = read_json(path)
+    for key in ("kit", "row", "stage", "command", "commit"):
+        _text(data, key, path)
+    _text(data, "unit", path, empty=True)
+    kit, row, stage = data["kit"], data["row"], data["stage"]
+    if path.name != f"{row}-{stage}.json" or path.parent.parent.name != kit:
+        raise SpecError(f"{path}: names {kit}/{row}-{stage}, which does not match its path")
+    if row not in index:
+        raise SpecError(f"{path}: row '{row}' is not in the specification")
+    if stage not in STAGES:
+        raise SpecError(f"{path}: stage '{stage}' is not one of {', '.join(STAGES)}")
+    block, _, spec = index[row]
+    if kit not in table[block]["kits"]:
+        raise SpecError(f"{path}: kit '{kit}' is not a kit of {block}")
+    if "unit" in spec and data["unit"] != spec["unit"]:
+        raise SpecError(f"{path}: unit '{data['unit']}', specification has '{spec['unit']}'")
+    if not isinstance(data.get("points"), list) or not data["points"]:
+        raise SpecError(f"{path}: no points")
+    for i, p in enumerate(data["points"]):
+        if not isinstance(p, dict) or not isinstance(p.get("run"), str) or not p["run"]:
+            raise SpecError(f"{path}: point {i} has no run")
+    check = data.get("check")
+    if not isinstance(check, dict):
+        raise SpecError(f"{path}: 'check' missing or not an object")
+    if "pass" in check and check["pass"] is not True:
+        raise SpecError(f"{path}: the bench's own check did not pass: {check['pass']!r}")
+    try:
+        for t in terms(row, spec):
+            if t.name in check and check[t.name] != t.limit:
+                raise SpecError(f"{path}: judged against {t.name} {check[t.name]!r}, "
+                                f"specification has {t.limit!r}")
+    except VerdictError as err:
+        raise SpecError(f"{path}: {err}") from err
+    return data
+
+
+def read_pass(path):
+    """A sign-off or view result: boolean 'pass' and a 'summary'."""
+    data = read_json(path)
+    if not isinstance(data.get("pass"), bool):
+        raise SpecError(f"{path}: 'pass' missing or not true/false")
+    _text(data, "summary", path, empty=True)
+    return data
+
+
+def _fault_checks(spec_check):
+    names = {c.strip() for c in str(spec_check).split(" or ")}
+    if names & {"shield", "shield_coverage"}:
+        names |= {"shield", "shield_coverage"}
+    return names
+
+
+def read_fault(path, table):
+    """One fault outcome, checked against the specification."""
+    data = read_json(path)
+    for key in ("kit", "fault", "check"):
+        _text(data, key, path)
+    _text(data, "detail", path, empty=True)
+    if not isinstance(data.get("caught"), bool):
+        raise SpecError(f"{path}: 'caught' missing or not true/false")
+    blocks = [b for b in BLOCKS if data["fault"] in (table[b].get("faults") or {})
+              and data["kit"] in table[b]["kits"]]
+    if not blocks:
+        raise SpecError(f"{path}: fault '{data['fault']}' on kit '{data['kit']}' "
+                        "is not in the specification")
+    allowed = _fault_checks(table[blocks[0]]["faults"][data["fault"]]["check"])
+    if data["check"] not in allowed:
+        raise SpecError(f"{path}: check '{data['check']}', specification names "
+                        f"{' or '.join(sorted(allowed))}")
+    return data
+
+
+def read_faults(build, table, errors):
+    """{(kit, fault): result} from build/faults/*.json; each unreadable file adds to errors."""
+    out = {}
+    folder = Path(build) / "faults"
+    for path in sorted(folder.glob("*.json")) if folder.is_dir() else []:
+        try:
+            data = read_fault(path, table)
+            key = (data["kit"], data["fault"])
+            if key in out:
+                raise SpecError(f"{path}: second result for fault {key[1]} on {key[0]}")
+        except SpecError as err:
+            errors.append(str(err))
+            continue
+        out[key] = data
+    return out
+
+
+def _g(x):
+    return f"{x:.6g}"
+
+
+def _made_by(data):
+    if "command" in data or "commit" in data:
+        return f"      made by: {data.get('command', '?')} (commit {data.get('commit', '?')})"
+    return None
+
+
+class Report:
+    def __init__(self):
+        self.verdicts, self.stretch, self.signoff, self.faults = [], [], [], []
+        self.unmet, self.errors, self.regressions = [], [], []
+        self.met_now = set()      # kit/row/stage of planned rows met now
+
+    def error(self, text):
+        self.errors.append(text)
+
+    def add(self, lines, *text):
+        lines.extend(t for t in text if t)
+
+
+def judge(build, table, plan, met, require_faults=True):
+    """Read the build tree and return a Report."""
+    build = Path(build)
+    rep = Report()
+    index = row_index(table)
+    results, garbled = {}, set()
+    if build.is_dir():
+        for kit_dir in sorted(p for p in build.iterdir() if (p / "results").is_dir()):
+            for path in sorted((kit_dir / "results").glob("*.json")):
+                try:
+                    data = read_result(path, table, index)
+                except SpecError as err:
+                    rep.error(str(err))
+                    garbled.add((kit_dir.name, path.name))
+                    continue
+                results[(data["kit"], data["row"], data["stage"])] = data
+    faults = read_faults(build, table, rep.errors)
+    verdicts = {}
+    for item in spec_items(table):
+        on_plan = planned(plan, item)
+        spec = table[item.block]
+        if item.kind == "kit":
+            if not on_plan:
+                rep.unmet.append(f"{item}: not built")
+        elif item.kind == "row":
+            bad = (item.kit, f"{item.name}-{item.part}.json") in garbled
+            verdicts[(item.kit, item.name, item.part)] = _row(
+                rep, item, on_plan, spec, results.get((item.kit, item.name, item.part)), bad)
+        elif item.kind == "stretch":
+            _stretch(rep, item, on_plan, plan, spec, results)
+        elif item.kind == "layout":
+            _layout(rep, item, on_plan, build)
+        elif item.kind in ("signoff", "view"):
+            _passed(rep, item, on_plan, build)
+        elif item.kind == "fault":
+            _fault(rep, item, on_plan, faults.get((item.kit, item.name)), require_faults)
+        elif item.kind == "ci":
+            _ci(rep, item, on_plan, build, spec)
+    for entry in met:
+        kit, row, stage = entry.split("/")
+        v = verdicts.get((kit, row, stage))
+        if v is None or not v.met:
+            rep.regressions.append(f"{entry}: recorded as met in spec/met.yaml, "
+                                   f"{'no verdict now' if v is None else 'missed now'}")
+    return rep
+
+
+def _points_text(points, field):
+    return ", ".join(f"{p['corner']} {p['temp_c']:g}C {_g(p[field]) if field in p else '?'}"
+                     for p in points)
+
+
+def _unit(term_verdict, unit):
+    """' <unit>' for a term on the row's value; extra terms carry their unit in their name."""
+    return f" {unit}" if unit and term_verdict.term.field == "value" else ""
+
+
+def _row(rep, item, on_plan, spec, data, garbled=False):
+    """Judge one binding row at one stage; return its RowVerdict or None."""
+    row_spec = spec["rows"][item.name]
+    tag = "" if on_plan else "   (not in plan)"
+    if data is None:
+        if garbled:
+            rep.unmet.append(f"{item}: {'planned, ' if on_plan else 'not built, '}result garbled")
+        elif on_plan:
+            rep.error(f"{item}: planned, but the build tree has no "
+                      f"{item.kit}/results/{item.name}-{item.part}.json")
+            rep.unmet.append(f"{item}: planned, no result")
+        else:
+            rep.unmet.append(f"{item}: not built")
+        return None
+    try:
+        v = judge_row(item.name, row_spec, data["points"], spec["conditions"]["temperature_c"])
+    except VerdictError as err:
+        rep.error(f"{item}: {err}")
+        rep.unmet.append(f"{item}: result can't be judged ({err})")
+        return None
+    head = f"{item.kit:<11} {item.name:<18} {item.part:<10}"
+    unit = row_spec.get("unit", "")
+    if not v.terms:
+        pts = ", ".join(f"{p['corner']} {p['temp_c']:g}C {'pass' if p['pass'] else 'FAIL'}"
+                        for p in data["points"])
+        rep.add(rep.verdicts, f"{head} pass/fail: {pts} | worst {v.corner} {v.temp_c:g} C | "
+                              f"{'MET' if v.met else 'NOT MET'}{tag}")
+    for t in v.terms:
+        rep.add(rep.verdicts,
+                f"{head} {t.term.field}: {_points_text(data['points'], t.term.field)} | worst "
+                f"{_g(t.worst)} at {t.corner} {t.temp_c:g} C | {t.term.name} {_g(t.term.limit)}"
+                f"{_unit(t, unit)} | {'MET' if t.met else 'NOT MET'}{tag}")
+    rep.add(rep.verdicts, _made_by(data))
+    if not on_plan:
+        rep.unmet.append(f"{item}: not built (a result is present but the plan does not name it)")
+    elif not v.met:
+        missed = [t for t in v.terms if not t.met]
+        why = "; ".join(f"worst {t.term.field} {_g(t.worst)}{_unit(t, unit)} "
+                        f"at {t.corner} {t.temp_c:g} C ({t.term.name} {_g(t.term.limit)})"
+                        for t in missed) or f"fails at {v.corner} {v.temp_c:g} C"
+        rep.unmet.append(f"{item}: NOT MET, {why}")
+    else:
+        rep.met_now.add(f"{item.kit}/{item.name}/{item.part}")
+    return v
+
+
+def _stretch(rep, item, on_plan, plan, spec, results):
+    row_spec = spec["stretch"][item.name]
+    unit = row_spec.get("unit", "")
+    found = [(s, results[(item.kit, item.name, s)]) for s in STAGES if (item.kit, item.name, s) in results]
+    extra = f" | compare with {row_spec['compare_with']}" if "compare_with" in row_spec else ""
+    for stage, data in found:
+        try:
+            (lo, plo), (hi, phi) = spread(item.name, data["points"])
+        except VerdictError as err:
+            rep.error(f"{item} at stage {stage}: {err}")
+            continue
+        rep.add(rep.stretch,
+                f"{item.kit:<11} {item.name:<26} {stage:<10} {_points_text(data['points'], 'value')} | "
+                f"least {_g(lo)} at {plo['corner']} {plo['temp_c']:g} C, greatest {_g(hi)} at "
+                f"{phi['corner']} {phi['temp_c']:g} C {unit}{extra}", _made_by(data))
+    if not found:
+        rep.stretch.append(f"{item.kit:<11} {item.name:<26} not measured")
+    stages = plan[item.block]["kits"].get(item.kit, {}).get("stretch", {}).get(item.name, [])
+    missing = [s for s in stages if (item.kit, item.name, s) not in results]
+    if not on_plan:
+        rep.unmet.append(f"{item}: not built")
+    elif missing:
+        rep.unmet.append(f"{item}: planned, not measured at stage {', '.join(missing)} (gates nothing)")
+
+
+def _layout(rep, item, on_plan, build):
+    gds = Path(build) / item.kit / "layout" / f"{item.name}.gds"
+    if not on_plan:
+        rep.unmet.append(f"{item}: not built")
+    elif not gds.is_file() or gds.stat().st_size == 0:
+        rep.error(f"{item}: planned, but {gds} is missing or empty")
+        rep.unmet.append(f"{item}: planned, no layout file")
+    else:
+        rep.signoff.append(f"{item.kit:<11} {item.name:<20} layout    {gds}")
+
+
+def _passed(rep, item, on_plan, build):
+    """A sign-off check (drc, lvs, shield) or a view: a JSON with pass and summary."""
+    if item.kind == "signoff" and item.part == "extraction":
+        if on_plan:
+            rep.signoff.append(f"{item.kit:<11} {item.name:<20} extraction judged by the rows "
+                               "at stage extracted")
+        else:
+            rep.unmet.append(f"{item}: not built")
+        return
+    if item.kind == "signoff":
+        path, label = signoff_path(build, item.kit, item.name, item.part), f"{item.name:<20} {item.part:<9}"
+    else:
+        path, label = view_path(build, item.kit, item.name), f"view {item.name}"
+    if not on_plan:
+        rep.unmet.append(f"{item}: not built")
+        if not path.is_file():
+            return
+    try:
+        data = read_pass(path)
+    except SpecError as err:
+        rep.error(f"{item}: {err}")
+        if on_plan:
+            rep.unmet.append(f"{item}: planned, no readable result")
+        return
+    tag = "" if on_plan else "   (not in plan)"
+    rep.add(rep.signoff, f"{item.kit:<11} {label} {'PASS' if data['pass'] else 'FAIL'}: "
+                         f"{data['summary']}{tag}", _made_by(data))
+    if on_plan and not data["pass"]:
+        rep.error(f"{item}: did not pass: {data['summary']}")
+        rep.unmet.append(f"{item}: did not pass ({data['summary']})")
+
+
+def _fault(rep, item, on_plan, data, require=True):
+    if data is not None:
+        tag = "" if on_plan else "   (not in plan)"
+        rep.add(rep.faults, f"{item.kit:<11} {item.name:<36} {data['check']:<15} "
+                            f"{'caught' if data['caught'] else 'NOT CAUGHT'}: {data['detail']}{tag}",
+                _made_by(data))
+    if not on_plan:
+        rep.unmet.append(f"{item}: not built")
+    elif data is None and not require:
+        rep.unmet.append(f"{item}: planned; not run in this job (`make test` runs the faults)")
+    elif data is None:
+        rep.error(f"{item}: planned, but no result in build/faults/")
+        rep.unmet.append(f"{item}: planned, no result")
+    elif not data["caught"]:
+        rep.error(f"{item}: not caught by {data['check']}: {data['detail']}")
+        rep.unmet.append(f"{item}: not caught by {data['check']}")
+
+
+def _ci(rep, item, on_plan, build, spec):
+    if not on_plan:
+        rep.unmet.append(f"{item}: not built")
+        return
+    limit = spec["signoff"]["ci_minutes_max"]
+    try:
+        path = Path(build) / CI_MINUTES
+        data = read_json(path)
+        minutes = number(data.get("minutes"), f"{path} minutes")
+    except (SpecError, VerdictError) as err:
+        rep.error(f"{item}: {err}")
+        rep.unmet.append(f"{item}: planned, no readable result")
+        return
+    ok = minutes <= limit
+    rep.add(rep.signoff, f"CI time {_g(minutes)} min | max {_g(limit)} | {'MET' if ok else 'NOT MET'}",
+            _made_by(data))
+    if not ok:
+        rep.error(f"{item}: {_g(minutes)} min, over {_g(limit)}")
+        rep.unmet.append(f"{item}: NOT MET, {_g(minutes)} min (max {_g(limit)})")
+
+
+def load_met(path, table):
+    """Sorted 'kit/row/stage' entries of spec/met.yaml (none if the file does not exist yet)."""
+    path = Path(path)
+    if not path.exists():
+        return []
+    data = load_yaml(path)
+    entries = data.get("met")
+    if set(data) != {"met"} or not isinstance(entries, list):
+        raise SpecError(f"{path}: expected one key 'met' holding a list of kit/row/stage")
+    index = row_index(table)
+    for e in entries:
+        parts = e.split("/") if isinstance(e, str) else []
+        if len(parts) != 3 or parts[1] not in index or index[parts[1]][1] != "row" \
+                or parts[0] not in table[index[parts[1]][0]]["kits"] or parts[2] not in STAGES:
+            raise SpecError(f"{path}: '{e}' is not a kit/row/stage of a binding row")
+    return sorted(entries)
+
+
+def record(path, old, now):
+    entries = sorted(set(old) | set(now))
+    text = ("# Binding rows once met (kit/row/stage), added by `python3 -m spec.unmet --record`.\n"
+            "# Never removed: `--check-regressions` fails when one of them is missed.\n")
+    Path(path).write_text(text + yaml.safe_dump({"met": entries}, default_flow_style=False))
+    return [e for e in entries if e not in old]
+
+
+def render(rep, check_regressions):
+    out = ["VERDICTS (binding rows with results; a min is met at >= min, a max at <= max)"]
+    out += [f"  {line}" for line in rep.verdicts] or ["  (no results)"]
+    out += ["", "STRETCH ROWS (printed, gating nothing)"] + [f"  {line}" for line in rep.stretch]
+    out += ["", "LAYOUT AND SIGN-OFF"] + ([f"  {line}" for line in rep.signoff] or ["  (none built)"])
+    out += ["", "FAULTS"] + ([f"  {line}" for line in rep.faults] or ["  (no results)"])
+    out += ["", f"UNMET: {len(rep.unmet)} items"
+            + (" (everything in the specification is built and met)" if not rep.unmet else "")]
+    out += [f"  {i:3d}. {line}" for i, line in enumerate(rep.unmet, 1)]
+    if rep.regressions:
+        out += ["", f"REGRESSIONS: {len(rep.regressions)}"
+                + ("" if check_regressions else " (gate only with --check-regressions)")]
+        out += [f"  {line}" for line in rep.regressions]
+    out += ["", f"ERRORS: {len(rep.errors)}"] + [f"  {line}" for line in rep.errors]
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m spec.unmet", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--build", default=str(ROOT / "build"), help="build tree (default: <repo>/build)")
+    ap.add_argument("--record", action="store_true", help="add the planned rows met now to spec/met.yaml")
+    ap.add_argument("--check-regressions", action="store_true",
+                    help="fail when a row recorded in spec/met.yaml is missed now")
+    ap.add_argument("--no-faults", action="store_true",
+                    help="planned faults without a result are listed, not errors (`make` runs "
+                         "no faults; `make test` does, and checks them without this flag)")
+    ap.add_argument("--table", default=str(TABLE), help=argparse.SUPPRESS)
+    ap.add_argument("--plan", default=str(PLAN), help=argparse.SUPPRESS)
+    ap.add_argument("--met", default=str(MET), help=argparse.SUPPRESS)
+    args = ap.parse_args(argv)
+    try:
+        table = checked_table(args.table)
+        plan = load_plan(table, args.plan)
+        met = load_met(args.met, table)
+    except SpecError as err:
+        print(f"FAIL: {err}")
+        return 1
+    print(f"specification: {args.table} (agrees with {shared_dir()})")
+    print(f"plan: {args.plan}    build: {args.build}\n")
+    rep = judge(args.build, table, plan, met, require_faults=not args.no_faults)
+    if args.check_regressions:
+        rep.errors += [f"regression: {r}" for r in rep.regressions]
+    print(render(rep, args.check_regressions))
+    if args.record:
+        added = record(args.met, met, rep.met_now)
+        print(f"\nrecorded in {args.met}: {', '.join(added) if added else 'nothing new'}")
+    status = 1 if rep.errors else 0
+    print(f"\n{'FAIL' if status else 'OK'}: {len(rep.errors)} errors, {len(rep.unmet)} unmet items")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+kit: nokit
+supply_v: [3.3
+devices: {nmos: x

@@ -1,0 +1,63 @@
+"""Planted faults: every fault of the fixed list is applied to its own copy of the repository and
+must be caught by its own check; an 'alone' fault must leave every other check passing.
+Outcomes go to build/faults/ for the verdict printout.
+"""
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import ROOT
+from fault_harness import FAULTS_DIR, HarnessError, apply_patch, copy_repo, load_faults, plant, record
+from flow.tools import workers
+
+FAULTS = load_faults()
+
+
+@pytest.fixture(scope="session")
+def outcomes(tmp_path_factory):
+    work = tmp_path_factory.mktemp("faults")
+    runs = max(1, workers() // 2)
+    with ThreadPoolExecutor(max_workers=runs) as pool:
+        futures = {e["fault"]: pool.submit(plant, e, work) for e in FAULTS}
+    results = {}
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except HarnessError as err:
+            results[name] = err
+            record({"kit": "?", "fault": name, "check": "?", "caught": False,
+                    "detail": f"could not run: {err}"})
+            continue
+        record(results[name])
+    return results
+
+
+@pytest.mark.parametrize("entry", FAULTS, ids=[e["fault"] for e in FAULTS])
+def test_fault_is_caught_by_its_check(entry, outcomes):
+    outcome = outcomes[entry["fault"]]
+    if isinstance(outcome, Exception):
+        raise outcome
+    assert outcome["caught"], f"{entry['fault']} was not caught by {entry['check']}: {outcome['detail']}"
+    if entry.get("alone"):
+        assert outcome["others"] and all(outcome["others"].values()), \
+            f"{entry['fault']} must fail {entry['check']} alone; other checks: {outcome['others']}"
+
+
+@pytest.mark.parametrize("entry", FAULTS, ids=[e["fault"] for e in FAULTS])
+def test_patch_says_it_is_a_deliberate_test_bug(entry):
+    first = (FAULTS_DIR / entry["patch"]).read_text().splitlines()[0]
+    assert first.startswith("Deliberate test bug:"), first
+
+
+def test_every_patch_file_is_on_the_list():
+    listed = {e["patch"] for e in FAULTS}
+    on_disk = {p.name for p in FAULTS_DIR.glob("*.patch")}
+    assert on_disk == listed
+
+
+def test_patch_that_does_not_apply_is_an_error(tmp_path):
+    copy = copy_repo(tmp_path)
+    bad = FAULTS_DIR / FAULTS[0]["patch"]
+    apply_patch(copy, bad.name)
+    with pytest.raises(HarnessError, match="does not apply"):
+        apply_patch(copy, bad.name)  # the second time the context no longer matches

@@ -1,0 +1,75 @@
+"""spec/plan.yaml and spec/plan.py: the plan names only what the specification holds."""
+from pathlib import Path
+
+import pytest
+import yaml
+
+from spec.plan import Item, layouts, load_plan, planned, spec_items
+from spec.table import SpecError, checked_table
+
+CASES = Path(__file__).parent / "cases" / "spec"
+TABLE = checked_table()
+
+
+def test_current_plan_loads_and_names_the_sky130a_spine():
+    plan = load_plan(TABLE)
+    sky = plan["column_slice"]["kits"]["sky130A"]
+    assert sky["rows"] == {"chain_gain": ["schematic", "extracted"],
+                           "bias_current": ["schematic", "extracted"]}
+    assert sky["layout"] == {"pixel": ["drc", "lvs", "shield", "extraction"]}
+    assert len(sky["faults"]) == 7 and sky["views"] == []
+    assert "ihp-sg13g2" not in plan["column_slice"]["kits"]
+    assert plan["line_memory"]["kits"] == {}
+
+
+def test_all_built_plan_names_every_item():
+    plan = load_plan(TABLE, CASES / "all_built" / "plan.yaml")
+    assert all(planned(plan, i) for i in spec_items(TABLE))
+
+
+def test_items_cover_the_specification():
+    items = spec_items(TABLE)
+    kinds = {k: [i for i in items if i.kind == k] for k in {i.kind for i in items}}
+    assert len(kinds["kit"]) == 4                      # two kits, two blocks
+    assert len(kinds["row"]) == (6 + 2) * 2 * 2        # rows x kits x stages
+    assert len(kinds["stretch"]) == (4 + 4) * 2
+    assert len(kinds["fault"]) == 11 * 2 and len(kinds["view"]) == 4 * 2 and len(kinds["ci"]) == 1
+    assert Item("column_slice", "sky130A", "signoff", "pixel", "shield") in items
+    assert Item("column_slice", "sky130A", "signoff", "buffer", "shield") not in items
+    assert Item("line_memory", "sky130A", "signoff", "bitcell", "shield") not in items
+    assert set(layouts("column_slice", TABLE["column_slice"])) == \
+        {"pixel", "bias_sink", "cds_sample_hold", "buffer", "pixel-column-slice"}
+
+
+@pytest.mark.parametrize("plan", [
+    {"column_slice": {"kits": {"nokit": {}}}},
+    {"column_slice": {"kits": {"sky130A": {"rows": {"gain": ["schematic"]}}}}},
+    {"column_slice": {"kits": {"sky130A": {"rows": {"chain_gain": ["layout"]}}}}},
+    {"column_slice": {"kits": {"sky130A": {"rows": {"chain_gain": ["schematic", "schematic"]}}}}},
+    {"column_slice": {"kits": {"sky130A": {"rows": {"chain_gain": "schematic"}}}}},
+    {"column_slice": {"kits": {"sky130A": {"stretch": {"chain_gain": ["schematic"]}}}}},
+    {"column_slice": {"kits": {"sky130A": {"layout": {"inverter": ["drc"]}}}}},
+    {"column_slice": {"kits": {"sky130A": {"layout": {"buffer": ["shield"]}}}}},
+    {"column_slice": {"kits": {"sky130A": {"faults": ["no_such_fault"]}}}},
+    {"column_slice": {"kits": {"sky130A": {"views": ["GDS"]}}}},
+    {"column_slice": {"kits": {"sky130A": {"parts": []}}}},
+    {"column_slice": {"kits": {"sky130A": {"rows": {"chain_gain": ["extracted"]}}}}},
+    {"column_slice": {"kits": {"sky130A": {"layout": {"pixel": ["extraction"]}}}}},
+    {"column_slice": {"ci_minutes": "yes"}},
+    {"line_memory": {"ci_minutes": True}},
+    {"line_memory": {"kits": {"sky130A": {"faults": ["spacing_cut"]}}}},
+    {"memory": {}},
+])
+def test_a_plan_naming_what_the_specification_lacks_fails(tmp_path, plan):
+    path = tmp_path / "plan.yaml"
+    path.write_text(yaml.safe_dump(plan))
+    with pytest.raises(SpecError):
+        load_plan(TABLE, path)
+
+
+def test_missing_or_garbled_plan_fails(tmp_path):
+    with pytest.raises(SpecError):
+        load_plan(TABLE, tmp_path / "absent.yaml")
+    (tmp_path / "plan.yaml").write_text("column_slice: [\n")
+    with pytest.raises(SpecError):
+        load_plan(TABLE, tmp_path / "plan.yaml")

@@ -1,0 +1,423 @@
+"""python3 -m spec.unmet: the verdict table, the list of unmet figures and the exit code."""
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from spec import unmet
+from spec.plan import load_plan, signoff_path, spec_items, view_path
+from spec.table import BLOCKS, ROOT, checked_table
+
+CASES = Path(__file__).parent / "cases" / "spec"
+ALL_PLAN = CASES / "all_built" / "plan.yaml"
+TREE = yaml.safe_load((CASES / "all_built" / "tree.yaml").read_text())
+TABLE = checked_table()
+N_ITEMS = len(spec_items(TABLE))
+
+
+def result_path(build, kit, row, stage):
+    return Path(build) / kit / "results" / f"{row}-{stage}.json"
+
+
+def write_result(build, kit, row, stage, fields, unit, **over):
+    points = []
+    for i, p in enumerate(TREE["points"]):
+        p = dict(p, run=f"{row}-{stage}-{p['corner']}")
+        p.update({k: v[i] for k, v in fields.items()})
+        points.append(p)
+    data = {"kit": kit, "row": row, "stage": stage, "unit": unit, "command": "python3 -m benches.x",
+            "commit": "abc123def456", "points": points, "check": {}}
+    data.update(over)
+    path = result_path(build, kit, row, stage)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+
+
+def write_tree(build, plan_path=ALL_PLAN):
+    """The build tree of tests/cases/spec/all_built: every planned item written, met and passing."""
+    plan = load_plan(TABLE, plan_path)
+    for block in BLOCKS:
+        spec = TABLE[block]
+        for kit, k in plan[block]["kits"].items():
+            for row, stages in k["rows"].items():
+                for stage in stages:
+                    write_result(build, kit, row, stage, TREE["rows"][row], spec["rows"][row].get("unit", ""))
+            for row, stages in k["stretch"].items():
+                for stage in stages:
+                    write_result(build, kit, row, stage, TREE["stretch"][row], spec["stretch"][row]["unit"])
+            for cell, checks in k["layout"].items():
+                gds = Path(build) / kit / "layout" / f"{cell}.gds"
+                gds.parent.mkdir(parents=True, exist_ok=True)
+                gds.write_bytes(b"synthetic gds stand-in")
+                for check in checks:
+                    if check != "extraction":
+                        write_json(signoff_path(build, kit, cell, check),
+                                   {"pass": True, "summary": f"{check}: 0 errors", "commit": "abc"})
+            for fault in k["faults"]:
+                check = spec["faults"][fault]["check"].split(" or ")[0]
+                write_json(Path(build) / "faults" / f"{kit}-{fault}.json",
+                           {"kit": kit, "fault": fault, "check": check, "caught": True, "detail": "failed"})
+            for view in k["views"]:
+                write_json(view_path(build, kit, view), {"pass": True, "summary": "written"})
+        if plan[block]["ci_minutes"]:
+            write_json(Path(build) / "ci-minutes.json", {"minutes": TREE["ci_minutes"], "commit": "abc"})
+
+
+def run(tmp_path, capsys, *flags, plan=ALL_PLAN, build=None):
+    rc = unmet.main(["--build", str(build or tmp_path / "build"), "--plan", str(plan),
+                     "--met", str(tmp_path / "met.yaml"), *flags])
+    out = capsys.readouterr().out
+    return rc, out
+
+
+def unmet_list(out):
+    head = re.search(r"^UNMET: (\d+) items", out, re.M)
+    assert head, out
+    lines = re.findall(r"^\s+\d+\. (.*)$", out, re.M)
+    assert len(lines) == int(head.group(1))
+    return lines
+
+
+@pytest.fixture
+def built(tmp_path):
+    write_tree(tmp_path / "build")
+    return tmp_path / "build"
+
+
+def edit(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def edit_plan(tmp_path, change):
+    plan = json.loads(json.dumps(yaml.safe_load(ALL_PLAN.read_text())))   # unshare the YAML aliases
+    change(plan)
+    path = tmp_path / "plan.yaml"
+    path.write_text(yaml.safe_dump(plan))
+    return path
+
+
+# --- everything built and met: the list is empty --------------------------------------------
+
+def test_all_built_and_met_gives_an_empty_list(tmp_path, capsys, built):
+    rc, out = run(tmp_path, capsys, "--check-regressions")
+    assert rc == 0, out
+    assert unmet_list(out) == [] and "UNMET: 0 items" in out and "ERRORS: 0" in out
+    assert "made by: python3 -m benches.x (commit abc123def456)" in out
+    assert "worst 0.78 at ss 85 C | min 0.7 V/V | MET" in out
+    assert "worst 3.2e-06 at ff -20 C | max 5e-06 A | MET" in out
+    assert "least 7.2 at ss 85 C, greatest 7.9 at ff -20 C C | compare with 8" in out
+
+
+@pytest.mark.parametrize("change, expect", [
+    (lambda p: p["column_slice"]["kits"]["sky130A"]["rows"]["settling"].remove("extracted"),
+     ["column_slice sky130A: row settling at stage extracted: not built"]),
+    (lambda p: p["column_slice"]["kits"]["ihp-sg13g2"]["stretch"].pop("fill_factor"),
+     ["column_slice ihp-sg13g2: stretch row fill_factor: not built"]),
+    (lambda p: p["column_slice"]["kits"]["sky130A"]["layout"].pop("buffer"),
+     ["column_slice sky130A: layout of buffer: not built",
+      "column_slice sky130A: sign-off drc of buffer: not built",
+      "column_slice sky130A: sign-off lvs of buffer: not built",
+      "column_slice sky130A: sign-off extraction of buffer: not built"]),
+    (lambda p: p["column_slice"]["kits"]["sky130A"]["layout"]["pixel"].remove("shield"),
+     ["column_slice sky130A: sign-off shield of pixel: not built"]),
+    (lambda p: p["column_slice"]["kits"]["sky130A"]["faults"].remove("spacing_cut"),
+     ["column_slice sky130A: fault spacing_cut: not built"]),
+    (lambda p: p["column_slice"]["kits"]["sky130A"]["views"].remove("LEF"),
+     ["column_slice sky130A: view LEF: not built"]),
+    (lambda p: p["column_slice"].update(ci_minutes=False),
+     ["column_slice: CI time (signoff ci_minutes_max): not built"]),
+    (lambda p: p["line_memory"]["kits"]["ihp-sg13g2"]["rows"].pop("liberty_per_corner"),
+     ["line_memory ihp-sg13g2: row liberty_per_corner at stage schematic: not built",
+      "line_memory ihp-sg13g2: row liberty_per_corner at stage extracted: not built"]),
+])
+def test_each_item_left_out_of_the_plan_is_listed(tmp_path, capsys, built, change, expect):
+    rc, out = run(tmp_path, capsys, plan=edit_plan(tmp_path, change))
+    assert rc == 0, out                         # not built yet is listed, not an error
+    assert [line.split(" (a result")[0] for line in unmet_list(out)] == expect
+
+
+def test_a_kit_left_out_lists_all_its_items(tmp_path, capsys, built):
+    rc, out = run(tmp_path, capsys, plan=edit_plan(
+        tmp_path, lambda p: p["line_memory"]["kits"].pop("sky130A")))
+    lines = unmet_list(out)
+    assert rc == 0 and lines[0] == "line_memory sky130A: kit: not built"
+    assert len(lines) == sum(1 for i in spec_items(TABLE) if i.block == "line_memory" and i.kit == "sky130A")
+    assert all(line.startswith("line_memory sky130A:") for line in lines)
+
+
+def test_nothing_planned_lists_every_item_of_the_specification(tmp_path, capsys):
+    plan = tmp_path / "plan.yaml"
+    plan.write_text("column_slice: {kits: {}}\n")
+    rc, out = run(tmp_path, capsys, plan=plan)
+    assert rc == 0 and len(unmet_list(out)) == N_ITEMS
+    assert "not measured" in out
+
+
+# --- binding rows missed: listed; the exit code changes only on a regression ------------------
+
+@pytest.mark.parametrize("row, field, i, bad, text", [
+    ("chain_gain", "value", 1, 0.699, "worst value 0.699 V/V at ss 85 C (min 0.7)"),
+    ("bias_current", "value", 2, 5.01e-6, "worst value 5.01e-06 A at ff -20 C (max 5e-06)"),
+    ("cds_swing", "linearity_pct", 0, 1.01, "worst linearity_pct 1.01 at tt 27 C (linearity_max_pct 1)"),
+    ("cds_swing", "value", 2, 0.999, "worst value 0.999 V at ff -20 C (min 1)"),
+    ("settling", "value", 0, 1.96e-6, "worst value 1.96e-06 s at tt 27 C (max 1.95e-06)"),
+])
+def test_a_row_never_met_and_missed_is_listed_and_passes(tmp_path, capsys, built, row, field, i, bad, text):
+    edit(result_path(built, "ihp-sg13g2", row, "extracted"), lambda d: d["points"][i].update({field: bad}))
+    rc, out = run(tmp_path, capsys, "--check-regressions")
+    assert rc == 0, out
+    assert unmet_list(out) == [f"column_slice ihp-sg13g2: row {row} at stage extracted: NOT MET, {text}"]
+
+
+def test_a_pass_fail_row_failing_one_point_is_listed(tmp_path, capsys, built):
+    edit(result_path(built, "sky130A", "pattern_16x10", "schematic"),
+         lambda d: d["points"][2].update({"pass": False}))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 0
+    assert unmet_list(out) == ["line_memory sky130A: row pattern_16x10 at stage schematic: NOT MET, "
+                               "fails at ff -20 C"]
+
+
+def test_a_recorded_row_now_missed_fails(tmp_path, capsys, built):
+    rc, out = run(tmp_path, capsys, "--record")
+    assert rc == 0, out
+    met = yaml.safe_load((tmp_path / "met.yaml").read_text())["met"]
+    assert "sky130A/chain_gain/schematic" in met and len(met) == 2 * 2 * 8   # kits x stages x rows
+    edit(result_path(built, "sky130A", "chain_gain", "schematic"),
+         lambda d: d["points"][1].update({"value": 0.699}))
+    rc, out = run(tmp_path, capsys, "--check-regressions")
+    assert rc == 1
+    assert "regression: sky130A/chain_gain/schematic: recorded as met in spec/met.yaml, missed now" in out
+    rc, out = run(tmp_path, capsys)                       # listed, but gates only with the flag
+    assert rc == 0 and "REGRESSIONS: 1 (gate only with --check-regressions)" in out
+
+
+def test_a_recorded_row_with_no_result_now_fails(tmp_path, capsys, built):
+    (tmp_path / "met.yaml").write_text("met: [sky130A/offset_sigma/extracted]\n")
+    result_path(built, "sky130A", "offset_sigma", "extracted").unlink()
+    rc, out = run(tmp_path, capsys, "--check-regressions",
+                  plan=edit_plan(tmp_path, lambda p: p["column_slice"]["kits"]["sky130A"]["rows"]
+                                 ["offset_sigma"].remove("extracted")))
+    assert rc == 1 and "offset_sigma/extracted: recorded as met in spec/met.yaml, no verdict now" in out
+
+
+def test_record_adds_and_never_removes(tmp_path, capsys):
+    (tmp_path / "met.yaml").write_text("met: [ihp-sg13g2/settling/schematic]\n")
+    build = tmp_path / "build"
+    write_result(build, "sky130A", "chain_gain", "schematic", TREE["rows"]["chain_gain"], "V/V")
+    write_result(build, "sky130A", "bias_current", "schematic", {"value": [6e-6, 3e-6, 3e-6]}, "A")
+    rc, out = run(tmp_path, capsys, "--record", plan=CASES / "plan_one_row.yaml")
+    assert rc == 0, out
+    assert yaml.safe_load((tmp_path / "met.yaml").read_text())["met"] == \
+        ["ihp-sg13g2/settling/schematic", "sky130A/chain_gain/schematic"]   # bias_current missed: not added
+    rc, out = run(tmp_path, capsys, "--record", plan=CASES / "plan_one_row.yaml")
+    assert "nothing new" in out
+    assert len(yaml.safe_load((tmp_path / "met.yaml").read_text())["met"]) == 2
+
+
+@pytest.mark.parametrize("text", ["met: [sky130A/chain_gain]\n", "met: [nokit/chain_gain/schematic]\n",
+                                  "met: [sky130A/storage_droop/schematic]\n", "met: {}\n", "rows: []\n"])
+def test_a_garbled_met_file_fails(tmp_path, capsys, built, text):
+    (tmp_path / "met.yaml").write_text(text)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and out.startswith("FAIL")
+
+
+# --- missing and garbled results fail ----------------------------------------------------------
+
+def test_the_current_plan_with_no_build_fails_and_lists(tmp_path, capsys):
+    rc, out = run(tmp_path, capsys, plan=ROOT / "spec" / "plan.yaml")
+    assert rc == 1
+    lines = unmet_list(out)
+    assert "column_slice sky130A: row chain_gain at stage schematic: planned, no result" in lines
+    assert "column_slice ihp-sg13g2: kit: not built" in lines
+    assert "planned, but the build tree has no sky130A/results/chain_gain-schematic.json" in out
+
+
+def test_one_planned_row_with_its_result_passes(tmp_path, capsys):
+    write_result(tmp_path / "build", "sky130A", "chain_gain", "schematic", TREE["rows"]["chain_gain"], "V/V")
+    rc, out = run(tmp_path, capsys, plan=CASES / "plan_one_row.yaml")
+    assert rc == 0, out
+    assert len(unmet_list(out)) == N_ITEMS - 2           # the kit and the one row are built
+
+
+def test_missing_result_for_a_planned_row_fails(tmp_path, capsys, built):
+    result_path(built, "sky130A", "bias_current", "extracted").unlink()
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+    assert unmet_list(out) == ["column_slice sky130A: row bias_current at stage extracted: planned, no result"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["points"][1].update(value=float("nan")),
+    lambda d: d["points"][1].update(value="0.8"),
+    lambda d: d["points"][1].update(value=None),
+    lambda d: d["points"][1].pop("value"),
+    lambda d: d["points"][1].pop("run"),
+    lambda d: d["points"][1].pop("corner"),
+    lambda d: d.update(points=[]),
+    lambda d: d.update(points=d["points"][:1]),                  # typical corner only
+    lambda d: d["points"][2].update(temp_c=125),
+    lambda d: d.pop("command"),
+    lambda d: d.update(commit=""),
+    lambda d: d.pop("check"),
+    lambda d: d.update(check={"min": 0.6}),                      # judged against an eased limit
+    lambda d: d.update(check={"pass": False}),                   # the bench's own check failed
+    lambda d: d.update(unit="V"),
+    lambda d: d.update(stage="layout"),
+    lambda d: d.update(kit="ihp-sg13g2"),                        # does not match its folder
+])
+def test_a_garbled_result_fails(tmp_path, capsys, built, change):
+    edit(result_path(built, "sky130A", "chain_gain", "schematic"), change)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1, out
+    assert "chain_gain" in out.split("ERRORS:")[1]
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", '{"value": NaN}', "not json"])
+def test_an_unparsable_result_fails(tmp_path, capsys, built, text):
+    result_path(built, "sky130A", "chain_gain", "extracted").write_text(text)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "chain_gain-extracted.json" in out
+    assert unmet_list(out) == ["column_slice sky130A: row chain_gain at stage extracted: planned, result garbled"]
+
+
+def test_a_garbled_stretch_result_fails_although_stretch_gates_nothing(tmp_path, capsys, built):
+    edit(result_path(built, "sky130A", "leakage", "schematic"), lambda d: d["points"][0].update(value="low"))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+
+
+def test_a_planned_stretch_row_not_measured_is_listed_and_passes(tmp_path, capsys, built):
+    result_path(built, "sky130A", "storage_droop", "schematic").unlink()
+    rc, out = run(tmp_path, capsys)
+    assert rc == 0
+    assert unmet_list(out) == ["column_slice sky130A: stretch row storage_droop: planned, not measured "
+                               "at stage schematic (gates nothing)"]
+    assert re.search(r"sky130A\s+storage_droop\s+not measured", out)
+
+
+@pytest.mark.parametrize("kit, name", [
+    ("sky130A", "gain_chain-schematic.json"),         # a row the specification does not hold
+    ("sky130A", "chain_gain-layout.json"),            # a stage that does not exist
+    ("nokit", "chain_gain-schematic.json"),           # a kit the specification does not hold
+    ("sky130A", "chain_gain.json"),                   # no stage in the name
+])
+def test_a_result_outside_the_specification_fails(tmp_path, capsys, built, kit, name):
+    stem = name[:-5]
+    row, _, stage = stem.rpartition("-") if "-" in stem else (stem, "", "")
+    write_json(built / kit / "results" / name,
+               {"kit": kit, "row": row, "stage": stage, "unit": "V/V", "command": "c", "commit": "c",
+                "points": [dict(p, value=0.8, run="r") for p in TREE["points"]], "check": {}})
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and name in out.split("ERRORS:")[1]
+
+
+# --- sign-off, layout, faults, views and CI time -----------------------------------------------
+
+def test_a_built_signoff_check_that_did_not_pass_fails(tmp_path, capsys, built):
+    write_json(signoff_path(built, "sky130A", "pixel", "lvs"), {"pass": False, "summary": "2 nets differ"})
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+    assert unmet_list(out) == ["column_slice sky130A: sign-off lvs of pixel: did not pass (2 nets differ)"]
+
+
+@pytest.mark.parametrize("data", [None, {"pass": "yes", "summary": "ok"}, {"summary": "ok"},
+                                  {"pass": True}, {"pass": 1, "summary": "ok"}])
+def test_a_missing_or_garbled_signoff_fails(tmp_path, capsys, built, data):
+    path = signoff_path(built, "ihp-sg13g2", "pixel-column-slice", "shield")
+    if data is None:
+        path.unlink()
+    else:
+        write_json(path, data)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "sign-off shield of pixel-column-slice" in out
+
+
+def test_a_missing_layout_fails(tmp_path, capsys, built):
+    (built / "sky130A" / "layout" / "pixel.gds").unlink()
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "layout of pixel: planned, no layout file" in out
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.update(caught=False), lambda d: d.update(caught="yes"), lambda d: d.pop("detail"),
+    lambda d: d.update(check="drc"), lambda d: d.update(fault="no_such_fault"), lambda d: d.update(kit="nokit"),
+])
+def test_a_fault_not_caught_or_garbled_fails(tmp_path, capsys, built, change):
+    edit(built / "faults" / "sky130A-row_select_shorted_to_column.json", change)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+
+
+def test_a_missing_or_duplicated_fault_fails(tmp_path, capsys, built):
+    path = built / "faults" / "sky130A-spacing_cut.json"
+    copy = built / "faults" / "copy.json"
+    copy.write_text(path.read_text())
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "second result" in out
+    copy.unlink()
+    path.unlink()
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "fault spacing_cut: planned, no result" in out
+
+
+def test_a_fault_that_could_not_run_fails_and_the_others_are_still_read(tmp_path, capsys, built):
+    write_json(built / "faults" / "sky130A-spacing_cut.json",
+               {"kit": "?", "fault": "spacing_cut", "check": "?", "caught": False, "detail": "could not run"})
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+    assert unmet_list(out) == ["column_slice sky130A: fault spacing_cut: planned, no result"]
+
+
+def test_either_check_of_an_or_fault_and_the_shield_name_are_accepted(tmp_path, capsys, built):
+    edit(built / "faults" / "sky130A-key_device_missized.json", lambda d: d.update(check="lvs"))
+    edit(built / "faults" / "sky130A-light_shield_removed.json", lambda d: d.update(check="shield"))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 0, out
+
+
+def test_a_view_that_did_not_pass_fails(tmp_path, capsys, built):
+    write_json(view_path(built, "sky130A", "datasheet"), {"pass": False, "summary": "no figures"})
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "view datasheet: did not pass" in out
+
+
+@pytest.mark.parametrize("minutes, ok", [(60, True), (59.9, True), (60.01, False), ("20", False),
+                                         (float("nan"), False)])
+def test_ci_minutes_each_side(tmp_path, capsys, built, minutes, ok):
+    (built / "ci-minutes.json").write_text(json.dumps({"minutes": minutes}))
+    rc, out = run(tmp_path, capsys)
+    assert (rc == 0) is ok, out
+
+
+# --- the table itself --------------------------------------------------------------------------
+
+def test_an_eased_table_fails_before_anything_else(tmp_path, capsys, built):
+    eased = tmp_path / "table.yaml"
+    eased.write_text((ROOT / "spec" / "table.yaml").read_text().replace("max: 5.0e-6", "max: 5.1e-6"))
+    rc, out = run(tmp_path, capsys, "--table", str(eased))
+    assert rc == 1 and "bias_current.max" in out
+
+
+def test_the_cli_runs_as_a_module(tmp_path, built):
+    cmd = [sys.executable, "-m", "spec.unmet", "--build", str(built), "--plan", str(ALL_PLAN),
+           "--met", str(tmp_path / "met.yaml"), "--check-regressions"]
+    done = subprocess.run(cmd, cwd=ROOT, text=True, capture_output=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "UNMET: 0 items" in done.stdout
+    (built / "sky130A" / "results" / "chain_gain-schematic.json").unlink()
+    done = subprocess.run(cmd, cwd=ROOT, text=True, capture_output=True, timeout=60)
+    assert done.returncode == 1 and "UNMET: 1 items" in done.stdout

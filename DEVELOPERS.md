@@ -1,0 +1,34 @@
+# Working on Rastel
+
+Rastel builds one image-sensor pixel column slice and carries it from templates to extracted
+sign-off on the open kits sky130A and ihp-sg13g2, in Python that drives the field's tools. The
+specification (rows, limits, faults, sign-off, views) is the read-only file
+../shared/specification/column-slice.yaml (and line-memory.yaml for the next release);
+spec/table.yaml is the project's copy, held equal to it by a test. A limit never changes.
+
+## Where things are (a folder per stage of the flow)
+| folder | stage |
+|---|---|
+| kits/ | one YAML file per kit (devices, supply, model library and corners, size set, layout layers) and its loader |
+| cells/ | Jinja2 SPICE templates of the four cells, shared by the kits, and the renderer |
+| benches/ | ngspice benches (Jinja2 control decks), the batch runner, hand checks |
+| layout/ | Python that writes Magic Tcl for each laid-out cell; `make layout` builds the GDS |
+| signoff/ | DRC, LVS (with the port-order check), light-shield coverage, RC extraction |
+| spec/ | the specification table, the plan of what is built, the verdict engine, the unmet list, spec/met.yaml |
+| flow/ | the tool runner (fails on a missing tool, a non-zero exit or a time-out) and provenance |
+| views/ | handover views (none built yet) |
+| tests/ | pytest; tests/cases/ self-written inputs and fault patches, tests/fixtures/ files taken from elsewhere |
+
+## Rules the code keeps
+- A check that can't run fails: a missing tool, file or report section, an unparsed line, a crash or a
+  time-out is never a pass, a zero or a silent skip.
+- Each gate has a case just past its limit on each side and a case with its input removed or garbled.
+- Faults are patches under tests/cases/faults/, listed in faults.yaml, applied to a copy by
+  tests/test_faults.py; the product holds no fault switch. CI runs the whole list every time.
+- One run folder per tool run, one thread per ngspice run, fixed seeds.
+- No ideal element in a cell; ideal sources live in benches only.
+- Reference documents are cited by title and section (see ../shared/references/INDEX.md).
+
+## Traps found on this machine
+../shared/notes/flow-on-this-machine.md (read-only) lists the tool traps found before this repo
+existed; docs/flow-notes.md adds the ones found while building it.
