@@ -72,15 +72,20 @@ signoff: drc lvs shield
 $(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-lvs.ok \
                   $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
                   $(wildcard spec/*.py spec/*.yaml)
-	$(PY) -m spec.unmet --build $(BUILD) --no-faults --record --check-regressions | tee $@.part
+	$(PY) -m spec.unmet --build $(BUILD) --main-job --record --check-regressions | tee $@.part
 	mv $@.part $@
 
 unmet: $(B)/verdict.txt
-	$(PY) -m spec.unmet --build $(BUILD) --no-faults
+	$(PY) -m spec.unmet --build $(BUILD) --main-job
 
-test: all
-	$(PY) -m pytest tests -q -p no:cacheprovider
-	$(PY) -m spec.unmet --build $(BUILD) --check-regressions
+# CI time is counted from .ci/run's start (RASTEL_CI_START), else from this target's start.
+test:
+	start=$${RASTEL_CI_START:-$$(date +%s)}; \
+	$(MAKE) all; \
+	tests=0; $(PY) -m pytest tests -q -p no:cacheprovider || tests=$$?; \
+	$(PY) -m flow.ci_minutes --start $$start --out $(BUILD)/ci-minutes.json; \
+	$(PY) -m spec.unmet --build $(BUILD) --check-regressions; \
+	if [ $$tests -ne 0 ]; then echo "make test: pytest failed (exit $$tests)"; exit $$tests; fi
 
 clean:
 	rm -rf $(BUILD)

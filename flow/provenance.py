@@ -19,4 +19,8 @@ def commit():
 
 
 def command():
-    return " ".join([Path(sys.executable).name] + sys.argv)
+    """The command line as it was typed: `python3 -m pkg.mod args` for a module run."""
+    main = sys.modules.get("__main__")
+    spec = getattr(main, "__spec__", None)
+    head = ["-m", spec.name] if spec and spec.name else sys.argv[:1]
+    return " ".join([Path(sys.executable).name] + head + sys.argv[1:])

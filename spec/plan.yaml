@@ -27,9 +27,13 @@ column_slice:
         - light_shield_removed
         - device_w_or_l_just_past_tolerance
         - two_ports_swapped_in_subckt_line
+        - key_device_missized
+        - net_shorted_in_layout
+        - net_opened_in_layout
+        - spacing_cut
       views: []
     # ihp-sg13g2: nothing built yet
-  ci_minutes: false
+  ci_minutes: true          # measured by `make test` from .ci/run's start
 
 line_memory:
   kits: {}          # nothing built yet

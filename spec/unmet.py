@@ -172,6 +172,8 @@ class Report:
 
 
 def judge(build, table, plan, met, require_faults=True):
+    """require_faults=False (`make`'s main job): planned faults and CI time without a result are
+    listed as not run in this job, not errors; `make test` runs and measures them."""
     """Read the build tree and return a Report."""
     build = Path(build)
     rep = Report()
@@ -208,7 +210,7 @@ def judge(build, table, plan, met, require_faults=True):
         elif item.kind == "fault":
             _fault(rep, item, on_plan, faults.get((item.kit, item.name)), require_faults)
         elif item.kind == "ci":
-            _ci(rep, item, on_plan, build, spec)
+            _ci(rep, item, on_plan, build, spec, require_faults)
     for entry in met:
         kit, row, stage = entry.split("/")
         v = verdicts.get((kit, row, stage))
@@ -360,13 +362,16 @@ def _fault(rep, item, on_plan, data, require=True):
         rep.unmet.append(f"{item}: not caught by {data['check']}")
 
 
-def _ci(rep, item, on_plan, build, spec):
+def _ci(rep, item, on_plan, build, spec, require=True):
     if not on_plan:
         rep.unmet.append(f"{item}: not built")
         return
     limit = spec["signoff"]["ci_minutes_max"]
+    path = Path(build) / CI_MINUTES
+    if not require and not path.exists():
+        rep.unmet.append(f"{item}: planned; not measured in this job (`make test` measures it)")
+        return
     try:
-        path = Path(build) / CI_MINUTES
         data = read_json(path)
         minutes = number(data.get("minutes"), f"{path} minutes")
     except (SpecError, VerdictError) as err:
@@ -430,9 +435,9 @@ def main(argv=None):
     ap.add_argument("--record", action="store_true", help="add the planned rows met now to spec/met.yaml")
     ap.add_argument("--check-regressions", action="store_true",
                     help="fail when a row recorded in spec/met.yaml is missed now")
-    ap.add_argument("--no-faults", action="store_true",
-                    help="planned faults without a result are listed, not errors (`make` runs "
-                         "no faults; `make test` does, and checks them without this flag)")
+    ap.add_argument("--main-job", action="store_true",
+                    help="planned faults and CI time without a result are listed, not errors "
+                         "(`make` runs no faults; `make test` does, and checks them without this flag)")
     ap.add_argument("--table", default=str(TABLE), help=argparse.SUPPRESS)
     ap.add_argument("--plan", default=str(PLAN), help=argparse.SUPPRESS)
     ap.add_argument("--met", default=str(MET), help=argparse.SUPPRESS)
@@ -446,7 +451,7 @@ def main(argv=None):
         return 1
     print(f"specification: {args.table} (agrees with {shared_dir()})")
     print(f"plan: {args.plan}    build: {args.build}\n")
-    rep = judge(args.build, table, plan, met, require_faults=not args.no_faults)
+    rep = judge(args.build, table, plan, met, require_faults=not args.main_job)
     if args.check_regressions:
         rep.errors += [f"regression: {r}" for r in rep.regressions]
     print(render(rep, args.check_regressions))

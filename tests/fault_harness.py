@@ -3,6 +3,7 @@ check there with the project's own Makefile. The product holds no fault switch; 
 the only difference between the copy and the repository.
 """
 import json
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -58,7 +59,6 @@ def _make(copy, kit, target, jobs):
 
 
 def _env():
-    import os
     return dict(os.environ)
 
 
@@ -71,6 +71,9 @@ def run_signoff(copy, kit, check, jobs=1):
         raise HarnessError(f"{check} wrote no report in the copy (make exit {proc.returncode}):\n"
                            + proc.stdout[-2000:] + proc.stderr[-2000:])
     data = json.loads(path.read_text())
+    if "error" in data:
+        # The check stopped before a verdict: a crash is never a catch.
+        raise HarnessError(f"{check} could not run in the copy: {data.get('summary', '')}")
     passed = data.get("pass")
     if not isinstance(passed, bool):
         raise HarnessError(f"{check} report has no boolean 'pass'")

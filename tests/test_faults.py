@@ -2,12 +2,15 @@
 must be caught by its own check; an 'alone' fault must leave every other check passing.
 Outcomes go to build/faults/ for the verdict printout.
 """
+import os
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from conftest import ROOT
-from fault_harness import FAULTS_DIR, HarnessError, apply_patch, copy_repo, load_faults, plant, record
+from fault_harness import (FAULTS_DIR, HarnessError, apply_patch, copy_repo, load_faults, plant,
+                           record, run_signoff)
 from flow.tools import workers
 
 FAULTS = load_faults()
@@ -18,14 +21,14 @@ def outcomes(tmp_path_factory):
     work = tmp_path_factory.mktemp("faults")
     runs = max(1, workers() // 2)
     with ThreadPoolExecutor(max_workers=runs) as pool:
-        futures = {e["fault"]: pool.submit(plant, e, work) for e in FAULTS}
+        futures = {e["fault"]: (e, pool.submit(plant, e, work)) for e in FAULTS}
     results = {}
-    for name, future in futures.items():
+    for name, (entry, future) in futures.items():
         try:
             results[name] = future.result()
         except HarnessError as err:
             results[name] = err
-            record({"kit": "?", "fault": name, "check": "?", "caught": False,
+            record({"kit": entry["kit"], "fault": name, "check": entry["check"], "caught": False,
                     "detail": f"could not run: {err}"})
             continue
         record(results[name])
@@ -61,3 +64,23 @@ def test_patch_that_does_not_apply_is_an_error(tmp_path):
     apply_patch(copy, bad.name)
     with pytest.raises(HarnessError, match="does not apply"):
         apply_patch(copy, bad.name)  # the second time the context no longer matches
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs", "shield"])
+def test_a_check_that_cannot_run_is_never_a_catch(tmp_path, check):
+    copy = copy_repo(tmp_path)
+    apply_patch(copy, str(ROOT / "tests" / "cases" / "fault_harness" / "generator_stops.patch"))
+    with pytest.raises(HarnessError, match="wrote no report|could not run"):
+        run_signoff(copy, "sky130A", check)
+
+
+def test_a_report_that_says_could_not_run_is_never_a_catch(tmp_path):
+    copy = copy_repo(tmp_path)
+    (copy / "build" / "sky130A" / "layout").mkdir(parents=True)
+    (copy / "build" / ".deps-installed").touch()
+    gds = copy / "build" / "sky130A" / "layout" / "pixel.gds"
+    gds.write_bytes(b"garbled, not GDS")
+    later = time.time() + 3600          # newer than every source: make keeps the garbled file
+    os.utime(gds, (later, later))
+    with pytest.raises(HarnessError, match="could not run"):
+        run_signoff(copy, "sky130A", "shield")

@@ -421,3 +421,19 @@ def test_the_cli_runs_as_a_module(tmp_path, built):
     (built / "sky130A" / "results" / "chain_gain-schematic.json").unlink()
     done = subprocess.run(cmd, cwd=ROOT, text=True, capture_output=True, timeout=60)
     assert done.returncode == 1 and "UNMET: 1 items" in done.stdout
+
+
+def test_main_job_lists_a_planned_fault_without_result_and_passes(tmp_path, capsys, built):
+    (built / "faults" / "sky130A-spacing_cut.json").unlink()
+    rc, out = run(tmp_path, capsys, "--main-job")
+    assert rc == 0
+    assert unmet_list(out) == ["column_slice sky130A: fault spacing_cut: planned; not run in this "
+                               "job (`make test` runs the faults)"]
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "fault spacing_cut: planned, no result" in out
+
+
+def test_main_job_still_fails_a_fault_not_caught(tmp_path, capsys, built):
+    edit(built / "faults" / "sky130A-spacing_cut.json", lambda d: d.update(caught=False))
+    rc, out = run(tmp_path, capsys, "--main-job")
+    assert rc == 1 and "not caught" in out

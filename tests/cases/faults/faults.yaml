@@ -17,3 +17,35 @@
   patch: two_ports_swapped_in_subckt_line.patch
   check: lvs
   alone: true
+- fault: sample_switch_opened_in_layout
+  kit: sky130A
+  patch: sample_switch_opened_in_layout.patch
+  check: lvs
+- fault: row_select_shorted_to_column
+  kit: sky130A
+  patch: row_select_shorted_to_column.patch
+  check: lvs
+- fault: photodiode_to_reset_spacing_cut
+  kit: sky130A
+  patch: photodiode_to_reset_spacing_cut.patch
+  check: drc
+- fault: light_shield_removed
+  kit: sky130A
+  patch: light_shield_removed.patch
+  check: shield
+- fault: key_device_missized
+  kit: sky130A
+  patch: key_device_missized.patch
+  check: lvs
+- fault: net_shorted_in_layout
+  kit: sky130A
+  patch: net_shorted_in_layout.patch
+  check: lvs
+- fault: net_opened_in_layout
+  kit: sky130A
+  patch: net_opened_in_layout.patch
+  check: lvs
+- fault: spacing_cut
+  kit: sky130A
+  patch: spacing_cut.patch
+  check: drc

@@ -1,0 +1,175 @@
+"""DRC gate: run the kit's DRC deck on one cell and write build/<kit>/signoff/<cell>-drc.json.
+
+`python3 -m signoff.drc <kit> <cell> --layout build/<kit>/layout --out build/<kit>/signoff`
+
+sky130A: Magic's drc(full) style on a flattened copy of the cell (a flat copy counts each error
+once; on the hierarchy Magic lists a subcell's errors in the parent too). The Tcl writes a report
+between begin/end markers; Python reads only that report. Magic's "Total DRC errors found" line
+is not read: it printed 0 beside 5 error tiles on this machine.
+Exit 0: no error tile. Exit 1: errors found. Exit 2: the check could not run or its report was
+missing, cut or had a line that could not be parsed.
+"""
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from flow.provenance import command, commit
+from flow.tools import ToolError
+from kits.load import KitError, load_kit
+from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
+                               stage, tcl_guard)
+
+# The DRC deck of each kit. A second kit adds an entry (ihp-sg13g2: the kit's KLayout deck,
+# which needs its own runner beside run_magic_drc).
+DECKS = {
+    "sky130A": {"tool": "magic", "style": "drc(full)"},
+}
+
+BEGIN = "rastel-drc-report begin"
+END = "rastel-drc-report end"
+REPORT_LINE = {
+    "cell": re.compile(r"^cell (\S+)$"),
+    "deck": re.compile(r"^deck (\S+)$"),
+    "tiles": re.compile(r"^tiles (\d+)$"),
+    "rule": re.compile(r"^rule (\d+) (\S.*)$"),
+}
+
+MAGIC_DRC_TCL = """\
+# DRC of {cell} with Magic style {style}; written by signoff/drc.py.
+# Counts error tiles on a flattened copy and lists the boxes of each rule.
+load {cell}
+flatten {cell}_drcflat
+load {cell}_drcflat
+select top cell
+if {{[lsearch -exact [drc listall style] {{{style}}}] < 0}} {{
+    error "DRC style {style} is not in this tech file"
+}}
+drc style {{{style}}}
+drc check
+drc catchup
+set tiles [drc list count total]
+set why [drc listall why]
+set f [open {report} w]
+puts $f "{begin}"
+puts $f "cell {cell}"
+puts $f "deck {style}"
+puts $f "tiles $tiles"
+foreach {{rule boxes}} $why {{
+    puts $f "rule [llength $boxes] $rule"
+}}
+puts $f "{end}"
+close $f
+"""
+
+
+def deck_for(kit_name):
+    if kit_name not in DECKS:
+        raise SignoffError(f"no DRC deck for kit '{kit_name}' (known: {', '.join(DECKS)})")
+    return DECKS[kit_name]
+
+
+def parse_report(path, cell, deck):
+    """(tiles, {rule: boxes}) from a report; raise SignoffError on a missing/cut/garbled one."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffError(f"DRC report missing: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != BEGIN:
+        raise SignoffError(f"{path}: does not start with '{BEGIN}'")
+    if lines[-1] != END:
+        raise SignoffError(f"{path}: cut, no '{END}' line")
+    seen, rules = {}, {}
+    for number, line in enumerate(lines[1:-1], start=2):
+        for key, pattern in REPORT_LINE.items():
+            match = pattern.match(line)
+            if match:
+                break
+        else:
+            raise SignoffError(f"{path}:{number}: cannot parse '{line}'")
+        if key == "rule":
+            rule = match.group(2)
+            rules[rule] = rules.get(rule, 0) + int(match.group(1))
+            continue
+        if key in seen:
+            raise SignoffError(f"{path}:{number}: second '{key}' line")
+        seen[key] = match.group(1)
+    for key in ("cell", "deck", "tiles"):
+        if key not in seen:
+            raise SignoffError(f"{path}: no '{key}' line")
+    if seen["cell"] != cell:
+        raise SignoffError(f"{path}: report is for cell '{seen['cell']}', not '{cell}'")
+    if seen["deck"] != deck:
+        raise SignoffError(f"{path}: report is for deck '{seen['deck']}', not '{deck}'")
+    tiles = int(seen["tiles"])
+    if (tiles == 0) != (not rules) or any(n <= 0 for n in rules.values()):
+        raise SignoffError(f"{path}: {tiles} error tiles but rule boxes {rules}: inconsistent")
+    return tiles, rules
+
+
+def verdict(tiles, rules):
+    """Pass only on zero error tiles."""
+    if tiles == 0:
+        return True, "DRC clean: 0 error tiles"
+    worst = ", ".join(f"{rule}: {n}" for rule, n in sorted(rules.items(), key=lambda r: -r[1]))
+    return False, f"DRC FAIL: {tiles} error tiles; boxes by rule: {worst}"
+
+
+def run_magic_drc(kit, cell, layout_dir, run_dir, style):
+    """Run Magic DRC on a staged copy; return (tool, report path)."""
+    stage(layout_dir, cell, run_dir, tech=kit["pdk_dir"])
+    tool = magic_version(run_dir)
+    report = f"{cell}-drc-report.txt"
+    script = run_dir / f"{cell}-drc.tcl"
+    script.write_text(tcl_guard(MAGIC_DRC_TCL.format(cell=cell, style=style, report=report,
+                                                     begin=BEGIN, end=END)))
+    run_magic(kit, script, run_dir, run_dir / f"{cell}-drc.log")
+    return tool, run_dir / report
+
+
+def check(kit_name, cell, layout_dir, out_dir, run_dir=None):
+    """Run the gate; return the result dict (also written as <out>/<cell>-drc.json)."""
+    out_dir = Path(out_dir)
+    result = {"kit": kit_name, "cell": cell, "check": "drc", "tool": None, "deck": None,
+              "errors": None, "rules": {}, "pass": False, "summary": "",
+              "command": command(), "commit": commit()}
+    try:
+        check_cell_name(cell)
+        kit = load_kit(kit_name)
+        deck = deck_for(kit_name)
+        result["deck"] = deck["style"]
+        run_dir = Path(run_dir) if run_dir else out_dir.parent / "runs" / f"{cell}-drc"
+        result["run_dir"] = str(run_dir)
+        tool, report = run_magic_drc(kit, cell, Path(layout_dir), run_dir, deck["style"])
+        result["tool"] = tool
+        tiles, rules = parse_report(report, cell, deck["style"])
+        result["errors"], result["rules"] = tiles, rules
+        result["pass"], result["summary"] = verdict(tiles, rules)
+    except (KitError, ToolError, SignoffError, OSError) as err:
+        result["summary"] = f"DRC could not run: {err}"
+        result["error"] = str(err)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / f"{cell}-drc.json").write_text(json.dumps(result, indent=2) + "\n")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m signoff.drc",
+                                     description=__doc__.split("\n")[0])
+    parser.add_argument("kit")
+    parser.add_argument("cell")
+    parser.add_argument("--layout", required=True,
+                        help="folder holding <cell>.mag and its subcells")
+    parser.add_argument("--out", required=True, help="folder for <cell>-drc.json")
+    parser.add_argument("--run-dir", help="run folder (default: <out>/../runs/<cell>-drc)")
+    args = parser.parse_args(argv)
+    result = check(args.kit, args.cell, args.layout, args.out, args.run_dir)
+    print(f"{args.kit} {args.cell}: {result['summary']}")
+    if "error" in result:
+        return 2
+    return 0 if result["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

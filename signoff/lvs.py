@@ -1,0 +1,228 @@
+"""LVS gate: extract a cell with Magic, compare it with the rendered netlist in netgen.
+
+`python3 -m signoff.lvs <kit> <cell> --layout build/<kit>/layout
+     --reference build/<kit>/netlists/<cell>.spice --out build/<kit>/signoff`
+
+Writes build/<kit>/signoff/<cell>-lvs.json. Passes only when netgen's final line says the
+circuits match AND its JSON holds no bad net, bad element, property error, unequal count or
+unpaired pin AND the extracted .subckt port order equals the reference's (netgen pairs top-level
+pins by name, so a swap on the reference's .subckt line would otherwise pass).
+sky130A trap: Magic 8.3.629 writes diode area and perim with the unit factor applied twice
+(2x2 um: area=4e12 perim=8e6). The extracted netlist is fixed (area x 1e-12, perim x 1e-6);
+the reference stays as the benches simulate it (um^2 and um, `.option scale=1.0u`).
+Exit 0: pass. Exit 1: LVS mismatch. Exit 2: the check could not run or a file was missing,
+cut or garbled.
+"""
+import argparse
+import json
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from flow.provenance import command, commit
+from flow.tools import ToolError, run
+from kits.load import KitError, load_kit, pdk_root
+from signoff import netgen_json
+from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
+                               stage, tcl_guard)
+from signoff.spice_read import logical_lines, ports_of
+
+# LVS deck of each kit: the netgen setup (under $PDK_ROOT/<pdk_dir>) and the unit fix applied
+# to the extracted netlist (None when the extraction writes the reference's units).
+DECKS = {
+    "sky130A": {
+        "setup": "libs.tech/netgen/sky130A_setup.tcl",
+        "diode_units": {"models": r"sky130_fd_pr__diode_(pw2nd|pd2nw)_(05v5|11v0)(_lvt|_nvt|_hvt)?",
+                        "factor": {"area": 1e-12, "perim": 1e-6}},
+    },
+}
+# After the fix a diode's area (um^2) and perimeter (um) must lie in these ranges; outside them
+# Magic's units have changed and the fix must be re-checked, so the run stops.
+PLAUSIBLE = {"area": (1e-3, 1e6), "perim": (1e-2, 1e4)}
+NETGEN_TIMEOUT_S = 300
+
+MAGIC_LVS_TCL = """\
+# Extraction of {cell} for LVS; written by signoff/lvs.py.
+load {cell}
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o {netlist}
+"""
+
+
+def deck_for(kit_name, kit):
+    if kit_name not in DECKS:
+        raise SignoffError(f"no LVS deck for kit '{kit_name}' (known: {', '.join(DECKS)})")
+    deck = dict(DECKS[kit_name])
+    setup = Path(pdk_root()) / kit["pdk_dir"] / deck["setup"]
+    if not setup.is_file():
+        raise SignoffError(f"netgen setup file not found: {setup}")
+    deck["setup"] = setup
+    return deck
+
+
+def _number(text, where):
+    try:
+        return float(text)
+    except ValueError as err:
+        raise SignoffError(f"{where}: '{text}' is not a number") from err
+
+
+def fix_diode_units(text, rule, where="extracted netlist"):
+    """Scale area= and perim= of each diode line by rule's factors; return (text, lines fixed)."""
+    if rule is None:
+        return text, 0
+    out, fixed = [], 0
+    for number, line in logical_lines(text):
+        words = line.split()
+        models = [w for w in words[1:] if "=" not in w]
+        if words[0][0].lower() not in "xd" or not models \
+                or not re.fullmatch(rule["models"], models[-1]):
+            out.append(line)
+            continue
+        seen = set()
+        for i, word in enumerate(words):
+            key, _, value = word.partition("=")
+            if key.lower() in rule["factor"]:
+                new = _number(value, f"{where}:{number}") * rule["factor"][key.lower()]
+                low, high = PLAUSIBLE[key.lower()]
+                if not low <= new <= high:
+                    raise SignoffError(
+                        f"{where}:{number}: diode {key}={value} scales to {new:g}, outside "
+                        f"{low:g}..{high:g}: the extraction's units are not the known trap")
+                words[i] = f"{key}={new:.6g}"
+                seen.add(key.lower())
+        if seen != set(rule["factor"]):
+            raise SignoffError(f"{where}:{number}: diode line without "
+                               f"{' and '.join(sorted(rule['factor']))}: '{line}'")
+        out.append(" ".join(words))
+        fixed += 1
+    head = "* Magic extraction with diode area/perim scaled by signoff/lvs.py (sky130A unit trap)\n"
+    return head + "\n".join(out) + "\n", fixed
+
+
+def extract(kit, cell, layout_dir, run_dir):
+    """Stage the layout, extract it with Magic; return (tool, raw netlist path)."""
+    stage(layout_dir, cell, run_dir, tech=kit["pdk_dir"])
+    tool = magic_version(run_dir)
+    netlist = f"{cell}-lvs.spice"
+    script = run_dir / f"{cell}-extract.tcl"
+    script.write_text(tcl_guard(MAGIC_LVS_TCL.format(cell=cell, netlist=netlist)))
+    run_magic(kit, script, run_dir, run_dir / f"{cell}-extract.log")
+    path = run_dir / netlist
+    if not path.is_file():
+        raise SignoffError(f"Magic wrote no netlist: {path}")
+    return tool, path
+
+
+def run_netgen(layout_net, reference, cell, setup, run_dir):
+    """Run netgen; return (version text, text report path, JSON path)."""
+    report = run_dir / f"{cell}-netgen.txt"
+    log = run_dir / f"{cell}-netgen.log"
+    cmd = ["netgen", "-batch", "lvs", f"{layout_net.name} {cell}", f"{reference.name} {cell}",
+           str(setup), report.name, "-json"]
+    text = run(cmd, cwd=run_dir, log=log, timeout=NETGEN_TIMEOUT_S)
+    if f"Reading setup file {setup}" not in text:
+        raise SignoffError(f"netgen did not read the setup file {setup} (log: {log})")
+    version = re.search(r"^Netgen (\S+) compiled", text, re.MULTILINE)
+    if not version:
+        raise SignoffError(f"netgen printed no version line (log: {log})")
+    return f"netgen {version.group(1)}", report, report.with_suffix(".json")
+
+
+def port_order(layout, reference):
+    """The extracted .subckt port order against the reference's (SPICE names: any case)."""
+    same = [p.lower() for p in layout] == [p.lower() for p in reference]
+    return {"layout": list(layout), "reference": list(reference), "pass": same}
+
+
+def compare(kit_name, cell, layout_dir, reference, run_dir):
+    """Run extraction and netgen; return the result fields (raises on a check that can't run)."""
+    kit = load_kit(kit_name)
+    deck = deck_for(kit_name, kit)
+    reference = Path(reference)
+    ref_ports = ports_of(reference, cell)
+    magic_tool, raw = extract(kit, cell, layout_dir, run_dir)
+    lay_ports = ports_of(raw, cell)
+    fixed_text, fixed = fix_diode_units(raw.read_text(), deck["diode_units"], str(raw))
+    layout_net = run_dir / f"{cell}-lvs-units.spice"
+    layout_net.write_text(fixed_text)
+    ports_of(layout_net, cell)
+    ref_copy = run_dir / f"{cell}-reference.spice"
+    shutil.copyfile(reference, ref_copy)
+    netgen_tool, report, json_path = run_netgen(layout_net, ref_copy, cell, deck["setup"], run_dir)
+    found = netgen_json.judge(netgen_json.load_entries(json_path), cell)
+    match, final = netgen_json.final_match(report)
+    return dict(found, **{
+        "tool": f"{magic_tool}, {netgen_tool}", "setup": str(deck["setup"]),
+        "match": match, "netgen_final": final,
+        "port_order": port_order(lay_ports, ref_ports),
+        "diode_unit_fix": {"side": "extracted", "lines": fixed},
+        "extracted": str(layout_net), "netgen_report": str(report),
+    })
+
+
+def verdict(result):
+    problems = []
+    if not result["match"]:
+        problems.append(f"netgen: {result['netgen_final']}")
+    for key, label in (("net_errors", "bad net group"), ("device_errors", "device error"),
+                       ("property_errors", "property error"), ("pin_errors", "pin error")):
+        if result[key]:
+            problems.append(f"{len(result[key])} {label}(s)")
+    for err in result["property_errors"]:
+        problems.append(f"{err['layout']['instance']} {err['layout']['values']} vs "
+                        f"{err['reference']['instance']} {err['reference']['values']}")
+    if not result["port_order"]["pass"]:
+        problems.append(f"port order: layout {' '.join(result['port_order']['layout'])} vs "
+                        f"reference {' '.join(result['port_order']['reference'])}")
+    if problems:
+        return False, "LVS FAIL: " + "; ".join(problems)
+    return True, (f"LVS pass: {result['netgen_final']} no property, pin, net or device error; "
+                  "port order equal")
+
+
+def check(kit_name, cell, layout_dir, reference, out_dir, run_dir=None):
+    """Run the gate; return the result dict (also written as <out>/<cell>-lvs.json)."""
+    out_dir = Path(out_dir)
+    result = {"kit": kit_name, "cell": cell, "check": "lvs", "pass": False, "match": False,
+              "property_errors": [], "pin_errors": [], "net_errors": [], "device_errors": [],
+              "port_order": {"layout": [], "reference": [], "pass": False}, "summary": "",
+              "command": command(), "commit": commit()}
+    try:
+        check_cell_name(cell)
+        run_dir = Path(run_dir) if run_dir else out_dir.parent / "runs" / f"{cell}-lvs"
+        result["run_dir"] = str(run_dir)
+        result.update(compare(kit_name, cell, layout_dir, reference, run_dir))
+        result["pass"], result["summary"] = verdict(result)
+    except (KitError, ToolError, SignoffError, OSError) as err:
+        result["pass"] = False
+        result["summary"] = f"LVS could not run: {err}"
+        result["error"] = str(err)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / f"{cell}-lvs.json").write_text(json.dumps(result, indent=2) + "\n")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m signoff.lvs",
+                                     description=__doc__.split("\n")[0])
+    parser.add_argument("kit")
+    parser.add_argument("cell")
+    parser.add_argument("--layout", required=True,
+                        help="folder holding <cell>.mag and its subcells")
+    parser.add_argument("--reference", required=True, help="reference netlist with .subckt <cell>")
+    parser.add_argument("--out", required=True, help="folder for <cell>-lvs.json")
+    parser.add_argument("--run-dir", help="run folder (default: <out>/../runs/<cell>-lvs)")
+    args = parser.parse_args(argv)
+    result = check(args.kit, args.cell, args.layout, args.reference, args.out, args.run_dir)
+    print(f"{args.kit} {args.cell}: {result['summary']}")
+    if "error" in result:
+        return 2
+    return 0 if result["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+# Binding rows once met (kit/row/stage), added by `python3 -m spec.unmet --record`.
+# Never removed: `--check-regressions` fails when one of them is missed.
+met:
+- sky130A/bias_current/extracted
+- sky130A/bias_current/schematic
+- sky130A/chain_gain/extracted
+- sky130A/chain_gain/schematic

@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 0 0 200 200
+rect 228 0 428 200
+rect 468 0 668 200
+rect 696 0 896 200
+<< end >>

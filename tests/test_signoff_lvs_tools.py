@@ -1,0 +1,173 @@
+"""LVS gate with the real Magic 8.3 and netgen on the test cell lvs2t (sky130A).
+
+The layout is drawn once per module by tests/cases/signoff_lvs/lvs2t.tcl (two 3.3 V NMOS and a
+pw2nd diode from the kit's generators, straps and port labels); each reference below is
+tests/cases/signoff_lvs/lvs2t.spice with one stated change. One gate run takes about a second.
+"""
+import json
+import os
+import shutil
+
+import pytest
+
+from conftest import CASES
+from flow.tools import run
+from kits.load import load_kit
+from signoff import lvs
+from signoff.magic_run import magicrc
+
+CASE = CASES / "signoff_lvs"
+REF = (CASE / "lvs2t.spice").read_text()
+M2 = "XM2 m g2 y vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1"
+D1 = "XD1 vss a sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8"
+PORTS = ".subckt lvs2t a g1 g2 y vss"
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lvs2t-layout")
+    shutil.copy(CASE / "lvs2t.tcl", folder)
+    rc = magicrc(load_kit("sky130A"))
+    run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "lvs2t.tcl"], cwd=folder,
+        log=folder / "build.log")
+    assert (folder / "lvs2t.mag").is_file()
+    return folder
+
+
+def changed(old, new):
+    assert old in REF, old
+    return REF.replace(old, new)
+
+
+def run_lvs(tmp_path, layout, reference_text=REF, env_path=None):
+    ref = tmp_path / "ref.spice"
+    if reference_text is not None:
+        ref.write_text(reference_text)
+    out = tmp_path / "signoff"
+    code = lvs.main(["sky130A", "lvs2t", "--layout", str(layout), "--reference", str(ref),
+                     "--out", str(out), "--run-dir", str(tmp_path / "run")])
+    return code, json.loads((out / "lvs2t-lvs.json").read_text())
+
+
+def test_matching_pair_passes(tmp_path, layout):
+    code, result = run_lvs(tmp_path, layout)
+    assert code == 0, result["summary"]
+    assert result["pass"] is True and result["match"] is True
+    assert result["property_errors"] == [] and result["pin_errors"] == []
+    assert result["port_order"] == {"layout": ["a", "g1", "g2", "y", "vss"],
+                                    "reference": ["a", "g1", "g2", "y", "vss"], "pass": True}
+    assert result["diode_unit_fix"] == {"side": "extracted", "lines": 1}
+    assert "magic 8." in result["tool"] and "netgen 1." in result["tool"]
+    fixed = (tmp_path / "run" / "lvs2t-lvs-units.spice").read_text()
+    assert "sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4" in fixed
+
+
+# MOS W and L: the sky130A setup allows 1 % (netgen takes |a-b| over the mean of the two).
+# One device of three is changed; the others stay equal.
+@pytest.mark.parametrize("new,ok", [
+    ("W=1.015 L=0.5", False), ("W=1.005 L=0.5", True),
+    ("W=1 L=0.506", False), ("W=1 L=0.504", True),
+])
+def test_mos_size_each_side_of_tolerance(tmp_path, layout, new, ok):
+    code, result = run_lvs(tmp_path, layout, changed(M2, M2.replace("W=1 L=0.5", new)))
+    assert result["match"] is True          # netgen prints a match either way
+    assert result["pass"] is ok and code == (0 if ok else 1)
+    assert len(result["property_errors"]) == (0 if ok else 1)
+
+
+# Diode area: the setup allows 2 %; this also shows the unit fix lands on the right scale.
+@pytest.mark.parametrize("area,ok", [("4.1", False), ("4.06", True)])
+def test_diode_area_each_side_of_tolerance(tmp_path, layout, area, ok):
+    code, result = run_lvs(tmp_path, layout, changed(D1, D1.replace("area=4", f"area={area}")))
+    assert result["pass"] is ok and code == (0 if ok else 1)
+
+
+def test_without_the_unit_fix_the_diode_fails(tmp_path, layout, monkeypatch):
+    deck = dict(lvs.DECKS["sky130A"], diode_units=None)
+    monkeypatch.setitem(lvs.DECKS, "sky130A", deck)
+    code, result = run_lvs(tmp_path, layout)
+    assert code == 1 and result["match"] is True
+    assert result["property_errors"][0]["layout"]["values"]["area"] == "4000000000000.0"
+
+
+def test_ports_swapped_on_reference_subckt_line_fail_by_port_order(tmp_path, layout):
+    code, result = run_lvs(tmp_path, layout, changed(PORTS, ".subckt lvs2t a g2 g1 y vss"))
+    assert code == 1 and result["pass"] is False
+    # netgen alone would pass it: pins are paired by name
+    assert result["match"] is True and result["pin_errors"] == []
+    assert result["port_order"]["pass"] is False
+
+
+def test_gate_and_output_swapped_on_one_device_fail(tmp_path, layout):
+    code, result = run_lvs(tmp_path, layout, changed(M2, M2.replace("m g2 y", "m y g2")))
+    assert code == 1 and result["pin_errors"]
+
+
+def test_one_extra_pin_fails(tmp_path, layout):
+    code, result = run_lvs(tmp_path, layout, changed(PORTS, PORTS + " x"))
+    assert code == 1 and len(result["pin_errors"]) == 1
+
+
+def test_missing_device_fails(tmp_path, layout):
+    code, result = run_lvs(tmp_path, layout, changed(M2 + "\n", ""))
+    assert code == 1 and result["match"] is False
+    assert result["net_errors"] and result["device_errors"]
+
+
+@pytest.mark.parametrize("tool", ["netgen", "magic"])
+def test_tool_missing_from_path_fails(tmp_path, layout, monkeypatch, tool):
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for other in {"netgen", "magic"} - {tool}:
+        os.symlink(shutil.which(other), bindir / other)
+    path = f"{bindir}:/usr/bin:/bin"
+    assert shutil.which(tool, path=path) is None
+    monkeypatch.setenv("PATH", path)
+    code, result = run_lvs(tmp_path, layout)
+    assert code == 2 and result["pass"] is False
+    assert f"tool not found on PATH: {tool}" in result["summary"]
+
+
+@pytest.mark.parametrize("text,why", [
+    (None, "missing"),
+    (REF.replace(".ends lvs2t\n", ""), "cut"),
+    (REF.replace(".subckt lvs2t", ".subckt other").replace(".ends lvs2t", ".ends other"),
+     "no .subckt lvs2t"),
+])
+def test_missing_or_cut_reference_fails(tmp_path, layout, text, why):
+    code, result = run_lvs(tmp_path, layout, text)
+    assert code == 2 and why in result["summary"]
+
+
+def test_cut_netgen_json_fails(tmp_path, layout, monkeypatch):
+    real = lvs.run_netgen
+
+    def cut_json(*args):
+        version, report, json_path = real(*args)
+        text = json_path.read_text()
+        json_path.write_text(text[: len(text) // 2])
+        return version, report, json_path
+
+    monkeypatch.setattr(lvs, "run_netgen", cut_json)
+    code, result = run_lvs(tmp_path, layout)
+    assert code == 2 and "cut or garbled" in result["summary"]
+
+
+def test_cut_extracted_netlist_fails(tmp_path, layout, monkeypatch):
+    real = lvs.extract
+
+    def cut_netlist(*args):
+        tool, path = real(*args)
+        path.write_text(path.read_text().rsplit(".ends", 1)[0])
+        return tool, path
+
+    monkeypatch.setattr(lvs, "extract", cut_netlist)
+    code, result = run_lvs(tmp_path, layout)
+    assert code == 2 and "cut" in result["summary"]
+
+
+def test_missing_setup_file_fails(tmp_path, layout, monkeypatch):
+    deck = dict(lvs.DECKS["sky130A"], setup="libs.tech/netgen/no_setup.tcl")
+    monkeypatch.setitem(lvs.DECKS, "sky130A", deck)
+    code, result = run_lvs(tmp_path, layout)
+    assert code == 2 and "setup" in result["summary"]
