@@ -12,7 +12,7 @@ from signoff.rc_extract import RCError, postprocess
 
 CASE = CASES / "signoff_rc"
 RAW = (CASE / "pixel_raw.spice").read_text()
-EXT = (CASE / "pixel_raw.ext").read_text()
+EXT = (CASE / "pixel_raw-ext-header.txt").read_text()
 SCH = (CASE / "pixel_schematic.spice").read_text()
 FLAT = "pixel_rcflat"
 
