@@ -17,7 +17,10 @@ def test_current_plan_loads_and_names_the_sky130a_spine():
     assert sky["rows"] == {"chain_gain": ["schematic", "extracted"],
                            "bias_current": ["schematic", "extracted"]}
     assert sky["layout"] == {"pixel": ["drc", "lvs", "shield", "extraction"]}
-    assert len(sky["faults"]) == 7 and sky["views"] == []
+    assert sky["views"] == []
+    # The plan names exactly the faults the fault list plants on this kit (tests/test_faults.py).
+    fault_list = yaml.safe_load((CASES.parent / "faults" / "faults.yaml").read_text())
+    assert sorted(sky["faults"]) == sorted(e["fault"] for e in fault_list if e["kit"] == "sky130A")
     assert "ihp-sg13g2" not in plan["column_slice"]["kits"]
     assert plan["line_memory"]["kits"] == {}
 
