@@ -14,9 +14,10 @@ CELL  := pixel
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: all netlists sim layout drc lvs shield rc sim-extracted signoff unmet test clean
+.PHONY: all netlists sim layout drc lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
+	@cat $<
 
 KIT_FILE  := kits/$(KIT).yaml kits/load.py
 TEMPLATES := $(wildcard cells/templates/*.j2) cells/render.py
@@ -65,14 +66,21 @@ sim-extracted: $(B)/results/chain_gain-extracted.json
 $(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/chain_gain-schematic.json
 	$(PY) -m benches.run $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
 
+fill-factor: $(B)/results/fill_factor-extracted.json
+$(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/fill_factor.py
+	$(PY) -m signoff.fill_factor $(KIT) $(CELL) --layout $(B)/layout \
+	    --rc $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
+
 signoff: drc lvs shield
 
 # The verdict: table, stretch rows and the list of unmet figures. Rows met now are recorded
 # in spec/met.yaml; a recorded row that is missed fails here.
 $(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-lvs.ok \
                   $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
+                  $(B)/results/fill_factor-extracted.json \
                   $(wildcard spec/*.py spec/*.yaml)
-	$(PY) -m spec.unmet --build $(BUILD) --main-job --record --check-regressions | tee $@.part
+	$(PY) -m spec.unmet --build $(BUILD) --main-job --record --check-regressions > $@.part \
+	    || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 unmet: $(B)/verdict.txt

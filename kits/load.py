@@ -14,7 +14,7 @@ KITS_DIR = Path(__file__).resolve().parent
 # Every key a kit file must have, and the type of its value.
 REQUIRED = {
     "kit": str, "pdk_dir": str, "supply_v": (int, float), "devices": dict, "spice": dict,
-    "models": dict, "ci_corners": list, "rc_corner": str, "sizes": dict, "bench": dict,
+    "models": dict, "ci_corners": list, "rc_corners": dict, "sizes": dict, "bench": dict,
 }
 DEVICES = ("nmos", "pmos", "photodiode", "mim_cap")
 SPICE_FORMS = ("mos", "diode", "cap")
@@ -64,6 +64,9 @@ def load_kit(name, path=None):
     for cell in CELLS:
         if not isinstance(kit["sizes"].get(cell), dict):
             raise KitError(f"{path}: sizes.{cell} missing")
+    for section in kit["models"].get("sections", []):
+        if not isinstance(kit["rc_corners"].get(section), str):
+            raise KitError(f"{path}: rc_corners has no extraction corner for '{section}'")
     for c in kit["ci_corners"]:
         if not isinstance(c, dict) or c.get("corner") not in kit["models"].get("sections", []) \
                 or not isinstance(c.get("temp_c"), (int, float)):

@@ -16,7 +16,8 @@ column_slice:
       rows:
         chain_gain: [schematic, extracted]
         bias_current: [schematic, extracted]
-      stretch: {}
+      stretch:
+        fill_factor: [extracted]
       layout:
         pixel: [drc, lvs, shield, extraction]
       faults:

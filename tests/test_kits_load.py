@@ -44,3 +44,11 @@ def test_corner_not_in_library_is_an_error(tmp_path):
     path.write_text(text)
     with pytest.raises(KitError, match="bad ci_corners"):
         load_kit("sky130A", path)
+
+
+def test_section_without_rc_corner_is_an_error(tmp_path):
+    text = (ROOT / "kits" / "sky130A.yaml").read_text().replace(", fs: nominal}", "}")
+    path = tmp_path / "sky130A.yaml"
+    path.write_text(text)
+    with pytest.raises(KitError, match="no extraction corner for 'fs'"):
+        load_kit("sky130A", path)
