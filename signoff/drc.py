@@ -10,13 +10,13 @@ Exit 0: no error tile. Exit 1: errors found. Exit 2: the check could not run or 
 missing, cut or had a line that could not be parsed.
 """
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
 from flow.provenance import command, commit
 from flow.tools import ToolError
+from signoff.report import exit_code, write_report
 from kits.load import KitError, load_kit
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
                                stage, tcl_guard)
@@ -149,8 +149,7 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None):
     except (KitError, ToolError, SignoffError, OSError) as err:
         result["summary"] = f"DRC could not run: {err}"
         result["error"] = str(err)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / f"{cell}-drc.json").write_text(json.dumps(result, indent=2) + "\n")
+    write_report(out_dir, cell, "drc", result)
     return result
 
 
@@ -166,9 +165,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     result = check(args.kit, args.cell, args.layout, args.out, args.run_dir)
     print(f"{args.kit} {args.cell}: {result['summary']}")
-    if "error" in result:
-        return 2
-    return 0 if result["pass"] else 1
+    return exit_code(result)
 
 
 if __name__ == "__main__":

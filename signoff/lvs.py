@@ -22,6 +22,7 @@ from pathlib import Path
 
 from flow.provenance import command, commit
 from flow.tools import ToolError, run
+from signoff.report import exit_code, write_report
 from kits.load import KitError, load_kit, pdk_root
 from signoff import netgen_json
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
@@ -201,8 +202,7 @@ def check(kit_name, cell, layout_dir, reference, out_dir, run_dir=None):
         result["pass"] = False
         result["summary"] = f"LVS could not run: {err}"
         result["error"] = str(err)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / f"{cell}-lvs.json").write_text(json.dumps(result, indent=2) + "\n")
+    write_report(out_dir, cell, "lvs", result)
     return result
 
 
@@ -219,9 +219,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     result = check(args.kit, args.cell, args.layout, args.reference, args.out, args.run_dir)
     print(f"{args.kit} {args.cell}: {result['summary']}")
-    if "error" in result:
-        return 2
-    return 0 if result["pass"] else 1
+    return exit_code(result)
 
 
 if __name__ == "__main__":

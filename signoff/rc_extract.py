@@ -15,14 +15,15 @@ Writes <out>/<cell>-rc.spice only on a pass (it is the make target), and <cell>-
 Exit 0: pass. Exit 1: the netlist failed a check. Exit 2: the extraction could not run.
 """
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
 from flow.provenance import command, commit
 from flow.tools import ToolError
+from signoff.report import exit_code, write_report
 from kits.load import KitError, load_kit
+from signoff import spice_read
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
                                stage, tcl_guard)
 
@@ -76,18 +77,10 @@ def spice_number(text):
 
 def logical_lines(text):
     """SPICE lines with '+' continuations joined; comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise RCError(f"continuation line with nothing before it: '{raw}'")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return [line for _, line in spice_read.logical_lines(text)]
+    except SignoffError as err:
+        raise RCError(str(err)) from err
 
 
 def subckt(text, name):
@@ -310,7 +303,7 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None, reference=None):
     except (KitError, ToolError, SignoffError, OSError, RCError) as err:
         result["summary"] = f"RC extraction could not run: {err}"
         result["error"] = str(err)
-    (out_dir / f"{cell}-rc.json").write_text(json.dumps(result, indent=2) + "\n")
+    write_report(out_dir, cell, "rc", result)
     return result
 
 
@@ -328,9 +321,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     result = check(args.kit, args.cell, args.layout, args.out, args.run_dir, args.reference)
     print(f"{args.kit} {args.cell}: {result['summary']}")
-    if "error" in result:
-        return 2
-    return 0 if result["pass"] else 1
+    return exit_code(result)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,19 @@
+"""The sign-off checks' common ending: write the JSON report, and map it to an exit code."""
+import json
+from pathlib import Path
+
+
+def write_report(out_dir, cell, check, result):
+    """Write <out_dir>/<cell>-<check>.json (on a pass and on a fail alike)."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell}-{check}.json"
+    path.write_text(json.dumps(result, indent=2) + "\n")
+    return path
+
+
+def exit_code(result):
+    """0 pass, 1 a verdict of fail, 2 the check could not run (the report holds 'error')."""
+    if "error" in result:
+        return 2
+    return 0 if result["pass"] else 1
