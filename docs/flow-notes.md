@@ -1,0 +1,55 @@
+# Traps found while building Rastel on this machine
+
+../shared/notes/flow-on-this-machine.md (read-only) holds the traps found before the repository
+existed. These were found on 2026-12-17 while building the sky130A spine (ngspice 45, Magic
+8.3.629, netgen 1.5.321, KLayout 0.30.12 in python3). Each line says what was run; each is
+handled where the named module says.
+
+## ngspice
+- ngspice exits 0 after errors inside `.control` ("no such device", "Can't evaluate"); those go to
+  stderr. benches/ngspice.py parses the log and fails on them.
+- When gmin stepping and source stepping both fail, ngspice 45 falls back to "Transient op" and
+  reports "finished successfully"; only the Warning lines show it. benches/ngspice.py fails on any
+  warning not on its short allow-list.
+- Every sky130A deck with the photodiode prints `Warning: <inst>:ndiode: IKR too small - model
+  effect disabled!`: the one allowed warning.
+- `@m...[vds]` and `[vgs]` are the internal device voltages; they differ from node voltages by
+  about 0.4 mV on the sink.
+
+## Magic
+- Magic goes on after a bad `.mag` line ("contained format error"), an unknown layer
+  ("Unrecognized layer") or a cell of another tech (it makes an empty cell); each gave a clean DRC
+  until signoff/magic_run.py failed the run on those messages.
+- A Tcl error stops the script, but Magic exits 0 at the end of its input: scripts are wrapped in
+  `catch` with `exit 1`.
+- DRC on the hierarchy counts a subcell's errors in the parent too; signoff/drc.py checks a
+  flattened copy.
+- `gds write` then `extract all` in one session dropped an nfet of a freshly painted cell; a fresh
+  session that loads the `.mag` extracts every device. The extraction steps load the saved `.mag`.
+- Hand-painted `mvnmos` becomes `sky130_fd_pr__nfet_g5v0d10v5` only with `pwell` under it;
+  otherwise it is silently not extracted.
+- The diode's area and perimeter come out 1e12 and 1e6 too large (`parameters ... a=area*1e+12
+  p=perim*1e+06` on the .ext file); signoff/lvs.py and signoff/rc_extract.py scale them back.
+  `extract style ngspice(si)` gets the diode right but writes MOS sizes in metres.
+- Every ndiode gives "Could not determine device boundary"; its area and perimeter are right.
+- A label in a parent over a subcell's paint does not connect when extraction keeps the
+  hierarchy (the pixel is flat, so it is not affected).
+- Magic's wrapper starts with `#!/usr/bin/env bash`: a PATH without bash gives exit 127.
+
+## netgen
+- Without its setup file netgen only prints "Setup file ... does not exist" and goes on.
+- The MOS W/L tolerance is 1 % of the mean of the two values (1.0 vs 1.0101 fails, 1.0100
+  passes); the "delta" it prints is relative to the smaller value.
+- On a symmetric cell, a W change on one device paired the wrong devices and gave "Top level cell
+  failed pin matching" instead of a property error.
+
+## KLayout
+- The sky130A DRC deck writes its report beside the input GDS when given a relative report name.
+- Magic writes port labels as texts on the label layers (67/5, 68/5, 69/5), not on pin layers.
+
+## Python
+- PyYAML keeps the last of two duplicate keys and reads `1e-6` (no point) as a string;
+  spec/table.py refuses duplicate keys and every limit in spec/table.yaml has a point.
+- Python's json accepts NaN and Infinity by default; spec/unmet.py refuses them.
+- `.gitignore`'s `*.log` hides the bench log cases in tests/cases/benches: they are added with
+  `git add -f`.
