@@ -14,6 +14,7 @@ from pathlib import Path
 
 from flow import provenance
 from kits.load import KitError, load_kit
+from signoff.shield import ShieldError, read_top
 from signoff.spice_read import SignoffError, read_subckts
 
 AGREE = 0.005          # generator vs extraction + GDS, relative
@@ -38,17 +39,12 @@ def photodiode_area_um2(rc_netlist, cell, model):
 
 
 def cell_area_um2(gds, cell):
-    import klayout.db as kdb
-    if not Path(gds).is_file():
-        raise SignoffError(f"GDS missing: {gds}")
-    layout = kdb.Layout()
+    """Area of the cell's bounding box in the GDS, um^2."""
     try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise SignoffError(f"{gds}: unreadable: {err}") from err
-    if not layout.has_cell(cell):
-        raise SignoffError(f"{gds}: no cell {cell}")
-    box = layout.cell(cell).dbbox()
+        _, top = read_top(gds, cell)
+    except ShieldError as err:
+        raise SignoffError(str(err)) from err
+    box = top.dbbox()
     if box.empty() or box.area() <= 0:
         raise SignoffError(f"{gds}: cell {cell} is empty")
     return box.area()
