@@ -9,14 +9,13 @@ is not read: it printed 0 beside 5 error tiles on this machine.
 Exit 0: no error tile. Exit 1: errors found. Exit 2: the check could not run or its report was
 missing, cut or had a line that could not be parsed.
 """
-import argparse
 import re
 import sys
 from pathlib import Path
 
 from flow.provenance import command, commit
 from flow.tools import ToolError
-from signoff.report import exit_code, write_report
+from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
                                stage, tcl_guard)
@@ -154,14 +153,7 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m signoff.drc",
-                                     description=__doc__.split("\n")[0])
-    parser.add_argument("kit")
-    parser.add_argument("cell")
-    parser.add_argument("--layout", required=True,
-                        help="folder holding <cell>.mag and its subcells")
-    parser.add_argument("--out", required=True, help="folder for <cell>-drc.json")
-    parser.add_argument("--run-dir", help="run folder (default: <out>/../runs/<cell>-drc)")
+    parser = check_parser("drc", "drc", __doc__)
     args = parser.parse_args(argv)
     result = check(args.kit, args.cell, args.layout, args.out, args.run_dir)
     print(f"{args.kit} {args.cell}: {result['summary']}")

@@ -13,7 +13,6 @@ the reference stays as the benches simulate it (um^2 and um, `.option scale=1.0u
 Exit 0: pass. Exit 1: LVS mismatch. Exit 2: the check could not run or a file was missing,
 cut or garbled.
 """
-import argparse
 import json
 import re
 import shutil
@@ -22,7 +21,7 @@ from pathlib import Path
 
 from flow.provenance import command, commit
 from flow.tools import ToolError, run
-from signoff.report import exit_code, write_report
+from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit, pdk_root
 from signoff import netgen_json
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
@@ -207,15 +206,8 @@ def check(kit_name, cell, layout_dir, reference, out_dir, run_dir=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m signoff.lvs",
-                                     description=__doc__.split("\n")[0])
-    parser.add_argument("kit")
-    parser.add_argument("cell")
-    parser.add_argument("--layout", required=True,
-                        help="folder holding <cell>.mag and its subcells")
+    parser = check_parser("lvs", "lvs", __doc__)
     parser.add_argument("--reference", required=True, help="reference netlist with .subckt <cell>")
-    parser.add_argument("--out", required=True, help="folder for <cell>-lvs.json")
-    parser.add_argument("--run-dir", help="run folder (default: <out>/../runs/<cell>-lvs)")
     args = parser.parse_args(argv)
     result = check(args.kit, args.cell, args.layout, args.reference, args.out, args.run_dir)
     print(f"{args.kit} {args.cell}: {result['summary']}")

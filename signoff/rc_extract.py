@@ -14,14 +14,13 @@ cthresh 0 / rthresh 0 for every C and R). The raw netlist is then post-processed
 Writes <out>/<cell>-rc.spice only on a pass (it is the make target), and <cell>-rc.json always.
 Exit 0: pass. Exit 1: the netlist failed a check. Exit 2: the extraction could not run.
 """
-import argparse
 import re
 import sys
 from pathlib import Path
 
 from flow.provenance import command, commit
 from flow.tools import ToolError
-from signoff.report import exit_code, write_report
+from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit
 from signoff import spice_read
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
@@ -308,15 +307,8 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None, reference=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m signoff.rc_extract",
-                                     description=__doc__.split("\n")[0])
-    parser.add_argument("kit")
-    parser.add_argument("cell")
-    parser.add_argument("--layout", required=True,
-                        help="folder holding <cell>.mag and its subcells")
-    parser.add_argument("--out", required=True,
-                        help="folder for <cell>-rc.spice and <cell>-rc.json")
-    parser.add_argument("--run-dir", help="run folder (default: <out>/../runs/<cell>-rc)")
+    parser = check_parser("rc_extract", "rc", __doc__,
+                          out_help="folder for <cell>-rc.spice and <cell>-rc.json")
     parser.add_argument("--reference", help="schematic netlist (default: rendered from the kit)")
     args = parser.parse_args(argv)
     result = check(args.kit, args.cell, args.layout, args.out, args.run_dir, args.reference)

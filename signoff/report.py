@@ -17,3 +17,18 @@ def exit_code(result):
     if "error" in result:
         return 2
     return 0 if result["pass"] else 1
+
+
+def check_parser(module, check, doc, out_help=None):
+    """The arguments every Magic sign-off check takes: kit, cell, --layout, --out, --run-dir."""
+    import argparse
+    parser = argparse.ArgumentParser(prog=f"python3 -m signoff.{module}",
+                                     description=doc.split("\n")[0])
+    parser.add_argument("kit")
+    parser.add_argument("cell")
+    parser.add_argument("--layout", required=True,
+                        help="folder holding <cell>.mag and its subcells")
+    parser.add_argument("--out", required=True,
+                        help=out_help or f"folder for <cell>-{check}.json")
+    parser.add_argument("--run-dir", help=f"run folder (default: <out>/../runs/<cell>-{check})")
+    return parser

@@ -53,20 +53,18 @@ def read_top(gds, cell):
     return layout, top
 
 
-def _region(layout, top, lnum_dt):
-    db = _db()
+def _layer(layout, top, lnum_dt, kind):
+    """All shapes of one GDS layer/datatype under top, as a kind (db.Region or db.Texts)."""
     idx = layout.find_layer(*lnum_dt)
-    if idx is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(idx))
+    return kind() if idx is None else kind(top.begin_shapes_rec(idx))
+
+
+def _region(layout, top, lnum_dt):
+    return _layer(layout, top, lnum_dt, _db().Region)
 
 
 def _texts(layout, top, lnum_dt):
-    db = _db()
-    idx = layout.find_layer(*lnum_dt)
-    if idx is None:
-        return db.Texts()
-    return db.Texts(top.begin_shapes_rec(idx))
+    return _layer(layout, top, lnum_dt, _db().Texts)
 
 
 def trace_net(layout, top, layers, name=NET):
