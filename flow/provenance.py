@@ -24,3 +24,54 @@ def command():
     spec = getattr(main, "__spec__", None)
     head = ["-m", spec.name] if spec and spec.name else sys.argv[:1]
     return " ".join([Path(sys.executable).name] + head + sys.argv[1:])
+
+
+class VersionError(Exception):
+    """The kit's version file is missing, unreadable or lacks a key the kit file names."""
+
+
+def kit_version(kit):
+    """The kit's version as the kit itself records it, e.g.
+    'sky130A: build/open_pdks 1.0.493, commit/open_pdks 3e0e31dc..., ...'.
+
+    kit: the loaded kit dict (kits.load). Its version_file (under $PDK_ROOT/<pdk_dir>) is read
+    and each of version_keys ('a/b' walks a JSON object; a plain text file is taken whole,
+    first line). A missing file or key raises VersionError: a result without it is no result.
+    """
+    import json
+    import os
+    root = os.environ.get("PDK_ROOT")
+    name, rel = kit.get("pdk_dir"), kit.get("version_file")
+    if not root or not name or not rel:
+        raise VersionError(f"kit {kit.get('kit')!r}: PDK_ROOT, pdk_dir or version_file not set")
+    path = Path(root) / name / rel
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise VersionError(f"kit version file unreadable: {path}: {err}") from err
+    keys = kit.get("version_keys") or []
+    if not keys:
+        first = text.strip().splitlines()[0].strip() if text.strip() else ""
+        if not first:
+            raise VersionError(f"kit version file is empty: {path}")
+        return f"{name}: {first}"
+    try:
+        data = json.loads(text)
+    except ValueError as err:
+        raise VersionError(f"kit version file is not JSON: {path}: {err}") from err
+    parts = []
+    for key in keys:
+        value = data
+        for step in key.split("/"):
+            if not isinstance(value, dict) or step not in value:
+                raise VersionError(f"{path}: no '{key}'")
+            value = value[step]
+        if not isinstance(value, (str, int, float)) or not str(value).strip():
+            raise VersionError(f"{path}: '{key}' is not a version string")
+        parts.append(f"{key} {value}")
+    return f"{name}: " + ", ".join(parts)
+
+
+def stamp(kit):
+    """What every result records of the run that made it: command, commit and kit version."""
+    return {"command": command(), "commit": commit(), "kit_version": kit_version(kit)}
