@@ -17,8 +17,8 @@ from flow.provenance import command, commit
 from flow.tools import ToolError
 from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit
-from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
-                               stage, tcl_guard)
+from signoff.magic_run import (SignoffError, check_cell_name, magic_version, read_gds_tcl,
+                               run_magic, stage, tcl_guard)
 
 # The DRC deck of each kit. A second kit adds an entry (ihp-sg13g2: the kit's KLayout deck,
 # which needs its own runner beside run_magic_drc).
@@ -37,9 +37,8 @@ REPORT_LINE = {
 
 MAGIC_DRC_TCL = """\
 # DRC of {cell} with Magic style {style}; written by signoff/drc.py.
-# Counts error tiles on a flattened copy and lists the boxes of each rule.
-load {cell}
-flatten {cell}_drcflat
+# Reads the delivered GDS; counts error tiles on a flattened copy and lists the boxes of each rule.
+{read_gds}flatten {cell}_drcflat
 load {cell}_drcflat
 select top cell
 if {{[lsearch -exact [drc listall style] {{{style}}}] < 0}} {{
@@ -117,12 +116,13 @@ def verdict(tiles, rules):
 
 def run_magic_drc(kit, cell, layout_dir, run_dir, style):
     """Run Magic DRC on a staged copy; return (tool, report path)."""
-    stage(layout_dir, cell, run_dir, tech=kit["pdk_dir"])
+    stage(layout_dir, cell, run_dir)
     tool = magic_version(run_dir)
     report = f"{cell}-drc-report.txt"
     script = run_dir / f"{cell}-drc.tcl"
     script.write_text(tcl_guard(MAGIC_DRC_TCL.format(cell=cell, style=style, report=report,
-                                                     begin=BEGIN, end=END)))
+                                                     begin=BEGIN, end=END,
+                                                     read_gds=read_gds_tcl(cell))))
     run_magic(kit, script, run_dir, run_dir / f"{cell}-drc.log")
     return tool, run_dir / report
 

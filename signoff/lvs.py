@@ -24,8 +24,9 @@ from flow.tools import ToolError, run
 from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit, pdk_root
 from signoff import netgen_json
-from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
-                               stage, tcl_guard)
+from signoff.magic_run import (SignoffError, allowed_warnings, check_cell_name, feedback_tcl,
+                               judge_feedback, magic_version, read_feedback, read_gds_tcl,
+                               run_magic, stage, tcl_guard)
 from signoff.spice_read import logical_lines, ports_of
 
 # LVS deck of each kit: the netgen setup (under $PDK_ROOT/<pdk_dir>) and the unit fix applied
@@ -43,11 +44,9 @@ PLAUSIBLE = {"area": (1e-3, 1e6), "perim": (1e-2, 1e4)}
 NETGEN_TIMEOUT_S = 300
 
 MAGIC_LVS_TCL = """\
-# Extraction of {cell} for LVS; written by signoff/lvs.py.
-load {cell}
-select top cell
-extract all
-ext2spice lvs
+# Extraction of {cell} for LVS from the delivered GDS; written by signoff/lvs.py.
+{read_gds}extract all
+{feedback}ext2spice lvs
 ext2spice -o {netlist}
 """
 
@@ -104,17 +103,20 @@ def fix_diode_units(text, rule, where="extracted netlist"):
 
 
 def extract(kit, cell, layout_dir, run_dir):
-    """Stage the layout, extract it with Magic; return (tool, raw netlist path)."""
-    stage(layout_dir, cell, run_dir, tech=kit["pdk_dir"])
+    """Stage the GDS, extract it with Magic; return (tool, raw netlist path, warnings report)."""
+    stage(layout_dir, cell, run_dir)
     tool = magic_version(run_dir)
     netlist = f"{cell}-lvs.spice"
+    warnings = f"{cell}-extract-warnings.txt"
     script = run_dir / f"{cell}-extract.tcl"
-    script.write_text(tcl_guard(MAGIC_LVS_TCL.format(cell=cell, netlist=netlist)))
+    script.write_text(tcl_guard(MAGIC_LVS_TCL.format(cell=cell, netlist=netlist,
+                                                     read_gds=read_gds_tcl(cell),
+                                                     feedback=feedback_tcl(warnings))))
     run_magic(kit, script, run_dir, run_dir / f"{cell}-extract.log")
     path = run_dir / netlist
     if not path.is_file():
         raise SignoffError(f"Magic wrote no netlist: {path}")
-    return tool, path
+    return tool, path, run_dir / warnings
 
 
 def run_netgen(layout_net, reference, cell, setup, run_dir):
@@ -144,7 +146,12 @@ def compare(kit_name, cell, layout_dir, reference, run_dir):
     deck = deck_for(kit_name, kit)
     reference = Path(reference)
     ref_ports = ports_of(reference, cell)
-    magic_tool, raw = extract(kit, cell, layout_dir, run_dir)
+    magic_tool, raw, warnings = extract(kit, cell, layout_dir, run_dir)
+    allowed, refused = judge_feedback(read_feedback(warnings),
+                                      allowed_warnings(kit, reference.read_text()))
+    if refused:
+        raise SignoffError("Magic extraction warnings not on the kit file's allow-list: "
+                           + "; ".join(f"{w['text']} at {w['box']}" for w in refused))
     lay_ports = ports_of(raw, cell)
     fixed_text, fixed = fix_diode_units(raw.read_text(), deck["diode_units"], str(raw))
     layout_net = run_dir / f"{cell}-lvs-units.spice"
@@ -159,6 +166,7 @@ def compare(kit_name, cell, layout_dir, reference, run_dir):
         "tool": f"{magic_tool}, {netgen_tool}", "setup": str(deck["setup"]),
         "match": match, "netgen_final": final,
         "port_order": port_order(lay_ports, ref_ports),
+        "extraction_warnings_allowed": allowed,
         "diode_unit_fix": {"side": "extracted", "lines": fixed},
         "extracted": str(layout_net), "netgen_report": str(report),
     })

@@ -1,30 +1,38 @@
-"""Run Magic on a snapshot of one cell's hierarchy, for the DRC and LVS gates.
+"""Run Magic on the GDS that make delivers, for the DRC, LVS and RC-extraction gates.
 
-The cell and every subcell it uses (`use` lines, resolved in the layout folder) are copied into
-the run folder, so Magic reads exactly what was checked and writes nothing beside the layout.
-A missing subcell, an empty layout, a Tcl error or a cell Magic could not read is an error.
+Sign-off reads <cell>.gds (written by `make layout`), never the .mag the generator saved: a
+difference introduced by the GDS writer is then seen. The GDS is copied into the run folder and
+read in a fresh Magic session (`gds read`), so Magic reads exactly what was checked and writes
+nothing beside the layout. A missing, empty or cut GDS, a cell the GDS does not hold, a cell with no
+geometry, a Tcl error, or a GDS read error Magic printed and went on from, is an error.
+Extraction warnings (Magic's feedback entries) are written to a report and judged against a short
+allow-list (judge_feedback): any other warning fails the run.
 """
 import re
 import shutil
+import struct
 from pathlib import Path
 
 from flow.tools import run
 from kits.load import pdk_root
 
 CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
-USE_LINE = re.compile(r"^use\s+(\S+)\s+(\S+)(\s+\S+)?\s*$")
-# Paint sections whose rectangles are not drawn geometry.
-NOT_PAINT = {"checkpaint", "properties", "labels", "end"}
-# What Magic prints when it could not read a cell (or read only part of it) or the script
+# What Magic prints when it could not read a cell or a GDS (or read only part of it) or the script
 # stopped on a Tcl error. Magic goes on after each of these, so a run that printed one fails.
 MAGIC_FAILURES = ("couldn't be read", "contained format error", "Unrecognized layer",
                   "Error in loading technology", "has technology", "Creating new cell",
-                  "Error parsing", "No such file or directory", "rastel-magic-error")
+                  "Error parsing", "No such file or directory", "rastel-magic-error",
+                  "Error while reading", "Cannot open", "Unexpected EOF")
 MAGIC_TIMEOUT_S = 300
+# GDS-II records: HEADER (0x0002) first, ENDLIB (0x0400) last.
+GDS_HEADER = b"\x00\x06\x00\x02"
+GDS_ENDLIB = b"\x00\x04\x04\x00"
+
+FEEDBACK_END = "rastel-feedback end"
 
 
 class SignoffError(Exception):
-    """A DRC or LVS run could not be judged: missing input, cut or garbled report."""
+    """A DRC, LVS or extraction run could not be judged: missing input, cut or garbled report."""
 
 
 def check_cell_name(cell):
@@ -40,59 +48,116 @@ def magicrc(kit):
     return path
 
 
-def hierarchy(layout_dir, cell, tech=None):
-    """The .mag files of cell and all its subcells; raise on a missing, cut or (given tech)
-    foreign file, or an empty layout."""
-    layout_dir = Path(layout_dir)
-    check_cell_name(cell)
-    todo, seen, files, rects = [cell], set(), [], 0
-    while todo:
-        name = todo.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        path = layout_dir / f"{name}.mag"
-        if not path.is_file():
-            raise SignoffError(f"layout of cell '{name}' not found: {path}")
-        files.append(path)
-        lines = path.read_text().splitlines()
-        if not lines or lines[0].strip() != "magic":
-            raise SignoffError(f"{path}: not a Magic layout (first line is not 'magic')")
-        techs = [line.split()[1] for line in lines[:4]
-                 if line.startswith("tech ") and len(line.split()) == 2]
-        if not techs or (tech is not None and techs[0] != tech):
-            raise SignoffError(f"{path}: tech line {techs} is not 'tech {tech or '<name>'}'")
-        if lines[-1].strip() != "<< end >>":
-            raise SignoffError(f"{path}: cut, last line is not '<< end >>'")
-        section = None
-        for line in lines:
-            if line.startswith("<< ") and line.endswith(" >>"):
-                section = line[3:-3]
-            elif line.startswith("use "):
-                match = USE_LINE.match(line)
-                if not match:
-                    raise SignoffError(f"{path}: cannot parse '{line}'")
-                if match.group(3):
-                    raise SignoffError(f"{path}: '{line}' reads a cell from another folder; "
-                                       "the gates check one layout folder")
-                todo.append(check_cell_name(match.group(1)))
-            elif line.startswith("rect ") and section not in NOT_PAINT:
-                rects += 1
-    if rects == 0:
-        raise SignoffError(f"layout of '{cell}' has no drawn geometry in {layout_dir}")
-    return files
+def gds_path(layout_dir, cell):
+    return Path(layout_dir) / f"{check_cell_name(cell)}.gds"
 
 
-def stage(layout_dir, cell, run_dir, tech=None):
-    """Empty run_dir and copy the cell's hierarchy into it; return the copied paths.
-    With tech (the kit's Magic tech name) a cell drawn for another tech is refused here;
-    without it Magic's 'has technology' message fails the run later."""
-    files = hierarchy(layout_dir, cell, tech)
+def check_gds(path):
+    """Raise SignoffError unless path is a whole GDS-II stream: HEADER first, ENDLIB last, and
+    every record length walks exactly to the end of the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffError(f"GDS not found: {path}")
+    data = path.read_bytes()
+    if not data.startswith(GDS_HEADER):
+        raise SignoffError(f"{path}: not a GDS-II stream (no HEADER record first)")
+    pos, last = 0, b""
+    while pos + 4 <= len(data):
+        length = struct.unpack(">H", data[pos:pos + 2])[0]
+        if length < 4:
+            break
+        last = data[pos:pos + 4]
+        pos += length
+        if last == GDS_ENDLIB:
+            break
+    if last != GDS_ENDLIB:
+        raise SignoffError(f"{path}: cut, no ENDLIB record (read {pos} of {len(data)} bytes)")
+    if any(data[pos:]):
+        raise SignoffError(f"{path}: {len(data) - pos} bytes after ENDLIB that are not padding")
+    return path
+
+
+def stage(layout_dir, cell, run_dir):
+    """Empty run_dir and copy <cell>.gds into it; return the copy's path."""
+    gds = check_gds(gds_path(layout_dir, cell))
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    return [Path(shutil.copy2(f, run_dir / f.name)) for f in files]
+    return Path(shutil.copy2(gds, run_dir / gds.name))
+
+
+def read_gds_tcl(cell):
+    """Tcl that reads <cell>.gds in this (fresh) session and loads the cell; an absent cell or a
+    cell without geometry is a Tcl error."""
+    return f"""\
+gds read {cell}.gds
+if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
+    error "cell {cell} is not in {cell}.gds"
+}}
+load {cell}
+select top cell
+set rastel_bbox [box values]
+if {{[lindex $rastel_bbox 0] >= [lindex $rastel_bbox 2] || [lindex $rastel_bbox 1] >= [lindex $rastel_bbox 3]}} {{
+    error "cell {cell} has no geometry in {cell}.gds"
+}}
+"""
+
+
+def feedback_tcl(report):
+    """Tcl that saves every feedback entry (Magic's extraction warnings) to `report`, closed by
+    an end line with Magic's count of entries."""
+    return f"""\
+set rastel_nfb [feedback count]
+feedback save {report}
+set rastel_fb [open {report} a]
+puts $rastel_fb "{FEEDBACK_END} $rastel_nfb"
+close $rastel_fb
+"""
+
+
+FEEDBACK_BOX = re.compile(r"^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
+FEEDBACK_ADD = re.compile(r'^feedback add "(.*)" \S+$')
+
+
+def read_feedback(path):
+    """[(text, box)] from a report written by feedback_tcl ('box x0 y0 x1 y1' then
+    'feedback add "text" style' per entry); raise on a missing, cut or garbled one."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffError(f"extraction warning report missing: {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    end = re.match(rf"^{FEEDBACK_END} (\d+)$", lines[-1]) if lines else None
+    if not end:
+        raise SignoffError(f"{path}: cut, no '{FEEDBACK_END}' line")
+    entries, box = [], None
+    for number, line in enumerate(lines[:-1], start=1):
+        if FEEDBACK_BOX.match(line) and box is None:
+            box = tuple(int(v) for v in FEEDBACK_BOX.match(line).groups())
+        elif FEEDBACK_ADD.match(line) and box is not None:
+            entries.append((FEEDBACK_ADD.match(line).group(1).strip(), box))
+            box = None
+        else:
+            raise SignoffError(f"{path}:{number}: cannot parse '{line}'")
+    if box is not None:
+        raise SignoffError(f"{path}: a box without its warning text")
+    if len(entries) != int(end.group(1)):
+        raise SignoffError(f"{path}: {len(entries)} warnings listed, Magic counted {end.group(1)}")
+    return entries
+
+
+def judge_feedback(entries, allowed):
+    """Split warnings into (allowed, refused). allowed: [{"text": exact message, "max": count,
+    "reason": why it is harmless}]; a message past its count, or not listed, is refused."""
+    ok, refused, used = [], [], {}
+    for text, box in entries:
+        rule = next((a for a in allowed if a["text"] == text), None)
+        if rule is not None and used.get(text, 0) < rule["max"]:
+            used[text] = used.get(text, 0) + 1
+            ok.append({"text": text, "box": list(box), "reason": rule["reason"]})
+        else:
+            refused.append({"text": text, "box": list(box)})
+    return ok, refused
 
 
 def magic_version(run_dir):
@@ -124,3 +189,22 @@ def run_magic(kit, script, run_dir, log, timeout=MAGIC_TIMEOUT_S):
             if sign in line:
                 raise SignoffError(f"Magic: '{line.strip()}' (log: {log})")
     return text
+
+
+def allowed_warnings(kit, reference_text):
+    """The kit file's extraction-warning allow-list with each entry's count: per_device names a
+    device kind of the kit (e.g. photodiode); the count is how many such devices the reference
+    netlist holds."""
+    from signoff.spice_read import logical_lines
+    entries = ((kit.get("signoff") or {}).get("extraction_warnings_allowed")) or []
+    models = [w.lower() for _, line in logical_lines(reference_text)
+              for w in line.split()[1:] if "=" not in w]
+    out = []
+    for entry in entries:
+        kind = entry.get("per_device")
+        model = (kit.get("devices") or {}).get(kind)
+        if not entry.get("text") or not entry.get("reason") or not model:
+            raise SignoffError(f"kit file: bad extraction_warnings_allowed entry {entry!r}")
+        out.append({"text": entry["text"], "reason": " ".join(entry["reason"].split()),
+                    "max": models.count(model.lower())})
+    return out

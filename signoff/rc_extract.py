@@ -23,8 +23,9 @@ from flow.tools import ToolError
 from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit
 from signoff import spice_read
-from signoff.magic_run import (SignoffError, check_cell_name, magic_version, run_magic,
-                               stage, tcl_guard)
+from signoff.magic_run import (SignoffError, allowed_warnings, check_cell_name, feedback_tcl,
+                               judge_feedback, magic_version, read_feedback, read_gds_tcl,
+                               run_magic, stage, tcl_guard)
 
 # How each kit is RC-extracted. ihp-sg13g2 would use klayout-pex (Magic's extresist crashes
 # there); it needs its own runner beside run_magic_rc.
@@ -36,13 +37,12 @@ MOS_TOL = 0.01
 DIODE_TOL = 0.02
 
 MAGIC_RC_TCL = """\
-# RC extraction of {cell} with Magic; written by signoff/rc_extract.py.
-load {cell}
-flatten {flat}
+# RC extraction of {cell} with Magic from the delivered GDS; written by signoff/rc_extract.py.
+{read_gds}flatten {flat}
 load {flat}
 select top cell
 extract all
-ext2sim labels on
+{feedback}ext2sim labels on
 ext2sim
 extresist tolerance {tolerance}
 extresist all
@@ -241,20 +241,29 @@ def deck_for(kit_name):
     return DECKS[kit_name]
 
 
-def run_magic_rc(kit, cell, layout_dir, run_dir, deck):
-    """Run Magic's RC extraction on a staged copy; return (tool, raw netlist, .ext file)."""
+def run_magic_rc(kit, cell, layout_dir, run_dir, deck, reference):
+    """Run Magic's RC extraction on a staged copy of the GDS; return (tool, flat cell name, raw
+    netlist, .ext file, allowed warnings). A warning off the kit file's allow-list fails."""
     stage(layout_dir, cell, run_dir)
     tool = magic_version(run_dir)
     flat = f"{cell}_rcflat"
     raw = f"{flat}.spice"
+    warnings = f"{cell}-rc-warnings.txt"
     script = run_dir / f"{cell}-rc.tcl"
     script.write_text(tcl_guard(MAGIC_RC_TCL.format(cell=cell, flat=flat, raw=raw,
-                                                    tolerance=deck["extresist_tolerance"])))
+                                                    tolerance=deck["extresist_tolerance"],
+                                                    read_gds=read_gds_tcl(cell),
+                                                    feedback=feedback_tcl(warnings))))
     run_magic(kit, script, run_dir, run_dir / f"{cell}-rc.log")
+    allowed, refused = judge_feedback(read_feedback(run_dir / warnings),
+                                      allowed_warnings(kit, reference))
+    if refused:
+        raise SignoffError("Magic extraction warnings not on the kit file's allow-list: "
+                           + "; ".join(f"{w['text']} at {w['box']}" for w in refused))
     for path in (run_dir / raw, run_dir / f"{flat}.ext"):
         if not path.is_file():
             raise SignoffError(f"Magic wrote no {path.name} (log: {run_dir / f'{cell}-rc.log'})")
-    return tool, flat, run_dir / raw, run_dir / f"{flat}.ext"
+    return tool, flat, run_dir / raw, run_dir / f"{flat}.ext", allowed
 
 
 def schematic_text(kit, cell, reference):
@@ -284,8 +293,10 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None, reference=None):
         run_dir = Path(run_dir) if run_dir else out_dir.parent / "runs" / f"{cell}-rc"
         result["run_dir"] = str(run_dir)
         reference = schematic_text(kit, cell, reference)
-        tool, flat, raw, ext = run_magic_rc(kit, cell, Path(layout_dir), run_dir, deck)
+        tool, flat, raw, ext, allowed = run_magic_rc(kit, cell, Path(layout_dir), run_dir, deck,
+                                                     reference)
         result["tool"] = tool
+        result["extraction_warnings_allowed"] = allowed
         try:
             text, summary = postprocess(raw.read_text(), ext.read_text(), flat, cell, reference)
         except RCError as err:
