@@ -1,9 +1,16 @@
 """Planted faults: apply a patch (a deliberate test bug) to a copy of the repository and run a
 check there with the project's own Makefile. The product holds no fault switch; the patch is
 the only difference between the copy and the repository.
+
+A fault counts as caught only when its check fails FOR THE REASON faults.yaml states (`expect`):
+the DRC rule, the LVS device and property, net, pin or port-order term, the shield's uncovered
+net, or the specification row, term and limit. A check that fails for another reason, or could
+not run, is not a catch. A fault marked `alone` must leave every other check passing: both DRC
+decks, the shield check, the RC extraction and every row at both stages.
 """
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -17,9 +24,15 @@ CELL = "pixel"
 # check name -> (make target, report the target writes, relative to build/<kit>/)
 SIGNOFF = {
     "drc": ("drc", f"signoff/{CELL}-drc.json"),
+    "drc_klayout": ("drc-klayout", f"signoff/{CELL}-drc_klayout.json"),
     "lvs": ("lvs", f"signoff/{CELL}-lvs.json"),
     "shield": ("shield", f"signoff/{CELL}-shield.json"),
+    "rc": ("rc", f"signoff/{CELL}-rc.json"),
 }
+# Bench stage -> make target that writes build/<kit>/results/<row>-<stage>.json.
+STAGE_TARGET = {"schematic": "sim", "extracted": "sim-extracted"}
+# What an `alone` fault must leave passing, besides its own check.
+ALONE_OTHERS = ("drc", "drc_klayout", "shield", "rc")
 
 
 class HarnessError(Exception):
@@ -30,6 +43,9 @@ def load_faults():
     entries = yaml.safe_load((FAULTS_DIR / "faults.yaml").read_text())
     if not isinstance(entries, list) or not entries:
         raise HarnessError("faults.yaml holds no list of faults")
+    for e in entries:
+        if not isinstance(e, dict) or not isinstance(e.get("expect"), dict) or not e["expect"]:
+            raise HarnessError(f"faults.yaml: entry without an 'expect' reason: {e!r}")
     return entries
 
 
@@ -55,15 +71,11 @@ def apply_patch(copy, patch):
 def _make(copy, kit, target, jobs):
     return subprocess.run(["make", "-C", str(copy), f"KIT={kit}", target],
                           capture_output=True, text=True,
-                          env={**_env(), "RASTEL_JOBS": str(jobs)})
-
-
-def _env():
-    return dict(os.environ)
+                          env={**os.environ, "RASTEL_JOBS": str(jobs)})
 
 
 def run_signoff(copy, kit, check, jobs=1):
-    """Return (passed, summary) of one sign-off check in the copy; raise if it did not run."""
+    """Return (passed, report) of one sign-off check in the copy; raise if it did not run."""
     target, report = SIGNOFF[check]
     proc = _make(copy, kit, target, jobs)
     path = copy / "build" / kit / report
@@ -79,11 +91,11 @@ def run_signoff(copy, kit, check, jobs=1):
         raise HarnessError(f"{check} report has no boolean 'pass'")
     if passed != (proc.returncode == 0):
         raise HarnessError(f"{check}: report says pass={passed} but make exited {proc.returncode}")
-    return passed, data.get("summary", "")
+    return passed, data
 
 
 def judge_row_file(path):
-    """Judge one bench result with the project's verdict engine: {row, met, worst, summary}."""
+    """Judge one bench result with the project's verdict engine."""
     from spec.plan import row_index
     from spec.table import checked_table
     from spec.unmet import read_result
@@ -93,50 +105,121 @@ def judge_row_file(path):
     data = read_result(Path(path), table, index)
     block, _, spec = index[data["row"]]
     v = judge_row(data["row"], spec, data["points"], table[block]["conditions"]["temperature_c"])
-    worst = [t.worst for t in v.terms]
-    summary = "; ".join(f"{t.term.name} {t.term.limit:g}: worst {t.worst:.4g} at {t.corner} "
-                        f"{t.temp_c:g} C" for t in v.terms)
-    return {"row": data["row"], "met": v.met, "worst": worst, "summary": summary}
+    terms = [{"term": t.term.name, "limit": t.term.limit, "worst": t.worst, "corner": t.corner,
+              "temp_c": t.temp_c, "met": t.met} for t in v.terms]
+    summary = "; ".join(f"{t['term']} {t['limit']:g}: worst {t['worst']:.4g} at {t['corner']} "
+                        f"{t['temp_c']:g} C, {'met' if t['met'] else 'NOT MET'}" for t in terms)
+    return {"row": data["row"], "stage": data["stage"], "met": v.met, "terms": terms,
+            "checks_pass": data["check"].get("pass"), "summary": summary}
 
 
-def run_rows(copy, kit, jobs=1):
-    """Run the schematic benches in the copy; return {row: (met, worst, summary)}."""
-    proc = _make(copy, kit, "sim", jobs)
+def run_rows(copy, kit, stage, jobs=1):
+    """Run the benches of one stage in the copy; return {row: judged row}.
+
+    benches.run exits 1 when a hand or independent check disagreed (results written: the row is
+    judged on its values) and 2 when a run could not run (make stops: an error here)."""
+    proc = _make(copy, kit, STAGE_TARGET[stage], jobs)
     if proc.returncode != 0:
-        raise HarnessError(f"benches failed in the copy:\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
+        raise HarnessError(f"benches ({stage}) could not run in the copy:\n"
+                           f"{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
     verdicts = {}
-    for path in sorted((copy / "build" / kit / "results").glob("*-schematic.json")):
+    for path in sorted((copy / "build" / kit / "results").glob(f"*-{stage}.json")):
+        data = json.loads(path.read_text())
+        if data.get("row") in ("fill_factor",):
+            continue                     # a stretch row gates nothing
         v = judge_row_file(path)
-        verdicts[v["row"]] = (v["met"], v["worst"], v["summary"])
+        verdicts[v["row"]] = v
     if not verdicts:
-        raise HarnessError("the benches wrote no results in the copy")
+        raise HarnessError(f"the benches wrote no {stage} results in the copy")
     return verdicts
 
 
+# --- the reason a check gave ----------------------------------------------------------------
+
+def _names(value):
+    """Lower-case words of any nested report value (net, pin and device names)."""
+    text = json.dumps(value).lower()
+    return set(re.findall(r"[a-z0-9_]+", text))
+
+
+def reason_given(check, expect, report):
+    """(True, text) when the failed check's report gives the reason `expect` states."""
+    if check == "drc":
+        rules = report.get("rules") or {}
+        hits = {r: n for r, n in rules.items() if expect["rule"] in r and n > 0}
+        return bool(hits), f"DRC rules {hits or rules}"
+    if check == "shield":
+        layers = sorted({u.get("layer") for u in report.get("uncovered") or []})
+        ok = report.get("net") == expect["uncovered_net"] and bool(layers)
+        return ok, f"net {report.get('net')} uncovered on {layers}"
+    if check == "lvs":
+        if "property" in expect:
+            device, param = expect["property"]["device"], expect["property"]["param"]
+            for err in report.get("property_errors") or []:
+                ref, lay = err["reference"], err["layout"]
+                if ref["instance"].lower().rsplit(":", 1)[-1] in (device, f"x{device}") \
+                        and param in ref["values"] and param in lay["values"] \
+                        and ref["values"][param] != lay["values"][param]:
+                    return True, (f"property {param} of {ref['instance']}: layout "
+                                  f"{lay['values'][param]} vs reference {ref['values'][param]}")
+            return False, f"property errors {report.get('property_errors')}"
+        if "port_order" in expect:
+            order = report.get("port_order") or {}
+            lay, ref = order.get("layout") or [], order.get("reference") or []
+            moved = sorted(r for l, r in zip(lay, ref) if l.lower() != r.lower())
+            ok = order.get("pass") is False and len(lay) == len(ref) \
+                and moved == sorted(expect["port_order"])
+            return ok, f"port order: layout {' '.join(lay)} vs reference {' '.join(ref)}"
+        if "nets" in expect:
+            errors = {k: report.get(k) for k in ("net_errors", "pin_errors", "device_errors")}
+            named = _names(errors)
+            missing = [n for n in expect["nets"] if n.lower() not in named]
+            ok = not missing and any(errors.values())
+            return ok, (f"nets/pins/devices in error: {json.dumps(errors)[:600]}"
+                        + (f"; names not among them: {missing}" if missing else ""))
+    if check == "specification":
+        row = report.get(expect["stage"], {}).get(expect["row"])
+        if row is None:
+            return False, f"no {expect['stage']} result for row {expect['row']}"
+        missed = [t for t in row["terms"] if t["term"] == expect["term"] and not t["met"]
+                  and t["limit"] == expect["limit"]]
+        return bool(missed), f"{expect['row']} {expect['stage']}: {row['summary']}"
+    raise HarnessError(f"no reason matcher for check {check!r} with {expect!r}")
+
+
 def plant(entry, workdir, jobs=1):
-    """Plant one fault and run its check (and, for 'alone' faults, every other check)."""
+    """Plant one fault, run its check (and, for 'alone' faults, every other check); return the
+    outcome. caught = the check failed AND gave the stated reason."""
     copy = copy_repo(Path(workdir) / entry["fault"])
     apply_patch(copy, entry["patch"])
-    kit, check = entry["kit"], entry["check"]
-    outcome = {"kit": kit, "fault": entry["fault"], "check": check, "others": {}}
+    kit, check, expect = entry["kit"], entry["check"], entry["expect"]
+    outcome = {"kit": kit, "fault": entry["fault"], "check": check, "expected": expect,
+               "others": {}}
     if check == "specification":
-        rows = run_rows(copy, kit, jobs)
-        if entry["row"] not in rows:
-            raise HarnessError(f"row {entry['row']} has no result in the copy")
-        met, worst, summary = rows[entry["row"]]
-        outcome.update(caught=not met, detail=summary)
+        rows = {expect["stage"]: run_rows(copy, kit, expect["stage"], jobs)}
+        failed = not rows[expect["stage"]].get(expect["row"], {}).get("met", True)
+        reason_ok, reason = reason_given(check, expect, rows)
     else:
-        passed, summary = run_signoff(copy, kit, check, jobs)
-        outcome.update(caught=not passed, detail=summary)
+        passed, report = run_signoff(copy, kit, check, jobs)
+        failed = not passed
+        reason_ok, reason = reason_given(check, expect, report) if failed else (False, "")
+        outcome["summary"] = report.get("summary", "")
+    outcome.update(failed=failed, reason_ok=reason_ok, caught=failed and reason_ok,
+                   detail=reason if failed else f"{check} passed: {outcome.get('summary', '')}")
     if entry.get("alone"):
-        for other in ("drc", "shield"):
+        for other in ALONE_OTHERS:
             outcome["others"][other] = run_signoff(copy, kit, other, jobs)[0]
-        for row, (met, _, _) in run_rows(copy, kit, jobs).items():
-            outcome["others"][row] = met
+        for stage in ("schematic", "extracted"):
+            for row, v in run_rows(copy, kit, stage, jobs).items():
+                outcome["others"][f"{row} {stage}"] = v["met"] and v["checks_pass"] is True
     return outcome
 
 
 def record(outcome):
+    """Write the outcome to build/faults/ with the run's provenance."""
+    from flow.provenance import stamp
+    from kits.load import load_kit
     out = BUILD / "faults"
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{outcome['kit']}-{outcome['fault']}.json").write_text(json.dumps(outcome, indent=1))
+    data = dict(outcome, **stamp(load_kit(outcome["kit"])))
+    (out / f"{outcome['kit']}-{outcome['fault']}.json").write_text(json.dumps(data, indent=1))

@@ -1,5 +1,6 @@
 """Planted faults: every fault of the fixed list is applied to its own copy of the repository and
-must be caught by its own check; an 'alone' fault must leave every other check passing.
+must be caught by its own check, for the reason faults.yaml states; an 'alone' fault must leave
+every other check passing (both DRC decks, shield, RC extraction, the rows at both stages).
 Outcomes go to build/faults/ for the verdict printout.
 """
 import os
@@ -29,6 +30,7 @@ def outcomes(tmp_path_factory):
         except HarnessError as err:
             results[name] = err
             record({"kit": entry["kit"], "fault": name, "check": entry["check"], "caught": False,
+                    "failed": False, "reason_ok": False, "expected": entry["expect"],
                     "detail": f"could not run: {err}"})
             continue
         record(results[name])
@@ -40,7 +42,10 @@ def test_fault_is_caught_by_its_check(entry, outcomes):
     outcome = outcomes[entry["fault"]]
     if isinstance(outcome, Exception):
         raise outcome
-    assert outcome["caught"], f"{entry['fault']} was not caught by {entry['check']}: {outcome['detail']}"
+    assert outcome["failed"], f"{entry['fault']}: {entry['check']} passed: {outcome['detail']}"
+    assert outcome["reason_ok"], (f"{entry['fault']}: {entry['check']} failed, but not for the "
+                                  f"reason {entry['expect']}: {outcome['detail']}")
+    assert outcome["caught"]
     if entry.get("alone"):
         assert outcome["others"] and all(outcome["others"].values()), \
             f"{entry['fault']} must fail {entry['check']} alone; other checks: {outcome['others']}"
