@@ -35,6 +35,16 @@ handled where the named module says.
 - A label in a parent over a subcell's paint does not connect when extraction keeps the
   hierarchy (the pixel is flat, so it is not affected).
 - Magic's wrapper starts with `#!/usr/bin/env bash`: a PATH without bash gives exit 127.
+- `gds read` of a cut or garbled file prints "Error while reading cell ..." (or "Cannot open
+  ...") and goes on: the script still exits 0 with a cell of box 0 0 1 1. signoff/magic_run.py
+  checks the GDS records before Magic and fails on those lines after it.
+- A GDS that Magic wrote and reads back in a fresh session keeps the .subckt port order of the
+  `port make` indices (seen on the pixel: vdd vrst rst sh row col pd vss).
+- `feedback why` and `feedback find` print the warning text but return nothing to Tcl;
+  `feedback save FILE` writes each entry as `box x0 y0 x1 y1` and `feedback add "text" style`.
+- Magic's RC extraction of the pixel read from GDS gave 228 resistors where the same cell read
+  from its .mag gave 16 (total C 21.46 fF both ways; chain gain within 0.01 %): the GDS holds
+  contact arrays as separate cuts.
 
 ## netgen
 - Without its setup file netgen only prints "Setup file ... does not exist" and goes on.
