@@ -1,5 +1,6 @@
 # Binding rows once met (kit/row/stage), added by `python3 -m spec.unmet --record`.
 # Never removed: `--check-regressions` fails when one of them is missed.
+# A missing, empty or garbled file fails every run of spec.unmet.
 met:
 - sky130A/bias_current/extracted
 - sky130A/bias_current/schematic

@@ -5,16 +5,24 @@
 Reads spec/table.yaml (compared with the shared specification first), spec/plan.yaml, and under
 the build tree: <kit>/results/<row>-<stage>.json, <kit>/signoff/<cell>-<check>.json,
 <kit>/layout/<cell>.gds, <kit>/views/<view>.json, faults/*.json, ci-minutes.json.
-Prints the verdicts of the binding rows, the stretch rows, the sign-off checks and faults, then
-the list of unmet figures: every binding row missed, and everything in the specification the plan
-does not name. The list is empty only when everything is built and met.
+Prints the verdicts of the binding rows (each with its bench's own checks per point beside it),
+the stretch rows, the sign-off checks and faults, then the list of unmet figures: every binding
+row missed, every check that disagrees, and everything in the specification the plan does not
+name. The list is empty only when everything is built and met.
 
-Exit 1 when anything the plan names has no result or a garbled one, a result names a row, kit or
-fault the specification does not hold, a planned sign-off check, view or fault did not pass, or
-(with --check-regressions) a row recorded as met in spec/met.yaml is missed now. A binding row
-that was never met and is missed is listed, and does not change the exit code. Stretch rows gate
-nothing (a garbled stretch result still fails: the file is broken). --record adds the planned
-rows met now to spec/met.yaml; it never removes one.
+A row is judged on its values alone; a check of its bench that disagrees (a hand formula, an
+independent deck, the schematic figure, ...) never hides or changes that verdict: it is an error
+of its own, and an item on the list.
+
+Exit 1 when anything the plan names has no result or a garbled one (garbled check fields or no
+kit_version included), a result names a row, kit or fault the specification does not hold, a
+check disagrees, a planned sign-off check, view or fault did not pass, results of one kit carry
+different kit versions, spec/met.yaml is missing, empty or garbled (in every mode), or (with
+--check-regressions) a row recorded as met in spec/met.yaml is missed now. A binding row that was
+never met and is missed is listed, and does not change the exit code. Stretch rows gate nothing
+(a garbled stretch result or a disagreeing check still fails: the file or the bench is broken).
+--record adds the planned rows met now, with every check agreeing, to spec/met.yaml; it never
+removes one.
 """
 import argparse
 import json
@@ -23,6 +31,7 @@ from pathlib import Path
 
 import yaml
 
+from spec.checks import CheckError, disagreements, lines, result_checks
 from spec.plan import (BLOCKS, PLAN, STAGES, load_plan, planned, row_index, signoff_path,
                        spec_items, view_path)
 from spec.table import ROOT, SPEC_DIR, TABLE, SpecError, checked_table, load_yaml, shared_dir
@@ -57,10 +66,14 @@ def _text(data, key, path, empty=False):
     return value
 
 
+PROVENANCE = ("command", "commit", "kit_version")
+
+
 def read_result(path, table, index):
-    """One bench result, checked against its file name and the specification."""
+    """One bench result, checked against its file name and the specification. Its checks must be
+    well-formed (CheckError: garbled); one that disagrees is returned, for the caller to list."""
     data = read_json(path)
-    for key in ("kit", "row", "stage", "command", "commit"):
+    for key in ("kit", "row", "stage") + PROVENANCE:
         _text(data, key, path)
     _text(data, "unit", path, empty=True)
     kit, row, stage = data["kit"], data["row"], data["stage"]
@@ -83,8 +96,10 @@ def read_result(path, table, index):
     check = data.get("check")
     if not isinstance(check, dict):
         raise SpecError(f"{path}: 'check' missing or not an object")
-    if "pass" in check and check["pass"] is not True:
-        raise SpecError(f"{path}: the bench's own check did not pass: {check['pass']!r}")
+    try:
+        result_checks(data, required=index[row][1] == "row")
+    except CheckError as err:
+        raise SpecError(f"{path}: garbled check: {err}") from err
     try:
         for t in terms(row, spec):
             if t.name in check and check[t.name] != t.limit:
@@ -96,8 +111,10 @@ def read_result(path, table, index):
 
 
 def read_pass(path):
-    """A sign-off or view result: boolean 'pass' and a 'summary'."""
+    """A sign-off or view result: boolean 'pass', a 'summary' and its provenance."""
     data = read_json(path)
+    for key in PROVENANCE:
+        _text(data, key, path)
     if not isinstance(data.get("pass"), bool):
         raise SpecError(f"{path}: 'pass' missing or not true/false")
     _text(data, "summary", path, empty=True)
@@ -114,7 +131,7 @@ def _fault_checks(spec_check):
 def read_fault(path, table):
     """One fault outcome, checked against the specification."""
     data = read_json(path)
-    for key in ("kit", "fault", "check"):
+    for key in ("kit", "fault", "check") + PROVENANCE:
         _text(data, key, path)
     _text(data, "detail", path, empty=True)
     if not isinstance(data.get("caught"), bool):
@@ -153,16 +170,16 @@ def _g(x):
 
 
 def _made_by(data):
-    if "command" in data or "commit" in data:
-        return f"      made by: {data.get('command', '?')} (commit {data.get('commit', '?')})"
-    return None
+    kit = f", kit {data['kit_version']}" if "kit_version" in data else ""
+    return f"      made by: {data.get('command', '?')} (commit {data.get('commit', '?')}{kit})"
 
 
 class Report:
     def __init__(self):
         self.verdicts, self.stretch, self.signoff, self.faults = [], [], [], []
         self.unmet, self.errors, self.regressions = [], [], []
-        self.met_now = set()      # kit/row/stage of planned rows met now
+        self.met_now = set()      # kit/row/stage of planned rows met now, every check agreeing
+        self.kit_versions = {}    # kit -> {kit_version: first file that carries it}
 
     def error(self, text):
         self.errors.append(text)
@@ -170,11 +187,16 @@ class Report:
     def add(self, lines, *text):
         lines.extend(t for t in text if t)
 
+    def saw(self, kit, data, what):
+        """Note the kit version a result carries (every result of one kit must carry the same)."""
+        self.kit_versions.setdefault(kit, {}).setdefault(data["kit_version"], str(what))
+
 
 def judge(build, table, plan, met, require_faults=True):
-    """require_faults=False (`make`'s main job): planned faults and CI time without a result are
+    """Read the build tree and return a Report.
+
+    require_faults=False (`make`'s main job): planned faults and CI time without a result are
     listed as not run in this job, not errors; `make test` runs and measures them."""
-    """Read the build tree and return a Report."""
     build = Path(build)
     rep = Report()
     index = row_index(table)
@@ -189,7 +211,10 @@ def judge(build, table, plan, met, require_faults=True):
                     garbled.add((kit_dir.name, path.name))
                     continue
                 results[(data["kit"], data["row"], data["stage"])] = data
+                rep.saw(data["kit"], data, path)
     faults = read_faults(build, table, rep.errors)
+    for (kit, fault), data in faults.items():
+        rep.saw(kit, data, f"fault {fault}")
     verdicts = {}
     for item in spec_items(table):
         on_plan = planned(plan, item)
@@ -217,6 +242,10 @@ def judge(build, table, plan, met, require_faults=True):
         if v is None or not v.met:
             rep.regressions.append(f"{entry}: recorded as met in spec/met.yaml, "
                                    f"{'no verdict now' if v is None else 'missed now'}")
+    for kit, versions in sorted(rep.kit_versions.items()):
+        if len(versions) > 1:
+            rep.error(f"kit {kit}: its results carry {len(versions)} kit versions: "
+                      + "; ".join(f"'{v}' ({where})" for v, where in versions.items()))
     return rep
 
 
@@ -228,6 +257,20 @@ def _points_text(points, field):
 def _unit(term_verdict, unit):
     """' <unit>' for a term on the row's value; extra terms carry their unit in their name."""
     return f" {unit}" if unit and term_verdict.term.field == "value" else ""
+
+
+def _checks(rep, item, lines_out, data, unit):
+    """Print the result's checks beside its row; return the texts of those that disagree."""
+    _, failed, points = result_checks(data, required=item.kind == "row")   # validated on read
+    rep.add(lines_out, *(f"      {line}" for line in lines(points, failed, unit)))
+    return disagreements(points, failed, unit)
+
+
+def _disagree(rep, label, texts):
+    """Each check that disagrees is an error of its own and an item on the unmet list."""
+    for text in texts:
+        rep.error(f"{label}: {text}")
+        rep.unmet.append(f"{label}: {text}")
 
 
 def _row(rep, item, on_plan, spec, data, garbled=False):
@@ -262,6 +305,7 @@ def _row(rep, item, on_plan, spec, data, garbled=False):
                 f"{head} {t.term.field}: {_points_text(data['points'], t.term.field)} | worst "
                 f"{_g(t.worst)} at {t.corner} {t.temp_c:g} C | {t.term.name} {_g(t.term.limit)}"
                 f"{_unit(t, unit)} | {'MET' if t.met else 'NOT MET'}{tag}")
+    bad = _checks(rep, item, rep.verdicts, data, unit)
     rep.add(rep.verdicts, _made_by(data))
     if not on_plan:
         rep.unmet.append(f"{item}: not built (a result is present but the plan does not name it)")
@@ -271,8 +315,9 @@ def _row(rep, item, on_plan, spec, data, garbled=False):
                         f"at {t.corner} {t.temp_c:g} C ({t.term.name} {_g(t.term.limit)})"
                         for t in missed) or f"fails at {v.corner} {v.temp_c:g} C"
         rep.unmet.append(f"{item}: NOT MET, {why}")
-    else:
+    elif not bad:
         rep.met_now.add(f"{item.kit}/{item.name}/{item.part}")
+    _disagree(rep, str(item), bad)
     return v
 
 
@@ -290,7 +335,9 @@ def _stretch(rep, item, on_plan, plan, spec, results):
         rep.add(rep.stretch,
                 f"{item.kit:<11} {item.name:<26} {stage:<10} {_points_text(data['points'], 'value')} | "
                 f"least {_g(lo)} at {plo['corner']} {plo['temp_c']:g} C, greatest {_g(hi)} at "
-                f"{phi['corner']} {phi['temp_c']:g} C {unit}{extra}", _made_by(data))
+                f"{phi['corner']} {phi['temp_c']:g} C {unit}{extra}")
+        _disagree(rep, f"{item} at stage {stage}", _checks(rep, item, rep.stretch, data, unit))
+        rep.add(rep.stretch, _made_by(data))
     if not found:
         rep.stretch.append(f"{item.kit:<11} {item.name:<26} not measured")
     stages = plan[item.block]["kits"].get(item.kit, {}).get("stretch", {}).get(item.name, [])
@@ -336,6 +383,7 @@ def _passed(rep, item, on_plan, build):
         if on_plan:
             rep.unmet.append(f"{item}: planned, no readable result")
         return
+    rep.saw(item.kit, data, path)
     tag = "" if on_plan else "   (not in plan)"
     rep.add(rep.signoff, f"{item.kit:<11} {label} {'PASS' if data['pass'] else 'FAIL'}: "
                          f"{data['summary']}{tag}", _made_by(data))
@@ -374,6 +422,8 @@ def _ci(rep, item, on_plan, build, spec, require=True):
     try:
         data = read_json(path)
         minutes = number(data.get("minutes"), f"{path} minutes")
+        for key in ("command", "commit"):      # no kit: no kit_version
+            _text(data, key, path)
     except (SpecError, VerdictError) as err:
         rep.error(f"{item}: {err}")
         rep.unmet.append(f"{item}: planned, no readable result")
@@ -387,14 +437,20 @@ def _ci(rep, item, on_plan, build, spec, require=True):
 
 
 def load_met(path, table):
-    """Sorted 'kit/row/stage' entries of spec/met.yaml (none if the file does not exist yet)."""
+    """Sorted 'kit/row/stage' entries of spec/met.yaml. A missing, empty or garbled file raises
+    SpecError in every mode: a record that vanished must not switch the regression check off,
+    nor be written afresh by --record."""
     path = Path(path)
-    if not path.exists():
-        return []
+    if not path.is_file():
+        raise SpecError(f"missing record of met rows: {path} (it is never deleted)")
     data = load_yaml(path)
     entries = data.get("met")
     if set(data) != {"met"} or not isinstance(entries, list):
         raise SpecError(f"{path}: expected one key 'met' holding a list of kit/row/stage")
+    if not entries:
+        raise SpecError(f"{path}: the record of met rows is empty (it is never emptied)")
+    if len(set(map(str, entries))) != len(entries):
+        raise SpecError(f"{path}: an entry is given twice")
     index = row_index(table)
     for e in entries:
         parts = e.split("/") if isinstance(e, str) else []
@@ -407,7 +463,8 @@ def load_met(path, table):
 def record(path, old, now):
     entries = sorted(set(old) | set(now))
     text = ("# Binding rows once met (kit/row/stage), added by `python3 -m spec.unmet --record`.\n"
-            "# Never removed: `--check-regressions` fails when one of them is missed.\n")
+            "# Never removed: `--check-regressions` fails when one of them is missed.\n"
+            "# A missing, empty or garbled file fails every run of spec.unmet.\n")
     Path(path).write_text(text + yaml.safe_dump({"met": entries}, default_flow_style=False))
     return [e for e in entries if e not in old]
 

@@ -23,14 +23,33 @@ def result_path(build, kit, row, stage):
     return Path(build) / kit / "results" / f"{row}-{stage}.json"
 
 
-def write_result(build, kit, row, stage, fields, unit, **over):
+def kit_version(kit):
+    return f"{kit}: build/open_pdks 0.0.test"
+
+
+def made_by(kit, command="python3 -m benches.x"):
+    """The provenance every result of a kit carries (flow.provenance.stamp writes it)."""
+    return {"command": command, "commit": "abc123def456", "kit_version": kit_version(kit)}
+
+
+def hand_check(value, rel=0.001, tol=0.02):
+    """A point's check dict: a hand formula `rel` away from value (within tol: pass)."""
+    hand = {"reference": value / (1 + rel), "rel_diff": rel, "tolerance": tol, "pass": abs(rel) <= tol}
+    return {"hand": hand, "op_point": {"node": "sn", "pass": True}, "pass": hand["pass"]}
+
+
+def write_result(build, kit, row, stage, fields, unit, point_checks=True, **over):
+    """A bench result; each point of a binding row carries a hand check that agrees."""
     points = []
     for i, p in enumerate(TREE["points"]):
         p = dict(p, run=f"{row}-{stage}-{p['corner']}")
         p.update({k: v[i] for k, v in fields.items()})
+        if point_checks:
+            p["check"] = hand_check(p["value"]) if "value" in p else \
+                {"loaded": {"section": p["corner"], "pass": True}, "pass": True}
         points.append(p)
-    data = {"kit": kit, "row": row, "stage": stage, "unit": unit, "command": "python3 -m benches.x",
-            "commit": "abc123def456", "points": points, "check": {}}
+    data = {"kit": kit, "row": row, "stage": stage, "unit": unit, **made_by(kit),
+            "points": points, "check": {"main": "hand", "pass": True}}
     data.update(over)
     path = result_path(build, kit, row, stage)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -54,7 +73,8 @@ def write_tree(build, plan_path=ALL_PLAN):
                     write_result(build, kit, row, stage, TREE["rows"][row], spec["rows"][row].get("unit", ""))
             for row, stages in k["stretch"].items():
                 for stage in stages:
-                    write_result(build, kit, row, stage, TREE["stretch"][row], spec["stretch"][row]["unit"])
+                    write_result(build, kit, row, stage, TREE["stretch"][row], spec["stretch"][row]["unit"],
+                                 point_checks=False)
             for cell, checks in k["layout"].items():
                 gds = Path(build) / kit / "layout" / f"{cell}.gds"
                 gds.parent.mkdir(parents=True, exist_ok=True)
@@ -62,15 +82,19 @@ def write_tree(build, plan_path=ALL_PLAN):
                 for check in checks:
                     if check != "extraction":
                         write_json(signoff_path(build, kit, cell, check),
-                                   {"pass": True, "summary": f"{check}: 0 errors", "commit": "abc"})
+                                   {"pass": True, "summary": f"{check}: 0 errors",
+                                    **made_by(kit, f"python3 -m signoff.{check}")})
             for fault in k["faults"]:
                 check = spec["faults"][fault]["check"].split(" or ")[0]
                 write_json(Path(build) / "faults" / f"{kit}-{fault}.json",
-                           {"kit": kit, "fault": fault, "check": check, "caught": True, "detail": "failed"})
+                           {"kit": kit, "fault": fault, "check": check, "caught": True, "detail": "failed",
+                            **made_by(kit, "pytest tests/test_faults.py")})
             for view in k["views"]:
-                write_json(view_path(build, kit, view), {"pass": True, "summary": "written"})
+                write_json(view_path(build, kit, view),
+                           {"pass": True, "summary": "written", **made_by(kit, "python3 -m views.x")})
         if plan[block]["ci_minutes"]:
-            write_json(Path(build) / "ci-minutes.json", {"minutes": TREE["ci_minutes"], "commit": "abc"})
+            write_json(Path(build) / "ci-minutes.json", {"minutes": TREE["ci_minutes"],
+                                                         "command": "make test", "commit": "abc"})
 
 
 def run(tmp_path, capsys, *flags, plan=ALL_PLAN, build=None):
@@ -86,6 +110,17 @@ def unmet_list(out):
     lines = re.findall(r"^\s+\d+\. (.*)$", out, re.M)
     assert len(lines) == int(head.group(1))
     return lines
+
+
+SEED_MET = "met: [sky130A/chain_gain/schematic]\n"
+
+
+@pytest.fixture(autouse=True)
+def met_record(tmp_path):
+    """Every run reads tmp_path/met.yaml; it starts with one row (a missing record fails)."""
+    path = tmp_path / "met.yaml"
+    path.write_text(SEED_MET)
+    return path
 
 
 @pytest.fixture
@@ -114,7 +149,8 @@ def test_all_built_and_met_gives_an_empty_list(tmp_path, capsys, built):
     rc, out = run(tmp_path, capsys, "--check-regressions")
     assert rc == 0, out
     assert unmet_list(out) == [] and "UNMET: 0 items" in out and "ERRORS: 0" in out
-    assert "made by: python3 -m benches.x (commit abc123def456)" in out
+    assert "made by: python3 -m benches.x (commit abc123def456, kit sky130A: build/open_pdks 0.0.test)" in out
+    assert "checks at ss 85 C: bench 0.78 V/V, hand 0.779221 (+0.1 %, tol 2 %) pass; op_point pass" in out
     assert "worst 0.78 at ss 85 C | min 0.7 V/V | MET" in out
     assert "worst 3.2e-06 at ff -20 C | max 5e-06 A | MET" in out
     assert "least 7.2 at ss 85 C, greatest 7.9 at ff -20 C C | compare with 8" in out
@@ -227,12 +263,28 @@ def test_record_adds_and_never_removes(tmp_path, capsys):
     assert len(yaml.safe_load((tmp_path / "met.yaml").read_text())["met"]) == 2
 
 
-@pytest.mark.parametrize("text", ["met: [sky130A/chain_gain]\n", "met: [nokit/chain_gain/schematic]\n",
-                                  "met: [sky130A/storage_droop/schematic]\n", "met: {}\n", "rows: []\n"])
-def test_a_garbled_met_file_fails(tmp_path, capsys, built, text):
-    (tmp_path / "met.yaml").write_text(text)
-    rc, out = run(tmp_path, capsys)
-    assert rc == 1 and out.startswith("FAIL")
+MODES = [(), ("--record",), ("--check-regressions",), ("--record", "--check-regressions")]
+
+
+@pytest.mark.parametrize("flags", MODES)
+@pytest.mark.parametrize("text", [
+    None,                                                     # the file deleted
+    "", "\n", "# only a comment\n", "met:\n", "met: []\n",     # empty
+    "met: [sky130A/chain_gain]\n", "met: [nokit/chain_gain/schematic]\n",
+    "met: [sky130A/storage_droop/schematic]\n", "met: {}\n", "rows: []\n",
+    "met: [sky130A/chain_gain/schematic, sky130A/chain_gain/schematic]\n",
+    "met: [sky130A/chain_gain/sche",                          # cut in the middle
+])
+def test_a_missing_empty_or_garbled_met_file_fails_in_every_mode(tmp_path, capsys, built, flags, text):
+    path = tmp_path / "met.yaml"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    rc, out = run(tmp_path, capsys, *flags)
+    assert rc == 1 and out.startswith("FAIL") and "met.yaml" in out, out
+    # --record neither recreates nor rewrites it
+    assert (not path.exists()) if text is None else path.read_text() == text
 
 
 # --- missing and garbled results fail ----------------------------------------------------------
@@ -273,8 +325,11 @@ def test_missing_result_for_a_planned_row_fails(tmp_path, capsys, built):
     lambda d: d.pop("command"),
     lambda d: d.update(commit=""),
     lambda d: d.pop("check"),
-    lambda d: d.update(check={"min": 0.6}),                      # judged against an eased limit
-    lambda d: d.update(check={"pass": False}),                   # the bench's own check failed
+    lambda d: d.update(check={"min": 0.6, "pass": True}),        # judged against an eased limit
+    lambda d: d.update(check={"pass": False}),                   # failed, naming no failing check
+    lambda d: d.pop("kit_version"),
+    lambda d: d.update(kit_version=""),
+    lambda d: d.update(kit_version=3),
     lambda d: d.update(unit="V"),
     lambda d: d.update(stage="layout"),
     lambda d: d.update(kit="ihp-sg13g2"),                        # does not match its folder
@@ -328,7 +383,8 @@ def test_a_result_outside_the_specification_fails(tmp_path, capsys, built, kit, 
 # --- sign-off, layout, faults, views and CI time -----------------------------------------------
 
 def test_a_built_signoff_check_that_did_not_pass_fails(tmp_path, capsys, built):
-    write_json(signoff_path(built, "sky130A", "pixel", "lvs"), {"pass": False, "summary": "2 nets differ"})
+    write_json(signoff_path(built, "sky130A", "pixel", "lvs"),
+               {"pass": False, "summary": "2 nets differ", **made_by("sky130A")})
     rc, out = run(tmp_path, capsys)
     assert rc == 1
     assert unmet_list(out) == ["column_slice sky130A: sign-off lvs of pixel: did not pass (2 nets differ)"]
@@ -390,7 +446,8 @@ def test_either_check_of_an_or_fault_and_the_shield_name_are_accepted(tmp_path, 
 
 
 def test_a_view_that_did_not_pass_fails(tmp_path, capsys, built):
-    write_json(view_path(built, "sky130A", "datasheet"), {"pass": False, "summary": "no figures"})
+    write_json(view_path(built, "sky130A", "datasheet"),
+               {"pass": False, "summary": "no figures", **made_by("sky130A")})
     rc, out = run(tmp_path, capsys)
     assert rc == 1 and "view datasheet: did not pass" in out
 
@@ -398,7 +455,8 @@ def test_a_view_that_did_not_pass_fails(tmp_path, capsys, built):
 @pytest.mark.parametrize("minutes, ok", [(60, True), (59.9, True), (60.01, False), ("20", False),
                                          (float("nan"), False)])
 def test_ci_minutes_each_side(tmp_path, capsys, built, minutes, ok):
-    (built / "ci-minutes.json").write_text(json.dumps({"minutes": minutes}))
+    (built / "ci-minutes.json").write_text(
+        json.dumps({"minutes": minutes, "command": "make test", "commit": "abc"}))
     rc, out = run(tmp_path, capsys)
     assert (rc == 0) is ok, out
 
@@ -437,3 +495,222 @@ def test_main_job_still_fails_a_fault_not_caught(tmp_path, capsys, built):
     edit(built / "faults" / "sky130A-spacing_cut.json", lambda d: d.update(caught=False))
     rc, out = run(tmp_path, capsys, "--main-job")
     assert rc == 1 and "not caught" in out
+
+
+# --- a bench's own checks: printed beside the row; a disagreement is an error, never a verdict --
+
+DISAGREES = CASES / "bias_current_hand_disagrees.json"
+BIAS_HEAD = "column_slice sky130A: row bias_current at stage schematic"
+HAND_SS = ("check hand disagrees at ss 85 C: bench 2.93856e-06 A, hand 2.7e-06 (+8.84 %, tol 2 %) FAIL")
+
+
+def put_case(build, case=DISAGREES, change=None):
+    """Copy a result case into the build tree (at the path its kit, row and stage name)."""
+    data = json.loads(case.read_text())
+    if change:
+        change(data)
+    write_json(result_path(build, data["kit"], data["row"], data["stage"]), data)
+    return data
+
+
+def test_a_disagreeing_hand_check_on_a_met_row_keeps_met_and_fails_the_run(tmp_path, capsys, built):
+    put_case(built)
+    rc, out = run(tmp_path, capsys, "--record")
+    assert rc == 1, out
+    verdicts = out.split("STRETCH ROWS")[0]
+    assert re.search(r"sky130A\s+bias_current\s+schematic\s+value: .* \| worst 2\.95912e-06 at ff -20 C "
+                     r"\| max 5e-06 A \| MET$", verdicts, re.M)
+    assert "checks at ss 85 C: bench 2.93856e-06 A, hand 2.7e-06 (+8.84 %, tol 2 %) FAIL, " \
+           "supply 2.93864e-06 (-0.00289 %, tol 0.1 %) pass" in verdicts
+    assert "checks at tt 27 C: bench 2.9501e-06 A, hand 2.94058e-06 (+0.324 %, tol 2 %) pass" in verdicts
+    assert "check FAILED: bias_current schematic ss 85 C: hand 2.7e-06 A" in verdicts
+    assert unmet_list(out) == [f"{BIAS_HEAD}: {HAND_SS}"]
+    assert f"ERRORS: 1\n  {BIAS_HEAD}: {HAND_SS}" in out
+    # met on its values, but a row whose check disagrees is not recorded as met
+    assert "sky130A/bias_current/schematic" not in (tmp_path / "met.yaml").read_text()
+
+
+def test_a_disagreeing_hand_check_on_an_unmet_row_names_corner_value_and_limit(tmp_path, capsys, built):
+    def over_limit(d):                              # the L-halved sink's kind of miss, at ss 85 C
+        d["points"][1]["value"] = 6.1e-6
+        hand = d["points"][1]["check"]["hand"]
+        hand["rel_diff"] = (6.1e-6 - hand["reference"]) / hand["reference"]
+        d["points"][1]["check"]["supply"].update(reference=6.1e-6, rel_diff=0.0)
+    put_case(built, change=over_limit)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1, out
+    assert re.search(r"bias_current\s+schematic\s+value: .* \| worst 6\.1e-06 at ss 85 C \| max 5e-06 A "
+                     r"\| NOT MET$", out, re.M)
+    assert unmet_list(out) == [
+        f"{BIAS_HEAD}: NOT MET, worst value 6.1e-06 A at ss 85 C (max 5e-06)",
+        f"{BIAS_HEAD}: check hand disagrees at ss 85 C: bench 6.1e-06 A, hand 2.7e-06 (+126 %, tol 2 %) FAIL"]
+    assert out.split("ERRORS:")[1].count("check hand disagrees") == 1
+
+
+@pytest.mark.parametrize("i", range(3))
+@pytest.mark.parametrize("rel, agrees", [(0.0202, False), (-0.0202, False),      # just past, each side
+                                         (0.0198, True), (-0.0198, True), (0.02, True)])
+def test_one_corner_check_past_its_tolerance_each_side(tmp_path, capsys, built, i, rel, agrees):
+    def one_corner(d):
+        d["points"][i]["check"] = hand_check(d["points"][i]["value"], rel=rel)
+        d["check"]["pass"] = agrees
+    edit(result_path(built, "sky130A", "chain_gain", "schematic"), one_corner)
+    rc, out = run(tmp_path, capsys)
+    corner, temp = TREE["points"][i]["corner"], TREE["points"][i]["temp_c"]
+    assert re.search(r"chain_gain\s+schematic\s+value: .* \| MET$", out, re.M)
+    if agrees:
+        assert rc == 0 and unmet_list(out) == [], out
+    else:
+        value = TREE["rows"]["chain_gain"]["value"][i]
+        assert rc == 1
+        assert unmet_list(out) == [f"column_slice sky130A: row chain_gain at stage schematic: check hand "
+                                   f"disagrees at {corner} {temp} C: bench {value} V/V, hand "
+                                   f"{value / (1 + rel):.6g} ({100 * rel:+.3g} %, tol 2 %) FAIL"]
+
+
+def test_a_check_without_a_reference_that_disagrees_is_listed_with_its_fields(tmp_path, capsys, built):
+    def op_fails(d):
+        d["points"][0]["check"]["op_point"] = {"node": "sn", "offset_v": 0.004, "offset_max_v": 0.001,
+                                               "pass": False}
+        d["points"][0]["check"]["pass"] = False
+        d["check"]["pass"] = False
+    edit(result_path(built, "sky130A", "chain_gain", "extracted"), op_fails)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+    assert unmet_list(out) == ["column_slice sky130A: row chain_gain at stage extracted: check op_point "
+                               "disagrees at tt 27 C: bench 0.81 V/V, op_point FAIL (node sn, offset_v "
+                               "0.004, offset_max_v 0.001)"]
+
+
+def test_a_result_level_failure_alone_is_listed_by_its_text(tmp_path, capsys, built):
+    edit(result_path(built, "sky130A", "settling", "schematic"),
+         lambda d: d["check"].update({"pass": False, "failed": ["sweep: 2 of 3 points"]}))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+    assert unmet_list(out) == ["column_slice sky130A: row settling at stage schematic: check failed: "
+                               "sweep: 2 of 3 points"]
+    assert re.search(r"settling\s+schematic\s+value: .* \| MET$", out, re.M)
+
+
+def test_a_stretch_result_whose_check_disagrees_fails(tmp_path, capsys, built):
+    edit(result_path(built, "sky130A", "fill_factor", "extracted"),
+         lambda d: d["check"].update({"pass": False, "failed": ["generator fill 23.44 %, measured 31 %"]}))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+    assert re.search(r"fill_factor\s+extracted .* least 31 at tt 27 C", out)
+    assert unmet_list(out) == ["column_slice sky130A: stretch row fill_factor at stage extracted: check "
+                               "failed: generator fill 23.44 %, measured 31 %"]
+
+
+def _hand(d, i=1):
+    return d["points"][i]["check"]["hand"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["points"][1].pop("check"),                               # a point without a check
+    lambda d: d["points"][1].update(check="pass"),
+    lambda d: d["points"][1].update(check={"pass": True}),               # names no check
+    lambda d: d["points"][1]["check"].pop("pass"),
+    lambda d: d["points"][1]["check"].update({"pass": "yes"}),
+    lambda d: _hand(d).pop("pass"),
+    lambda d: _hand(d).update({"pass": 1}),
+    lambda d: _hand(d).update({"pass": None}),
+    lambda d: _hand(d).update(reference=float("nan")),                  # NaN in the file
+    lambda d: _hand(d).update(reference="0.78"),
+    lambda d: _hand(d).update(reference=None),
+    lambda d: _hand(d).pop("rel_diff"),
+    lambda d: _hand(d).pop("tolerance"),
+    lambda d: _hand(d).update(tolerance=-0.02),
+    lambda d: _hand(d).update(rel_diff=0.05),                            # says pass, 5 % off at 2 %
+    lambda d: d["points"][1]["check"].update(op_point=True),             # a check that is no mapping
+    lambda d: d["points"][1]["check"]["op_point"].update(offset_v=float("inf")),
+    lambda d: _hand(d).update({"pass": False}),                          # the point still says pass
+    lambda d: d["points"][1]["check"].update({"pass": False}),           # fails naming no check
+    lambda d: (_hand(d).update({"pass": False, "rel_diff": 0.05}),        # fails; result says pass
+               d["points"][1]["check"].update({"pass": False})),
+    lambda d: d["check"].pop("pass"),
+    lambda d: d["check"].update({"pass": "false"}),
+    lambda d: d["check"].update({"pass": False, "failed": "sweep"}),     # failed is not a list
+    lambda d: d["check"].update({"failed": ["a failure"]}),               # says pass, lists failures
+])
+def test_garbled_check_fields_are_an_error_never_a_pass(tmp_path, capsys, built, change):
+    edit(result_path(built, "sky130A", "chain_gain", "schematic"), change)
+    rc, out = run(tmp_path, capsys, "--record")
+    assert rc == 1, out
+    assert "chain_gain-schematic.json" in out.split("ERRORS:")[1]
+    assert "column_slice sky130A: row chain_gain at stage schematic: planned, result garbled" \
+        in unmet_list(out)
+
+
+def test_a_garbled_check_of_a_stretch_point_fails(tmp_path, capsys, built):
+    edit(result_path(built, "sky130A", "storage_droop", "schematic"),
+         lambda d: d["points"][0].update(check={"hand": {"reference": 1e-3, "pass": True}, "pass": True}))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1 and "storage_droop-schematic.json: garbled check" in out
+
+
+# --- provenance: every result names the kit version it was made with --------------------------
+
+@pytest.mark.parametrize("where", ["signoff", "fault", "view"])
+@pytest.mark.parametrize("change", [lambda d: d.pop("kit_version"), lambda d: d.update(kit_version=""),
+                                    lambda d: d.update(kit_version=None), lambda d: d.pop("command"),
+                                    lambda d: d.pop("commit")])
+def test_a_signoff_fault_or_view_result_without_provenance_fails(tmp_path, capsys, built, where, change):
+    path = {"signoff": signoff_path(built, "sky130A", "pixel", "drc"),
+            "fault": built / "faults" / "sky130A-spacing_cut.json",
+            "view": view_path(built, "ihp-sg13g2", "LEF")}[where]
+    edit(path, change)
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1, out
+    assert path.name in out.split("ERRORS:")[1]
+
+
+def test_the_kit_version_is_printed_in_made_by(tmp_path, capsys, built):
+    rc, out = run(tmp_path, capsys)
+    for command in ("python3 -m benches.x", "python3 -m signoff.drc", "pytest tests/test_faults.py",
+                    "python3 -m views.x"):
+        assert f"made by: {command} (commit abc123def456, kit ihp-sg13g2: build/open_pdks 0.0.test)" in out
+    assert "made by: make test (commit abc)" in out            # CI time: no kit, no kit version
+
+
+@pytest.mark.parametrize("path", [lambda b: result_path(b, "sky130A", "settling", "extracted"),
+                                  lambda b: signoff_path(b, "sky130A", "pixel", "lvs"),
+                                  lambda b: b / "faults" / "sky130A-spacing_cut.json"])
+def test_results_of_one_kit_made_with_two_kit_versions_fail(tmp_path, capsys, built, path):
+    edit(path(built), lambda d: d.update(kit_version="sky130A: build/open_pdks 0.0.other"))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1
+    errors = out.split("ERRORS:")[1]
+    assert "kit sky130A: its results carry 2 kit versions" in errors and "0.0.other" in errors
+    assert "kit ihp-sg13g2" not in errors
+
+
+# --- CI time: a missing or cut ci-minutes.json fails `make test`'s check --------------------------
+
+@pytest.mark.parametrize("garble", [
+    lambda p: p.unlink(),
+    lambda p: p.write_text(p.read_text()[: len(p.read_text()) // 2]),       # cut in the middle
+    lambda p: p.write_text(""),
+    lambda p: p.write_text(json.dumps({"minutes": 25, "commit": "abc"})),    # no command
+])
+def test_a_missing_or_truncated_ci_minutes_fails(tmp_path, capsys, built, garble):
+    path = built / "ci-minutes.json"
+    garble(path)
+    rc, out = run(tmp_path, capsys, "--check-regressions")                  # as `make test` runs it
+    assert rc == 1, out
+    assert unmet_list(out) == ["column_slice: CI time (signoff ci_minutes_max): planned, no readable result"]
+    rc, out = run(tmp_path, capsys, "--main-job")       # `make`'s main job measures no CI time
+    assert (rc == 0) is (not path.exists()), out
+
+
+# --- least and greatest of a stretch row, unequal inputs in both orders ---------------------------
+
+@pytest.mark.parametrize("values, text", [
+    ([7.5, 7.2, 7.9], "least 7.2 at ss 85 C, greatest 7.9 at ff -20 C"),
+    ([7.9, 7.5, 7.2], "least 7.2 at ff -20 C, greatest 7.9 at tt 27 C"),
+])
+def test_stretch_least_and_greatest_in_both_orders(tmp_path, capsys, built, values, text):
+    edit(result_path(built, "sky130A", "dark_doubling_temperature", "schematic"),
+         lambda d: [p.update(value=v) for p, v in zip(d["points"], values)])
+    rc, out = run(tmp_path, capsys)
+    assert rc == 0 and text in out
