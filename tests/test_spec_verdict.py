@@ -100,6 +100,33 @@ def test_a_single_failing_corner_fails_the_row(i, row, good, bad):
     assert v.terms[0].worst == bad
 
 
+# The passing side of the same: one corner exactly at the limit, or just inside it, while the
+# others are well inside; the row is met and that corner is its worst.
+@pytest.mark.parametrize("i", range(3))
+@pytest.mark.parametrize("row, good, edge", [
+    ("chain_gain", 0.85, 0.7), ("chain_gain", 0.85, 0.701),                     # min: at, just inside
+    ("bias_current", 2e-6, 5e-6), ("bias_current", 2e-6, 4.99e-6),              # max: at, just inside
+    ("cds_swing", 1.3, 1.0), ("cds_swing", 1.3, 1.001),
+    ("settling", 0.5e-6, 1.95e-6), ("settling", 0.5e-6, 1.94e-6),
+])
+def test_a_single_corner_at_or_just_inside_the_limit_is_met(i, row, good, edge):
+    values = [good] * 3
+    values[i] = edge
+    extra = {"linearity_pct": [0.5] * 3} if row == "cds_swing" else {}
+    v = judge(row, values, **extra)
+    assert v.met
+    assert (v.terms[0].corner, v.terms[0].temp_c) == CORNERS[i] and v.terms[0].worst == edge
+
+
+@pytest.mark.parametrize("i", range(3))
+@pytest.mark.parametrize("lin", [1.0, 0.99])
+def test_a_single_corner_linearity_at_or_just_inside_is_met(i, lin):
+    values = [0.2] * 3
+    values[i] = lin
+    v = judge("cds_swing", [1.2] * 3, linearity_pct=values)
+    assert v.met and (v.terms[1].corner, v.terms[1].temp_c) == CORNERS[i] and v.terms[1].worst == lin
+
+
 @pytest.mark.parametrize("i", range(3))
 def test_a_single_corner_missing_linearity_fails_that_term_only(i):
     lin = [0.5] * 3
