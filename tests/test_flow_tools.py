@@ -1,10 +1,12 @@
-"""The tool runner and the CI-time stamp: a missing tool, a non-zero exit or a time-out fails."""
+"""The tool runner, the CI-time stamp and the kit version: a missing tool, a non-zero exit, a
+time-out, or a missing or garbled version file fails."""
 import json
 import time
 
 import pytest
 
 from flow import ci_minutes
+from flow.provenance import VersionError, kit_version, stamp
 from flow.tools import ToolError, run
 
 
@@ -31,9 +33,61 @@ def test_output_goes_to_the_log(tmp_path):
 def test_ci_minutes_written(tmp_path):
     out = tmp_path / "ci-minutes.json"
     assert ci_minutes.main(["--start", str(int(time.time()) - 120), "--out", str(out)]) == 0
-    assert 1.9 <= json.loads(out.read_text())["minutes"] <= 2.2
+    data = json.loads(out.read_text())
+    assert 1.9 <= data["minutes"] <= 2.2
+    assert data["command"].strip() and data["commit"].strip()     # no kit: no kit_version
 
 
 def test_ci_minutes_start_in_the_future_fails(tmp_path):
     with pytest.raises(SystemExit):
         ci_minutes.main(["--start", str(int(time.time()) + 600), "--out", str(tmp_path / "x")])
+
+
+# kit_version: the kit's own version file under $PDK_ROOT/<pdk_dir> (a test kit, not a real one).
+KEYS = ["build/open_pdks", "commit/open_pdks"]
+NODEINFO = {"build": {"open_pdks": "1.0.493"}, "commit": {"open_pdks": "3e0e31dc"}}
+
+
+def fake_kit(tmp_path, monkeypatch, text, keys=KEYS):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    if text is not None:
+        path = tmp_path / "nokit" / ".config" / "nodeinfo.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    return {"kit": "nokit", "pdk_dir": "nokit", "version_file": ".config/nodeinfo.json",
+            "version_keys": keys}
+
+
+def test_kit_version_reads_each_named_key(tmp_path, monkeypatch):
+    kit = fake_kit(tmp_path, monkeypatch, json.dumps(NODEINFO))
+    assert kit_version(kit) == "nokit: build/open_pdks 1.0.493, commit/open_pdks 3e0e31dc"
+    assert stamp(kit)["kit_version"] == kit_version(kit)
+
+
+def test_kit_version_of_a_plain_text_file_is_its_first_line(tmp_path, monkeypatch):
+    kit = fake_kit(tmp_path, monkeypatch, "v2.1\nmore\n", keys=[])
+    assert kit_version(kit) == "nokit: v2.1"
+
+
+@pytest.mark.parametrize("text, keys, match", [
+    (None, KEYS, "unreadable"),                                              # no version file
+    (json.dumps({"build": {"open_pdks": "1.0.493"}}), KEYS, "commit/open_pdks"),   # a named key missing
+    (json.dumps({"build": "1.0.493", "commit": {"open_pdks": "x"}}), KEYS, "build/open_pdks"),
+    (json.dumps({"build": {"open_pdks": ""}, "commit": {"open_pdks": "x"}}), KEYS, "not a version"),
+    ('{"build": {"open_pdks": "1.0.4', KEYS, "not JSON"),                    # cut in the middle
+    ("open_pdks 1.0.493\n", KEYS, "not JSON"),
+    ("", [], "empty"),
+])
+def test_kit_version_missing_or_garbled_raises(tmp_path, monkeypatch, text, keys, match):
+    kit = fake_kit(tmp_path, monkeypatch, text, keys)
+    with pytest.raises(VersionError, match=match):
+        kit_version(kit)
+    with pytest.raises(VersionError):
+        stamp(kit)
+
+
+def test_kit_version_without_pdk_root_raises(tmp_path, monkeypatch):
+    kit = fake_kit(tmp_path, monkeypatch, json.dumps(NODEINFO))
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(VersionError, match="PDK_ROOT"):
+        kit_version(kit)
