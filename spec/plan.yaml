@@ -1,6 +1,7 @@
-# What the project has built, per block and kit (the lead extends it as work lands).
-# `python3 -m spec.unmet` demands a result for everything named here (a missing or garbled result
-# fails), and lists everything in spec/table.yaml that is not named here as not built yet.
+# The plan: what this project builds, per block and kit, in the terms of spec/table.yaml.
+# An entry is added here once the flow builds it; `python3 -m spec.unmet` then demands a result
+# for it (a missing or garbled result fails), and lists everything in spec/table.yaml that is not
+# named here as not built yet.
 #   rows:    binding row -> stages built (schematic, extracted); results in
 #            build/<kit>/results/<row>-<stage>.json
 #   stretch: stretch row -> stages measured (printed, gating nothing)
