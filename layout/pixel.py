@@ -12,7 +12,7 @@ tied to vss; met3 is drawn nowhere else.
 
 Each step is a named function or constant so that a planted fault is a small patch:
 `wire_sh_to_pd` (the sample switch's join to the photodiode net), `PD_TO_RST_SPACING_UM`,
-`draw_shield`, `route_row`, `route_col`.
+`draw_shield`, `tie_shield_to_vss`, `route_row`, `route_col`.
 """
 import math
 
@@ -232,6 +232,13 @@ def draw_shield(d, f, shield_layer, margin_nm):
     if box is None:
         raise LayoutError("no sn shapes to shield")
     shield = d.paint(shield_layer, box.grow(margin_nm), "vss", "light shield")
+    tie_shield_to_vss(d, f, shield)
+    return shield
+
+
+def tie_shield_to_vss(d, f, shield):
+    """The shield's tie to the vss rail: via2 in the shield's lower edge, a met2 strap down,
+    via1 onto the rail."""
     x = shield_tie_x(d)
     y = shield.y0 + R.M3_ENC_VIA2 + R.VIA2 // 2
     dev.via2(d, x, y, "vss", "shield tie")
@@ -239,7 +246,6 @@ def draw_shield(d, f, shield_layer, margin_nm):
                       x + R.VIA2 // 2, y)
     d.paint("metal2", strap_down, "vss", "shield tie met2 strap")
     dev.via1(d, x, f["vss_y"], "vss", "shield tie")
-    return shield
 
 
 def shield_tie_x(d):
