@@ -1,11 +1,16 @@
-"""Fill factor (a stretch row): photodiode area over pixel area, in %.
+"""Fill factor (a stretch row): the photodiode's area open to light over the pixel area, in %.
 
     python3 -m signoff.fill_factor <kit> <cell> --layout build/<kit>/layout --rc build/<kit>/signoff/<cell>-rc.spice --build build
 
-The figure is taken from what extraction and the GDS see: the photodiode's area on the RC-extracted
-netlist (units already fixed there) over the area of the top cell's bounding box in the GDS. The
-layout generator's own figure (<cell>-layout.json) must agree within 0.5 %; a disagreement, or any
-missing input, fails (exit 1). Writes <build>/<kit>/results/fill_factor-extracted.json.
+Two figures, from what extraction and the GDS see:
+- drawn: the photodiode's area on the RC-extracted netlist (units already fixed there) over the
+  area of the top cell's bounding box in the GDS;
+- open (the row's value): the same less the part of the photodiode under li or metal, traced in
+  the GDS by the light-shield check's photodiode term (signoff/shield.py).
+Cross-checks, like with like, each within 0.5 %: the generator's own figure (<cell>-layout.json,
+from the photodiode's drawn area) against the drawn fill factor, and the photodiode's area traced
+in the GDS against the extracted one. A disagreement, or any missing input, fails (exit 1).
+Writes <build>/<kit>/results/fill_factor-extracted.json.
 """
 import argparse
 import json
@@ -14,10 +19,10 @@ from pathlib import Path
 
 from flow import provenance
 from kits.load import KitError, load_kit
-from signoff.shield import ShieldError, read_top
+from signoff.shield import ShieldError, photodiode_figures
 from signoff.spice_read import SignoffError, read_subckts
 
-AGREE = 0.005          # generator vs extraction + GDS, relative
+AGREE = 0.005          # relative, for both cross-checks
 
 
 def photodiode_area_um2(rc_netlist, cell, model):
@@ -38,33 +43,45 @@ def photodiode_area_um2(rc_netlist, cell, model):
     return sum(areas)
 
 
-def cell_area_um2(gds, cell):
-    """Area of the cell's bounding box in the GDS, um^2."""
+def gds_figures(kit_name, gds, cell):
+    """(photodiode term of the shield check, cell bounding-box area in um^2) from the GDS."""
     try:
-        _, top = read_top(gds, cell)
+        term, box = photodiode_figures(kit_name, cell, gds)
     except ShieldError as err:
         raise SignoffError(str(err)) from err
-    box = top.dbbox()
-    if box.empty() or box.area() <= 0:
+    area = (box[2] - box[0]) * (box[3] - box[1])
+    if area <= 0:
         raise SignoffError(f"{gds}: cell {cell} is empty")
-    return box.area()
+    return term, area
+
+
+def agree(a, b):
+    return abs(a - b) <= AGREE * abs(b)
 
 
 def measure(kit_name, cell, layout_dir, rc_netlist):
+    """(open fill factor in %, check dict with both figures and both cross-checks)."""
     kit = load_kit(kit_name)
     pd = photodiode_area_um2(rc_netlist, cell, kit["devices"]["photodiode"])
-    area = cell_area_um2(Path(layout_dir) / f"{cell}.gds", cell)
-    fill_pct = 100.0 * pd / area
+    term, area = gds_figures(kit_name, Path(layout_dir) / f"{cell}.gds", cell)
+    drawn_pct = 100.0 * pd / area
+    open_um2 = pd - term["covered_um2"]
+    open_pct = 100.0 * open_um2 / area
     gen_path = Path(layout_dir) / f"{cell}-layout.json"
     if not gen_path.is_file():
         raise SignoffError(f"missing {gen_path}")
     generator = json.loads(gen_path.read_text()).get("fill_factor")
-    if not isinstance(generator, (int, float)):
+    if isinstance(generator, bool) or not isinstance(generator, (int, float)):
         raise SignoffError(f"{gen_path}: no fill_factor")
     gen_pct = 100.0 * generator
-    agree = abs(gen_pct - fill_pct) <= AGREE * fill_pct
-    return fill_pct, {"photodiode_area_um2": pd, "cell_area_um2": round(area, 4),
-                      "generator_fill_pct": round(gen_pct, 4), "tolerance": AGREE, "pass": agree}
+    gen_agrees, gds_agrees = agree(gen_pct, drawn_pct), agree(term["area_um2"], pd)
+    return open_pct, {
+        "photodiode_area_um2": pd, "photodiode_area_gds_um2": term["area_um2"],
+        "covered_um2": term["covered_um2"], "open_area_um2": round(open_um2, 6),
+        "cell_area_um2": round(area, 4), "drawn_fill_pct": round(drawn_pct, 4),
+        "open_fill_pct": round(open_pct, 4), "generator_drawn_fill_pct": round(gen_pct, 4),
+        "generator_agrees": gen_agrees, "gds_area_agrees": gds_agrees, "tolerance": AGREE,
+        "pass": gen_agrees and gds_agrees}
 
 
 def main(argv=None):
@@ -77,15 +94,21 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         fill_pct, check = measure(args.kit, args.cell, args.layout, args.rc)
-    except (KitError, SignoffError, OSError, ValueError) as err:
+        stamp = provenance.stamp(load_kit(args.kit))
+    except (KitError, SignoffError, provenance.VersionError, OSError, ValueError) as err:
         print(f"fill factor: could not measure: {err}", file=sys.stderr)
         return 1
+    if not check["generator_agrees"]:
+        print(f"fill factor: extraction and GDS give a drawn fill factor of "
+              f"{check['drawn_fill_pct']:.3f} %, the generator {check['generator_drawn_fill_pct']:.3f} %: "
+              "they disagree", file=sys.stderr)
+    if not check["gds_area_agrees"]:
+        print(f"fill factor: the photodiode is {check['photodiode_area_um2']:g} um^2 on the extracted "
+              f"netlist, {check['photodiode_area_gds_um2']:g} um^2 in the GDS: they disagree",
+              file=sys.stderr)
     if not check["pass"]:
-        print(f"fill factor: extraction and GDS give {fill_pct:.3f} %, the generator "
-              f"{check['generator_fill_pct']:.3f} %: they disagree", file=sys.stderr)
         return 1
-    result = {"kit": args.kit, "row": "fill_factor", "stage": "extracted", "unit": "%",
-              "command": provenance.command(), "commit": provenance.commit(),
+    result = {"kit": args.kit, "row": "fill_factor", "stage": "extracted", "unit": "%", **stamp,
               # A layout figure has no device corner: one point, named 'layout', at 27 C.
               "points": [{"corner": "layout", "temp_c": 27, "value": round(fill_pct, 4),
                           "run": f"{args.kit}/layout/{args.cell}.gds"}],
@@ -93,8 +116,10 @@ def main(argv=None):
     out = Path(args.build) / args.kit / "results" / "fill_factor-extracted.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
-    print(f"{args.kit} {args.cell}: fill factor {fill_pct:.2f} % "
-          f"({check['photodiode_area_um2']:g} / {check['cell_area_um2']:g} um^2)")
+    print(f"{args.kit} {args.cell}: fill factor open {fill_pct:.2f} % "
+          f"({check['open_area_um2']:g} / {check['cell_area_um2']:g} um^2), drawn "
+          f"{check['drawn_fill_pct']:.2f} % ({check['photodiode_area_um2']:g} um^2; "
+          f"generator {check['generator_drawn_fill_pct']:.2f} %)")
     return 0
 
 

@@ -1,15 +1,23 @@
-"""Light-shield gate: every shape of the storage-node net must lie under the light shield.
+"""Light-shield gate: the storage node under the shield, the shield one net tied to vss, and the
+photodiode open to light.
 
-Extraction cannot see a missing shield, so this check reads the GDS: it traces the net labelled
-`sn` through the kit's connectivity (diffusion, poly, contacts, metals; signoff/gds_layers.py),
-and fails unless (net shapes grown by the overhang margin - shield shapes) is empty. The margin
-is the kit file's layout.shield.margin_um (0 when the kit file gives none).
+Extraction cannot see a shield, so this check reads the GDS and traces it in KLayout through the
+kit's connectivity (diffusion, poly, contacts, li, met1 to met5 and their vias;
+signoff/gds_layers.py). Three terms, all must hold:
+
+1. storage node: every shape of the net labelled `sn`, grown by the kit file's
+   layout.shield.margin_um, lies inside the shield (met3); the net stays below the shield.
+2. shield net: all shield shapes form one net, and that net carries the label of the kit file's
+   layout.shield.tie_net (vss) and no other label.
+3. photodiode: of the diffusion of the net layout.photodiode.net (pd) inside the diode marker,
+   at most the fraction layout.photodiode.max_covered_fraction lies under li or any metal.
 
     python3 -m signoff.shield <kit> <cell> --layout build/<kit>/layout --out build/<kit>/signoff
 
-Writes <out>/<cell>-shield.json. Exit 0: every sn shape is under the shield. Exit 1: some part
-lies outside. Exit 2: the check could not run (missing or unreadable GDS, no `sn` label, a label
-on no shape, labels on unconnected nets, an empty net, no shield shapes): also a fail.
+Writes <out>/<cell>-shield.json. Exit 0: all three hold. Exit 1: one does not. Exit 2: the check
+could not run (klayout not importable, a missing or unreadable GDS, a label missing or on no
+shape or on unconnected nets, no photodiode, a kit file section missing, the kit's version
+unreadable): also a fail.
 """
 import argparse
 import json
@@ -67,111 +75,260 @@ def _texts(layout, top, lnum_dt):
     return _layer(layout, top, lnum_dt, _db().Texts)
 
 
-def trace_net(layout, top, layers, name=NET):
-    """Return ({conductor: Region of the net's shapes}, number of `name` labels found)."""
-    db = _db()
-    l2n = db.LayoutToNetlist(top.name, layout.dbu)
-    regions = {key: _region(layout, top, ld) for key, ld in layers["drawing"].items()}
-    for key, (base, minus) in layers["derived"].items():
-        regions[key] = regions[base] - regions[minus]
-    for key, reg in regions.items():
-        l2n.register(reg, key)
-    for key in layers["conductors"]:
-        l2n.connect(regions[key])
-    for cut, joined in layers["cuts"].items():
-        l2n.connect(regions[cut])
-        for key in joined:
-            l2n.connect(regions[cut], regions[key])
-    labels = 0
-    for i, (ld, key) in enumerate(sorted(layers["texts"].items())):
-        texts = _texts(layout, top, ld)
-        wanted = db.Texts()
-        for text in texts.each():
-            if text.string.strip().lower() == name.lower():
-                wanted.insert(text)
-        labels += wanted.count()
-        if wanted.count():
-            l2n.register(wanted, f"text{i}")
-            l2n.connect(regions[key], wanted)
-    if labels == 0:
-        raise ShieldError(f"no '{name}' label on any traced text layer of {top.name}")
-    l2n.extract_netlist()
-    circuit = next(l2n.netlist().each_circuit_top_down(), None)
-    nets = [n for n in circuit.each_net()
-            if name in [part.strip().lower() for part in n.name.split(",")]] if circuit else []
-    if not nets:
-        raise ShieldError(f"'{name}' label found {labels} time(s) but on no traced shape")
-    if len(nets) > 1:
-        raise ShieldError(f"'{name}' labels sit on {len(nets)} unconnected nets")
-    shapes = {}
-    cut_and_conductor = list(layers["conductors"]) + list(layers["cuts"])
-    for key in cut_and_conductor:
-        reg = l2n.shapes_of_net(nets[0], regions[key], True)
-        if not reg.is_empty():
-            shapes[key] = reg
-    return shapes, labels
+def _um(box, dbu):
+    return [round(v * dbu, 4) for v in (box.left, box.bottom, box.right, box.top)]
 
 
-def shield_spec(kit_name, kit=None):
-    """(layer table, overhang margin in um). The kit file's `layout.shield` (when it has one)
-    must name the same GDS layer as the table; its margin_um is the overhang asked for."""
-    try:
-        layers = kit_layers(kit_name)
-        kit = load_kit(kit_name) if kit is None else kit
-    except (LayerError, KitError) as err:
-        raise ShieldError(str(err)) from err
-    spec = (kit.get("layout") or {}).get("shield")
-    if spec is None:
-        return layers, 0.0
-    if not isinstance(spec, dict) or list(spec.get("gds") or []) != list(layers["shield"]):
-        raise ShieldError(f"kit file's layout.shield {spec!r} does not name the shield layer "
-                          f"{list(layers['shield'])} of signoff/gds_layers.py")
-    margin = spec.get("margin_um", 0.0)
-    if not isinstance(margin, (int, float)) or margin < 0:
-        raise ShieldError(f"kit file's layout.shield.margin_um {margin!r} is not a length >= 0")
-    return layers, float(margin)
+# --- tracing ------------------------------------------------------------------------------
+
+class Traced:
+    """The GDS traced once: every net of the top cell, its shapes and its labels."""
+
+    def __init__(self, layout, top, layers):
+        db = _db()
+        # The regions read the layout lazily: it must live as long as they do.
+        self.layout, self.top = layout, top
+        self.layers, self.dbu, self.cell = layers, layout.dbu, top.name
+        self.l2n = db.LayoutToNetlist(top.name, layout.dbu)
+        regions = {key: _region(layout, top, ld) for key, ld in layers["drawing"].items()}
+        for key, (base, minus) in layers["derived"].items():
+            regions[key] = regions[base] - regions[minus]
+        for key, reg in regions.items():
+            self.l2n.register(reg, key)
+        for key in layers["conductors"]:
+            self.l2n.connect(regions[key])
+        for cut, joined in layers["cuts"].items():
+            self.l2n.connect(regions[cut])
+            for key in joined:
+                self.l2n.connect(regions[cut], regions[key])
+        self.label_count = {}           # label (lower case) -> how many texts carry it
+        for i, (ld, key) in enumerate(sorted(layers["texts"].items())):
+            texts = _texts(layout, top, ld)
+            for text in texts.each():
+                name = text.string.strip().lower()
+                if name:
+                    self.label_count[name] = self.label_count.get(name, 0) + 1
+            if texts.count():
+                self.l2n.register(texts, f"text{i}")
+                self.l2n.connect(regions[key], texts)
+        self.regions = regions
+        self.marker = _region(layout, top, layers["diode_marker"]).merged()
+        self.cell_box_um = _um(top.bbox(), layout.dbu)
+        self.l2n.extract_netlist()
+        circuit = next(self.l2n.netlist().each_circuit_top_down(), None)
+        self.nets = list(circuit.each_net()) if circuit else []
+
+    @staticmethod
+    def labels(net):
+        """The labels on a net (KLayout names a net by its labels, joined with commas)."""
+        return sorted({part.strip().lower() for part in net.name.split(",") if part.strip()})
+
+    def net_named(self, name):
+        """The one net that carries the label `name`; ShieldError if none or several."""
+        count = self.label_count.get(name.lower(), 0)
+        if count == 0:
+            raise ShieldError(f"no '{name}' label on any traced text layer of {self.cell}")
+        nets = [n for n in self.nets if name.lower() in self.labels(n)]
+        if not nets:
+            raise ShieldError(f"'{name}' label found {count} time(s) but on no traced shape")
+        if len(nets) > 1:
+            raise ShieldError(f"'{name}' labels sit on {len(nets)} unconnected nets")
+        return nets[0]
+
+    def shapes(self, net, keys):
+        """{key: Region} of the net's shapes on the named traced layers (empty ones left out)."""
+        out = {}
+        for key in keys:
+            reg = self.l2n.shapes_of_net(net, self.regions[key], True)
+            if not reg.is_empty():
+                out[key] = reg
+        return out
+
+    def traced_keys(self):
+        return list(self.layers["conductors"]) + list(self.layers["cuts"])
 
 
-def check(kit, cell, gds, margin_um=None):
-    """Run the check; return the report dict (raises ShieldError if it cannot run).
+# --- the three terms --------------------------------------------------------------------
 
-    Every sn shape grown by margin_um (default: the kit file's layout.shield.margin_um, else 0)
-    must lie inside the shield."""
-    layers, kit_margin = shield_spec(kit)
-    margin = kit_margin if margin_um is None else margin_um
-    layout, top = read_top(gds, cell)
-    # An empty shield layer is a verdict, not a fault of the input: every sn shape is uncovered.
-    shield = _region(layout, top, layers["shield"]).merged()
-    shapes, labels = trace_net(layout, top, layers)
+def storage_node_term(traced, shield, margin):
+    """Every sn shape grown by margin (um) inside the shield; sn stays below the shield layer."""
+    shapes = traced.shapes(traced.net_named(NET), traced.traced_keys())
     count = sum(reg.count() for reg in shapes.values())
     if count == 0:
         raise ShieldError(f"net '{NET}' has no shapes")
-    um = layout.dbu
-    grow = int(round(margin / um))
-    uncovered = []
-    by_layer = {}
+    grow = int(round(margin / traced.dbu))
+    uncovered, by_layer = [], {}
     for key, reg in shapes.items():
         out = ((reg.sized(grow) if grow else reg) - shield).merged()
         if not out.is_empty():
             by_layer[key] = out.count()
         for poly in out.each():
-            box = poly.bbox()
-            uncovered.append({"layer": key, "box": [round(v * um, 4) for v in
-                                                    (box.left, box.bottom, box.right, box.top)]})
+            uncovered.append({"layer": key, "box": _um(poly.bbox(), traced.dbu)})
     net_box = None
     for reg in shapes.values():
         net_box = reg.bbox() if net_box is None else net_box + reg.bbox()
-    ok = not uncovered
-    summary = (f"net '{NET}': {count} shapes on {', '.join(sorted(shapes))}, "
-               + (f"all under the shield with {margin:g} um overhang" if ok else
-                  f"{len(uncovered)} area(s) not under the shield with {margin:g} um overhang "
-                  f"on {', '.join(sorted(by_layer))}"))
-    return {"kit": kit, "cell": cell, "check": "shield", "pass": ok, "net": NET, "shapes": count,
-            "margin_um": margin,
-            "labels": labels, "layers": sorted(shapes), "uncovered": uncovered,
-            "net_bbox_um": [round(v * um, 4) for v in (net_box.left, net_box.bottom,
-                                                       net_box.right, net_box.top)],
-            "shield_layer": list(layers["shield"]), "gds": str(gds), "summary": summary}
+    shield_key = traced.layers["shield_conductor"]
+    above = sorted(k for k in shapes if k in _at_or_above(traced.layers, shield_key))
+    ok = not uncovered and not above
+    words = (f"all under the shield with {margin:g} um overhang" if not uncovered else
+             f"{len(uncovered)} area(s) not under the shield with {margin:g} um overhang "
+             f"on {', '.join(sorted(by_layer))}")
+    if above:
+        words += f"; it reaches {', '.join(above)}, the shield's level and above"
+    return {"pass": ok, "shapes": count, "layers": sorted(shapes), "uncovered": uncovered,
+            "reaches_shield_level": above, "net_bbox_um": _um(net_box, traced.dbu),
+            "summary": f"net '{NET}': {count} shapes on {', '.join(sorted(shapes))}, {words}"}
+
+
+def _at_or_above(layers, key):
+    """The traced layers from `key` up the stack (conductors listed bottom up; their cuts)."""
+    order = list(layers["conductors"])
+    upper = set(order[order.index(key):])
+    cuts = {cut for cut, joined in layers["cuts"].items() if set(joined) <= upper}
+    return upper | cuts
+
+
+def shield_net_term(traced, tie):
+    """All shield shapes form one net, which carries the tie label and no other."""
+    if traced.label_count.get(tie.lower(), 0) == 0:
+        raise ShieldError(f"no '{tie}' label in {traced.cell}: the shield's tie cannot be traced")
+    key = traced.layers["shield_conductor"]
+    shield = traced.regions[key].merged()
+    nets = []
+    for net in traced.nets:
+        reg = traced.l2n.shapes_of_net(net, traced.regions[key], True)
+        if not reg.is_empty():
+            nets.append({"labels": traced.labels(net), "shapes": reg.merged().count()})
+    nets.sort(key=lambda n: (n["labels"] != [tie.lower()], n["labels"]))
+    report = {"layer": key, "shapes": shield.count(), "nets": nets, "tie": tie}
+    if not nets:
+        return {**report, "pass": False, "summary": f"shield: no shapes on {key}"}
+    tied = [n for n in nets if tie.lower() in n["labels"]]
+    others = sorted({lab for n in nets for lab in n["labels"] if lab != tie.lower()})
+    plural = "net" if len(nets) == 1 else "nets"
+    if len(nets) == 1 and tied and not others:
+        return {**report, "pass": True, "summary": f"shield: 1 net, tied to {tie}"}
+    why = []
+    if len(nets) > 1:
+        why.append(f"{len(nets)} nets, not one ({len(tied)} tied to {tie}, "
+                   f"{len(nets) - len(tied)} not tied to {tie})")
+    elif not tied:
+        why.append(f"not tied to {tie}")
+    if others:
+        why.append(f"carries {', '.join(others)}")
+    return {**report, "pass": False,
+            "summary": f"shield: {len(nets)} {plural} in {shield.count()} shape(s), "
+                       + "; ".join(why)}
+
+
+def photodiode_term(traced, net, bound):
+    """The fraction of the photodiode's area under li or any metal, against the bound."""
+    layers, dbu = traced.layers, traced.dbu
+    pd_net = traced.net_named(net)
+    diffusion = traced.shapes(pd_net, ["sd"]).get("sd", _db().Region())
+    diode = (diffusion & traced.marker).merged()
+    if diode.is_empty():
+        raise ShieldError(f"no photodiode: no diffusion of net '{net}' inside the diode marker "
+                          f"{layers['diode_marker'][0]}/{layers['diode_marker'][1]}")
+    opaque = traced.regions[layers["opaque"][0]].dup()
+    for key in layers["opaque"][1:]:
+        opaque += traced.regions[key]
+    covered = (diode & opaque.merged()).merged()
+    area = diode.area() * dbu * dbu
+    covered_area = covered.area() * dbu * dbu
+    fraction = covered_area / area
+    by_layer = {}
+    for key in layers["opaque"]:
+        part = (diode & traced.regions[key]).merged().area() * dbu * dbu
+        if part > 0:
+            by_layer[key] = round(part, 6)
+    ok = fraction <= bound
+    summary = (f"photodiode: {100 * fraction:.3g} % of its {area:g} um^2 under li or metal "
+               f"({covered_area:.4g} um^2{' on ' + ', '.join(sorted(by_layer)) if by_layer else ''}), "
+               f"{'within' if ok else 'above'} the bound {100 * bound:g} %")
+    return {"pass": ok, "net": net, "area_um2": round(area, 6),
+            "covered_um2": round(covered_area, 6), "covered_fraction": round(fraction, 6),
+            "max_covered_fraction": bound, "covered_by_layer_um2": by_layer,
+            "covered_boxes": [{"box": _um(p.bbox(), dbu)} for p in covered.each()],
+            "summary": summary}
+
+
+# --- the kit file -------------------------------------------------------------------------
+
+def shield_spec(kit_name, kit=None):
+    """What the kit file asks: {layers, margin, tie, pd_net, pd_bound}.
+
+    layout.shield must name the same GDS layer as signoff/gds_layers.py and give margin_um
+    (>= 0) and tie_net; layout.photodiode gives net and max_covered_fraction (0 to 1)."""
+    try:
+        layers = kit_layers(kit_name)
+        kit = load_kit(kit_name) if kit is None else kit
+    except (LayerError, KitError) as err:
+        raise ShieldError(str(err)) from err
+    lay = kit.get("layout") or {}
+    spec = lay.get("shield")
+    if not isinstance(spec, dict) or list(spec.get("gds") or []) != list(layers["shield"]):
+        raise ShieldError(f"kit file's layout.shield {spec!r} does not name the shield layer "
+                          f"{list(layers['shield'])} of signoff/gds_layers.py")
+    margin = spec.get("margin_um")
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or margin < 0:
+        raise ShieldError(f"kit file's layout.shield.margin_um {margin!r} is not a length >= 0")
+    tie = spec.get("tie_net")
+    if not isinstance(tie, str) or not tie.strip():
+        raise ShieldError(f"kit file's layout.shield.tie_net {tie!r} is not a net name")
+    pd = lay.get("photodiode")
+    if not isinstance(pd, dict) or not isinstance(pd.get("net"), str) or not pd["net"].strip():
+        raise ShieldError(f"kit file's layout.photodiode {pd!r} names no net")
+    bound = pd.get("max_covered_fraction")
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not 0 <= bound < 1:
+        raise ShieldError(f"kit file's layout.photodiode.max_covered_fraction {bound!r} "
+                          "is not a fraction from 0 to below 1")
+    return {"layers": layers, "margin": float(margin), "tie": tie.strip(),
+            "pd_net": pd["net"].strip(), "pd_bound": float(bound)}
+
+
+def trace_gds(kit_name, cell, gds, spec=None):
+    """(spec, Traced) of the cell in the GDS."""
+    spec = shield_spec(kit_name) if spec is None else spec
+    layout, top = read_top(gds, cell)
+    return spec, Traced(layout, top, spec["layers"])
+
+
+def photodiode_figures(kit_name, cell, gds):
+    """The photodiode term alone and the cell's bounding box (for the fill factor)."""
+    spec, traced = trace_gds(kit_name, cell, gds)
+    term = photodiode_term(traced, spec["pd_net"], spec["pd_bound"])
+    return term, traced.cell_box_um
+
+
+def check(kit, cell, gds, margin_um=None):
+    """Run the three terms; return the report dict (raises ShieldError if it cannot run).
+
+    margin_um overrides the kit file's layout.shield.margin_um."""
+    spec, traced = trace_gds(kit, cell, gds)
+    margin = spec["margin"] if margin_um is None else margin_um
+    # An empty shield layer is a verdict, not a fault of the input: every sn shape is uncovered.
+    shield = traced.regions[spec["layers"]["shield_conductor"]].merged()
+    sn = storage_node_term(traced, shield, margin)
+    tie = shield_net_term(traced, spec["tie"])
+    pd = photodiode_term(traced, spec["pd_net"], spec["pd_bound"])
+    ok = sn["pass"] and tie["pass"] and pd["pass"]
+    return {"kit": kit, "cell": cell, "check": "shield", "pass": ok, "net": NET,
+            "shapes": sn["shapes"], "margin_um": margin, "labels": traced.label_count[NET],
+            "layers": sn["layers"], "uncovered": sn["uncovered"],
+            "reaches_shield_level": sn["reaches_shield_level"], "net_bbox_um": sn["net_bbox_um"],
+            "shield_layer": list(spec["layers"]["shield"]),
+            "shield_net": tie, "photodiode": pd, "gds": str(gds),
+            "summary": "; ".join((sn["summary"], tie["summary"], pd["summary"]))}
+
+
+def _stamp(kit_name):
+    """(provenance stamp, error or None): a kit or version that cannot be read is an error."""
+    try:
+        return provenance.stamp(load_kit(kit_name)), None
+    except (KitError, provenance.VersionError) as err:
+        return ({"command": provenance.command(), "commit": provenance.commit(),
+                 "kit_version": None}, f"kit version: {err}")
 
 
 def main(argv=None):
@@ -183,14 +340,16 @@ def main(argv=None):
     ap.add_argument("--out", required=True, help="folder for <cell>-shield.json")
     args = ap.parse_args(argv)
     gds = Path(args.layout) / f"{args.cell}.gds"
+    stamp, stamp_error = _stamp(args.kit)
     try:
         report = check(args.kit, args.cell, gds)
+        if stamp_error:
+            raise ShieldError(stamp_error)
     except ShieldError as err:
         report = {"kit": args.kit, "cell": args.cell, "check": "shield", "pass": False, "net": NET,
                   "shapes": 0, "uncovered": [], "gds": str(gds),
                   "summary": f"shield check could not run: {err}", "error": str(err)}
-    report["command"] = provenance.command()
-    report["commit"] = provenance.commit()
+    report.update(stamp)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{args.cell}-shield.json"
