@@ -54,7 +54,7 @@ $(B)/signoff/$(CELL)-lvs.ok: $(B)/layout/$(CELL).gds $(B)/netlists/$(CELL).spice
 	touch $@
 
 shield: $(B)/signoff/$(CELL)-shield.ok
-$(B)/signoff/$(CELL)-shield.ok: $(B)/layout/$(CELL).gds signoff/shield.py
+$(B)/signoff/$(CELL)-shield.ok: $(B)/layout/$(CELL).gds signoff/shield.py signoff/gds_layers.py $(KIT_FILE)
 	$(PY) -m signoff.shield $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
 	touch $@
 
@@ -67,7 +67,8 @@ $(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/resul
 	$(PY) -m benches.run $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
 
 fill-factor: $(B)/results/fill_factor-extracted.json
-$(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/fill_factor.py
+$(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/fill_factor.py \
+                                         signoff/shield.py signoff/gds_layers.py
 	$(PY) -m signoff.fill_factor $(KIT) $(CELL) --layout $(B)/layout \
 	    --rc $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
 

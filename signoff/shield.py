@@ -205,20 +205,23 @@ def shield_net_term(traced, tie):
         return {**report, "pass": False, "summary": f"shield: no shapes on {key}"}
     tied = [n for n in nets if tie.lower() in n["labels"]]
     others = sorted({lab for n in nets for lab in n["labels"] if lab != tie.lower()})
-    plural = "net" if len(nets) == 1 else "nets"
     if len(nets) == 1 and tied and not others:
         return {**report, "pass": True, "summary": f"shield: 1 net, tied to {tie}"}
     why = []
     if len(nets) > 1:
-        why.append(f"{len(nets)} nets, not one ({len(tied)} tied to {tie}, "
-                   f"{len(nets) - len(tied)} not tied to {tie})")
+        why.append(f"not one net: {len(tied)} tied to {tie}, {len(nets) - len(tied)} not tied "
+                   f"to {tie}")
     elif not tied:
         why.append(f"not tied to {tie}")
     if others:
         why.append(f"carries {', '.join(others)}")
     return {**report, "pass": False,
-            "summary": f"shield: {len(nets)} {plural} in {shield.count()} shape(s), "
+            "summary": f"shield: {_count(len(nets), 'net')} in {_count(shield.count(), 'shape')}, "
                        + "; ".join(why)}
+
+
+def _count(n, word):
+    return f"{n} {word}" + ("" if n == 1 else "s")
 
 
 def photodiode_term(traced, net, bound):
