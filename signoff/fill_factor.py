@@ -100,12 +100,12 @@ def main(argv=None):
         return 1
     if not check["generator_agrees"]:
         print(f"fill factor: extraction and GDS give a drawn fill factor of "
-              f"{check['drawn_fill_pct']:.3f} %, the generator {check['generator_drawn_fill_pct']:.3f} %: "
-              "they disagree", file=sys.stderr)
+              f"{check['drawn_fill_pct']:.3f} %, the generator "
+              f"{check['generator_drawn_fill_pct']:.3f} %: they disagree", file=sys.stderr)
     if not check["gds_area_agrees"]:
-        print(f"fill factor: the photodiode is {check['photodiode_area_um2']:g} um^2 on the extracted "
-              f"netlist, {check['photodiode_area_gds_um2']:g} um^2 in the GDS: they disagree",
-              file=sys.stderr)
+        print(f"fill factor: the photodiode is {check['photodiode_area_um2']:g} um^2 on the "
+              f"extracted netlist, {check['photodiode_area_gds_um2']:g} um^2 in the GDS: "
+              "they disagree", file=sys.stderr)
     if not check["pass"]:
         return 1
     result = {"kit": args.kit, "row": "fill_factor", "stage": "extracted", "unit": "%", **stamp,

@@ -246,9 +246,10 @@ def photodiode_term(traced, net, bound):
         if part > 0:
             by_layer[key] = round(part, 6)
     ok = fraction <= bound
+    on = f" on {', '.join(sorted(by_layer))}" if by_layer else ""
     summary = (f"photodiode: {100 * fraction:.3g} % of its {area:g} um^2 under li or metal "
-               f"({covered_area:.4g} um^2{' on ' + ', '.join(sorted(by_layer)) if by_layer else ''}), "
-               f"{'within' if ok else 'above'} the bound {100 * bound:g} %")
+               f"({covered_area:.4g} um^2{on}), {'within' if ok else 'above'} the bound "
+               f"{100 * bound:g} %")
     return {"pass": ok, "net": net, "area_um2": round(area, 6),
             "covered_um2": round(covered_area, 6), "covered_fraction": round(fraction, 6),
             "max_covered_fraction": bound, "covered_by_layer_um2": by_layer,
