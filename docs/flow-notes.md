@@ -54,6 +54,9 @@ handled where the named module says.
   failed pin matching" instead of a property error.
 
 ## KLayout
+- A `Region` built from a shape iterator reads its `Layout` lazily: once the `Layout` object is
+  garbage-collected the region reads as empty, without an error (the shield looked missing and
+  the photodiode's covered area came out 0). signoff/shield.py keeps the layout alive.
 - The sky130A DRC deck writes its report beside the input GDS when given a relative report name.
 - Magic writes port labels as texts on the label layers (67/5, 68/5, 69/5), not on pin layers.
 
