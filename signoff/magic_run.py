@@ -13,7 +13,7 @@ import shutil
 import struct
 from pathlib import Path
 
-from flow.tools import run
+from flow.tools import ToolError, run
 from kits.load import pdk_root
 
 CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -89,7 +89,8 @@ def stage(layout_dir, cell, run_dir):
 
 def read_gds_tcl(cell):
     """Tcl that reads <cell>.gds in this (fresh) session and loads the cell; an absent cell or a
-    cell without geometry is a Tcl error."""
+    cell without geometry (no paint and no subcell under its bounding box) is a Tcl error.
+    The bounding box alone can't tell: Magic gives an empty cell the box 0 0 1 1."""
     return f"""\
 gds read {cell}.gds
 if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
@@ -97,8 +98,10 @@ if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
 }}
 load {cell}
 select top cell
-set rastel_bbox [box values]
-if {{[lindex $rastel_bbox 0] >= [lindex $rastel_bbox 2] || [lindex $rastel_bbox 1] >= [lindex $rastel_bbox 3]}} {{
+select area
+set rastel_what [what -list]
+select clear
+if {{[llength [lindex $rastel_what 0]] == 0 && [llength [lindex $rastel_what 2]] == 0}} {{
     error "cell {cell} has no geometry in {cell}.gds"
 }}
 """
@@ -183,7 +186,13 @@ def tcl_guard(body):
 def run_magic(kit, script, run_dir, log, timeout=MAGIC_TIMEOUT_S):
     """Run a Magic Tcl script (a file in run_dir) headless; return Magic's output text."""
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), Path(script).name]
-    text = run(cmd, cwd=run_dir, log=log, timeout=timeout)
+    try:
+        text = run(cmd, cwd=run_dir, log=log, timeout=timeout)
+    except ToolError as err:
+        # Name the Tcl error tcl_guard printed, if Magic got that far.
+        said = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+        why = [line.strip() for line in said.splitlines() if "rastel-magic-error" in line]
+        raise ToolError(f"{err}: {why[-1]}" if why else str(err)) from err
     for sign in MAGIC_FAILURES:
         for line in text.splitlines():
             if sign in line:
