@@ -2,29 +2,29 @@
 
 `python3 -m signoff.drc <kit> <cell> --layout build/<kit>/layout --out build/<kit>/signoff`
 
-sky130A: Magic's drc(full) style on a flattened copy of the cell (a flat copy counts each error
-once; on the hierarchy Magic lists a subcell's errors in the parent too). The Tcl writes a report
-between begin/end markers; Python reads only that report. Magic's "Total DRC errors found" line
-is not read: it printed 0 beside 5 error tiles on this machine.
-Exit 0: no error tile. Exit 1: errors found. Exit 2: the check could not run or its report was
+sky130A: Magic's drc(full) style (the kit file's drc.magic.style), the specification's DRC deck
+for this kit, on the delivered GDS read in a fresh Magic session and flattened (on the hierarchy
+Magic lists a subcell's errors in the parent too; a flat copy counts each error once). The Tcl
+writes a report between begin/end markers; Python reads only that report.
+The error count is the number of error boxes `drc listall why` gives, summed over its rules.
+`drc list count total` counts error tiles, not errors (2 tiles beside 28 boxes on one planted
+copy): the report keeps it as information, and a report where one of the two is zero and the
+other is not is garbled. Magic's "Total DRC errors found" line is not read: it printed 0 beside 5
+error tiles on this machine.
+The kit's KLayout deck runs as a second gate (signoff/klayout_drc.py).
+Exit 0: no error box. Exit 1: errors found. Exit 2: the check could not run or its report was
 missing, cut or had a line that could not be parsed.
 """
 import re
 import sys
 from pathlib import Path
 
-from flow.provenance import command, commit
+from flow.provenance import VersionError, command, commit, stamp
 from flow.tools import ToolError
 from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, read_gds_tcl,
                                run_magic, stage, tcl_guard)
-
-# The DRC deck of each kit. A second kit adds an entry (ihp-sg13g2: the kit's KLayout deck,
-# which needs its own runner beside run_magic_drc).
-DECKS = {
-    "sky130A": {"tool": "magic", "style": "drc(full)"},
-}
 
 BEGIN = "rastel-drc-report begin"
 END = "rastel-drc-report end"
@@ -37,7 +37,7 @@ REPORT_LINE = {
 
 MAGIC_DRC_TCL = """\
 # DRC of {cell} with Magic style {style}; written by signoff/drc.py.
-# Reads the delivered GDS; counts error tiles on a flattened copy and lists the boxes of each rule.
+# Reads the delivered GDS; on a flattened copy, counts error tiles and lists the boxes of each rule.
 {read_gds}flatten {cell}_drcflat
 load {cell}_drcflat
 select top cell
@@ -62,10 +62,13 @@ close $f
 """
 
 
-def deck_for(kit_name):
-    if kit_name not in DECKS:
-        raise SignoffError(f"no DRC deck for kit '{kit_name}' (known: {', '.join(DECKS)})")
-    return DECKS[kit_name]
+def deck_for(kit):
+    """The Magic DRC style the kit file names (drc.magic.style)."""
+    style = ((kit.get("drc") or {}).get("magic") or {}).get("style")
+    if not isinstance(style, str) or not style.strip():
+        raise SignoffError(f"kit file of '{kit.get('kit')}' names no Magic DRC style "
+                           "(drc.magic.style)")
+    return style
 
 
 def parse_report(path, cell, deck):
@@ -101,21 +104,26 @@ def parse_report(path, cell, deck):
     if seen["deck"] != deck:
         raise SignoffError(f"{path}: report is for deck '{seen['deck']}', not '{deck}'")
     tiles = int(seen["tiles"])
-    if (tiles == 0) != (not rules) or any(n <= 0 for n in rules.values()):
-        raise SignoffError(f"{path}: {tiles} error tiles but rule boxes {rules}: inconsistent")
+    if any(n <= 0 for n in rules.values()):
+        raise SignoffError(f"{path}: a rule listed with no error box: {rules}")
+    if (tiles == 0) != (sum(rules.values()) == 0):
+        raise SignoffError(f"{path}: {tiles} error tiles but error boxes by rule {rules}: "
+                           "one is zero and the other is not")
     return tiles, rules
 
 
 def verdict(tiles, rules):
-    """Pass only on zero error tiles."""
-    if tiles == 0:
-        return True, "DRC clean: 0 error tiles"
+    """(pass, errors, summary): errors is the number of error boxes; pass only on zero."""
+    errors = sum(rules.values())
+    if errors == 0:
+        return True, 0, f"DRC clean: 0 error boxes ({tiles} error tiles)"
     worst = ", ".join(f"{rule}: {n}" for rule, n in sorted(rules.items(), key=lambda r: -r[1]))
-    return False, f"DRC FAIL: {tiles} error tiles; boxes by rule: {worst}"
+    return False, errors, (f"DRC FAIL: {errors} error boxes ({tiles} error tiles); "
+                           f"boxes by rule: {worst}")
 
 
 def run_magic_drc(kit, cell, layout_dir, run_dir, style):
-    """Run Magic DRC on a staged copy; return (tool, report path)."""
+    """Run Magic DRC on a staged copy of the GDS; return (tool, report path)."""
     stage(layout_dir, cell, run_dir)
     tool = magic_version(run_dir)
     report = f"{cell}-drc-report.txt"
@@ -131,21 +139,23 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None):
     """Run the gate; return the result dict (also written as <out>/<cell>-drc.json)."""
     out_dir = Path(out_dir)
     result = {"kit": kit_name, "cell": cell, "check": "drc", "tool": None, "deck": None,
-              "errors": None, "rules": {}, "pass": False, "summary": "",
-              "command": command(), "commit": commit()}
+              "errors": None, "tiles": None, "rules": {}, "pass": False, "summary": "",
+              "command": command(), "commit": commit(), "kit_version": None}
     try:
         check_cell_name(cell)
         kit = load_kit(kit_name)
-        deck = deck_for(kit_name)
-        result["deck"] = deck["style"]
+        result.update(stamp(kit))
+        style = deck_for(kit)
+        result["deck"] = style
+        result["role"] = "the specification's DRC deck (Magic, the kit's full rule deck)"
         run_dir = Path(run_dir) if run_dir else out_dir.parent / "runs" / f"{cell}-drc"
         result["run_dir"] = str(run_dir)
-        tool, report = run_magic_drc(kit, cell, Path(layout_dir), run_dir, deck["style"])
+        tool, report = run_magic_drc(kit, cell, Path(layout_dir), run_dir, style)
         result["tool"] = tool
-        tiles, rules = parse_report(report, cell, deck["style"])
-        result["errors"], result["rules"] = tiles, rules
-        result["pass"], result["summary"] = verdict(tiles, rules)
-    except (KitError, ToolError, SignoffError, OSError) as err:
+        tiles, rules = parse_report(report, cell, style)
+        result["tiles"], result["rules"] = tiles, rules
+        result["pass"], result["errors"], result["summary"] = verdict(tiles, rules)
+    except (KitError, VersionError, ToolError, SignoffError, OSError) as err:
         result["summary"] = f"DRC could not run: {err}"
         result["error"] = str(err)
     write_report(out_dir, cell, "drc", result)

@@ -1,16 +1,28 @@
-"""DRC gate, fast part: reading the Magic DRC report, the verdict, the deck choice and the
-checks on the layout files made before Magic runs. No tool is started here."""
+"""Magic DRC gate, fast part: reading Magic's DRC report, the box count, the verdict and the deck
+the kit file names. No tool is started here.
+
+Fixtures (tests/fixtures/signoff_drc, first line says where each came from; it is dropped here):
+met1_row_ok / met1_row_cut: Magic reports on the test cells; spacing_cut-pixel: the report on a
+copy with the spacing_cut fault, 3 error tiles beside 21 error boxes.
+"""
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT
+from kits.load import load_kit
 from signoff import drc
 from signoff.drc import SignoffError, parse_report, verdict
-from signoff.magic_run import hierarchy
 
 FIX = ROOT / "tests" / "fixtures" / "signoff_drc"
-CASE = CASES / "signoff_drc"
-CUT_REPORT = (FIX / "met1_row_cut-drc-report.txt").read_text()   # real Magic 8.3.629 report
 DECK = "drc(full)"
+
+
+def fixture_text(name):
+    """A fixture without its first (provenance) line."""
+    return (FIX / name).read_text().split("\n", 1)[1]
+
+
+CUT_REPORT = fixture_text("met1_row_cut-drc-report.txt")
+RULE = "Metal1 spacing < 0.14um (met1.2)"
 
 
 def report(tmp_path, text, name="r.txt"):
@@ -25,38 +37,53 @@ def make(tiles, rules=()):
     return "\n".join(lines + [drc.END]) + "\n"
 
 
-def test_real_report_reads_tiles_and_rules(tmp_path):
+def test_real_report_reads_tiles_and_boxes(tmp_path):
     path = report(tmp_path, CUT_REPORT)
-    assert parse_report(path, "met1_row_cut", DECK) == (2, {"Metal1 spacing < 0.14um (met1.2)": 2})
+    assert parse_report(path, "met1_row_cut", DECK) == (2, {RULE: 6})
 
 
-def test_real_clean_report_passes():
-    tiles, rules = parse_report(FIX / "met1_row_ok-drc-report.txt", "met1_row_ok", DECK)
+def test_error_count_is_the_box_count_not_the_tile_count(tmp_path):
+    # The planted spacing_cut copy: 3 error tiles, 21 error boxes. errors must say 21.
+    path = report(tmp_path, fixture_text("spacing_cut-pixel-drc-report.txt"))
+    tiles, rules = parse_report(path, "pixel", DECK)
+    ok, errors, summary = verdict(tiles, rules)
+    assert (tiles, errors, ok) == (3, 21, False)
+    assert "21 error boxes (3 error tiles)" in summary and "diff/tap.15a" in summary
+
+
+def test_real_clean_report_passes(tmp_path):
+    path = report(tmp_path, fixture_text("met1_row_ok-drc-report.txt"))
+    tiles, rules = parse_report(path, "met1_row_ok", DECK)
     assert (tiles, rules) == (0, {})
-    assert verdict(tiles, rules)[0] is True
+    assert verdict(tiles, rules) == (True, 0, "DRC clean: 0 error boxes (0 error tiles)")
 
 
-@pytest.mark.parametrize("tiles,rules,ok", [
-    (0, [], True),
-    (1, [("Metal1 width < 0.14um (met1.1)", 1)], False),
+@pytest.mark.parametrize("tiles,rules,ok,errors", [
+    (0, [], True, 0),
+    (1, [("Metal1 width < 0.14um (met1.1)", 1)], False, 1),
 ])
-def test_zero_tiles_pass_one_tile_fails(tmp_path, tiles, rules, ok):
+def test_zero_boxes_pass_one_box_fails(tmp_path, tiles, rules, ok, errors):
     found = parse_report(report(tmp_path, make(tiles, rules)), "c", DECK)
-    assert found[0] == tiles
-    assert verdict(*found)[0] is ok
+    assert verdict(*found)[:2] == (ok, errors)
 
 
 def test_one_rule_failing_among_clean_ones_fails(tmp_path):
-    # Several rules listed, only one with boxes: the verdict is on tiles, so it fails.
-    text = make(3, [("Metal1 spacing < 0.14um (met1.2)", 3)])
+    # Magic lists only rules with boxes: one rule with 3 boxes, every other rule clean.
+    text = make(1, [(RULE, 3)])
+    ok, errors, summary = verdict(*parse_report(report(tmp_path, text), "c", DECK))
+    assert not ok and errors == 3 and "met1.2" in summary and "3 error boxes" in summary
+
+
+def test_boxes_of_several_rules_are_summed(tmp_path):
+    text = make(2, [("a (x.1)", 4), ("b (x.2)", 5), ("a (x.1)", 1)])
     tiles, rules = parse_report(report(tmp_path, text), "c", DECK)
-    ok, summary = verdict(tiles, rules)
-    assert not ok and "met1.2" in summary and "3 error tiles" in summary
+    assert rules == {"a (x.1)": 5, "b (x.2)": 5}
+    assert verdict(tiles, rules)[1] == 10
 
 
 def test_summary_lists_the_rule_with_most_boxes_first():
     for rules in ({"a (x.1)": 1, "b (x.2)": 5}, {"b (x.2)": 5, "a (x.1)": 1}):
-        summary = verdict(6, rules)[1]
+        summary = verdict(1, rules)[2]
         assert summary.index("b (x.2)") < summary.index("a (x.1)")
 
 
@@ -85,6 +112,7 @@ def test_empty_report_fails(tmp_path):
 @pytest.mark.parametrize("bad", [
     "Total DRC errors found: 0",          # Magic's own count line is never read
     "rule two Metal1 spacing",            # count not a number
+    "rule 3",                             # count without its rule
     "tiles -1",
     "tiles 2 3",
     "something else",
@@ -107,10 +135,15 @@ def test_second_tiles_line_fails(tmp_path):
         parse_report(report(tmp_path, text), "c", DECK)
 
 
-@pytest.mark.parametrize("tiles,rules", [(0, [("r (x.1)", 1)]), (2, []), (2, [("r (x.1)", 0)])])
-def test_tiles_and_rule_boxes_that_disagree_fail(tmp_path, tiles, rules):
-    with pytest.raises(SignoffError, match="inconsistent"):
+@pytest.mark.parametrize("tiles,rules", [(0, [("r (x.1)", 1)]), (2, [])])
+def test_tiles_and_boxes_where_one_is_zero_fail(tmp_path, tiles, rules):
+    with pytest.raises(SignoffError, match="one is zero and the other is not"):
         parse_report(report(tmp_path, make(tiles, rules)), "c", DECK)
+
+
+def test_rule_listed_with_no_box_fails(tmp_path):
+    with pytest.raises(SignoffError, match="no error box"):
+        parse_report(report(tmp_path, make(2, [("r (x.1)", 0)])), "c", DECK)
 
 
 def test_report_of_another_cell_or_deck_fails(tmp_path):
@@ -121,35 +154,20 @@ def test_report_of_another_cell_or_deck_fails(tmp_path):
         parse_report(path, "c", "drc(fast)")
 
 
-def test_deck_is_chosen_per_kit():
-    assert drc.deck_for("sky130A") == {"tool": "magic", "style": "drc(full)"}
-    with pytest.raises(SignoffError, match="nokit"):
-        drc.deck_for("nokit")
+def test_deck_is_the_kit_files_magic_style():
+    assert drc.deck_for(load_kit("sky130A")) == "drc(full)"
+    for kit in ({"kit": "nokit"}, {"kit": "nokit", "drc": {"magic": {}}},
+                {"kit": "nokit", "drc": {"magic": {"style": " "}}}):
+        with pytest.raises(SignoffError, match="no Magic DRC style"):
+            drc.deck_for(kit)
 
 
 def test_unknown_kit_fails_with_exit_2(tmp_path):
-    code = drc.main(["nokit", "met1_row_ok", "--layout", str(CASE), "--out", str(tmp_path)])
+    code = drc.main(["nokit", "met1_row_ok", "--layout", str(tmp_path), "--out", str(tmp_path)])
     assert code == 2
     assert '"pass": false' in (tmp_path / "met1_row_ok-drc.json").read_text()
 
 
-@pytest.mark.parametrize("cell,why", [
-    ("missing_child", "no_such_cell"),
-    ("wrong_tech", "tech"),
-    ("cut_file", "cut"),
-    ("empty", "no drawn geometry"),
-    ("not_there", "not found"),
-])
-def test_layout_files_checked_before_magic(cell, why):
-    with pytest.raises(SignoffError, match=why):
-        hierarchy(CASE, cell, "sky130A")
-
-
-def test_hierarchy_lists_parent_and_child_once():
-    names = sorted(p.name for p in hierarchy(CASE, "rows_ok", "sky130A"))
-    assert names == ["met1_row_ok.mag", "rows_ok.mag"]
-
-
 def test_cell_name_that_is_not_an_identifier_fails(tmp_path):
-    code = drc.main(["sky130A", "a b", "--layout", str(CASE), "--out", str(tmp_path)])
+    code = drc.main(["sky130A", "a b", "--layout", str(tmp_path), "--out", str(tmp_path)])
     assert code == 2

@@ -1,9 +1,0 @@
-magic
-tech sky130A
-magscale 1 2
-timestamp 0
-<< metal1 >>
-rect 0 0 200 200
-<< nosuchlayer >>
-rect 0 400 200 600
-<< end >>

@@ -1,7 +1,0 @@
-magic
-tech nokit
-magscale 1 2
-timestamp 0
-<< metal1 >>
-rect 0 0 200 200
-<< end >>
