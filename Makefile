@@ -14,7 +14,7 @@ CELL  := pixel
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: all netlists sim layout drc lvs shield rc sim-extracted fill-factor signoff unmet test clean
+.PHONY: all netlists sim layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
 	@cat $<
@@ -42,9 +42,15 @@ layout: $(B)/layout/$(CELL).gds
 $(B)/layout/$(CELL).gds: $(DEPS) $(KIT_FILE) $(LAYOUT)
 	$(PY) -m layout.build $(KIT) $(B)/layout
 
+# DRC: Magic's full deck (the specification's), then the kit's KLayout deck as a second gate.
 drc: $(B)/signoff/$(CELL)-drc.ok
-$(B)/signoff/$(CELL)-drc.ok: $(B)/layout/$(CELL).gds signoff/drc.py
+$(B)/signoff/$(CELL)-drc.ok: $(B)/layout/$(CELL).gds signoff/drc.py signoff/magic_run.py $(KIT_FILE)
 	$(PY) -m signoff.drc $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
+	touch $@
+
+drc-klayout: $(B)/signoff/$(CELL)-drc_klayout.ok
+$(B)/signoff/$(CELL)-drc_klayout.ok: $(B)/layout/$(CELL).gds signoff/klayout_drc.py $(KIT_FILE)
+	$(PY) -m signoff.klayout_drc $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
 	touch $@
 
 lvs: $(B)/signoff/$(CELL)-lvs.ok
@@ -71,11 +77,12 @@ $(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/f
 	$(PY) -m signoff.fill_factor $(KIT) $(CELL) --layout $(B)/layout \
 	    --rc $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
 
-signoff: drc lvs shield
+signoff: drc drc-klayout lvs shield
 
 # The verdict: table, stretch rows and the list of unmet figures. Rows met now are recorded
 # in spec/met.yaml; a recorded row that is missed fails here.
-$(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-lvs.ok \
+$(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.ok \
+                  $(B)/signoff/$(CELL)-lvs.ok \
                   $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
                   $(B)/results/fill_factor-extracted.json \
                   $(wildcard spec/*.py spec/*.yaml)
