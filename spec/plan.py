@@ -6,7 +6,7 @@ Items per block (column_slice, line_memory) and kit, as this project reads the s
   stretch    each stretch row (printed, gating nothing)
   layout     each cell layout and the whole block (column slice: its four cells and the block;
              line memory: the bitcell and the block)
-  signoff    per layout: drc, lvs, extraction, and shield on the layouts that hold the storage node
+  signoff    per layout: drc, drc_klayout (a second DRC deck), lvs, extraction, and shield on the layouts that hold the storage node
              (pixel and the column-slice block); only checks the block's signoff names
   fault      each fault of the block (column slice), per kit
   view       each view (column slice), per kit
@@ -20,8 +20,11 @@ from spec.table import BLOCKS, SPEC_DIR, SpecError, load_yaml
 
 PLAN = SPEC_DIR / "plan.yaml"
 STAGES = ("schematic", "extracted")
-CHECKS = ("drc", "lvs", "shield", "extraction")
-CHECK_KEY = {"drc": "drc", "lvs": "lvs", "shield": "shield_coverage", "extraction": "extraction"}
+# drc_klayout: the project's second DRC deck (the kit's KLayout deck), judged beside the
+# specification's deck; both must give zero. It answers to the specification's signoff drc.
+CHECKS = ("drc", "drc_klayout", "lvs", "shield", "extraction")
+CHECK_KEY = {"drc": "drc", "drc_klayout": "drc", "lvs": "lvs", "shield": "shield_coverage",
+             "extraction": "extraction"}
 SHIELDED = ("pixel",)                 # cells that hold the storage node under the light shield
 KIT_KEYS = ("rows", "stretch", "layout", "faults", "views")
 VIEW_SLUG = {"xschem symbol": "xschem_symbol", "LEF": "lef",

@@ -5,7 +5,7 @@
 #   rows:    binding row -> stages built (schematic, extracted); results in
 #            build/<kit>/results/<row>-<stage>.json
 #   stretch: stretch row -> stages measured (printed, gating nothing)
-#   layout:  cell -> sign-off checks built (drc, lvs, shield: build/<kit>/signoff/<cell>-<check>.json;
+#   layout:  cell -> sign-off checks built (drc, drc_klayout, lvs, shield: build/<kit>/signoff/<cell>-<check>.json;
 #            extraction: the rows at stage extracted)
 #   faults:  faults applied on this kit; results in build/faults/*.json, each must be caught
 #   views:   views built; results in build/<kit>/views/<view>.json
@@ -20,7 +20,7 @@ column_slice:
       stretch:
         fill_factor: [extracted]
       layout:
-        pixel: [drc, lvs, shield, extraction]
+        pixel: [drc, drc_klayout, lvs, shield, extraction]
       faults:
         - bias_sink_l_halved
         - sample_switch_opened_in_layout

@@ -71,7 +71,7 @@ def test_patch_that_does_not_apply_is_an_error(tmp_path):
         apply_patch(copy, bad.name)  # the second time the context no longer matches
 
 
-@pytest.mark.parametrize("check", ["drc", "lvs", "shield"])
+@pytest.mark.parametrize("check", ["drc", "drc_klayout", "lvs", "shield", "rc"])
 def test_a_check_that_cannot_run_is_never_a_catch(tmp_path, check):
     copy = copy_repo(tmp_path)
     apply_patch(copy, str(ROOT / "tests" / "cases" / "fault_harness" / "generator_stops.patch"))

@@ -16,7 +16,7 @@ def test_current_plan_loads_and_names_the_sky130a_spine():
     sky = plan["column_slice"]["kits"]["sky130A"]
     assert sky["rows"] == {"chain_gain": ["schematic", "extracted"],
                            "bias_current": ["schematic", "extracted"]}
-    assert sky["layout"] == {"pixel": ["drc", "lvs", "shield", "extraction"]}
+    assert sky["layout"] == {"pixel": ["drc", "drc_klayout", "lvs", "shield", "extraction"]}
     assert sky["views"] == []
     # The plan names exactly the faults the fault list plants on this kit (tests/test_faults.py).
     fault_list = yaml.safe_load((CASES.parent / "faults" / "faults.yaml").read_text())

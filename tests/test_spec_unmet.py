@@ -164,6 +164,7 @@ def test_all_built_and_met_gives_an_empty_list(tmp_path, capsys, built):
     (lambda p: p["column_slice"]["kits"]["sky130A"]["layout"].pop("buffer"),
      ["column_slice sky130A: layout of buffer: not built",
       "column_slice sky130A: sign-off drc of buffer: not built",
+      "column_slice sky130A: sign-off drc_klayout of buffer: not built",
       "column_slice sky130A: sign-off lvs of buffer: not built",
       "column_slice sky130A: sign-off extraction of buffer: not built"]),
     (lambda p: p["column_slice"]["kits"]["sky130A"]["layout"]["pixel"].remove("shield"),

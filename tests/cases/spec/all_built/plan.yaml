@@ -15,11 +15,11 @@ column_slice:
         fill_factor: [extracted]
         dark_doubling_temperature: [schematic]
       layout:
-        pixel: [drc, lvs, shield, extraction]
-        bias_sink: [drc, lvs, extraction]
-        cds_sample_hold: [drc, lvs, extraction]
-        buffer: [drc, lvs, extraction]
-        pixel-column-slice: [drc, lvs, shield, extraction]
+        pixel: [drc, drc_klayout, lvs, shield, extraction]
+        bias_sink: [drc, drc_klayout, lvs, extraction]
+        cds_sample_hold: [drc, drc_klayout, lvs, extraction]
+        buffer: [drc, drc_klayout, lvs, extraction]
+        pixel-column-slice: [drc, drc_klayout, lvs, shield, extraction]
       faults:
         - bias_sink_l_halved
         - sample_switch_opened_in_layout
@@ -48,7 +48,7 @@ line_memory:
         retention_voltage: [schematic]
         leakage: [schematic]
       layout:
-        bitcell: [drc, lvs, extraction]
-        offset-line-memory: [drc, lvs, extraction]
+        bitcell: [drc, drc_klayout, lvs, extraction]
+        offset-line-memory: [drc, drc_klayout, lvs, extraction]
     ihp-sg13g2: *lm
   ci_minutes: false
