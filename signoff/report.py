@@ -27,7 +27,7 @@ def check_parser(module, check, doc, out_help=None):
     parser.add_argument("kit")
     parser.add_argument("cell")
     parser.add_argument("--layout", required=True,
-                        help="folder holding <cell>.mag and its subcells")
+                        help="folder holding <cell>.gds (the GDS that make delivers)")
     parser.add_argument("--out", required=True,
                         help=out_help or f"folder for <cell>-{check}.json")
     parser.add_argument("--run-dir", help=f"run folder (default: <out>/../runs/<cell>-{check})")

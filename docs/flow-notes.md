@@ -40,6 +40,8 @@ handled where the named module says.
   checks the GDS records before Magic and fails on those lines after it.
 - A GDS that Magic wrote and reads back in a fresh session keeps the .subckt port order of the
   `port make` indices (seen on the pixel: vdd vrst rst sh row col pd vss).
+- On a GDS cell with no shapes `select top cell` gives the box 0 0 1 1, so a bounding-box test
+  passes an empty cell: signoff/magic_run.py asks `select area; what -list` for paint.
 - `feedback why` and `feedback find` print the warning text but return nothing to Tcl;
   `feedback save FILE` writes each entry as `box x0 y0 x1 y1` and `feedback add "text" style`.
 - Magic's RC extraction of the pixel read from GDS gave 228 resistors where the same cell read
@@ -54,6 +56,11 @@ handled where the named module says.
   failed pin matching" instead of a property error.
 
 ## KLayout
+- sky130A_mr.drc spells the floating-metal switch `floating_met`; with feol, beol, offgrid and
+  floating_met on it writes 241 rule categories on the pixel, with floating_met off 236 (so a
+  run that shows 236 had that switch off). An unknown `-rd` name is ignored without a word:
+  signoff/klayout_drc.py checks that the deck reads `$<name>` for each switch it passes.
+- The deck's report quotes a category name that holds a dot in each item (`'m1.2'`).
 - A `Region` built from a shape iterator reads its `Layout` lazily: once the `Layout` object is
   garbage-collected the region reads as empty, without an error (the shield looked missing and
   the photodiode's covered area came out 0). signoff/shield.py keeps the layout alive.
