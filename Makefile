@@ -36,7 +36,9 @@ $(B)/netlists/$(CELL).spice: $(DEPS) $(KIT_FILE) $(TEMPLATES)
 
 sim: $(B)/results/chain_gain-schematic.json
 $(B)/results/chain_gain-schematic.json: $(B)/netlists/$(CELL).spice $(BENCHES)
-	$(PY) -m benches.run $(KIT) --stage schematic --build $(BUILD)
+	rm -f $(B)/results/chain_gain-schematic.json $(B)/results/bias_current-schematic.json
+	$(PY) -m benches.run $(KIT) --stage schematic --build $(BUILD) || [ $$? -eq 1 ]
+	test -f $@
 
 layout: $(B)/layout/$(CELL).gds
 $(B)/layout/$(CELL).gds: $(DEPS) $(KIT_FILE) $(LAYOUT)
@@ -64,7 +66,10 @@ $(B)/signoff/$(CELL)-rc.spice: $(B)/layout/$(CELL).gds signoff/rc_extract.py
 
 sim-extracted: $(B)/results/chain_gain-extracted.json
 $(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/chain_gain-schematic.json
-	$(PY) -m benches.run $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
+	rm -f $(B)/results/chain_gain-extracted.json $(B)/results/bias_current-extracted.json
+	$(PY) -m benches.run $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice \
+	    --build $(BUILD) || [ $$? -eq 1 ]
+	test -f $@
 
 fill-factor: $(B)/results/fill_factor-extracted.json
 $(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/fill_factor.py

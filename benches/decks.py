@@ -1,8 +1,14 @@
 """Render the benches' ngspice decks (Jinja2 templates in benches/templates) for one kit.
 
 Each deck prints its figures as `rastel_<name> = <value>` lines and ends with `rastel_done`;
-`expected()` lists the names the parser must find.
+`expected()` lists the names the parser must find. Decks:
+- chain_gain: the slope of a DC sweep through the rendered cells (the row's value);
+- independent_gain: the chain written apart from the cells' templates, from the kit's devices
+  and size set, biased and measured its own way (low-frequency .ac), for the same row;
+- bias_current: the column current at the chain's operating point.
+Every deck also prints the kit's section marker (benches/loaded.py).
 """
+import re
 from pathlib import Path
 
 import jinja2
@@ -10,83 +16,121 @@ import jinja2
 from kits.load import model_library
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-BENCHES = ("chain_gain", "bias_current")
+BENCHES = ("chain_gain", "bias_current")          # the specification rows the benches write
+DECKS = {"chain_gain": ("chain_gain", "independent_gain"), "bias_current": ("bias_current",)}
 STAGES = ("schematic", "extracted")
 
 # Half-width of the DC sweep around the operating point; the gain is the central difference.
 STEP_V = 0.01
+# The independent deck's .ac frequency. The chain's nodes are driven through at most a few
+# hundred kilohms (the diode-connected mirror references) into femtofarads, so its poles lie
+# many decades higher and the response at 1 Hz is the DC small-signal gain (its imaginary part
+# came out 1e-9 of the real part at ss 85 C).
+AC_FREQ_HZ = 1.0
 
-# How ngspice names an op-point vector of a MOS instance, per kit (the kit file holds no such
-# key yet). sky130A's devices are subcircuits holding one BSIM4 instance m<model>.
-OP_VECTOR_FORM = {"sky130A": "@m.{path}.m{model}[{param}]"}
-
-# Instance paths in the bench (XPIX, XSINK, XBUF) and in the cells (XSF, XSEL, XRST, XOUT, XREF,
-# XSRC, from cells/templates): name -> (path, device kind).
-DEVICES = {
-    "sf": ("xpix.xsf", "nmos"), "sel": ("xpix.xsel", "nmos"), "rst": ("xpix.xrst", "nmos"),
+# Instance paths of the rendered sink and buffer in the bench (XSINK, XBUF) and in the cells
+# (XOUT, XREF, XSF, XSRC, from cells/templates): name -> (path, device kind). The pixel's
+# devices are found in its netlist (pixel_devices), which may be the RC-extracted one.
+CELL_DEVICES = {
     "sink_out": ("xsink.xout", "nmos"), "sink_ref": ("xsink.xref", "nmos"),
     "buf_sf": ("xbuf.xsf", "pmos"), "buf_src": ("xbuf.xsrc", "pmos"),
 }
-# The op-point figures each bench prints: (device, parameter).
+PIXEL_ROLES = ("sf", "sel", "rst")
+# The op-point figures each bench prints: (device, parameter), at both stages.
 OP_POINT = {
-    # Pixel devices exist under these names only in the rendered (schematic) pixel.
-    ("chain_gain", "schematic"): [
+    "chain_gain": [
         ("sf", "gm"), ("sf", "gmbs"), ("sf", "gds"), ("sel", "gm"), ("sel", "gmbs"),
         ("sel", "gds"), ("rst", "vgs"), ("rst", "vth"), ("sink_out", "gds"),
         ("buf_sf", "gm"), ("buf_sf", "gds"), ("buf_src", "gds")],
-    ("chain_gain", "extracted"): [],
-    # The sink is the rendered cell at both stages.
-    ("bias_current", "schematic"): [
+    "bias_current": [
         ("sink_out", "gds"), ("sink_out", "vds"), ("sink_ref", "gds"), ("sink_ref", "vds")],
+    "independent_gain": [],
 }
-OP_POINT[("bias_current", "extracted")] = OP_POINT[("bias_current", "schematic")]
+# Magic's RC extraction (extresist) splits a net into nodes <net>.t<k> and <net>.n<k>.
+RC_NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
 
 
 class DeckError(Exception):
     """A deck can't be rendered: unknown bench, stage or kit form, or a bad pixel netlist."""
 
 
-def run_name(bench, stage, corner, temp_c):
-    return f"{bench}-{stage}-{corner}-{temp_c:g}"
+def run_name(deck, stage, corner, temp_c):
+    return f"{deck}-{stage}-{corner}-{temp_c:g}"
 
 
-def op_vectors(kit, bench, stage):
-    """[(name, ngspice vector)] of the op-point figures this deck prints."""
-    form = OP_VECTOR_FORM.get(kit["kit"])
-    if form is None:
-        raise DeckError(f"no op-point vector form for kit '{kit['kit']}' in benches/decks.py")
-    if (bench, stage) not in OP_POINT:
-        raise DeckError(f"unknown bench/stage {bench}/{stage}")
-    return [(f"{dev}_{param}", form.format(path=DEVICES[dev][0],
-                                           model=kit["devices"][DEVICES[dev][1]], param=param))
-            for dev, param in OP_POINT[(bench, stage)]]
+def _ngspice_form(kit, key):
+    value = kit.get("ngspice", {}).get(key)
+    if not value:
+        raise DeckError(f"kit '{kit['kit']}' has no ngspice.{key} in its kit file")
+    return value
 
 
-def expected(bench, stage, sn_node):
+def op_vectors(kit, deck, pixel_devices):
+    """[(name, ngspice vector)] of the op-point figures this deck prints.
+
+    pixel_devices: {role: instance name in the pixel} (pixel_devices()).
+    """
+    if deck not in OP_POINT:
+        raise DeckError(f"unknown deck {deck}")
+    form = _ngspice_form(kit, "op_vector")
+    out = []
+    for dev, param in OP_POINT[deck]:
+        if dev in CELL_DEVICES:
+            path, kind = CELL_DEVICES[dev]
+        else:
+            path, kind = f"xpix.{pixel_devices[dev]}", "nmos"
+        out.append((f"{dev}_{param}", form.format(path=path, model=kit["devices"][kind],
+                                                   param=param)))
+    return out
+
+
+def expected(deck, sn_node):
     """The figure names (without rastel_) the deck prints, each exactly once."""
-    ops = [f"{dev}_{param}" for dev, param in OP_POINT[(bench, stage)]]
-    if bench == "chain_gain":
+    ops = [f"{dev}_{param}" for dev, param in OP_POINT[deck]]
+    if deck == "chain_gain":
         sn = ["vsn"] if sn_node else []
         sn_slope = ["sn_slope"] if sn_node else []
-        return (["vrst", "vpd"] + sn + ["vcol", "vout", "icol"] + ops
+        return (["vrst", "vpd"] + sn + ["vcol", "vout", "icol", "marker"] + ops
                 + ["npts", "gain", "pd_slope"] + sn_slope)
-    return ["icol", "ipix", "vcol"] + ops
+    if deck == "independent_gain":
+        return ["vin", "vcol", "vout", "marker", "gain"]
+    return ["icol", "ipix", "vcol", "marker"] + ops
 
 
-def render_deck(kit, bench, stage, corner, temp_c, sn_node):
-    if bench not in BENCHES or stage not in STAGES:
-        raise DeckError(f"unknown bench/stage {bench}/{stage}")
+def _fmt(value):
+    """A size as SPICE text, no float noise (a size written W={1} shifted figures)."""
+    return f"{float(value):.6g}"
+
+
+def mos_line(kit, name, d, g, s, b, kind, size):
+    """One MOS line in the kit's own form (kit file spice.mos), for the independent deck."""
+    return kit["spice"]["mos"].format(name=name, d=d, g=g, s=s, b=b,
+                                      model=kit["devices"][kind], w=_fmt(size["w"]),
+                                      l=_fmt(size["l"]), nf=int(size.get("nf", 1)))
+
+
+def render_deck(kit, deck, stage, corner, temp_c, pixel):
+    """The deck text. pixel: {"sn_node": path or None, "devices": {role: instance}}."""
+    if deck not in OP_POINT or stage not in STAGES:
+        raise DeckError(f"unknown deck/stage {deck}/{stage}")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), trim_blocks=True,
                              lstrip_blocks=True, undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     sn_op = float(kit["bench"]["sn_op_v"])
-    return env.get_template(f"{bench}.sp.j2").render(
-        bench=bench, kit=kit, stage=stage, corner=corner, temp_c=temp_c,
+    sizes = kit["sizes"]
+
+    def mos(name, d, g, s, b, kind, size):
+        return mos_line(kit, name, d, g, s, b, kind, size)
+
+    return env.get_template(f"{deck}.sp.j2").render(
+        bench=deck, kit=kit, stage=stage, corner=corner, temp_c=temp_c,
         model_library=model_library(kit), sn_op_v=f"{sn_op:g}",
         column_bias_ref_a=f"{float(kit['bench']['column_bias_ref_a']):g}",
         buffer_bias_ref_a=f"{float(kit['bench']['buffer_bias_ref_a']):g}",
         step_v=f"{STEP_V:g}", sweep_lo=f"{sn_op - STEP_V:.6g}", sweep_hi=f"{sn_op + STEP_V:.6g}",
-        sn_node=sn_node, op_vectors=op_vectors(kit, bench, stage))
+        ac_freq_hz=f"{AC_FREQ_HZ:g}", section_marker=_ngspice_form(kit, "section_marker"),
+        sn_node=pixel["sn_node"], op_vectors=op_vectors(kit, deck, pixel["devices"]),
+        sizes=sizes, mos=mos)
 
 
 def spiceinit(kit):
@@ -128,6 +172,49 @@ def pixel_sn_node(text, subckt_path="xpix"):
         if "sn" in (w.lower() for w in line.split()[1:] if "=" not in w):
             return f"{subckt_path}.sn"
     return None
+
+
+def _net(word):
+    return RC_NODE_SUFFIX.sub("", word.lower())
+
+
+def pixel_devices(text, kit):
+    """{role: instance name} of the pixel's follower, row select and reset switch, found by
+    what they connect to, so that the rendered and the RC-extracted pixel (other device names,
+    nets split by series resistors) are read alike: the reset switch's gate is port rst, the
+    row select's gate is port row, the follower's drain or source is port vdd.
+
+    A device line is read as `X<name> d g s b <model> ...`, the order of the kit's spice.mos
+    form (checked). Each role must be found exactly once.
+    """
+    if not kit["spice"]["mos"].startswith("X{name} {d} {g} {s} {b} {model}"):
+        raise DeckError(f"kit '{kit['kit']}': spice.mos is not 'X{{name}} {{d}} {{g}} {{s}} "
+                        f"{{b}} {{model}} ...'; pixel_devices can't read its devices")
+    nmos = kit["devices"]["nmos"].lower()
+    found = {role: [] for role in PIXEL_ROLES}
+    _, body = _subckt(text, "pixel")
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != nmos:
+            continue
+        d, g, s = (_net(w) for w in words[1:4])
+        name = words[0].lower()
+        if g == "rst":
+            found["rst"].append(name)
+        elif g == "row":
+            found["sel"].append(name)
+        elif "vdd" in (d, s):
+            found["sf"].append(name)
+    bad = {role: names for role, names in found.items() if len(names) != 1}
+    if bad:
+        raise DeckError("pixel devices not found exactly once: " + ", ".join(
+            f"{role} {names or 'none'}" for role, names in bad.items()))
+    return {role: names[0] for role, names in found.items()}
+
+
+def pixel_info(text, kit):
+    """What the decks need of the pixel netlist: its storage node and its devices."""
+    return {"sn_node": pixel_sn_node(text), "devices": pixel_devices(text, kit)}
 
 
 def check_pixel(path, reference_text):

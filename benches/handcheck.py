@@ -16,29 +16,38 @@ Source Follower Amplifier, puts such gains at 0.7 to 0.9.
 Bias current: the sink is a saturated mirror; to first order in the drain voltage the output
 carries ratio x Iref at the reference's Vds plus its output conductance times the Vds
 difference, the conductance taken as the mean of the two devices' (the output's scaled to the
-reference's size).
+reference's size). The ratio is (W/L)out / (W/L)ref alone, with no threshold or
+channel-length term of its own: the project's mirrors are built of devices of equal L (kit file
+sizes), so at equal Vgs the two share their threshold (short-channel roll-off included) and
+their mobility, and what remains between them is the drain-voltage difference that the gds
+term carries (channel-length modulation to first order). On the design's runs this held within
+0.7 % (below). A mirror of unequal lengths is outside this model and is not loosened for: its
+hand check fails, and that failure is reported as its own failed check.
 """
 import math
 
-# Tolerances, relative unless named _V. Chosen from the first runs of these benches (sky130A,
-# ngspice 45): gain 0.8047 / 0.7937 / 0.8141 V/V and column current 2.950 / 2.939 / 2.959 uA
-# at tt 27 C / ss 85 C / ff -20 C.
-# - gain vs hand: agreed within 0.013 % at all three corners; the corners differ from each
-#   other by 1.1 % or more, so 0.5 % catches a factor 2, a negative gain and one corner's hand
-#   value set against another corner's slope (min for max).
+# Tolerances, relative unless named _V. Each is set by what it must catch and by the agreement
+# seen on the design's own runs (sky130A, ngspice 45, CI corners tt 27 C / ss 85 C / ff -20 C):
+# chain gain 0.8047 / 0.7937 / 0.8141 V/V (schematic; the extracted pixel within 0.01 %),
+# column current 2.950 / 2.939 / 2.959 uA.
+# - gain vs hand formula: agreed within 0.013 % at every corner and both stages. The corners'
+#   gains differ from each other by 1.1 % or more, so a tolerance under half of that, 0.5 %,
+#   catches a factor 2, a negative gain and one corner's figure set against another corner's
+#   (min for max), with room for the hand formula's neglected terms.
 GAIN_TOL = 0.005
-# - current vs mirror hand estimate, sink devices of equal L (the design): agreed within 0.7 %
+# - gain vs the independent deck (benches/templates/independent_gain.sp.j2, .ac of a chain
+#   written apart): agreed within 0.001 % at every corner and both stages. It must catch the
+#   same three faults as the hand formula, so it takes the same bound, under half the 1.1 %
+#   between corners.
+INDEPENDENT_TOL = 0.005
+# - current vs mirror hand estimate (sink devices of equal L, as built): agreed within 0.7 %
 #   (ss 85 C worst); 2 % catches a factor 2, a swapped sign and a mirror ratio off by 2 %.
 CURRENT_TOL = 0.02
-# - the same with unequal L (e.g. the planted fault bias_sink_l_halved, L 2 against 4): the
-#   shorter device carries more than W/L says (short-channel effects), 9 % to 14 % over the
-#   estimate at the three corners; 25 % still catches a factor 2 and a swapped sign.
-CURRENT_TOL_UNEQUAL_L = 0.25
 # - current in the column line vs current out of the pixel's own VDD source (KCL; only
 #   junction leakage may differ): agreed within 0.003 %.
 KCL_TOL = 1e-3
 # - extracted vs schematic figure at the same corner: DC through an RC-extracted pixel differs
-#   only by series-resistance drops and junction areas.
+#   only by series-resistance drops and junction areas (seen: within 0.02 %).
 STAGE_TOL = 0.02
 # - operating point: SN (or PD) equals VRST, follows it with slope 1, and the reset switch is
 #   in strong inversion (tt 27 C: 0.33 V overdrive, SN - VRST below 1 uV).
@@ -51,7 +60,7 @@ def compare(value, reference, tol):
     """value against a positive reference within a relative tolerance."""
     ok_ref = math.isfinite(reference) and reference > 0
     rel = (value - reference) / reference if ok_ref else math.nan
-    return {"reference": reference, "rel_diff": rel, "tolerance": tol,
+    return {"value": value, "reference": reference, "rel_diff": rel, "tolerance": tol,
             "pass": bool(ok_ref and math.isfinite(rel) and abs(rel) <= tol)}
 
 
@@ -75,11 +84,6 @@ def mirror_ratio(sizes):
     """(W/L)out / (W/L)ref of the bias sink; W is the total width (BSIM4 NF splits it)."""
     out, ref = sizes["out"], sizes["ref"]
     return (out["w"] / out["l"]) / (ref["w"] / ref["l"])
-
-
-def current_tolerance(sizes):
-    """The mirror hand estimate's tolerance: tight for equal L, loose otherwise."""
-    return CURRENT_TOL if sizes["out"]["l"] == sizes["ref"]["l"] else CURRENT_TOL_UNEQUAL_L
 
 
 def bias_current_hand(op, iref, ratio):

@@ -1,8 +1,9 @@
 """Run one bench deck in batch ngspice in its run folder, and parse the figures from its log.
 
 ngspice exits 0 after errors inside a .control block, so the log decides: an error line, a
-non-convergence, a warning not listed below, a missing, repeated, NaN or unparsable figure, or
-a log without the closing `rastel_done` is a MeasurementError, never a zero.
+non-convergence, a warning not listed below, a missing, repeated, NaN or unparsable figure, a
+log without the closing `rastel_done`, or one without an analysis temperature line is a
+MeasurementError, never a zero.
 """
 import math
 import re
@@ -15,6 +16,8 @@ DECK = "deck.sp"
 
 FIGURE = re.compile(r"^rastel_(\w+)\s*=\s*(\S+)\s*$")
 DONE = "rastel_done"
+# ngspice prints this line before every analysis, with the temperature it runs at.
+TEMP_LINE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM = \S+$")
 FAILURE = re.compile(
     r"error|fatal|fail|abort|not converge|no convergence|timestep too small|singular|"
     r"iteration limit|too many iterations|can't|cannot|could not|unknown|undefined|"
@@ -76,8 +79,29 @@ def parse(text, names):
     return found
 
 
+def temperatures(text):
+    """The temperature (C) of every analysis the log reports; raise if it reports none or one
+    can't be read."""
+    temps = []
+    for line in text.splitlines():
+        s = line.strip()
+        if s.startswith("Doing analysis at TEMP"):
+            m = TEMP_LINE.match(s)
+            try:
+                value = float(m.group(1)) if m else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MeasurementError(f"analysis temperature unreadable: {s!r}")
+            temps.append(value)
+    if not temps:
+        raise MeasurementError("the log names no analysis temperature")
+    return temps
+
+
 def run(folder, names):
-    """Run deck.sp in `folder` (which holds its .spiceinit and netlists); return its figures."""
+    """Run deck.sp in `folder` (which holds its .spiceinit and netlists); return
+    {"figures": {name: float}, "temps_c": [analysis temperatures]} from its log."""
     folder = Path(folder)
     text = tools.run(["ngspice", "-b", DECK], cwd=folder, log=folder / LOG)
-    return parse(text, names)
+    return {"figures": parse(text, names), "temps_c": temperatures(text)}

@@ -3,26 +3,32 @@
 python3 -m benches.run <kit> --stage schematic|extracted [--pixel PIXEL.spice] [--build build]
 
 Renders the cells into build/<kit>/netlists, writes one run folder per deck
-(build/<kit>/runs/<bench>-<stage>-<corner>-<temp>/: deck.sp, .spiceinit, netlists, ngspice.log),
+(build/<kit>/runs/<deck>-<stage>-<corner>-<temp>/: deck.sp, .spiceinit, netlists, ngspice.log),
 runs them with flow.tools.workers() workers, checks each point and writes
-build/<kit>/results/<row>-<stage>.json. A failed run or check writes no result (a stale one is
-removed) and the exit code is 1.
+build/<kit>/results/<row>-<stage>.json.
+
+Exit codes: 0 every result written and every check passed; 1 every result written but a check
+disagreed (the result records it: check["pass"] false, check["failed"] lists it); 2 a run could
+not run (a missing tool or file, an ngspice error, a missing figure, an unreadable kit or model
+library): no result is written for that row, and a stale one is removed.
 """
 import argparse
 import json
 import shutil
 import sys
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
 
-from benches import decks, ngspice, rows
+from benches import decks, loaded, ngspice, rows
 from cells.render import render_cell
 from flow import provenance, tools
 from kits.load import CELLS, KitError, load_kit
 
 CELL_FILES = ("bias_sink.spice", "buffer.spice")
+EXIT_PASS, EXIT_DISAGREED, EXIT_CANT_RUN = 0, 1, 2
 
 
 def render_cells(kit, netlists):
@@ -36,16 +42,20 @@ def render_cells(kit, netlists):
             path.write_text(text)
 
 
-def prepare(folder, kit, bench, stage, corner, temp_c, netlists, pixel_text, sn_node):
+def prepare(folder, kit, deck, stage, corner, temp_c, netlists, pixel_text, pixel_info):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "pixel.spice").write_text(pixel_text)
-    for name in CELL_FILES:
-        shutil.copyfile(netlists / name, folder / name)
+    # The independent deck writes its chain itself: it reads no rendered cell, and the pixel
+    # netlist only at the extracted stage.
+    if deck != "independent_gain" or stage == "extracted":
+        (folder / "pixel.spice").write_text(pixel_text)
+    if deck != "independent_gain":
+        for name in CELL_FILES:
+            shutil.copyfile(netlists / name, folder / name)
     (folder / ".spiceinit").write_text(decks.spiceinit(kit))
-    (folder / ngspice.DECK).write_text(decks.render_deck(kit, bench, stage, corner, temp_c,
-                                                        sn_node))
+    (folder / ngspice.DECK).write_text(decks.render_deck(kit, deck, stage, corner, temp_c,
+                                                        pixel_info))
 
 
 def _run_one(job):
@@ -56,26 +66,27 @@ def _run_one(job):
 
 
 def simulate(kit, stage, kit_build, pixel=None, corners=None, benches=decks.BENCHES):
-    """Run every (bench, corner); return [(job, figures or exception)]."""
+    """Run every deck of every row at every corner; return [(job, run or exception)]."""
     netlists = kit_build / "netlists"
     render_cells(kit, netlists)
     if pixel is None:
         pixel = netlists / "pixel.spice" if stage == "schematic" \
             else kit_build / "signoff" / "pixel-rc.spice"
     pixel_text = decks.check_pixel(pixel, (netlists / "pixel.spice").read_text())
-    sn_node = decks.pixel_sn_node(pixel_text)
-    if stage == "schematic" and sn_node is None:
+    info = decks.pixel_info(pixel_text, kit)
+    if stage == "schematic" and info["sn_node"] is None:
         raise decks.DeckError(f"{pixel}: the schematic pixel names no storage node 'sn'")
     jobs = []
-    for bench in benches:
-        for c in corners or kit["ci_corners"]:
-            name = decks.run_name(bench, stage, c["corner"], c["temp_c"])
-            folder = kit_build / "runs" / name
-            prepare(folder, kit, bench, stage, c["corner"], c["temp_c"], netlists, pixel_text,
-                    sn_node)
-            jobs.append({"bench": bench, "corner": c["corner"], "temp_c": c["temp_c"],
-                         "folder": folder, "run": f"runs/{name}",
-                         "names": decks.expected(bench, stage, sn_node)})
+    for row in benches:
+        for deck in decks.DECKS[row]:
+            for c in corners or kit["ci_corners"]:
+                name = decks.run_name(deck, stage, c["corner"], c["temp_c"])
+                folder = kit_build / "runs" / name
+                prepare(folder, kit, deck, stage, c["corner"], c["temp_c"], netlists,
+                        pixel_text, info)
+                jobs.append({"row": row, "deck": deck, "corner": c["corner"],
+                             "temp_c": c["temp_c"], "folder": folder, "run": f"runs/{name}",
+                             "names": decks.expected(deck, info["sn_node"])})
     with ThreadPoolExecutor(max_workers=tools.workers()) as pool:
         return list(zip(jobs, pool.map(_run_one, jobs)))
 
@@ -97,67 +108,93 @@ def schematic_values(kit_build, kit_name, row):
     return values
 
 
-def build_row(kit, stage, row, outcomes, ref):
-    """The result dict of one row; raise on a failed run or check.
+def build_row(kit, stage, row, outcomes, ref, sections, stamp):
+    """The result dict of one row; raise CheckFailed when a run could not run.
 
     ref: {(corner, temp_c): schematic value} at the extracted stage, else empty.
+    A check that disagrees is recorded in the result, not raised.
     """
-    mine = [(job, out) for job, out in outcomes if job["bench"] == row]
+    mine = [(job, out) for job, out in outcomes if job["row"] == row]
     failed = [f"{job['run']}: {out}" for job, out in mine if isinstance(out, Exception)]
     if failed:
         raise rows.CheckFailed("; ".join(failed))
+    by_corner = {}
+    for job, out in mine:
+        by_corner.setdefault((job["corner"], job["temp_c"]), {})[job["deck"]] = (job, out)
     points = []
-    for job, figures in mine:
-        key = (job["corner"], job["temp_c"])
-        if stage == "extracted" and key not in ref:
-            raise rows.CheckFailed(f"{row}: schematic result has no point at {key}")
-        points.append({"corner": job["corner"], "temp_c": job["temp_c"],
-                       "value": figures[rows.VALUE[row]], "run": job["run"],
-                       "check": rows.point_check(row, stage, figures, kit, ref.get(key))})
-    return {"kit": kit["kit"], "row": row, "stage": stage, "unit": rows.UNITS[row],
-            "command": provenance.command(), "commit": provenance.commit(),
+    for (corner, temp_c), decks_run in by_corner.items():
+        if set(decks_run) != set(decks.DECKS[row]):
+            raise rows.CheckFailed(f"{row} {corner} {temp_c:g} C: decks run "
+                                   f"{sorted(decks_run)}, expected {list(decks.DECKS[row])}")
+        if stage == "extracted" and (corner, temp_c) not in ref:
+            raise rows.CheckFailed(f"{row}: schematic result has no point at {corner} {temp_c}")
+        runs = {deck: out for deck, (job, out) in decks_run.items()}
+        check = rows.point_check(row, stage, runs, kit, corner, temp_c, sections,
+                                 ref.get((corner, temp_c)))
+        point = {"corner": corner, "temp_c": temp_c, "value": runs[row]["figures"][rows.VALUE[row]],
+                 "run": decks_run[row][0]["run"], "loaded": rows.point_loaded(runs, check)}
+        if row == "chain_gain":
+            point["independent"] = {"gain": runs["independent_gain"]["figures"]["gain"],
+                                    "run": decks_run["independent_gain"][0]["run"]}
+        point["check"] = check
+        points.append(point)
+    return {"kit": kit["kit"], "row": row, "stage": stage, "unit": rows.UNITS[row], **stamp,
             "points": points, "check": rows.summary(row, stage, points)}
 
 
+COMPARISONS = ("hand", "independent", "supply", "schematic")
+
+
 def show(result):
-    main = result["check"]["main"]
+    """One line per point: the value, each figure it is compared with, what ngspice loaded."""
     for p in result["points"]:
-        c = p["check"][main]
+        parts = [f"bench {p['value']:.6g} {result['unit']}"]
+        for name in COMPARISONS:
+            if name in p["check"]:
+                c = p["check"][name]
+                parts.append(f"{name} {c['reference']:.6g} ({100 * c['rel_diff']:+.3f} %)")
+        parts.append("loaded " + ", ".join(f"{deck} {v['section']} {v['temp_c']:g} C"
+                                           for deck, v in p["loaded"].items()))
         failed = [k for k, v in p["check"].items() if k != "pass" and not v["pass"]]
-        verdict = "pass" if p["check"]["pass"] else "FAIL: " + ", ".join(failed)
+        parts.append("pass" if p["check"]["pass"] else "FAIL: " + ", ".join(failed))
         print(f"{result['row']} {result['stage']} {p['corner']} {p['temp_c']} C: "
-              f"{p['value']:.6g} {result['unit']} ({main} {c['reference']:.6g}, "
-              f"diff {100 * c['rel_diff']:+.3f} %, {verdict})")
+              + " | ".join(parts))
 
 
 def run_benches(kit_name, stage, build, pixel=None, corners=None, benches=decks.BENCHES):
-    """Simulate, check and write results; return the number of rows that failed."""
+    """Simulate, check and write results; return the exit code (EXIT_*).
+
+    Errors that stop every row (kit, version, model library, pixel netlist, deck) are raised.
+    """
     kit = load_kit(kit_name)
     kit_build = Path(build) / kit_name
     for row in benches:
         (kit_build / "results" / f"{row}-{stage}.json").unlink(missing_ok=True)
+    stamp = provenance.stamp(kit)
+    sections = loaded.section_values(kit)
+    tools.need("ngspice")
     # The extracted stage is judged against the schematic results: read them before simulating.
     refs = {row: schematic_values(kit_build, kit_name, row) if stage == "extracted" else {}
             for row in benches}
     outcomes = simulate(kit, stage, kit_build, pixel, corners, benches)
-    failures = 0
+    code = EXIT_PASS
     for row in benches:
         path = kit_build / "results" / f"{row}-{stage}.json"
         try:
-            result = build_row(kit, stage, row, outcomes, refs[row])
+            result = build_row(kit, stage, row, outcomes, refs[row], sections, stamp)
         except rows.CheckFailed as err:
-            print(f"{row} {stage}: FAILED: {err}", file=sys.stderr)
-            failures += 1
+            print(f"{row} {stage}: COULD NOT RUN: {err}", file=sys.stderr)
+            code = EXIT_CANT_RUN
             continue
         show(result)
-        if not result["check"]["pass"]:
-            print(f"{row} {stage}: FAILED: a check disagreed (see above)", file=sys.stderr)
-            failures += 1
-            continue
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1) + "\n")
         print(f"wrote {path}")
-    return failures
+        if not result["check"]["pass"]:
+            for line in result["check"]["failed"]:
+                print(f"{row} {stage}: CHECK FAILED: {line}", file=sys.stderr)
+            code = max(code, EXIT_DISAGREED)
+    return code
 
 
 def main(argv=None):
@@ -168,12 +205,15 @@ def main(argv=None):
     ap.add_argument("--build", type=Path, default=Path("build"))
     args = ap.parse_args(argv)
     try:
-        failures = run_benches(args.kit, args.stage, args.build, args.pixel)
-    except (KitError, decks.DeckError, tools.ToolError, rows.CheckFailed,
-            jinja2.TemplateError) as err:
-        print(f"bench error: {err}", file=sys.stderr)
-        return 1
-    return 1 if failures else 0
+        return run_benches(args.kit, args.stage, args.build, args.pixel)
+    except (KitError, decks.DeckError, tools.ToolError, rows.CheckFailed, loaded.LibraryError,
+            provenance.VersionError, jinja2.TemplateError) as err:
+        print(f"bench error (could not run): {err}", file=sys.stderr)
+        return EXIT_CANT_RUN
+    except Exception:  # a crash is a run that could not run, never a disagreement (exit 1)
+        traceback.print_exc()
+        print("bench error (could not run): crashed", file=sys.stderr)
+        return EXIT_CANT_RUN
 
 
 if __name__ == "__main__":

@@ -6,6 +6,9 @@
 .include buffer.spice
 .temp {{ temp_c }}
 
+* The kit's section marker (benches/loaded.py): a .param the library sets per section.
+VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+
 * Supplies. The pixel has a VDD source of its own so that its current can be read apart.
 VDD vdd 0 {{ kit.supply_v }}
 VDDPIX vddpix 0 {{ kit.supply_v }}

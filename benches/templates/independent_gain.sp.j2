@@ -1,0 +1,59 @@
+* Rastel independent chain-gain deck, kit {{ kit.kit }}, stage {{ stage }}, corner {{ corner }} at {{ temp_c }} C.
+* Written apart from the cells' templates and from the chain_gain bench: the chain (pixel
+* follower + row select + column bias sink + PMOS buffer) is written here from the kit's devices
+* and size set, SN is driven by a source of its own, and the gain is read from a
+* low-frequency .ac, not from a DC sweep.
+.lib {{ model_library }} {{ corner }}
+.temp {{ temp_c }}
+{% if stage == "extracted" %}
+.include pixel.spice
+{% endif %}
+
+* The kit's section marker (benches/loaded.py): a .param the library sets per section.
+VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+
+VDD vdd 0 {{ kit.supply_v }}
+VROW row 0 {{ kit.supply_v }}
+{% if stage == "schematic" %}
+* Pixel follower and row select, driven by VIN directly on the follower's gate.
+VIN in 0 DC {{ sn_op_v }} AC 1
+{{ mos("SF", "vdd", "in", "sfo", "0", "nmos", sizes.pixel.sf) }}
+{{ mos("SEL", "sfo", "row", "col", "0", "nmos", sizes.pixel.sel) }}
+{% else %}
+* The RC-extracted pixel (ports vdd vrst rst sh row col pd vss). Its follower's gate is
+* internal: VIN drives PD, the sample switch SH is on and the reset switch off (gate at 0 V,
+* VRST at the same DC level as PD, so it carries no current); no DC current flows into the
+* follower's gate, so SN sits at VIN.
+VIN in 0 DC {{ sn_op_v }} AC 1
+VRST vrst 0 {{ sn_op_v }}
+XPIX vdd vrst 0 vdd row col in 0 pixel
+{% endif %}
+
+* Column bias sink: NMOS mirror fed by its reference current.
+ICB vdd iref {{ column_bias_ref_a }}
+{{ mos("CBREF", "iref", "iref", "0", "0", "nmos", sizes.bias_sink.ref) }}
+{{ mos("CBOUT", "col", "iref", "0", "0", "nmos", sizes.bias_sink.out) }}
+
+* Column buffer: PMOS follower, well tied to its source, biased by a PMOS mirror.
+IBB ibp 0 {{ buffer_bias_ref_a }}
+{{ mos("BREF", "ibp", "ibp", "vdd", "vdd", "pmos", sizes.buffer.ref) }}
+{{ mos("BSRC", "out", "ibp", "vdd", "vdd", "pmos", sizes.buffer.src) }}
+{{ mos("BSF", "0", "col", "out", "out", "pmos", sizes.buffer.sf) }}
+
+* Gain: the real part of v(out) / v(in) at {{ ac_freq_hz }} Hz (a swapped sign stays negative).
+.control
+op
+let rastel_marker = v(rastel_marker)
+let rastel_vin = v(in)
+let rastel_vcol = v(col)
+let rastel_vout = v(out)
+print rastel_marker
+print rastel_vin
+print rastel_vcol
+print rastel_vout
+ac lin 1 {{ ac_freq_hz }} {{ ac_freq_hz }}
+let rastel_gain = real(v(out) / v(in))
+print rastel_gain
+echo rastel_done
+.endc
+.end
