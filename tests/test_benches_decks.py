@@ -1,4 +1,5 @@
-"""Deck rendering and the pixel-netlist checks (no simulator)."""
+"""Deck rendering, the pixel-netlist checks and the pixel's devices found by connection (no
+simulator)."""
 import re
 
 import pytest
@@ -11,37 +12,82 @@ from kits.load import load_kit
 KIT = load_kit("sky130A")
 PIXEL = render_cell(KIT, "pixel")
 CASE = CASES / "benches"
+INFO = decks.pixel_info(PIXEL, KIT)
 
 
-@pytest.mark.parametrize("bench", decks.BENCHES)
+@pytest.mark.parametrize("deck", ["chain_gain", "bias_current", "independent_gain"])
 @pytest.mark.parametrize("stage", decks.STAGES)
-def test_deck_holds_corner_sources_and_every_expected_print(bench, stage):
-    text = decks.render_deck(KIT, bench, stage, "ss", 85, "xpix.sn")
+def test_deck_holds_corner_sources_marker_and_every_expected_print(deck, stage):
+    text = decks.render_deck(KIT, deck, stage, "ss", 85, INFO)
     assert re.search(r"^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss$", text, re.M)
     assert "\n.temp 85\n" in text
+    assert "\nVMARK rastel_marker 0 {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5}\n" in text
     assert "\nICB vdd iref 3e-06\n" in text and "\nIBB ibp 0 3e-06\n" in text
-    assert "\nVRST vrst 0 1.8\n" in text and "\nIPH pd 0 0\n" in text
-    for name in decks.expected(bench, stage, "xpix.sn"):
+    for name in decks.expected(deck, INFO["sn_node"]):
         assert f"\nprint rastel_{name}\n" in text
     assert text.rstrip().endswith("echo rastel_done\n.endc\n.end")
 
 
+def test_bench_decks_read_the_rendered_cells():
+    for deck in ("chain_gain", "bias_current"):
+        text = decks.render_deck(KIT, deck, "schematic", "tt", 27, INFO)
+        for cell in ("pixel", "bias_sink", "buffer"):
+            assert f"\n.include {cell}.spice\n" in text
+        assert "\nVRST vrst 0 1.8\n" in text and "\nIPH pd 0 0\n" in text
+
+
+def test_independent_deck_writes_its_own_chain_at_the_schematic_stage():
+    text = decks.render_deck(KIT, "independent_gain", "schematic", "tt", 27, INFO)
+    assert ".include" not in text and "XPIX" not in text and "bias_sink" not in text
+    nmos, pmos = KIT["devices"]["nmos"], KIT["devices"]["pmos"]
+    for line in (f"XSF vdd in sfo 0 {nmos} W=1 L=0.5 nf=1",
+                 f"XSEL sfo row col 0 {nmos} W=1 L=0.5 nf=1",
+                 f"XCBREF iref iref 0 0 {nmos} W=1 L=4 nf=1",
+                 f"XCBOUT col iref 0 0 {nmos} W=1 L=4 nf=1",
+                 f"XBREF ibp ibp vdd vdd {pmos} W=2 L=4 nf=1",
+                 f"XBSRC out ibp vdd vdd {pmos} W=2 L=4 nf=1",
+                 f"XBSF 0 col out out {pmos} W=4 L=0.5 nf=1",
+                 "VIN in 0 DC 1.8 AC 1", "ac lin 1 1 1",
+                 "let rastel_gain = real(v(out) / v(in))"):
+        assert f"\n{line}\n" in text
+    assert "\ndc " not in text
+
+
+def test_independent_deck_takes_the_extracted_pixel_through_sh_with_reset_off():
+    text = decks.render_deck(KIT, "independent_gain", "extracted", "tt", 27, INFO)
+    assert "\n.include pixel.spice\n" in text
+    assert "\nXPIX vdd vrst 0 vdd row col in 0 pixel\n" in text   # rst 0 V, sh at vdd
+    assert "\nVRST vrst 0 1.8\n" in text and "\nVIN in 0 DC 1.8 AC 1\n" in text
+    assert "XSF " not in text and "XSEL " not in text
+
+
+def test_independent_deck_follows_the_kit_sizes():
+    kit = {**KIT, "sizes": {**KIT["sizes"], "bias_sink": {"ref": {"w": 1.0, "l": 4.0, "nf": 1},
+                                                          "out": {"w": 1.0, "l": 2.0, "nf": 1}}}}
+    text = decks.render_deck(kit, "independent_gain", "schematic", "tt", 27, INFO)
+    assert f"\nXCBOUT col iref 0 0 {KIT['devices']['nmos']} W=1 L=2 nf=1\n" in text
+
+
 def test_chain_gain_sweep_is_centred_on_the_operating_point():
-    text = decks.render_deck(KIT, "chain_gain", "schematic", "tt", 27, "xpix.sn")
+    text = decks.render_deck(KIT, "chain_gain", "schematic", "tt", 27, INFO)
     assert "\ndc vrst 1.79 1.81 0.01\n" in text
 
 
 def test_op_vectors_name_the_kit_devices():
-    vectors = dict(decks.op_vectors(KIT, "chain_gain", "schematic"))
+    vectors = dict(decks.op_vectors(KIT, "chain_gain", INFO["devices"]))
     assert vectors["sf_gm"] == "@m.xpix.xsf.msky130_fd_pr__nfet_g5v0d10v5[gm]"
     assert vectors["buf_sf_gm"] == "@m.xbuf.xsf.msky130_fd_pr__pfet_g5v0d10v5[gm]"
-    assert decks.op_vectors(KIT, "chain_gain", "extracted") == []
+    rc = decks.pixel_devices((CASE / "pixel_rc.spice").read_text(), KIT)
+    vectors = dict(decks.op_vectors(KIT, "chain_gain", rc))
+    assert vectors["sf_gm"] == "@m.xpix.x2.msky130_fd_pr__nfet_g5v0d10v5[gm]"
+    assert decks.op_vectors(KIT, "independent_gain", rc) == []
 
 
-def test_unknown_kit_form_is_an_error():
-    kit = dict(KIT, kit="nokit")
-    with pytest.raises(decks.DeckError):
-        decks.op_vectors(kit, "chain_gain", "schematic")
+@pytest.mark.parametrize("key", ["op_vector", "section_marker"])
+def test_kit_without_its_ngspice_forms_is_an_error(key):
+    kit = dict(KIT, kit="nokit", ngspice={k: v for k, v in KIT["ngspice"].items() if k != key})
+    with pytest.raises(decks.DeckError, match=key):
+        decks.render_deck(kit, "chain_gain", "schematic", "tt", 27, INFO)
 
 
 def test_spiceinit_has_kit_lines_and_one_thread():
@@ -75,3 +121,42 @@ def test_missing_or_empty_pixel_netlist_is_an_error(tmp_path):
 def test_storage_node_found_only_where_named():
     assert decks.pixel_sn_node(PIXEL) == "xpix.sn"
     assert decks.pixel_sn_node((CASE / "pixel_rc.spice").read_text()) is None
+
+
+# --- the pixel's devices, found by what they connect to ------------------------------------------
+
+@pytest.mark.parametrize("text, want", [
+    (PIXEL, {"sf": "xsf", "sel": "xsel", "rst": "xrst"}),
+    ((CASE / "pixel_renamed_devices.spice").read_text(), {"sf": "x2", "sel": "x3", "rst": "x0"}),
+    ((CASE / "pixel_rc.spice").read_text(), {"sf": "x2", "sel": "x3", "rst": "x0"}),
+])
+def test_pixel_devices_found_by_connection(text, want):
+    assert decks.pixel_devices(text, KIT) == want
+
+
+def test_pixel_devices_read_through_rc_node_suffixes():
+    text = (".subckt pixel vdd vrst rst sh row col pd vss\n"
+            "X0 a_1.t0 sn.t1 vdd.t0 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+            "X2 col.t0 row.t0 a_1.t1 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+            "X3 pd.t1 rst.t0 vrst.t0 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+            "X4 sn.t0 sh.t0 pd.t0 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+            ".ends pixel\n")
+    assert decks.pixel_devices(text, KIT) == {"sf": "x0", "sel": "x2", "rst": "x3"}
+
+
+@pytest.mark.parametrize("old, new, role", [
+    ("X2 vdd sn sfo", "X2 vddx sn sfo", "sf"),            # no follower on vdd
+    ("X3 sfo row col", "X3 sfo sn col", "sel"),           # no device gated by row
+    ("X1 pd sh sn", "X1 pd rst sn", "rst"),               # two devices gated by rst
+])
+def test_pixel_device_missing_or_twice_is_an_error(old, new, role):
+    text = (CASE / "pixel_renamed_devices.spice").read_text()
+    assert old in text
+    with pytest.raises(decks.DeckError, match=role):
+        decks.pixel_devices(text.replace(old, new), KIT)
+
+
+def test_pixel_devices_need_the_kit_line_order():
+    kit = dict(KIT, spice=dict(KIT["spice"], mos="X{name} {d} {g} {s} {model} {b} W={w}"))
+    with pytest.raises(decks.DeckError, match="spice.mos"):
+        decks.pixel_devices(PIXEL, kit)

@@ -1,27 +1,34 @@
-"""Hand checks: the formulas against the recorded op points, each tolerance just past on both
-sides, a factor 2, a negative gain, a corner mix-up, and one failing corner among three."""
+"""Hand checks and the independent deck's figure against the recorded runs (tests/fixtures/
+benches/op_points.yaml): the formulas hold, each tolerance just past on both sides, a factor 2,
+a swapped sign, one corner's figure set against another's (min for max), a wrong section or
+temperature, and one failing corner among three on each side."""
 import copy
 import math
 
 import pytest
 import yaml
 
+from benches import decks, rows
 from benches import handcheck as hc
-from benches import rows
-from conftest import CASES
+from benches import loaded as ld
+from conftest import ROOT
 from kits.load import load_kit
 
-OPS = yaml.safe_load((CASES / "benches" / "op_points.yaml").read_text())
-CORNERS = list(OPS)
+OPS = yaml.safe_load((ROOT / "tests" / "fixtures" / "benches" / "op_points.yaml").read_text())
+STAGES = list(OPS)
+CORNERS = list(OPS["schematic"])
+TEMP = {c: OPS["schematic"][c]["temp_c"] for c in CORNERS}
 KIT = load_kit("sky130A")
+SECTIONS = ld.section_values(KIT)
 
 
-def gain_op(corner):
-    return dict(OPS[corner]["chain_gain"])
+def runs(row, corner, stage="schematic"):
+    """{deck: {"figures", "temps_c"}} of the row's decks at one corner (deep copies)."""
+    return {deck: copy.deepcopy(OPS[stage][corner][deck]) for deck in decks.DECKS[row]}
 
 
-def current_op(corner):
-    return dict(OPS[corner]["bias_current"])
+def figs(deck, corner, stage="schematic"):
+    return dict(OPS[stage][corner][deck]["figures"])
 
 
 def past(ref, tol, sign, factor):
@@ -29,31 +36,55 @@ def past(ref, tol, sign, factor):
     return ref * (1 + sign * tol * factor)
 
 
-# --- the formulas hold on the recorded runs ---------------------------------------------------
+def check(row, corner, r, stage="schematic", ref=None):
+    return rows.point_check(row, stage, r, KIT, corner, TEMP[corner], SECTIONS, ref)
 
+
+# --- the formulas and the independent deck hold on the recorded runs ---------------------------
+
+@pytest.mark.parametrize("stage", STAGES)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_hand_gain_matches_simulated_slope(corner):
-    op = gain_op(corner)
+def test_hand_gain_matches_simulated_slope(stage, corner):
+    op = figs("chain_gain", corner, stage)
     assert hc.compare(op["gain"], hc.chain_gain_hand(op), hc.GAIN_TOL)["pass"]
 
 
+@pytest.mark.parametrize("stage", STAGES)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_hand_current_matches_column_current(corner):
-    op = current_op(corner)
+def test_independent_gain_matches_simulated_slope(stage, corner):
+    value = figs("chain_gain", corner, stage)["gain"]
+    other = figs("independent_gain", corner, stage)["gain"]
+    assert hc.compare(value, other, hc.INDEPENDENT_TOL)["pass"]
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_current_matches_column_current(stage, corner):
+    op = figs("bias_current", corner, stage)
     hand = hc.bias_current_hand(op, KIT["bench"]["column_bias_ref_a"],
                                 hc.mirror_ratio(KIT["sizes"]["bias_sink"]))
     assert hc.compare(op["icol"], hand, hc.CURRENT_TOL)["pass"]
 
 
 def test_hand_gain_stages_are_followers():
-    op = gain_op("tt")
+    op = figs("chain_gain", "tt")
     assert 0.75 < hc.pixel_follower_gain(op) < 0.9 and 0.9 < hc.buffer_gain(op) < 1
+
+
+def test_corners_differ_by_more_than_twice_the_gain_tolerances():
+    """The tolerances' premise: one corner's gain is no other corner's within 2 x tolerance."""
+    gains = {c: figs("chain_gain", c)["gain"] for c in CORNERS}
+    for a in CORNERS:
+        for b in CORNERS:
+            if a != b:
+                rel = abs(gains[a] / gains[b] - 1)
+                assert rel > 2 * hc.GAIN_TOL and rel > 2 * hc.INDEPENDENT_TOL
 
 
 # --- compare(): just past each side, factor 2, sign, bad reference ------------------------------
 
-@pytest.mark.parametrize("tol", [hc.GAIN_TOL, hc.CURRENT_TOL, hc.CURRENT_TOL_UNEQUAL_L,
-                                 hc.KCL_TOL, hc.STAGE_TOL])
+@pytest.mark.parametrize("tol", [hc.GAIN_TOL, hc.INDEPENDENT_TOL, hc.CURRENT_TOL, hc.KCL_TOL,
+                                 hc.STAGE_TOL])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_tolerance_just_past_each_side(tol, sign):
     ref = 0.8
@@ -63,9 +94,22 @@ def test_tolerance_just_past_each_side(tol, sign):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("factor", [2.0, 0.5, -1.0, 0.0])
-def test_factor_two_and_negative_gain_fail(corner, factor):
-    op = gain_op(corner)
+def test_factor_two_and_negative_gain_fail_against_hand(corner, factor):
+    op = figs("chain_gain", corner)
     assert not hc.compare(factor * op["gain"], hc.chain_gain_hand(op), hc.GAIN_TOL)["pass"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0, 0.0])
+@pytest.mark.parametrize("side", ["bench", "independent"])
+def test_factor_two_and_swapped_sign_fail_against_independent(corner, factor, side):
+    value = figs("chain_gain", corner)["gain"]
+    other = figs("independent_gain", corner)["gain"]
+    if side == "bench":
+        value *= factor
+    else:
+        other *= factor
+    assert not hc.compare(value, other, hc.INDEPENDENT_TOL)["pass"]
 
 
 @pytest.mark.parametrize("reference", [0.0, -0.8, math.nan, math.inf])
@@ -77,39 +121,58 @@ def test_nan_value_fails():
     assert not hc.compare(math.nan, 0.8, hc.GAIN_TOL)["pass"]
 
 
-@pytest.mark.parametrize("sim, hand", [("ss", "ff"), ("ff", "ss"), ("tt", "ss"), ("tt", "ff")])
-def test_corner_mix_up_fails(sim, hand):
+PAIRS = [(a, b) for a in CORNERS for b in CORNERS if a != b]
+
+
+@pytest.mark.parametrize("sim, other", PAIRS)
+def test_corner_mix_up_fails_against_hand(sim, other):
     """One corner's slope against another corner's hand value (min for max) must fail."""
-    assert not hc.compare(gain_op(sim)["gain"], hc.chain_gain_hand(gain_op(hand)),
-                          hc.GAIN_TOL)["pass"]
+    assert not hc.compare(figs("chain_gain", sim)["gain"],
+                          hc.chain_gain_hand(figs("chain_gain", other)), hc.GAIN_TOL)["pass"]
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("sim, other", PAIRS)
+def test_corner_mix_up_fails_against_independent(stage, sim, other):
+    assert not hc.compare(figs("chain_gain", sim, stage)["gain"],
+                          figs("independent_gain", other, stage)["gain"],
+                          hc.INDEPENDENT_TOL)["pass"]
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
 def test_factor_two_and_negative_current_fail(factor):
-    op = current_op("tt")
+    op = figs("bias_current", "tt")
     hand = hc.bias_current_hand(op, 3e-6, 1.0)
-    tol = hc.current_tolerance(KIT["sizes"]["bias_sink"])
-    assert not hc.compare(factor * op["icol"], hand, tol)["pass"]
+    assert not hc.compare(factor * op["icol"], hand, hc.CURRENT_TOL)["pass"]
     assert not hc.compare(factor * op["icol"], op["ipix"], hc.KCL_TOL)["pass"]
 
 
-# --- mirror ratio and its tolerance --------------------------------------------------------------
+# --- mirror ratio: W/L only, one tolerance whatever the sizes ---------------------------------
 
-def test_mirror_ratio_and_tolerance_follow_the_sizes():
+def test_mirror_ratio_follows_the_sizes_and_the_tolerance_does_not():
     sizes = copy.deepcopy(KIT["sizes"]["bias_sink"])
+    assert sizes["out"]["l"] == sizes["ref"]["l"]      # the design: equal L
     assert hc.mirror_ratio(sizes) == pytest.approx(1.0)
-    assert hc.current_tolerance(sizes) == hc.CURRENT_TOL
     sizes["out"]["l"] = sizes["ref"]["l"] / 2
     assert hc.mirror_ratio(sizes) == pytest.approx(2.0)
-    assert hc.current_tolerance(sizes) == hc.CURRENT_TOL_UNEQUAL_L
+    assert not hasattr(hc, "CURRENT_TOL_UNEQUAL_L") and not hasattr(hc, "current_tolerance")
+    kit = {**KIT, "sizes": {**KIT["sizes"], "bias_sink": sizes}}
+    op = figs("bias_current", "tt")
+    hand = hc.bias_current_hand(op, 3e-6, 2.0)
+    op["icol"] = op["ipix"] = past(hand, hc.CURRENT_TOL, +1, 1.05)
+    c = rows.point_check("bias_current", "schematic",
+                         {"bias_current": {"figures": op, "temps_c": [27.0]}}, kit, "tt", 27,
+                         SECTIONS)
+    assert c["hand"]["tolerance"] == hc.CURRENT_TOL and not c["hand"]["pass"]
 
 
 # --- operating point: SN = VRST, slope 1, reset switch on ----------------------------------------
 
+@pytest.mark.parametrize("stage", STAGES)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_op_point_passes_on_recorded_runs(corner):
-    result = hc.op_point_check(gain_op(corner))
-    assert result["pass"] and result["node"] == "sn"
+def test_op_point_passes_on_recorded_runs(stage, corner):
+    result = hc.op_point_check(figs("chain_gain", corner, stage))
+    assert result["pass"] and result["node"] == "sn" and "rst_overdrive_v" in result
 
 
 @pytest.mark.parametrize("key, limit, attr", [
@@ -117,7 +180,7 @@ def test_op_point_passes_on_recorded_runs(corner):
 ])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_op_point_just_past_each_side(key, limit, attr, sign):
-    op = gain_op("tt")
+    op = figs("chain_gain", "tt")
     base = op["vrst"] if attr == "offset" else 1.0
     op[key] = base + sign * limit * 0.99
     assert hc.op_point_check(op)["pass"]
@@ -126,7 +189,7 @@ def test_op_point_just_past_each_side(key, limit, attr, sign):
 
 
 def test_reset_overdrive_just_past_each_side():
-    op = gain_op("tt")
+    op = figs("chain_gain", "tt")
     op["rst_vth"] = op["rst_vgs"] - hc.RST_OVERDRIVE_MIN_V * 1.01
     assert hc.op_point_check(op)["pass"]
     op["rst_vth"] = op["rst_vgs"] - hc.RST_OVERDRIVE_MIN_V * 0.99
@@ -134,72 +197,141 @@ def test_reset_overdrive_just_past_each_side():
 
 
 def test_op_point_uses_pd_where_sn_is_not_named():
-    op = gain_op("tt")
-    for key in ("vsn", "sn_slope", "rst_vgs", "rst_vth"):
+    op = figs("chain_gain", "tt")
+    for key in ("vsn", "sn_slope"):
         del op[key]
     assert hc.op_point_check(op)["node"] == "pd"
     op["vpd"] = op["vrst"] - 0.1
     assert not hc.op_point_check(op)["pass"]
 
 
-# --- rows: one failing corner among three, each side; extracted stage ----------------------------
+# --- rows: every part recorded; one failing corner among three, each side -----------------------
 
-def points(row, stage, figures_by_corner, ref=None):
+def points(row, all_runs, stage="schematic", ref=None):
     out = []
     for corner in CORNERS:
-        fig = figures_by_corner[corner]
-        check = rows.point_check(row, stage, fig, KIT, (ref or {}).get(corner))
-        out.append({"corner": corner, "value": fig[rows.VALUE[row]], "check": check})
+        r = all_runs[corner]
+        c = check(row, corner, r, stage, (ref or {}).get(corner))
+        out.append({"corner": corner, "temp_c": TEMP[corner],
+                    "value": r[row]["figures"][rows.VALUE[row]], "check": c})
     return out
 
 
+@pytest.mark.parametrize("stage", STAGES)
+def test_all_corners_pass_on_recorded_runs(stage):
+    for row in decks.BENCHES:
+        all_runs = {c: runs(row, c, stage) for c in CORNERS}
+        ref = {c: figs(row, c, "schematic")[rows.VALUE[row]] for c in CORNERS}
+        pts = points(row, all_runs, stage, ref if stage == "extracted" else None)
+        s = rows.summary(row, stage, pts)
+        assert s["pass"] is True and s["failed"] == []
+
+
+def test_chain_gain_point_holds_the_three_figures():
+    c = check("chain_gain", "ss", runs("chain_gain", "ss"))
+    value = figs("chain_gain", "ss")["gain"]
+    assert c["hand"]["value"] == c["independent"]["value"] == value
+    assert c["hand"]["reference"] == pytest.approx(hc.chain_gain_hand(figs("chain_gain", "ss")))
+    assert c["independent"]["reference"] == figs("independent_gain", "ss")["gain"]
+    assert set(c) >= {"sweep", "op_point", "hand", "independent", "section", "temperature",
+                      "independent_section", "independent_temperature", "pass"}
+    assert rows.point_loaded(runs("chain_gain", "ss"), c) == {
+        "chain_gain": {"section": "ss", "marker_value": 0.02, "temp_c": 85.0},
+        "independent_gain": {"section": "ss", "marker_value": 0.02, "temp_c": 85.0}}
+
+
+def spoil(part, r, corner, row, sign):
+    """Make one part of one corner's check fail, on the side `sign`."""
+    if part == "hand":
+        f = r[row]["figures"]
+        if row == "chain_gain":
+            f["gain"] = past(hc.chain_gain_hand(f), hc.GAIN_TOL, sign, 1.05)
+            r["independent_gain"]["figures"]["gain"] = f["gain"]
+        else:
+            hand = hc.bias_current_hand(f, 3e-6, 1.0)
+            f["icol"] = f["ipix"] = past(hand, hc.CURRENT_TOL, sign, 1.05)
+    elif part == "independent":
+        f = r["independent_gain"]["figures"]
+        f["gain"] = past(r[row]["figures"]["gain"], hc.INDEPENDENT_TOL, -sign, 1.05)
+    elif part == "supply":
+        f = r[row]["figures"]
+        f["ipix"] = past(f["icol"], hc.KCL_TOL, -sign, 1.05)
+    elif part.endswith("section"):
+        deck = "independent_gain" if part.startswith("independent") else row
+        others = [s for s in CORNERS if s != corner]
+        r[deck]["figures"]["marker"] = SECTIONS[others[0] if sign > 0 else others[1]]
+    elif part.endswith("temperature"):
+        deck = "independent_gain" if part.startswith("independent") else row
+        r[deck]["temps_c"][-1] = TEMP[corner] + sign * 1.01 * ld.TEMP_ATOL_C
+
+
+CASES_ROW_PART = [("chain_gain", p) for p in ("hand", "independent", "section", "temperature",
+                                                "independent_section",
+                                                "independent_temperature")] + \
+                 [("bias_current", p) for p in ("hand", "supply", "section", "temperature")]
+
+
+@pytest.mark.parametrize("row, part", CASES_ROW_PART)
 @pytest.mark.parametrize("bad", CORNERS)
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_one_corner_past_gain_tolerance_fails_alone(bad, sign):
-    figs = {c: gain_op(c) for c in CORNERS}
-    figs[bad]["gain"] = past(hc.chain_gain_hand(figs[bad]), hc.GAIN_TOL, sign, 1.05)
-    pts = points("chain_gain", "schematic", figs)
+def test_one_corner_fails_alone(row, part, bad, sign):
+    all_runs = {c: runs(row, c) for c in CORNERS}
+    spoil(part, all_runs[bad], bad, row, sign)
+    pts = points(row, all_runs)
+    assert [p["check"][part]["pass"] for p in pts] == [c != bad for c in CORNERS]
     assert [p["check"]["pass"] for p in pts] == [c != bad for c in CORNERS]
-    assert rows.summary("chain_gain", "schematic", pts)["pass"] is False
+    s = rows.summary(row, "schematic", pts)
+    assert s["pass"] is False
+    assert any(line.startswith(f"{bad} {TEMP[bad]:g} C: {part}: ") for line in s["failed"])
+    assert all(line.startswith(f"{bad} ") for line in s["failed"])
 
 
-@pytest.mark.parametrize("bad", CORNERS)
-@pytest.mark.parametrize("sign", [+1, -1])
-def test_one_corner_past_current_tolerance_fails_alone(bad, sign):
-    figs = {c: current_op(c) for c in CORNERS}
-    hand = hc.bias_current_hand(figs[bad], 3e-6, 1.0)
-    figs[bad]["icol"] = figs[bad]["ipix"] = past(hand, hc.CURRENT_TOL, sign, 1.05)
-    pts = points("bias_current", "schematic", figs)
-    assert [p["check"]["pass"] for p in pts] == [c != bad for c in CORNERS]
-
-
-def test_all_corners_pass_on_recorded_runs():
-    for row, key in (("chain_gain", "chain_gain"), ("bias_current", "bias_current")):
-        pts = points(row, "schematic", {c: dict(OPS[c][key]) for c in CORNERS})
-        assert rows.summary(row, "schematic", pts)["pass"] is True
+def test_failed_lines_say_value_reference_diff_and_tolerance():
+    r = runs("chain_gain", "tt")
+    r["chain_gain"]["figures"]["marker"] = SECTIONS["ss"]          # loaded ss for tt
+    r["independent_gain"]["temps_c"] = [27.0, 85.0]                # one analysis at 85 C
+    r["independent_gain"]["figures"]["gain"] *= -1                  # swapped sign
+    pts = points("chain_gain", {"tt": r, "ss": runs("chain_gain", "ss"),
+                                "ff": runs("chain_gain", "ff")})
+    failed = rows.summary("chain_gain", "schematic", pts)["failed"]
+    assert failed == [
+        "tt 27 C: independent: 0.804749 vs -0.804751 (+200.000 %, tolerance 0.5 %)",
+        "tt 27 C: section: ss vs tt (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 0.02 vs 0, "
+        "tolerance 1e-06)",
+        "tt 27 C: independent_temperature: 85 C vs 27 C (+58 C, tolerance 0.001 C)"]
 
 
 def test_sweep_with_wrong_point_count_fails():
-    op = gain_op("tt")
-    op["npts"] = 4.0
-    assert not rows.point_check("chain_gain", "schematic", op, KIT)["pass"]
+    r = runs("chain_gain", "tt")
+    r["chain_gain"]["figures"]["npts"] = 4.0
+    c = check("chain_gain", "tt", r)
+    assert not c["sweep"]["pass"] and not c["pass"]
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_extracted_against_schematic_just_past_each_side(sign):
-    op = gain_op("tt")
-    for key in ("sf_gm", "vsn", "sn_slope"):   # the extracted deck prints no pixel devices
-        op.pop(key)
-    ref = op["gain"]
-    op["gain"] = past(ref, hc.STAGE_TOL, sign, 0.99)
-    assert rows.point_check("chain_gain", "extracted", op, KIT, ref)["pass"]
-    op["gain"] = past(ref, hc.STAGE_TOL, sign, 1.01)
-    assert not rows.point_check("chain_gain", "extracted", op, KIT, ref)["pass"]
+    r = runs("chain_gain", "tt", "extracted")
+    value = r["chain_gain"]["figures"]["gain"]
+    assert check("chain_gain", "tt", r, "extracted",
+                 value / (1 + sign * hc.STAGE_TOL * 0.99))["schematic"]["pass"]
+    assert not check("chain_gain", "tt", r, "extracted",
+                     value / (1 + sign * hc.STAGE_TOL * 1.01))["schematic"]["pass"]
 
 
 def test_extracted_without_schematic_value_fails():
     with pytest.raises(rows.CheckFailed):
-        rows.point_check("bias_current", "extracted", current_op("tt"), KIT, None)
+        check("bias_current", "tt", runs("bias_current", "tt", "extracted"), "extracted", None)
+
+
+@pytest.mark.parametrize("bad", CORNERS)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_one_corner_past_stage_tolerance_fails_alone(bad, sign):
+    all_runs = {c: runs("bias_current", c, "extracted") for c in CORNERS}
+    ref = {c: all_runs[c]["bias_current"]["figures"]["icol"] for c in CORNERS}
+    ref[bad] = ref[bad] / (1 + sign * hc.STAGE_TOL * 1.05)
+    pts = points("bias_current", all_runs, "extracted", ref)
+    assert [p["check"]["schematic"]["pass"] for p in pts] == [c != bad for c in CORNERS]
+    assert [p["check"]["pass"] for p in pts] == [c != bad for c in CORNERS]
 
 
 # --- the worst value over the corners: unequal inputs, both orders ------------------------------
@@ -216,14 +348,3 @@ def test_worst_rel_diff_nan_counts_as_worst_and_empty_is_an_error():
     assert hc.worst_rel_diff([{"rel_diff": 0.001}, {"rel_diff": math.nan}]) == math.inf
     with pytest.raises(ValueError):
         hc.worst_rel_diff([])
-
-
-@pytest.mark.parametrize("bad", CORNERS)
-@pytest.mark.parametrize("sign", [+1, -1])
-def test_one_corner_past_stage_tolerance_fails_alone(bad, sign):
-    figs = {c: current_op(c) for c in CORNERS}
-    ref = {c: figs[c]["icol"] for c in CORNERS}
-    ref[bad] = figs[bad]["icol"] / (1 + sign * hc.STAGE_TOL * 1.05)
-    pts = points("bias_current", "extracted", figs, ref)
-    assert [p["check"]["schematic"]["pass"] for p in pts] == [c != bad for c in CORNERS]
-    assert [p["check"]["pass"] for p in pts] == [c != bad for c in CORNERS]

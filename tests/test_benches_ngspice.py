@@ -1,30 +1,82 @@
-"""The ngspice log parser: every figure present once and finite, no error, no non-convergence."""
+"""The ngspice log parser: every figure present once and finite, no error, no non-convergence,
+and the analysis temperatures read. Logs that ngspice wrote are in tests/fixtures/benches;
+logs edited from them (text cut or put in) are in tests/cases/benches."""
 import pytest
 
 from benches.decks import expected
-from benches.ngspice import MeasurementError, parse, problems
-from conftest import CASES
+from benches.ngspice import MeasurementError, parse, problems, temperatures
+from conftest import CASES, ROOT
 
-LOGS = CASES / "benches"
-GAIN_NAMES = expected("chain_gain", "schematic", "xpix.sn")
-CURRENT_NAMES = expected("bias_current", "schematic", None)
+FIXTURES = ROOT / "tests" / "fixtures" / "benches"
+GAIN_NAMES = expected("chain_gain", "xpix.sn")
+CURRENT_NAMES = expected("bias_current", None)
+INDEPENDENT_NAMES = expected("independent_gain", None)
 
 
-def log(name):
-    return (LOGS / name).read_text()
+def fixture(name):
+    return (FIXTURES / name).read_text()
+
+
+def case(name):
+    return (CASES / "benches" / name).read_text()
+
+
+@pytest.mark.parametrize("path", sorted(FIXTURES.glob("*.log"))
+                         + sorted((CASES / "benches").glob("*.log")))
+def test_first_line_says_where_the_log_came_from_and_trips_nothing(path):
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("* ") and ("ngspice-45 log of" in first or "Edited from" in first)
+    assert problems(first) == []
 
 
 def test_good_logs_parse():
-    gain = parse(log("chain_gain_ok.log"), GAIN_NAMES)
+    gain = parse(fixture("chain_gain_schematic_tt.log"), GAIN_NAMES)
     assert gain["gain"] == pytest.approx(0.8047487)
     assert gain["sf_gm"] == pytest.approx(3.841804e-05)
+    assert gain["marker"] == 0.0
     assert set(gain) == set(GAIN_NAMES)
-    current = parse(log("bias_current_ok.log"), CURRENT_NAMES)
+    current = parse(fixture("bias_current_schematic_ss.log"), CURRENT_NAMES)
     assert current["icol"] == pytest.approx(2.938558e-06)
+    assert current["marker"] == pytest.approx(0.02)
+    independent = parse(fixture("independent_gain_schematic_tt.log"), INDEPENDENT_NAMES)
+    assert independent["gain"] == pytest.approx(0.8047506)
+    extracted = parse(fixture("independent_gain_extracted_ff.log"), INDEPENDENT_NAMES)
+    assert extracted["marker"] == pytest.approx(-0.02)
 
 
 def test_harmless_warning_is_listed_and_passes():
-    assert problems(log("chain_gain_ok.log")) == []
+    assert problems(fixture("chain_gain_schematic_tt.log")) == []
+    assert problems(fixture("independent_gain_extracted_ff.log")) == []
+
+
+@pytest.mark.parametrize("name, temps", [
+    ("chain_gain_schematic_tt.log", [27.0, 27.0]), ("bias_current_schematic_ss.log", [85.0]),
+    ("independent_gain_extracted_ff.log", [-20.0, -20.0]),
+])
+def test_analysis_temperatures_read(name, temps):
+    assert temperatures(fixture(name)) == temps
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+     "Doing analysis at TEMP = 2x.000000 and TNOM = 27.000000"),           # garbled
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+     "Doing analysis at TEMP = nan and TNOM = 27.000000"),                 # NaN
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+     "Doing analysis at TEMP 27.000000"),                                  # form changed
+])
+def test_garbled_temperature_line_is_a_failure(old, new):
+    text = fixture("chain_gain_schematic_tt.log")
+    assert old in text
+    with pytest.raises(MeasurementError, match="temperature"):
+        temperatures(text.replace(old, new, 1))
+
+
+def test_log_without_temperature_line_is_a_failure():
+    text = "\n".join(line for line in fixture("chain_gain_schematic_tt.log").splitlines()
+                     if not line.startswith("Doing analysis"))
+    with pytest.raises(MeasurementError, match="no analysis temperature"):
+        temperatures(text)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -35,6 +87,7 @@ def test_harmless_warning_is_listed_and_passes():
     ("rastel_gain = 8.047487e-01", "rastel_gain 8.047487e-01"),         # no '='
     ("rastel_gain = 8.047487e-01\n", ""),                                # figure missing
     ("rastel_sf_gm = 3.841804e-05\n", ""),                               # op figure missing
+    ("rastel_marker = 0.000000e+00\n", ""),                              # marker missing
     ("rastel_gain = 8.047487e-01", "rastel_gain = 8.047487e-01\nrastel_gain = 0.9"),  # twice
     ("rastel_gain = 8.047487e-01", "rastel_gain = 8.047487e-01\nrastel_extra = 1"),   # unknown
     ("rastel_done\n", ""),                                               # cut short
@@ -47,18 +100,24 @@ def test_harmless_warning_is_listed_and_passes():
     ("No. of Data Rows : 3", "Timestep too small"),
 ])
 def test_garbled_or_failed_log_is_a_failure(old, new):
-    text = log("chain_gain_ok.log")
+    text = fixture("chain_gain_schematic_tt.log")
     assert old in text
     with pytest.raises(MeasurementError):
         parse(text.replace(old, new, 1), GAIN_NAMES)
 
 
-@pytest.mark.parametrize("name", ["op_nonconvergence.log", "no_such_device.log", "truncated.log"])
-def test_failed_runs_are_failures(name):
-    with pytest.raises(MeasurementError):
-        parse(log(name), CURRENT_NAMES)
+@pytest.mark.parametrize("path, match", [
+    (CASES / "benches" / "op_nonconvergence.log", "gmin stepping failed"),
+    (CASES / "benches" / "truncated.log", "log ends before"),
+    (FIXTURES / "bias_current_missing_device_ss.log", "no such device"),
+])
+def test_failed_runs_are_failures_for_their_reason(path, match):
+    with pytest.raises(MeasurementError, match=match):
+        parse(path.read_text(), CURRENT_NAMES)
 
 
 def test_empty_log_is_a_failure():
     with pytest.raises(MeasurementError):
         parse("", CURRENT_NAMES)
+    with pytest.raises(MeasurementError):
+        temperatures("")

@@ -1,15 +1,20 @@
-"""Real ngspice runs at tt 27 C (a few seconds each, two at a time): the schematic stage, the
-extracted stage with a stand-in RC pixel, and the failure paths of the runner."""
+"""The batch runner: real ngspice runs at tt 27 C (a few seconds each, two at a time) for the
+schematic stage, the extracted stage with a stand-in RC pixel, and a deck planted to load the
+wrong section and temperature; exit codes 0 / 1 / 2 on recorded runs; ngspice missing."""
+import copy
 import json
 
 import pytest
+import yaml
 
-from benches import run
-from conftest import CASES
+from benches import decks, run
+from conftest import CASES, ROOT
+from kits.load import load_kit
 
 TT = [{"corner": "tt", "temp_c": 27}]
-KEYS = ["kit", "row", "stage", "unit", "command", "commit", "points", "check"]
-POINT_KEYS = ["corner", "temp_c", "value", "run", "check"]
+KEYS = ["kit", "row", "stage", "unit", "command", "commit", "kit_version", "points", "check"]
+GAIN_POINT_KEYS = ["corner", "temp_c", "value", "run", "loaded", "independent", "check"]
+OPS = yaml.safe_load((ROOT / "tests" / "fixtures" / "benches" / "op_points.yaml").read_text())
 
 
 @pytest.fixture(autouse=True)
@@ -17,55 +22,204 @@ def two_workers(monkeypatch):
     monkeypatch.setenv("RASTEL_JOBS", "2")
 
 
+def result_path(build, row, stage):
+    return build / "sky130A" / "results" / f"{row}-{stage}.json"
+
+
 def result(build, row, stage):
-    return json.loads((build / "sky130A" / "results" / f"{row}-{stage}.json").read_text())
+    return json.loads(result_path(build, row, stage).read_text())
 
 
-def test_tt_schematic_then_extracted(tmp_path):
-    # The extracted stage needs the schematic results: without them it fails before simulating.
+def one_corner_kit(monkeypatch):
+    kit = load_kit("sky130A")
+    kit["ci_corners"] = TT
+    monkeypatch.setattr(run, "load_kit", lambda name: kit)
+
+
+# --- real ngspice runs -------------------------------------------------------------------------
+
+def test_tt_schematic_then_extracted(tmp_path, capsys):
+    # The extracted stage needs the schematic results: without them it can't run (exit 2).
     assert run.main(["sky130A", "--stage", "extracted", "--pixel",
-                     str(CASES / "benches" / "pixel_rc.spice"), "--build", str(tmp_path)]) == 1
-    assert run.run_benches("sky130A", "schematic", tmp_path, corners=TT) == 0
-    gain, current = result(tmp_path, "chain_gain", "schematic"), result(tmp_path, "bias_current",
-                                                                        "schematic")
-    assert list(gain) == KEYS and list(gain["points"][0]) == POINT_KEYS
+                     str(CASES / "benches" / "pixel_rc.spice"), "--build", str(tmp_path)]) == 2
+    assert run.run_benches("sky130A", "schematic", tmp_path, corners=TT) == run.EXIT_PASS
+    gain, current = (result(tmp_path, "chain_gain", "schematic"),
+                     result(tmp_path, "bias_current", "schematic"))
+    assert list(gain) == KEYS and list(gain["points"][0]) == GAIN_POINT_KEYS
+    assert gain["kit_version"].startswith("sky130A: build/open_pdks ")
     assert gain["unit"] == "V/V" and current["unit"] == "A"
     (point,) = gain["points"]
     assert point["run"] == "runs/chain_gain-schematic-tt-27"
+    assert point["independent"]["run"] == "runs/independent_gain-schematic-tt-27"
     assert 0.78 < point["value"] < 0.83 and point["check"]["pass"] and gain["check"]["pass"]
+    assert gain["check"]["failed"] == []
+    for name in ("hand", "independent"):
+        assert abs(point["check"][name]["rel_diff"]) < 0.005
+    assert point["loaded"] == {
+        "chain_gain": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0},
+        "independent_gain": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0}}
     assert (tmp_path / "sky130A" / point["run"] / "ngspice.log").is_file()
+    # The independent deck reads no rendered cell.
+    folder = tmp_path / "sky130A" / point["independent"]["run"]
+    assert sorted(p.name for p in folder.iterdir()) == [".spiceinit", "deck.sp", "ngspice.log"]
     assert 2.8e-6 < current["points"][0]["value"] < 3.1e-6
+    assert current["points"][0]["loaded"] == {
+        "bias_current": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0}}
+    out = capsys.readouterr().out
+    assert "chain_gain schematic tt 27 C: bench 0.80" in out and "| independent 0.80" in out
 
     pixel = CASES / "benches" / "pixel_rc.spice"
-    assert run.run_benches("sky130A", "extracted", tmp_path, pixel=pixel, corners=TT) == 0
+    assert run.run_benches("sky130A", "extracted", tmp_path, pixel=pixel,
+                           corners=TT) == run.EXIT_PASS
     ext = result(tmp_path, "chain_gain", "extracted")["points"][0]
     assert ext["check"]["schematic"]["reference"] == point["value"]
     assert ext["check"]["op_point"]["node"] == "pd"
+    assert ext["check"]["hand"]["pass"] and ext["check"]["independent"]["pass"]
+    assert (tmp_path / "sky130A" / ext["independent"]["run"] / "pixel.spice").is_file()
 
 
-def test_missing_measurement_fails_the_run_and_removes_a_stale_result(tmp_path):
-    stale = tmp_path / "sky130A" / "results" / "chain_gain-schematic.json"
+def test_deck_loading_the_wrong_section_or_temperature_fails_its_check(tmp_path, monkeypatch):
+    """A real run whose chain_gain deck loads ss for the tt point and whose independent deck
+    runs at 85 C: the results are written, those two checks fail, and the exit code is 1."""
+    one_corner_kit(monkeypatch)
+    render = decks.render_deck
+
+    def planted(kit, deck, stage, corner, temp_c, pixel):
+        text = render(kit, deck, stage, corner, temp_c, pixel)
+        if deck == "chain_gain":
+            return text.replace("sky130.lib.spice tt\n", "sky130.lib.spice ss\n")
+        if deck == "independent_gain":
+            return text.replace("\n.temp 27\n", "\n.temp 85\n")
+        return text
+
+    monkeypatch.setattr(decks, "render_deck", planted)
+    assert run.main(["sky130A", "--stage", "schematic", "--build", str(tmp_path)]) == 1
+    gain = result(tmp_path, "chain_gain", "schematic")
+    (point,) = gain["points"]
+    failed = [k for k, v in point["check"].items() if k != "pass" and not v["pass"]]
+    assert sorted(failed)[:2] == ["independent_temperature", "section"]
+    assert point["loaded"]["chain_gain"]["section"] == "ss"
+    assert point["loaded"]["independent_gain"]["temp_c"] == 85.0
+    assert gain["check"]["pass"] is False
+    assert any(line.startswith("tt 27 C: section: ss vs tt") for line in gain["check"]["failed"])
+    assert any(line.startswith("tt 27 C: independent_temperature: 85 C vs 27 C")
+               for line in gain["check"]["failed"])
+    assert result(tmp_path, "bias_current", "schematic")["check"]["pass"] is True
+
+
+def test_missing_measurement_cant_run_and_removes_a_stale_result(tmp_path, monkeypatch):
+    stale = result_path(tmp_path, "chain_gain", "schematic")
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
-    pixel = CASES / "benches" / "pixel_renamed_devices.spice"   # no xpix.xsf: vectors missing
-    failures = run.run_benches("sky130A", "schematic", tmp_path, pixel=pixel, corners=TT,
-                               benches=("chain_gain",))
-    assert failures == 1 and not stale.exists()
+    kit = load_kit("sky130A")
+    kit["ngspice"]["op_vector"] = "@m.{path}.mnone[{param}]"     # names no device: no figure
+    monkeypatch.setattr(run, "load_kit", lambda name: kit)
+    code = run.run_benches("sky130A", "schematic", tmp_path, corners=TT, benches=("chain_gain",))
+    assert code == run.EXIT_CANT_RUN and not stale.exists()
     log = (tmp_path / "sky130A" / "runs" / "chain_gain-schematic-tt-27" / "ngspice.log").read_text()
-    assert "no such device" in log.lower() or "not available" in log.lower()
+    assert "no such device" in log.lower()
 
 
-def test_cli_errors_exit_non_zero(tmp_path):
-    assert run.main(["nokit", "--stage", "schematic", "--build", str(tmp_path)]) == 1
+def test_ngspice_missing_cant_run_and_writes_no_result(tmp_path, monkeypatch, capsys):
+    stale = result_path(tmp_path, "bias_current", "schematic")
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    assert run.main(["sky130A", "--stage", "schematic", "--build", str(tmp_path)]) == 2
+    assert "ngspice" in capsys.readouterr().err
+    assert not list((tmp_path / "sky130A" / "results").iterdir())
+
+
+def test_cli_errors_cant_run(tmp_path):
+    assert run.main(["nokit", "--stage", "schematic", "--build", str(tmp_path)]) == 2
     swapped = CASES / "benches" / "pixel_ports_swapped.spice"
     assert run.main(["sky130A", "--stage", "schematic", "--pixel", str(swapped),
-                     "--build", str(tmp_path)]) == 1
+                     "--build", str(tmp_path)]) == 2
     with pytest.raises(SystemExit):
         run.main(["sky130A", "--stage", "layout", "--build", str(tmp_path)])
 
 
+def test_kit_version_missing_cant_run(tmp_path, monkeypatch):
+    kit = load_kit("sky130A")
+    kit["version_file"] = "no/such/version.json"
+    monkeypatch.setattr(run, "load_kit", lambda name: kit)
+    assert run.main(["sky130A", "--stage", "schematic", "--build", str(tmp_path)]) == 2
+
+
+def test_crash_cant_run(tmp_path, monkeypatch):
+    def crash(*args, **kwargs):
+        raise RuntimeError("planted crash")
+    monkeypatch.setattr(run, "simulate", crash)
+    assert run.main(["sky130A", "--stage", "schematic", "--build", str(tmp_path)]) == 2
+
+
+# --- exit codes and written results on recorded runs (no simulator) ----------------------------
+
+def recorded_outcomes(stage, spoil=None):
+    """A stand-in for simulate(): the recorded runs of op_points.yaml, one may be spoiled."""
+    def simulate(kit, stage_, kit_build, pixel=None, corners=None, benches=decks.BENCHES):
+        out = []
+        for row in benches:
+            for deck in decks.DECKS[row]:
+                for c in kit["ci_corners"]:
+                    job = {"row": row, "deck": deck, "corner": c["corner"],
+                           "temp_c": c["temp_c"],
+                           "run": f"runs/{decks.run_name(deck, stage, c['corner'], c['temp_c'])}"}
+                    outcome = copy.deepcopy(OPS[stage][c["corner"]][deck])
+                    if spoil:
+                        outcome = spoil(job, outcome)
+                    out.append((job, outcome))
+        return out
+    return simulate
+
+
+def test_recorded_runs_pass_and_write_both_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "simulate", recorded_outcomes("schematic"))
+    assert run.run_benches("sky130A", "schematic", tmp_path) == run.EXIT_PASS
+    for row in decks.BENCHES:
+        data = result(tmp_path, row, "schematic")
+        assert data["check"]["pass"] is True
+        assert [p["corner"] for p in data["points"]] == ["tt", "ss", "ff"]
+
+
+@pytest.mark.parametrize("bad", ["tt", "ss", "ff"])
+def test_a_disagreeing_check_still_writes_the_result_and_exits_1(tmp_path, monkeypatch, bad):
+    def factor_two(job, outcome):
+        if job["deck"] == "chain_gain" and job["corner"] == bad:
+            outcome["figures"]["gain"] *= 2
+        return outcome
+    monkeypatch.setattr(run, "simulate", recorded_outcomes("schematic", factor_two))
+    assert run.run_benches("sky130A", "schematic", tmp_path) == run.EXIT_DISAGREED
+    data = result(tmp_path, "chain_gain", "schematic")
+    assert [p["check"]["pass"] for p in data["points"]] == [c != bad for c in ("tt", "ss", "ff")]
+    bad_point = [p for p in data["points"] if p["corner"] == bad][0]
+    assert not bad_point["check"]["hand"]["pass"] and not bad_point["check"]["independent"]["pass"]
+    assert data["check"]["pass"] is False
+    assert data["check"]["failed"] and all(line.startswith(f"{bad} ")
+                                           for line in data["check"]["failed"])
+    assert result(tmp_path, "bias_current", "schematic")["check"]["pass"] is True
+
+
+def test_a_run_that_could_not_run_writes_no_result_for_its_row_and_exits_2(tmp_path,
+                                                                          monkeypatch):
+    from benches.ngspice import MeasurementError
+    stale = result_path(tmp_path, "bias_current", "schematic")
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+
+    def ngspice_error(job, outcome):
+        if job["deck"] == "bias_current" and job["corner"] == "ss":
+            return MeasurementError("ngspice reported: Error: planted")
+        return outcome
+    monkeypatch.setattr(run, "simulate", recorded_outcomes("schematic", ngspice_error))
+    assert run.run_benches("sky130A", "schematic", tmp_path) == run.EXIT_CANT_RUN
+    assert not stale.exists()
+    assert result(tmp_path, "chain_gain", "schematic")["check"]["pass"] is True
+
+
 def test_cells_rendered_only_when_changed(tmp_path):
-    from kits.load import load_kit
     kit = load_kit("sky130A")
     run.render_cells(kit, tmp_path)
     pixel = tmp_path / "pixel.spice"

@@ -1,6 +1,6 @@
 * Self-written: the pixel with its ports split over a continuation line and its devices
-* renamed (X0..X4); the storage node keeps its name `sn`. The schematic bench's op-point
-* vectors (xpix.xsf ...) do not exist in it, so a schematic run must fail.
+* renamed (X0..X4); the storage node keeps its name `sn`. The benches find its follower, row
+* select and reset switch by what they connect to, not by name.
 .subckt pixel vdd vrst rst sh
 + row col pd vss
 X0 vrst rst pd vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1
