@@ -36,7 +36,7 @@ import math
 #   (min for max), with room for the hand formula's neglected terms.
 GAIN_TOL = 0.005
 # - gain vs the independent deck (benches/templates/independent_gain.sp.j2, .ac of a chain
-#   written apart): agreed within 0.001 % at every corner and both stages. It must catch the
+#   written apart): agreed within 0.005 % at every corner and both stages. It must catch the
 #   same three faults as the hand formula, so it takes the same bound, under half the 1.1 %
 #   between corners.
 INDEPENDENT_TOL = 0.005
@@ -47,7 +47,7 @@ CURRENT_TOL = 0.02
 #   junction leakage may differ): agreed within 0.003 %.
 KCL_TOL = 1e-3
 # - extracted vs schematic figure at the same corner: DC through an RC-extracted pixel differs
-#   only by series-resistance drops and junction areas (seen: within 0.02 %).
+#   only by series-resistance drops and junction areas (seen: within 0.01 %).
 STAGE_TOL = 0.02
 # - operating point: SN (or PD) equals VRST, follows it with slope 1, and the reset switch is
 #   in strong inversion (tt 27 C: 0.33 V overdrive, SN - VRST below 1 uV).
@@ -57,9 +57,12 @@ RST_OVERDRIVE_MIN_V = 0.1
 
 
 def compare(value, reference, tol):
-    """value against a positive reference within a relative tolerance."""
+    """value against a positive reference within a relative tolerance; a reference that is not
+    positive and finite fails."""
     ok_ref = math.isfinite(reference) and reference > 0
-    rel = (value - reference) / reference if ok_ref else math.nan
+    # A negative reference (a swapped sign) still gets its difference, relative to its size.
+    rel = (value - reference) / abs(reference) \
+        if math.isfinite(reference) and reference != 0 else math.nan
     return {"value": value, "reference": reference, "rel_diff": rel, "tolerance": tol,
             "pass": bool(ok_ref and math.isfinite(rel) and abs(rel) <= tol)}
 
