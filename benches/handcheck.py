@@ -47,7 +47,9 @@ CURRENT_TOL = 0.02
 #   junction leakage may differ): agreed within 0.003 %.
 KCL_TOL = 1e-3
 # - extracted vs schematic figure at the same corner: DC through an RC-extracted pixel differs
-#   only by series-resistance drops and junction areas (seen: within 0.01 %).
+#   only by series-resistance drops and junction areas (seen: within 0.01 %). 2 % catches an
+#   extracted pixel that breaks the chain (a factor 2, a sign, a lost device); a corner mix-up
+#   at the extracted stage is caught by the same point's hand and independent checks (0.5 %).
 STAGE_TOL = 0.02
 # - operating point: SN (or PD) equals VRST, follows it with slope 1, and the reset switch is
 #   in strong inversion (tt 27 C: 0.33 V overdrive, SN - VRST below 1 uV).
