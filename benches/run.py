@@ -14,6 +14,7 @@ library): no result is written for that row, and a stale one is removed.
 """
 import argparse
 import json
+import math
 import shutil
 import sys
 import traceback
@@ -145,6 +146,18 @@ def build_row(kit, stage, row, outcomes, ref, sections, stamp):
 COMPARISONS = ("hand", "independent", "supply", "schematic")
 
 
+def finite_or_null(obj):
+    """The result with every NaN or infinity (a check that could not compute its reference)
+    written as null: JSON has no NaN, and the verdict reads null as 'not computed'."""
+    if isinstance(obj, float) and not math.isfinite(obj):
+        return None
+    if isinstance(obj, dict):
+        return {k: finite_or_null(v) for k, v in obj.items()}
+    if isinstance(obj, (list, tuple)):
+        return [finite_or_null(v) for v in obj]
+    return obj
+
+
 def show(result):
     """One line per point: the value, each figure it is compared with, what ngspice loaded."""
     for p in result["points"]:
@@ -188,7 +201,7 @@ def run_benches(kit_name, stage, build, pixel=None, corners=None, benches=decks.
             continue
         show(result)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result, indent=1) + "\n")
+        path.write_text(json.dumps(finite_or_null(result), indent=1, allow_nan=False) + "\n")
         print(f"wrote {path}")
         if not result["check"]["pass"]:
             for line in result["check"]["failed"]:

@@ -4,8 +4,9 @@ A bench result carries, per point, point["check"] = {<name>: {...}, "pass": bool
 whole result check = {"pass": bool, "failed": [one-line texts], ...}. A named check with a
 numeric 'reference' (hand: a hand formula; independent: a separately written deck; schematic:
 the same-corner schematic figure; supply) also carries 'rel_diff' ((value - reference) /
-reference) and a relative 'tolerance'; the others (op_point, sweep, loaded, ...) carry 'pass'
-and fields of their own.
+reference) and a relative 'tolerance'; a check with an absolute tolerance (section: the model
+section ngspice loaded, temperature, sweep) carries 'diff' instead; the others (op_point, ...)
+carry 'pass' and fields of their own. A figure that could not be computed is written as null.
 
 A check that disagrees (a well-formed pass: false) never changes the row's verdict, which is
 judged on the values alone; the caller makes it an error of its own. Garbled check fields raise
@@ -65,19 +66,28 @@ def _pass(d, what):
 
 
 def _named(name, d, where):
+    """One named check. With a 'reference' it carries either 'rel_diff' (relative tolerance) or
+    'diff' (absolute tolerance). A check that could not compute its figure (reference or
+    difference null) is a disagreement when it says pass: false, and garbled when it says pass."""
     what = f"{where} check {name}"
     passed = _pass(d, what)
     _no_nonfinite(d, what)
     if "reference" not in d:
         return Check(name, passed, fields={k: v for k, v in d.items() if k != "pass"})
+    key = "rel_diff" if "rel_diff" in d else "diff"
+    if not passed and (d.get("reference") is None or d.get(key) is None):
+        return Check(name, False, fields={k: v for k, v in d.items() if k != "pass"})
     ref = _finite(d["reference"], f"{what} reference")
-    rel = _finite(d.get("rel_diff"), f"{what} rel_diff")
+    diff = _finite(d.get(key), f"{what} {key}")
     tol = _finite(d.get("tolerance"), f"{what} tolerance")
     if tol < 0:
         raise CheckError(f"{what}: tolerance {tol!r} is negative")
-    if passed and abs(rel) > tol:
-        raise CheckError(f"{what}: says pass with rel_diff {rel:+.4g} outside tolerance {tol:g}")
-    return Check(name, passed, ref, rel, tol)
+    if passed and abs(diff) > tol:
+        raise CheckError(f"{what}: says pass with {key} {diff:+.4g} outside tolerance {tol:g}")
+    if key == "diff":
+        # An absolute check (model section marker, temperature, sweep points): printed by fields.
+        return Check(name, passed, fields={k: v for k, v in d.items() if k != "pass"})
+    return Check(name, passed, ref, diff, tol)
 
 
 def point_checks(point, required=True):

@@ -90,3 +90,25 @@ def test_result_pass_must_agree_with_its_points():
         result_checks({"check": {"pass": True}, "points": [bad]})
     passed, failed, points = result_checks({"check": {"pass": False}, "points": [bad]})
     assert not passed and failed == [] and not points[0].checks[0].passed
+
+
+def test_a_reference_that_could_not_be_computed_is_a_disagreement_not_garbled():
+    # benches write a NaN reference or difference as null (JSON has no NaN)
+    bad = {"reference": None, "rel_diff": None, "tolerance": 0.005, "pass": False}
+    pc = point_checks(point(hand=bad))
+    assert [c.passed for c in pc.checks] == [False]
+    assert disagreements([pc], [])[0].startswith("check hand disagrees at tt 27 C")
+    with pytest.raises(CheckError):
+        point_checks(point(hand=dict(bad, **{"pass": True})))
+
+
+@pytest.mark.parametrize("diff, ok", [(0.0, True), (1e-6, True), (-1e-6, True), (0.02, False),
+                                      (-0.02, False)])
+def test_an_absolute_check_is_held_to_its_tolerance_on_each_side(diff, ok):
+    section = {"asked": "tt", "loaded": "tt" if ok else "ss", "reference": 0.0, "diff": diff,
+               "tolerance": 1e-6, "pass": ok}
+    pc = point_checks(point(section=section))
+    assert pc.checks[0].passed is ok
+    if not ok:
+        with pytest.raises(CheckError, match="outside tolerance"):
+            point_checks(point(section=dict(section, **{"pass": True})))

@@ -13,6 +13,10 @@ handled where the named module says.
   warning not on its short allow-list.
 - Every sky130A deck with the photodiode prints `Warning: <inst>:ndiode: IKR too small - model
   effect disabled!`: the one allowed warning.
+- ngspice prints nothing about which `.lib` section it read. The benches print a parameter that
+  the kit's sections set differently (sky130A: `sw_vth0_sky130_fd_pr__nfet_g5v0d10v5`, through
+  a source `VMARK rastel_marker 0 {...}`) and map it back to its section by reading the library
+  (benches/loaded.py); the temperature is read from the "Doing analysis at TEMP" lines.
 - `@m...[vds]` and `[vgs]` are the internal device voltages; they differ from node voltages by
   about 0.4 mV on the sink.
 
