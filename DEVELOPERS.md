@@ -11,9 +11,9 @@ spec/table.yaml is the project's copy, held equal to it by a test. A limit never
 |---|---|
 | kits/ | one YAML file per kit (devices, supply, model library and corners, size set, layout layers) and its loader |
 | cells/ | Jinja2 SPICE templates of the four cells, shared by the kits, and the renderer |
-| benches/ | ngspice benches (Jinja2 control decks), the batch runner, hand checks |
+| benches/ | ngspice benches (Jinja2 control decks), the batch runner, hand formulas, the independent deck, the model section and temperature read from each log |
 | layout/ | Python that writes Magic Tcl for each laid-out cell; `make layout` builds the GDS |
-| signoff/ | DRC, LVS (with the port-order check), light-shield coverage, RC extraction |
+| signoff/ | DRC (Magic's full deck and the kit's KLayout deck), LVS (with the port-order check), the light shield (coverage, its tie to vss, the photodiode's open area), RC extraction with its connectivity check; each reads the GDS that make delivers |
 | spec/ | the specification table, the plan of what is built, the verdict engine, the unmet list, spec/met.yaml |
 | flow/ | the tool runner (fails on a missing tool, a non-zero exit or a time-out) and provenance |
 | views/ | handover views (none built yet) |
@@ -23,8 +23,12 @@ spec/table.yaml is the project's copy, held equal to it by a test. A limit never
 - A check that can't run fails: a missing tool, file or report section, an unparsed line, a crash or a
   time-out is never a pass, a zero or a silent skip.
 - Each gate has a case just past its limit on each side and a case with its input removed or garbled.
-- Faults are patches under tests/cases/faults/, listed in faults.yaml, applied to a copy by
-  tests/test_faults.py; the product holds no fault switch. CI runs the whole list every time.
+- Faults are patches under tests/cases/faults/, listed in faults.yaml with the reason their check
+  must give, applied to a copy by tests/test_faults.py; a check that fails for another reason is
+  not a catch. The product holds no fault switch. CI runs the whole list every time.
+- A bench whose hand formula or independent deck disagrees still writes its figure; the verdict
+  judges the row on its values and fails on the disagreement as a check of its own.
+- Every result records the command, the commit and the kit's version (flow/provenance.py).
 - One run folder per tool run, one thread per ngspice run, fixed seeds.
 - No ideal element in a cell; ideal sources live in benches only.
 - Reference documents are cited by title and section (see ../shared/references/INDEX.md).
