@@ -55,8 +55,13 @@ $(B)/signoff/$(CELL)-drc_klayout.ok: $(B)/layout/$(CELL).gds signoff/klayout_drc
 	$(PY) -m signoff.klayout_drc $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
 	touch $@
 
+# LVS and the RC extraction read the same modules (the RC run re-extracts the sizes with LVS's
+# code and checks connectivity with netgen).
+LVS_CODE := signoff/lvs.py signoff/netgen_json.py signoff/spice_read.py signoff/magic_run.py
+
 lvs: $(B)/signoff/$(CELL)-lvs.ok
-$(B)/signoff/$(CELL)-lvs.ok: $(B)/layout/$(CELL).gds $(B)/netlists/$(CELL).spice signoff/lvs.py
+$(B)/signoff/$(CELL)-lvs.ok: $(B)/layout/$(CELL).gds $(B)/netlists/$(CELL).spice $(LVS_CODE) \
+                             $(KIT_FILE)
 	$(PY) -m signoff.lvs $(KIT) $(CELL) --layout $(B)/layout \
 	    --reference $(B)/netlists/$(CELL).spice --out $(B)/signoff
 	touch $@
@@ -67,8 +72,10 @@ $(B)/signoff/$(CELL)-shield.ok: $(B)/layout/$(CELL).gds signoff/shield.py signof
 	touch $@
 
 rc: $(B)/signoff/$(CELL)-rc.spice
-$(B)/signoff/$(CELL)-rc.spice: $(B)/layout/$(CELL).gds signoff/rc_extract.py
-	$(PY) -m signoff.rc_extract $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
+$(B)/signoff/$(CELL)-rc.spice: $(B)/layout/$(CELL).gds $(B)/netlists/$(CELL).spice \
+                               signoff/rc_extract.py $(LVS_CODE) $(KIT_FILE)
+	$(PY) -m signoff.rc_extract $(KIT) $(CELL) --layout $(B)/layout \
+	    --reference $(B)/netlists/$(CELL).spice --out $(B)/signoff
 
 sim-extracted: $(B)/results/chain_gain-extracted.json
 $(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/chain_gain-schematic.json

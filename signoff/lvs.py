@@ -3,10 +3,15 @@
 `python3 -m signoff.lvs <kit> <cell> --layout build/<kit>/layout
      --reference build/<kit>/netlists/<cell>.spice --out build/<kit>/signoff`
 
-Writes build/<kit>/signoff/<cell>-lvs.json. Passes only when netgen's final line says the
-circuits match AND its JSON holds no bad net, bad element, property error, unequal count or
-unpaired pin AND the extracted .subckt port order equals the reference's (netgen pairs top-level
-pins by name, so a swap on the reference's .subckt line would otherwise pass).
+Reads the delivered GDS (<cell>.gds) in a fresh Magic session. Writes
+build/<kit>/signoff/<cell>-lvs.json. Passes only when netgen's final line says the circuits match
+AND its JSON holds no bad net, bad element, property error, unequal count or unpaired pin AND the
+extracted .subckt port order equals the reference's (netgen pairs top-level pins by name, so a
+swap on the reference's .subckt line would otherwise pass). This gate is the one that judges
+device sizes and port order against the schematic; the RC extraction (signoff/rc_extract.py)
+judges neither. The report names each failing device and property, net, pin and port position.
+Magic's extraction warnings are judged against the kit file's allow-list; one off it stops the
+run (exit 2) with the warning's text.
 sky130A trap: Magic 8.3.629 writes diode area and perim with the unit factor applied twice
 (2x2 um: area=4e12 perim=8e6). The extracted netlist is fixed (area x 1e-12, perim x 1e-6);
 the reference stays as the benches simulate it (um^2 and um, `.option scale=1.0u`).
@@ -19,7 +24,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from flow.provenance import command, commit
+from flow.provenance import VersionError, command, commit, stamp
 from flow.tools import ToolError, run
 from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit, pdk_root
@@ -119,6 +124,27 @@ def extract(kit, cell, layout_dir, run_dir):
     return tool, path, run_dir / warnings
 
 
+def extraction(kit, deck, cell, layout_dir, run_dir, reference_text):
+    """Magic's LVS extraction of the GDS with its warnings judged and the diode units fixed.
+
+    Returns {"tool", "raw", "netlist" (units fixed), "ports", "allowed", "fixed"}. A warning off
+    the kit file's allow-list raises SignoffError with its text. Also used by the RC extraction,
+    whose devices must equal these."""
+    tool, raw, warnings = extract(kit, cell, layout_dir, run_dir)
+    allowed, refused = judge_feedback(read_feedback(warnings),
+                                      allowed_warnings(kit, reference_text))
+    if refused:
+        raise SignoffError("Magic extraction warnings not on the kit file's allow-list: "
+                           + "; ".join(f"{w['text']} at {w['box']}" for w in refused))
+    ports = ports_of(raw, cell)
+    fixed_text, fixed = fix_diode_units(raw.read_text(), deck["diode_units"], str(raw))
+    netlist = run_dir / f"{cell}-lvs-units.spice"
+    netlist.write_text(fixed_text)
+    ports_of(netlist, cell)
+    return {"tool": tool, "raw": raw, "netlist": netlist, "ports": ports, "allowed": allowed,
+            "fixed": fixed}
+
+
 def run_netgen(layout_net, reference, cell, setup, run_dir):
     """Run netgen; return (version text, text report path, JSON path)."""
     report = run_dir / f"{cell}-netgen.txt"
@@ -135,57 +161,75 @@ def run_netgen(layout_net, reference, cell, setup, run_dir):
 
 
 def port_order(layout, reference):
-    """The extracted .subckt port order against the reference's (SPICE names: any case)."""
-    same = [p.lower() for p in layout] == [p.lower() for p in reference]
-    return {"layout": list(layout), "reference": list(reference), "pass": same}
+    """The extracted .subckt port order against the reference's (SPICE names: any case).
+    differs: each position (1-based) where the two lines name different ports (None past the
+    end of the shorter line)."""
+    lay, ref = list(layout), list(reference)
+    differs = []
+    for i in range(max(len(lay), len(ref))):
+        a = lay[i] if i < len(lay) else None
+        b = ref[i] if i < len(ref) else None
+        if a is None or b is None or a.lower() != b.lower():
+            differs.append({"position": i + 1, "layout": a, "reference": b})
+    return {"layout": lay, "reference": ref, "differs": differs, "pass": not differs}
 
 
-def compare(kit_name, cell, layout_dir, reference, run_dir):
+def compare(kit, kit_name, cell, layout_dir, reference, run_dir):
     """Run extraction and netgen; return the result fields (raises on a check that can't run)."""
-    kit = load_kit(kit_name)
     deck = deck_for(kit_name, kit)
     reference = Path(reference)
     ref_ports = ports_of(reference, cell)
-    magic_tool, raw, warnings = extract(kit, cell, layout_dir, run_dir)
-    allowed, refused = judge_feedback(read_feedback(warnings),
-                                      allowed_warnings(kit, reference.read_text()))
-    if refused:
-        raise SignoffError("Magic extraction warnings not on the kit file's allow-list: "
-                           + "; ".join(f"{w['text']} at {w['box']}" for w in refused))
-    lay_ports = ports_of(raw, cell)
-    fixed_text, fixed = fix_diode_units(raw.read_text(), deck["diode_units"], str(raw))
-    layout_net = run_dir / f"{cell}-lvs-units.spice"
-    layout_net.write_text(fixed_text)
-    ports_of(layout_net, cell)
+    ext = extraction(kit, deck, cell, layout_dir, run_dir, reference.read_text())
     ref_copy = run_dir / f"{cell}-reference.spice"
     shutil.copyfile(reference, ref_copy)
-    netgen_tool, report, json_path = run_netgen(layout_net, ref_copy, cell, deck["setup"], run_dir)
+    netgen_tool, report, json_path = run_netgen(ext["netlist"], ref_copy, cell, deck["setup"],
+                                                run_dir)
     found = netgen_json.judge(netgen_json.load_entries(json_path), cell)
     match, final = netgen_json.final_match(report)
     return dict(found, **{
-        "tool": f"{magic_tool}, {netgen_tool}", "setup": str(deck["setup"]),
+        "tool": f"{ext['tool']}, {netgen_tool}", "setup": str(deck["setup"]),
         "match": match, "netgen_final": final,
-        "port_order": port_order(lay_ports, ref_ports),
-        "extraction_warnings_allowed": allowed,
-        "diode_unit_fix": {"side": "extracted", "lines": fixed},
-        "extracted": str(layout_net), "netgen_report": str(report),
+        "port_order": port_order(ext["ports"], ref_ports),
+        "extraction_warnings_allowed": ext["allowed"],
+        "diode_unit_fix": {"side": "extracted", "lines": ext["fixed"]},
+        "extracted": str(ext["netlist"]), "netgen_report": str(report),
     })
 
 
-def verdict(result):
-    problems = []
+def _side(names):
+    return "[" + ", ".join(names) + "]"
+
+
+def reasons(result):
+    """One line per failing item, naming the device and property, the net, the pin or the port
+    position."""
+    out = []
     if not result["match"]:
-        problems.append(f"netgen: {result['netgen_final']}")
-    for key, label in (("net_errors", "bad net group"), ("device_errors", "device error"),
-                       ("property_errors", "property error"), ("pin_errors", "pin error")):
-        if result[key]:
-            problems.append(f"{len(result[key])} {label}(s)")
+        out.append(f"netgen: {result['netgen_final']}")
     for err in result["property_errors"]:
-        problems.append(f"{err['layout']['instance']} {err['layout']['values']} vs "
-                        f"{err['reference']['instance']} {err['reference']['values']}")
-    if not result["port_order"]["pass"]:
-        problems.append(f"port order: layout {' '.join(result['port_order']['layout'])} vs "
-                        f"reference {' '.join(result['port_order']['reference'])}")
+        lay, ref = err["layout"]["values"], err["reference"]["values"]
+        values = ", ".join(f"{p} layout {lay.get(p)} vs reference {ref.get(p)}"
+                           for p in err["properties"])
+        out.append(f"property error on {err['device']} ({err['layout']['instance']}): {values}")
+    for err in result["net_errors"]:
+        out.append(f"bad nets: layout {_side(err['layout'])} vs reference "
+                   f"{_side(err['reference'])}")
+    for err in result["device_errors"]:
+        out.append(f"{err['why']}: layout {err['layout']} vs reference {err['reference']}")
+    for err in result["pin_errors"]:
+        out.append(f"{err['why']} in {err['cell']}: layout {err['layout']} vs reference "
+                   f"{err['reference']}")
+    order = result["port_order"]
+    if not order["pass"]:
+        where = ", ".join(f"position {d['position']} layout {d['layout']} reference "
+                          f"{d['reference']}" for d in order["differs"])
+        out.append(f"port order: layout {' '.join(order['layout'])} vs reference "
+                   f"{' '.join(order['reference'])} ({where})")
+    return out
+
+
+def verdict(result):
+    problems = reasons(result)
     if problems:
         return False, "LVS FAIL: " + "; ".join(problems)
     return True, (f"LVS pass: {result['netgen_final']} no property, pin, net or device error; "
@@ -198,14 +242,17 @@ def check(kit_name, cell, layout_dir, reference, out_dir, run_dir=None):
     result = {"kit": kit_name, "cell": cell, "check": "lvs", "pass": False, "match": False,
               "property_errors": [], "pin_errors": [], "net_errors": [], "device_errors": [],
               "port_order": {"layout": [], "reference": [], "pass": False}, "summary": "",
-              "command": command(), "commit": commit()}
+              "command": command(), "commit": commit(), "kit_version": None}
     try:
         check_cell_name(cell)
+        kit = load_kit(kit_name)
+        result.update(stamp(kit))
         run_dir = Path(run_dir) if run_dir else out_dir.parent / "runs" / f"{cell}-lvs"
         result["run_dir"] = str(run_dir)
-        result.update(compare(kit_name, cell, layout_dir, reference, run_dir))
+        result.update(compare(kit, kit_name, cell, layout_dir, reference, run_dir))
         result["pass"], result["summary"] = verdict(result)
-    except (KitError, ToolError, SignoffError, OSError) as err:
+        result["reasons"] = reasons(result)
+    except (KitError, VersionError, ToolError, SignoffError, OSError) as err:
         result["pass"] = False
         result["summary"] = f"LVS could not run: {err}"
         result["error"] = str(err)

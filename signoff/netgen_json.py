@@ -4,6 +4,9 @@ netgen prints "Circuits match uniquely." even when device sizes are past the set
 ("Property errors were found") and pairs top-level pins by name. So every entry of the JSON is
 read: any badnets, badelements, properties entry, unequal device or net count, or unpaired pin
 fails. A JSON that is cut, not a list of known entries, or lacks the top cell is an error.
+Each error names what failed: a property error its device ("device", the reference's instance)
+and the properties that differ ("properties"), a net error the nets of each side, a pin error
+the pin of each side, a device error the devices or the counts by model.
 """
 import json
 import re
@@ -63,7 +66,13 @@ def _properties(entry):
     out = []
     for group in groups:
         layout, reference = _pair(group, "properties")
-        out.append({"layout": _props(layout), "reference": _props(reference)})
+        lay, ref = _props(layout), _props(reference)
+        names = sorted(set(lay["values"]) | set(ref["values"]))
+        if not names:
+            raise SignoffError(f"netgen JSON: property entry names no property {group!r}")
+        # device: the reference's instance name after netgen's "<model>:" prefix.
+        out.append({"device": ref["instance"].rsplit(":", 1)[-1], "properties": names,
+                    "layout": lay, "reference": ref})
     return out
 
 

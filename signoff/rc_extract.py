@@ -1,16 +1,29 @@
-"""RC extraction: a netlist of the laid-out cell with its wire resistances and capacitances.
+"""RC extraction: the netlist of the laid-out cell with its wire resistances and capacitances,
+written for re-simulation (the extracted stage of the benches).
 
-`python3 -m signoff.rc_extract <kit> <cell> --layout build/<kit>/layout --out build/<kit>/signoff`
+`python3 -m signoff.rc_extract <kit> <cell> --layout build/<kit>/layout
+     --reference build/<kit>/netlists/<cell>.spice --out build/<kit>/signoff`
 
-sky130A: Magic on a flattened copy of the cell (ext2sim, then extresist for R, ext2spice with
-cthresh 0 / rthresh 0 for every C and R). The raw netlist is then post-processed:
-- the flat copy's .subckt is renamed to the cell, and its ports must be the schematic's, in the
-  schematic's order (a parent connects the cell by position);
-- device parameters that Magic multiplied by a unit factor (the `parameters` line of the .ext
-  file: sky130A diodes come out with area*1e12, perim*1e6) are divided back;
-- the devices must be the schematic's: same models and counts, W/L within 1 %, diode
-  area/perim within 2 % (the kit's netgen tolerances);
-- there must be at least one R and one C element, and every line must parse.
+Reads the delivered GDS (<cell>.gds) in fresh Magic sessions. sky130A: Magic on a flattened copy
+of the cell (ext2sim, then extresist for R, ext2spice with cthresh 0 / rthresh 0 for every C and
+R). Device parameters that Magic multiplied by a unit factor (the `parameters` line of the .ext
+file: sky130A diodes come out with area*1e12, perim*1e6) are divided back.
+
+What this check judges, and what it leaves to LVS (signoff/lvs.py):
+- Sizes are read back from the layout: the devices (models, counts, every parameter) must equal
+  those of Magic's LVS extraction of the same GDS, run here in its own folder with the LVS
+  gate's own code (signoff.lvs.extraction). Sizes against the schematic are judged by LVS alone.
+- Connectivity against the schematic: the RC netlist with each resistor shorted (the nodes it
+  joins merged, port names kept) and its capacitors dropped is compared with the schematic in
+  netgen with the kit's LVS setup. A bad net, a bad element, unequal device or net counts, an
+  unpaired pin or a netgen mismatch fails. Device parameters are left out of both sides of this
+  comparison: sizes are judged above, and so cannot change how netgen pairs devices.
+- Ports: the .subckt line is written in the schematic's port order, each port mapped by name (a
+  parent connects the cell by position); a port missing on either side, or two ports joined by
+  resistors, fails. The port order against the schematic is judged by LVS alone: a swap on the
+  schematic's .subckt line is not this check's verdict.
+- At least one R and one C element; every line parses.
+Magic's extraction warnings are judged against the kit file's allow-list in both Magic runs.
 Writes <out>/<cell>-rc.spice only on a pass (it is the make target), and <cell>-rc.json always.
 Exit 0: pass. Exit 1: the netlist failed a check. Exit 2: the extraction could not run.
 """
@@ -18,11 +31,11 @@ import re
 import sys
 from pathlib import Path
 
-from flow.provenance import command, commit
+from flow.provenance import VersionError, command, commit, stamp
 from flow.tools import ToolError
 from signoff.report import check_parser, exit_code, write_report
 from kits.load import KitError, load_kit
-from signoff import spice_read
+from signoff import lvs, netgen_json, spice_read
 from signoff.magic_run import (SignoffError, allowed_warnings, check_cell_name, feedback_tcl,
                                judge_feedback, magic_version, read_feedback, read_gds_tcl,
                                run_magic, stage, tcl_guard)
@@ -32,9 +45,9 @@ from signoff.magic_run import (SignoffError, allowed_warnings, check_cell_name, 
 DECKS = {
     "sky130A": {"tool": "magic", "extresist_tolerance": 10},
 }
-# Size tolerances when comparing extracted devices with the schematic (netgen setup, sky130A).
-MOS_TOL = 0.01
-DIODE_TOL = 0.02
+# Device parameters of the RC netlist and of the LVS extraction are the same numbers written by
+# the same extractor; they may differ only in the last digit of %.6g after the unit fix.
+SAME_REL = 1e-6
 
 MAGIC_RC_TCL = """\
 # RC extraction of {cell} with Magic from the delivered GDS; written by signoff/rc_extract.py.
@@ -60,6 +73,7 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 PARAM = re.compile(r"^(\w+)=(\S+)$")
 EXT_PARAMS = re.compile(r"^parameters\s+(\S+)\s+(.*)$")
 EXT_FACTOR = re.compile(r"^\w+=(\w+)\*([-+0-9.eE]+)$")
+MAX_DEPTH = 20
 
 
 class RCError(Exception):
@@ -82,23 +96,39 @@ def logical_lines(text):
         raise RCError(str(err)) from err
 
 
+def subckts(text):
+    """{name (lower case): (ports, body lines)} of every .subckt; raise RCError on a doubled,
+    nested or open one."""
+    found, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if name is not None:
+                raise RCError(f".subckt {name} has no .ends before the next .subckt")
+            if len(words) < 2:
+                raise RCError(f".subckt without a name: '{line}'")
+            name = words[1].lower()
+            if name in found:
+                raise RCError(f"two '.subckt {words[1]}' in the netlist")
+            found[name] = ([p for p in words[2:] if "=" not in p], [])
+        elif head == ".ends":
+            if name is None:
+                raise RCError(f"'{line}' closes no open .subckt")
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    if name is not None:
+        raise RCError(f".subckt {name} has no .ends")
+    return found
+
+
 def subckt(text, name):
     """(ports, body lines) of `.subckt name`; raise RCError if it is missing, doubled or open."""
-    lines = logical_lines(text)
-    starts = [i for i, l in enumerate(lines)
-              if l.lower().startswith(".subckt ") and l.split()[1].lower() == name.lower()]
-    if len(starts) != 1:
-        raise RCError(f"{'no' if not starts else len(starts)} '.subckt {name}' in the netlist")
-    start = starts[0]
-    for end in range(start + 1, len(lines)):
-        if lines[end].lower().startswith(".ends"):
-            break
-        if lines[end].lower().startswith(".subckt"):
-            raise RCError(f".subckt {name} has no .ends before the next .subckt")
-    else:
-        raise RCError(f".subckt {name} has no .ends")
-    ports = [p for p in lines[start].split()[2:] if "=" not in p]
-    return ports, lines[start + 1:end]
+    found = subckts(text)
+    if name.lower() not in found:
+        raise RCError(f"no '.subckt {name}' in the netlist")
+    return found[name.lower()]
 
 
 def ext_unit_factors(ext_text):
@@ -152,29 +182,134 @@ def fix_units(lines, factors):
     return out, changes
 
 
-def compare_devices(extracted, schematic):
-    """Raise RCError unless models, counts and sizes match the schematic's."""
-    def by_model(devs):
-        table = {}
-        for _, _, model, params in devs:
-            table.setdefault(model.lower(), []).append(params)
-        return table
-    ext, sch = by_model(extracted), by_model(schematic)
-    counts = {m: len(v) for m, v in ext.items()}
-    if counts != {m: len(v) for m, v in sch.items()}:
-        raise RCError(f"devices by model {counts} differ from the schematic's "
-                      f"{ {m: len(v) for m, v in sch.items()} }")
-    for model, sch_params in sch.items():
-        keys, tol = (("area", "perim"), DIODE_TOL) if "diode" in model else (("w", "l"), MOS_TOL)
-        try:
-            want = sorted(tuple(p[k] for k in keys) for p in sch_params)
-            got = sorted(tuple(p[k] for k in keys) for p in ext[model])
-        except KeyError as err:
-            raise RCError(f"{model}: parameter {err} missing") from err
-        for w, g in zip(want, got):
-            if any(abs(gv - wv) > tol * abs(wv) for wv, gv in zip(w, g)):
-                raise RCError(f"{model}: extracted {dict(zip(keys, g))} vs schematic "
-                              f"{dict(zip(keys, w))} (tolerance {tol:.0%})")
+def primitive_devices(text, cell):
+    """[(model, params)] of every device under .subckt cell, subcircuit calls expanded (Magic's
+    LVS netlist keeps generated device cells as subcircuits)."""
+    table = subckts(text)
+
+    def walk(name, depth):
+        if depth > MAX_DEPTH:
+            raise RCError(f"subcircuits nested deeper than {MAX_DEPTH} under {cell}")
+        out = []
+        for _, _, model, params in devices(table[name][1]):
+            if model.lower() in table:
+                out += walk(model.lower(), depth + 1)
+            else:
+                out.append((model, params))
+        return out
+
+    if cell.lower() not in table:
+        raise RCError(f"no '.subckt {cell}' in the netlist")
+    return walk(cell.lower(), 0)
+
+
+def _same(a, b):
+    return abs(a - b) <= SAME_REL * max(abs(a), abs(b))
+
+
+def _text(model, params):
+    return model + " " + " ".join(f"{k}={v:.9g}" for k, v in sorted(params.items()))
+
+
+def compare_devices(rc, lvs_devices):
+    """Raise RCError unless the RC netlist's devices equal the LVS extraction's: same models,
+    counts and parameters (each within SAME_REL)."""
+    left = list(lvs_devices)
+    unmatched = []
+    for model, params in rc:
+        for i, (m, p) in enumerate(left):
+            if m.lower() == model.lower() and set(p) == set(params) \
+                    and all(_same(p[k], params[k]) for k in p):
+                del left[i]
+                break
+        else:
+            unmatched.append(_text(model, params))
+    if unmatched or left:
+        raise RCError("devices differ from Magic's LVS extraction of the same GDS: only in the "
+                      f"RC netlist: {unmatched or 'none'}; only in the LVS extraction: "
+                      f"{[_text(m, p) for m, p in left] or 'none'}")
+
+
+def map_ports(extracted, schematic):
+    """The extracted port names in the schematic's order, matched by name (any case); raise
+    RCError when a name is missing on either side or doubled."""
+    for side, names in (("extracted", extracted), ("schematic", schematic)):
+        lower = [p.lower() for p in names]
+        if len(set(lower)) != len(lower):
+            raise RCError(f"a port named twice on the {side} .subckt line: {' '.join(names)}")
+    by_name = {p.lower(): p for p in extracted}
+    missing = [p for p in schematic if p.lower() not in by_name]
+    extra = [p for p in extracted if p.lower() not in {s.lower() for s in schematic}]
+    if missing or extra:
+        raise RCError(f"ports by name: schematic's {missing or 'none'} not extracted; "
+                      f"extracted {extra or 'none'} not in the schematic")
+    return [by_name[p.lower()] for p in schematic]
+
+
+def merge_nodes(lines, ports):
+    """{node: net} with the two nodes of each R element merged into one net. A net holding a
+    port is named after it; any other after its shortest node name. Two ports merged is a short
+    and raises RCError."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for line in lines:
+        if line[0].upper() == "R":
+            tokens = line.split()
+            if len(tokens) < 4:
+                raise RCError(f"cannot parse '{line}'")
+            parent[find(tokens[1])] = find(tokens[2])
+    for line in lines:
+        if line[0].upper() in "XC":
+            for node in (parse_device(line)[1] if line[0].upper() == "X" else line.split()[1:3]):
+                find(node)
+    for port in ports:
+        find(port)
+    groups = {}
+    for node in parent:
+        groups.setdefault(find(node), []).append(node)
+    net_of = {}
+    lower_ports = {p.lower(): p for p in ports}
+    for members in groups.values():
+        named = sorted({lower_ports[m.lower()] for m in members if m.lower() in lower_ports})
+        if len(named) > 1:
+            raise RCError(f"resistors join the ports {' and '.join(named)} into one net")
+        net = named[0] if named else min(members, key=lambda m: (len(m), m))
+        for m in members:
+            net_of[m] = net
+    return net_of
+
+
+def topology(cell, ports, lines, net_of):
+    """A netlist of cell's devices on the merged nets, without parameters (for netgen)."""
+    out = [f"* {cell}: RC netlist with resistors shorted and capacitors dropped "
+           "(signoff/rc_extract.py)", f".subckt {cell} {' '.join(ports)}"]
+    for name, nodes, model, _ in devices(lines):
+        out.append(" ".join([name] + [net_of[n] for n in nodes] + [model]))
+    return "\n".join(out + [f".ends {cell}", ""])
+
+
+def schematic_topology(text, cell):
+    """The schematic with the device parameters of .subckt cell left out (for netgen)."""
+    out, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "x":
+            line = " ".join(w for w in words if "=" not in w)
+        out.append(line)
+    return "* schematic without device parameters (signoff/rc_extract.py)\n" \
+        + "\n".join(out) + "\n"
 
 
 def element_counts(lines):
@@ -199,40 +334,79 @@ def element_counts(lines):
     return res, caps, total_c, total_r
 
 
-def net_caps(lines, nets):
-    """Capacitance touching each named net (its nodes `net` and `net.*`), in F."""
-    caps = {net: 0.0 for net in nets}
+def net_caps(lines, net_of):
+    """Capacitance touching each net (the nodes net_of maps to it), in F; a C element between
+    two nodes of one net counts once."""
+    caps = {net: 0.0 for net in net_of.values()}
     for line in lines:
         if line[0].upper() != "C":
             continue
         tokens = line.split()
         value = spice_number(tokens[3])
-        for node in {t.split(".")[0].lower() for t in tokens[1:3]}:
-            if node in caps:
-                caps[node] += value
+        for net in {net_of.get(node, node) for node in tokens[1:3]}:
+            caps[net] = caps.get(net, 0.0) + value
     return caps
 
 
-def postprocess(raw_text, ext_text, flat, cell, schematic_text):
-    """(netlist text, summary dict) from Magic's raw netlist; raise RCError on any miss."""
+def postprocess(raw_text, ext_text, flat, cell, schematic_text, lvs_devices):
+    """(netlist text, topology text, summary) from Magic's raw netlist; raise RCError on any
+    miss. lvs_devices: [(model, params)] of the LVS extraction of the same GDS."""
     ports, body = subckt(raw_text, flat)
-    ref_ports, ref_body = subckt(schematic_text, cell)
-    if [p.lower() for p in ports] != [p.lower() for p in ref_ports]:
-        raise RCError(f"port order {' '.join(ports)} differs from the schematic's "
-                      f"{' '.join(ref_ports)}")
+    ref_ports, _ = subckt(schematic_text, cell)
+    ordered = map_ports(ports, ref_ports)
     body, changed = fix_units(body, ext_unit_factors(ext_text))
-    compare_devices(devices(body), devices(ref_body))
     res, caps, total_c, total_r = element_counts(body)
     if res == 0:
         raise RCError("no R element in the extracted netlist")
     if caps == 0:
         raise RCError("no C element in the extracted netlist")
-    text = "\n".join([f"* {cell}: RC-extracted netlist (signoff/rc_extract.py)",
-                      f".subckt {cell} {' '.join(ports)}"] + body + [f".ends {cell}", ""])
-    summary = {"ports": ports, "resistors": res, "capacitors": caps, "total_cap_f": total_c,
-               "total_res_ohm": total_r, "devices": len(devices(body)),
-               "unit_fixes": changed, "net_cap_f": net_caps(body, ports + ["sn"])}
-    return text, summary
+    compare_devices([(m, p) for _, _, m, p in devices(body)], lvs_devices)
+    net_of = merge_nodes(body, ordered)
+    text = "\n".join([f"* {cell}: RC-extracted netlist (signoff/rc_extract.py); ports in the "
+                      "schematic's order, mapped by name",
+                      f".subckt {cell} {' '.join(ordered)}"] + body + [f".ends {cell}", ""])
+    summary = {"ports": ordered, "extracted_port_order": ports, "resistors": res,
+               "capacitors": caps, "total_cap_f": total_c, "total_res_ohm": total_r,
+               "devices": len(devices(body)), "nets": len(set(net_of.values())),
+               "unit_fixes": changed, "net_cap_f": net_caps(body, net_of)}
+    return text, topology(cell, ordered, body, net_of), summary
+
+
+def judge_connectivity(found, match, final):
+    """(pass, reasons) from netgen's JSON errors and final line. Property errors are not this
+    check's verdict (the sizes are LVS's); they cannot occur, the parameters being left out."""
+    reasons = []
+    if not match:
+        reasons.append(f"netgen: {final}")
+    for err in found["net_errors"]:
+        reasons.append(f"bad nets: RC [{', '.join(err['layout'])}] vs schematic "
+                       f"[{', '.join(err['reference'])}]")
+    for err in found["device_errors"]:
+        reasons.append(f"{err['why']}: RC {err['layout']} vs schematic {err['reference']}")
+    for err in found["pin_errors"]:
+        reasons.append(f"{err['why']} in {err['cell']}: RC {err['layout']} vs schematic "
+                       f"{err['reference']}")
+    return not reasons, reasons
+
+
+def connectivity(topology_text, schematic, cell, setup, run_dir):
+    """Run netgen on the topology against the schematic (both without parameters); return
+    the result fields."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    layout = run_dir / f"{cell}-rc-topology.spice"
+    layout.write_text(topology_text)
+    reference = run_dir / f"{cell}-schematic-topology.spice"
+    reference.write_text(schematic_topology(schematic, cell))
+    tool, report, json_path = lvs.run_netgen(layout, reference, cell, setup, run_dir)
+    found = netgen_json.judge(netgen_json.load_entries(json_path), cell)
+    match, final = netgen_json.final_match(report)
+    ok, reasons = judge_connectivity(found, match, final)
+    return {"pass": ok, "reasons": reasons, "netgen_final": final, "tool": tool,
+            "net_errors": found["net_errors"], "device_errors": found["device_errors"],
+            "pin_errors": found["pin_errors"],
+            "property_errors_not_judged": found["property_errors"],
+            "topology": str(layout), "netgen_report": str(report)}
 
 
 def deck_for(kit_name):
@@ -284,12 +458,15 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None, reference=None):
     if netlist.exists():
         netlist.unlink()                # a failed run leaves no netlist for make to reuse
     result = {"kit": kit_name, "cell": cell, "check": "rc", "tool": None, "pass": False,
-              "resistors": None, "capacitors": None, "total_cap_f": None, "summary": "",
-              "command": command(), "commit": commit()}
+              "resistors": None, "capacitors": None, "total_cap_f": None,
+              "connectivity": None, "summary": "",
+              "command": command(), "commit": commit(), "kit_version": None}
     try:
         check_cell_name(cell)
         kit = load_kit(kit_name)
+        result.update(stamp(kit))
         deck = deck_for(kit_name)
+        lvs_deck = lvs.deck_for(kit_name, kit)
         run_dir = Path(run_dir) if run_dir else out_dir.parent / "runs" / f"{cell}-rc"
         result["run_dir"] = str(run_dir)
         reference = schematic_text(kit, cell, reference)
@@ -297,20 +474,36 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None, reference=None):
                                                      reference)
         result["tool"] = tool
         result["extraction_warnings_allowed"] = allowed
+        sizes = lvs.extraction(kit, lvs_deck, cell, Path(layout_dir), run_dir / "lvs-extract",
+                               reference)
+        result["sizes_from"] = str(sizes["netlist"])
         try:
-            text, summary = postprocess(raw.read_text(), ext.read_text(), flat, cell, reference)
+            text, topo, summary = postprocess(raw.read_text(), ext.read_text(), flat, cell,
+                                              reference,
+                                              primitive_devices(sizes["netlist"].read_text(),
+                                                                cell))
         except RCError as err:
             result["summary"] = f"RC netlist FAIL: {err}"
         else:
             result.update(summary)
-            netlist.write_text(text)
-            result["netlist"] = str(netlist)
-            result["pass"] = True
-            result["summary"] = (f"RC netlist: {summary['resistors']} R, "
-                                 f"{summary['capacitors']} C, "
-                                 f"total C {summary['total_cap_f'] * 1e15:.3f} fF, "
-                                 f"{summary['devices']} devices match the schematic")
-    except (KitError, ToolError, SignoffError, OSError, RCError) as err:
+            conn = connectivity(topo, reference, cell, lvs_deck["setup"],
+                                run_dir / "connectivity")
+            result["connectivity"] = conn
+            result["tool"] = f"{tool}, {conn['tool']}"
+            if not conn["pass"]:
+                result["summary"] = ("RC netlist FAIL: connectivity differs from the "
+                                     "schematic: " + "; ".join(conn["reasons"]))
+            else:
+                netlist.write_text(text)
+                result["netlist"] = str(netlist)
+                result["pass"] = True
+                result["summary"] = (f"RC netlist: {summary['resistors']} R, "
+                                     f"{summary['capacitors']} C, "
+                                     f"total C {summary['total_cap_f'] * 1e15:.3f} fF; "
+                                     f"{summary['devices']} devices equal the LVS extraction's; "
+                                     f"connectivity matches the schematic "
+                                     f"({conn['netgen_final']})")
+    except (KitError, VersionError, ToolError, SignoffError, OSError, RCError) as err:
         result["summary"] = f"RC extraction could not run: {err}"
         result["error"] = str(err)
     write_report(out_dir, cell, "rc", result)

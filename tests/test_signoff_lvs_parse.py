@@ -49,6 +49,7 @@ def test_width_past_tolerance_is_a_property_error_though_netgen_says_match():
     err = errors["property_errors"][0]
     assert err["layout"]["values"] == {"w": "1.0"} and err["reference"]["values"] == {"w": "1.015"}
     assert err["reference"]["instance"].endswith(":M2")
+    assert err["device"] == "M2" and err["properties"] == ["w"]
     assert not errors["net_errors"] and not errors["device_errors"] and not errors["pin_errors"]
 
 
@@ -67,6 +68,8 @@ def test_gate_and_source_swapped_in_a_device_fails_on_pins():
 def test_missing_device_gives_net_and_device_errors():
     errors = found("no_m2")
     assert errors["net_errors"] and errors["device_errors"]
+    assert errors["net_errors"][0]["layout"][:2] == ["vss", "g1"]
+    assert "(no matching net)" in errors["net_errors"][0]["reference"]
     assert any(e["why"] == "device counts differ" for e in errors["device_errors"])
     assert final_match(FIX / "no_m2-netgen.txt") == (False, "Netlists do not match.")
 
@@ -104,6 +107,7 @@ def test_json_without_the_top_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("key,value", [
     ("properties", [["only one side"]]),
+    ("properties", [[["i", []], ["j", []]]]),
     ("properties", [[["i", [["w"]]], ["j", [["w", "1"]]]]]),
     ("badnets", "not a list"),
     ("pins", [["a"], "b"]),
@@ -226,6 +230,16 @@ def test_port_order_equal_passes_swapped_fails():
     assert lvs.port_order(swapped, ref)["pass"] is False
     assert lvs.port_order(ref, swapped)["pass"] is False
     assert lvs.port_order(ref[:-1], ref)["pass"] is False
+    assert lvs.port_order(swapped, ref)["differs"] == [
+        {"position": 2, "layout": "rst", "reference": "vrst"},
+        {"position": 3, "layout": "vrst", "reference": "rst"}]
+    assert lvs.port_order(ref, swapped)["differs"] == [
+        {"position": 2, "layout": "vrst", "reference": "rst"},
+        {"position": 3, "layout": "rst", "reference": "vrst"}]
+    assert lvs.port_order(ref[:-1], ref)["differs"] == [
+        {"position": 8, "layout": None, "reference": "vss"}]
+    assert lvs.port_order(ref, ref[:-1])["differs"] == [
+        {"position": 8, "layout": "vss", "reference": None}]
 
 
 def test_clean_result_passes():
@@ -233,18 +247,29 @@ def test_clean_result_passes():
     assert ok and summary.startswith("LVS pass")
 
 
-@pytest.mark.parametrize("change", [
-    {"match": False, "netgen_final": "Netlists do not match."},
-    {"net_errors": [{"layout": ["a"], "reference": ["b"]}]},
-    {"device_errors": [{"why": "device counts differ"}]},
-    {"pin_errors": [{"layout": "a", "reference": "(no matching pin)"}]},
-    {"property_errors": [{"layout": {"instance": "M1", "values": {"w": "1"}},
-                          "reference": {"instance": "M1", "values": {"w": "1.015"}}}]},
-    {"port_order": lvs.port_order(["a", "b"], ["b", "a"])},
+@pytest.mark.parametrize("change,reason", [
+    ({"match": False, "netgen_final": "Netlists do not match."},
+     "netgen: Netlists do not match."),
+    ({"net_errors": [{"layout": ["a", "c"], "reference": ["b"]}]},
+     "bad nets: layout [a, c] vs reference [b]"),
+    ({"device_errors": [{"why": "device counts differ", "layout": {"m": 2},
+                         "reference": {"m": 1}}]},
+     "device counts differ: layout {'m': 2} vs reference {'m': 1}"),
+    ({"pin_errors": [{"cell": "top/top", "why": "unpaired pin", "layout": "a",
+                      "reference": "(no matching pin)"}]},
+     "unpaired pin in top/top: layout a vs reference (no matching pin)"),
+    ({"property_errors": [{"device": "M1", "properties": ["w"],
+                           "layout": {"instance": "x:M1/m:0", "values": {"w": "1"}},
+                           "reference": {"instance": "m:M1", "values": {"w": "1.015"}}}]},
+     "property error on M1 (x:M1/m:0): w layout 1 vs reference 1.015"),
+    ({"port_order": lvs.port_order(["a", "b"], ["b", "a"])},
+     "port order: layout a b vs reference b a (position 1 layout a reference b, position 2 "
+     "layout b reference a)"),
 ])
-def test_any_single_error_fails(change):
+def test_any_single_error_fails_and_is_named(change, reason):
     ok, summary = lvs.verdict(clean_result(**change))
-    assert not ok and summary.startswith("LVS FAIL")
+    assert not ok and summary == "LVS FAIL: " + reason
+    assert lvs.reasons(clean_result(**change)) == [reason]
 
 
 def test_deck_is_chosen_per_kit():

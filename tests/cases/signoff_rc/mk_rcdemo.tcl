@@ -1,8 +1,15 @@
 load rcdemo -force
 proc pb {x1 y1 x2 y2 t} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $t }
-proc lab {x y name layer idx} { box ${x}um ${y}um ${x}um ${y}um; label $name c $layer; port make $idx }
+# Each port label is a 0.01 um box: a point label comes back from the GDS as a plain label,
+# not a port.
+proc lab {x y name layer idx} {
+    box ${x}um ${y}um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    label $name c $layer
+    port make $idx
+}
 # One nfet (d g s vss), a 5 um x 5 um diode and a substrate tap, wired in li and met1:
 # the RC extraction test cell. Run: magic -dnull -noconsole -rcfile <sky130A.magicrc> mk_rcdemo.tcl
+# (saves rcdemo.mag; tests/test_signoff_rc.py then writes rcdemo.gds from it).
 pb -1 -1 14 9 pwell
 # transistor
 pb 0 0 3 1 mvndiff
