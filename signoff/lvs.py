@@ -210,7 +210,8 @@ def reasons(result):
         lay, ref = err["layout"]["values"], err["reference"]["values"]
         values = ", ".join(f"{p} layout {lay.get(p)} vs reference {ref.get(p)}"
                            for p in err["properties"])
-        out.append(f"property error on {err['device']} ({err['layout']['instance']}): {values}")
+        out.append(f"property error on {err['device']} (layout instance "
+                   f"{err['layout']['instance']}): {values}")
     for err in result["net_errors"]:
         out.append(f"bad nets: layout {_side(err['layout'])} vs reference "
                    f"{_side(err['reference'])}")
@@ -221,8 +222,8 @@ def reasons(result):
                    f"{err['reference']}")
     order = result["port_order"]
     if not order["pass"]:
-        where = ", ".join(f"position {d['position']} layout {d['layout']} reference "
-                          f"{d['reference']}" for d in order["differs"])
+        where = ", ".join(f"position {d['position']} layout {d['layout'] or '(none)'} "
+                          f"reference {d['reference'] or '(none)'}" for d in order["differs"])
         out.append(f"port order: layout {' '.join(order['layout'])} vs reference "
                    f"{' '.join(order['reference'])} ({where})")
     return out

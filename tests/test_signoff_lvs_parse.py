@@ -1,6 +1,7 @@
-"""LVS gate, fast part: netgen's JSON and final line (real netgen 1.5.321 outputs copied to
-tests/fixtures/signoff_lvs), the strict netlist reader, the sky130A diode unit fix, the port
-order check and the verdict. No tool is started here.
+"""LVS gate, fast part: netgen's JSON and final line (real netgen 1.5.321 outputs kept in
+tests/fixtures/signoff_lvs, each with a first line saying where it came from; the JSON's is a
+'//' line that fixture_text drops), the strict netlist reader, the sky130A diode unit fix, the
+port order check and the verdict. No tool is started here.
 
 Fixtures (layout: tests/cases/signoff_lvs/lvs2t.tcl; reference: lvs2t.spice, changed as named):
 match (unchanged), w1015 (M2 W=1.015), gate_swap (M2's gate and source nets swapped),
@@ -21,8 +22,27 @@ CELL = "lvs2t"
 RULE = lvs.DECKS["sky130A"]["diode_units"]
 
 
-def found(name):
-    return judge(load_entries(FIX / f"{name}-netgen.json"), CELL)
+def fixture_text(name):
+    """A JSON fixture without its first line (where it came from)."""
+    first, _, rest = (FIX / name).read_text().partition("\n")
+    assert first.startswith("// netgen 1.5.321 output kept as a test input")
+    return rest
+
+
+def fixture_path(tmp_path, name):
+    path = tmp_path / name
+    path.write_text(fixture_text(name))
+    return path
+
+
+def found(name, tmp_path):
+    return judge(load_entries(fixture_path(tmp_path, f"{name}-netgen.json")), CELL)
+
+
+def test_fixtures_say_where_they_came_from():
+    for path in sorted(FIX.iterdir()):
+        first = path.read_text().splitlines()[0]
+        assert "netgen 1.5.321 output kept as a test input" in first and "2026-12-17" in first
 
 
 def clean_result(**change):
@@ -35,14 +55,14 @@ def clean_result(**change):
 
 # --- netgen JSON -----------------------------------------------------------------------------
 
-def test_matching_pair_has_no_error():
-    assert found("match") == {"net_errors": [], "device_errors": [], "property_errors": [],
+def test_matching_pair_has_no_error(tmp_path):
+    assert found("match", tmp_path) == {"net_errors": [], "device_errors": [], "property_errors": [],
                               "pin_errors": []}
     assert final_match(FIX / "match-netgen.txt") == (True, "Circuits match uniquely.")
 
 
-def test_width_past_tolerance_is_a_property_error_though_netgen_says_match():
-    errors = found("w1015")
+def test_width_past_tolerance_is_a_property_error_though_netgen_says_match(tmp_path):
+    errors = found("w1015", tmp_path)
     assert final_match(FIX / "w1015-netgen.txt")[0] is True
     # one device of three fails, the other two pass
     assert len(errors["property_errors"]) == 1
@@ -53,20 +73,20 @@ def test_width_past_tolerance_is_a_property_error_though_netgen_says_match():
     assert not errors["net_errors"] and not errors["device_errors"] and not errors["pin_errors"]
 
 
-def test_one_unpaired_pin_among_paired_ones_fails():
-    errors = found("extra_pin")
+def test_one_unpaired_pin_among_paired_ones_fails(tmp_path):
+    errors = found("extra_pin", tmp_path)
     assert errors["pin_errors"] == [{"cell": "lvs2t/lvs2t", "layout": "(no pin)",
                                      "reference": "x", "why": "unpaired pin"}]
 
 
-def test_gate_and_source_swapped_in_a_device_fails_on_pins():
-    errors = found("gate_swap")
+def test_gate_and_source_swapped_in_a_device_fails_on_pins(tmp_path):
+    errors = found("gate_swap", tmp_path)
     assert len(errors["pin_errors"]) == 2
     assert final_match(FIX / "gate_swap-netgen.txt")[0] is False
 
 
-def test_missing_device_gives_net_and_device_errors():
-    errors = found("no_m2")
+def test_missing_device_gives_net_and_device_errors(tmp_path):
+    errors = found("no_m2", tmp_path)
     assert errors["net_errors"] and errors["device_errors"]
     assert errors["net_errors"][0]["layout"][:2] == ["vss", "g1"]
     assert "(no matching net)" in errors["net_errors"][0]["reference"]
@@ -81,7 +101,7 @@ def write(tmp_path, data, name="x.json"):
 
 
 def test_cut_json_fails(tmp_path):
-    text = (FIX / "match-netgen.json").read_text()
+    text = fixture_text("match-netgen.json")
     with pytest.raises(SignoffError, match="cut or garbled"):
         load_entries(write(tmp_path, text[: len(text) // 2]))
 
@@ -98,7 +118,7 @@ def test_json_of_unknown_form_fails(tmp_path, data):
 
 
 def test_json_without_the_top_cell_fails(tmp_path):
-    entries = json.loads((FIX / "match-netgen.json").read_text())
+    entries = json.loads(fixture_text("match-netgen.json"))
     with pytest.raises(SignoffError, match="0 comparisons"):
         judge(entries, "other")
     with pytest.raises(SignoffError, match="2 comparisons"):
@@ -114,14 +134,14 @@ def test_json_without_the_top_cell_fails(tmp_path):
     ("devices", [[["m", "many"]], [["m", 1]]]),
 ])
 def test_garbled_entry_fails(key, value):
-    entries = json.loads((FIX / "match-netgen.json").read_text())
+    entries = json.loads(fixture_text("match-netgen.json"))
     entries[-1][key] = value
     with pytest.raises(SignoffError):
         judge(entries, CELL)
 
 
 def test_unequal_net_count_alone_fails():
-    entries = json.loads((FIX / "match-netgen.json").read_text())
+    entries = json.loads(fixture_text("match-netgen.json"))
     entries[-1]["nets"] = [5, 6]
     assert judge(entries, CELL)["device_errors"][0]["why"] == "net counts differ"
 
@@ -261,10 +281,12 @@ def test_clean_result_passes():
     ({"property_errors": [{"device": "M1", "properties": ["w"],
                            "layout": {"instance": "x:M1/m:0", "values": {"w": "1"}},
                            "reference": {"instance": "m:M1", "values": {"w": "1.015"}}}]},
-     "property error on M1 (x:M1/m:0): w layout 1 vs reference 1.015"),
+     "property error on M1 (layout instance x:M1/m:0): w layout 1 vs reference 1.015"),
     ({"port_order": lvs.port_order(["a", "b"], ["b", "a"])},
      "port order: layout a b vs reference b a (position 1 layout a reference b, position 2 "
      "layout b reference a)"),
+    ({"port_order": lvs.port_order(["a"], ["a", "b"])},
+     "port order: layout a vs reference a b (position 2 layout (none) reference b)"),
 ])
 def test_any_single_error_fails_and_is_named(change, reason):
     ok, summary = lvs.verdict(clean_result(**change))

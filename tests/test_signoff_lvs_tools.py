@@ -102,7 +102,7 @@ def test_mos_size_each_side_of_tolerance(tmp_path, layout, prop, value, ok):
         [err] = result["property_errors"]
         assert err["device"] == "M2" and err["properties"] == [prop]
         assert err["reference"]["values"][prop] == f"{value}"
-        assert f"property error on M2 ({err['layout']['instance']}): {prop} layout" in \
+        assert f"property error on M2 (layout instance {err['layout']['instance']}): {prop}" in \
             result["summary"]
 
 
