@@ -266,3 +266,11 @@ def test_unknown_kit_fails_with_provenance(tmp_path, layout):
     result = json.loads((out / "lvs2t-lvs.json").read_text())
     assert code == 2 and "nokit" in result["summary"]
     assert result["kit_version"] is None and result["command"] and result["commit"]
+
+
+def test_missing_kit_version_file_fails(tmp_path, layout, monkeypatch):
+    monkeypatch.setattr(lvs, "load_kit",
+                        lambda name: dict(load_kit(name), version_file="no_such_version_file"))
+    code, result = run_lvs(tmp_path, layout)
+    assert code == 2 and result["pass"] is False
+    assert "kit version file unreadable" in result["summary"] and result["kit_version"] is None

@@ -1,7 +1,7 @@
 """RC extraction: the post-processing of Magic's netlists (fast, on real Magic output of the pixel
 kept in tests/fixtures/signoff_rc, with netgen for the connectivity), and real runs of the whole
-check on the small test cell rcdemo (drawn by tests/cases/signoff_rc/mk_rcdemo.tcl; its GDS is
-written here with Magic; about 2 s a run)."""
+check on the small test cell rcdemo (tests/cases/signoff_rc/rcdemo.mag, as mk_rcdemo.tcl draws
+it; its GDS is written here with Magic; about 2 s a run)."""
 import json
 import os
 import re
@@ -293,13 +293,18 @@ def magic(folder, name, body):
 
 
 @pytest.fixture(scope="module")
-def rcdemo_mag(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rcdemo-draw")
-    shutil.copy(CASE / "mk_rcdemo.tcl", folder)
+def rcdemo_mag():
+    return CASE / "rcdemo.mag"
+
+
+def test_rcdemo_mag_is_what_mk_rcdemo_draws(tmp_path):
+    shutil.copy(CASE / "mk_rcdemo.tcl", tmp_path)
     run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(load_kit("sky130A"))),
-              "mk_rcdemo.tcl"], cwd=folder, log=folder / "draw.log")
-    assert (folder / "rcdemo.mag").is_file()
-    return folder / "rcdemo.mag"
+              "mk_rcdemo.tcl"], cwd=tmp_path, log=tmp_path / "draw.log")
+
+    def body(path):
+        return [l for l in path.read_text().splitlines() if not l.startswith("timestamp ")]
+    assert body(tmp_path / "rcdemo.mag") == body(CASE / "rcdemo.mag")
 
 
 def write_gds(tmp_path, mag, tcl="", mag_edit=None):
@@ -450,3 +455,11 @@ def test_unknown_kit_cannot_run(tmp_path):
     report = json.loads((out / "rcdemo-rc.json").read_text())
     assert code == 2 and "nokit" in report["summary"]
     assert report["kit_version"] is None and report["command"] and report["commit"]
+
+
+def test_missing_kit_version_file_cannot_run(tmp_path, rcdemo_mag, monkeypatch):
+    monkeypatch.setattr(rc_extract, "load_kit",
+                        lambda name: dict(load_kit(name), version_file="no_such_version_file"))
+    code, report, _ = extract(tmp_path, write_gds(tmp_path, rcdemo_mag))
+    assert code == 2 and not report["pass"]
+    assert "kit version file unreadable" in report["summary"] and report["kit_version"] is None

@@ -9,7 +9,8 @@ proc lab {x y name layer idx} {
 }
 # One nfet (d g s vss), a 5 um x 5 um diode and a substrate tap, wired in li and met1:
 # the RC extraction test cell. Run: magic -dnull -noconsole -rcfile <sky130A.magicrc> mk_rcdemo.tcl
-# (saves rcdemo.mag; tests/test_signoff_rc.py then writes rcdemo.gds from it).
+# It saves rcdemo.mag (kept beside this file; tests/test_signoff_rc.py checks that it is what
+# this script draws, and writes rcdemo.gds from it).
 pb -1 -1 14 9 pwell
 # transistor
 pb 0 0 3 1 mvndiff
