@@ -18,7 +18,6 @@ the reference stays as the benches simulate it (um^2 and um, `.option scale=1.0u
 Exit 0: pass. Exit 1: LVS mismatch. Exit 2: the check could not run or a file was missing,
 cut or garbled.
 """
-import json
 import re
 import shutil
 import sys

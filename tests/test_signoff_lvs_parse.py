@@ -56,8 +56,8 @@ def clean_result(**change):
 # --- netgen JSON -----------------------------------------------------------------------------
 
 def test_matching_pair_has_no_error(tmp_path):
-    assert found("match", tmp_path) == {"net_errors": [], "device_errors": [], "property_errors": [],
-                              "pin_errors": []}
+    assert found("match", tmp_path) == {"net_errors": [], "device_errors": [],
+                                        "property_errors": [], "pin_errors": []}
     assert final_match(FIX / "match-netgen.txt") == (True, "Circuits match uniquely.")
 
 
