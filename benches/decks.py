@@ -130,7 +130,8 @@ def render_deck(kit, deck, stage, corner, temp_c, pixel):
         step_v=f"{STEP_V:g}", sweep_lo=f"{sn_op - STEP_V:.6g}", sweep_hi=f"{sn_op + STEP_V:.6g}",
         ac_freq_hz=f"{AC_FREQ_HZ:g}", section_marker=_ngspice_form(kit, "section_marker"),
         sn_node=pixel["sn_node"], op_vectors=op_vectors(kit, deck, pixel["devices"]),
-        sizes=sizes, mos=mos)
+        sizes=sizes, mos=mos,
+        pixel_nodes=lambda nets: connect_by_name(pixel.get("ports") or [], nets))
 
 
 def spiceinit(kit):
@@ -213,8 +214,20 @@ def pixel_devices(text, kit):
 
 
 def pixel_info(text, kit):
-    """What the decks need of the pixel netlist: its storage node and its devices."""
-    return {"sn_node": pixel_sn_node(text), "devices": pixel_devices(text, kit)}
+    """What the decks need of the pixel netlist: its storage node, its devices and its ports."""
+    return {"sn_node": pixel_sn_node(text), "devices": pixel_devices(text, kit),
+            "ports": subckt_ports(text)}
+
+
+def connect_by_name(ports, nets):
+    """The instance's nodes in the order of the subckt's ports, each port given by name in
+    `nets` (a port missing from `nets`, or a net for no port, is an error)."""
+    missing = [p for p in ports if p not in nets]
+    extra = sorted(set(nets) - set(ports))
+    if missing or extra:
+        raise DeckError(f"pixel ports {' '.join(ports)}: no net for {missing}, "
+                        f"no port for {extra}")
+    return " ".join(nets[p] for p in ports)
 
 
 def check_pixel(path, reference_text):

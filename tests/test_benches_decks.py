@@ -160,3 +160,18 @@ def test_pixel_devices_need_the_kit_line_order():
     kit = dict(KIT, spice=dict(KIT["spice"], mos="X{name} {d} {g} {s} {model} {b} W={w}"))
     with pytest.raises(decks.DeckError, match="spice.mos"):
         decks.pixel_devices(PIXEL, kit)
+
+
+def test_independent_deck_connects_the_extracted_pixel_by_port_name():
+    # The RC netlist follows the schematic's port order: a swap of rst and sh on the .subckt
+    # line must still put the sample switch's gate at the supply and the reset's at 0 V.
+    nets = {"vdd": "vdd", "vrst": "vrst", "rst": "0", "sh": "vdd", "row": "row", "col": "col",
+            "pd": "in", "vss": "0"}
+    order = ["vdd", "vrst", "rst", "sh", "row", "col", "pd", "vss"]
+    swapped = ["vdd", "vrst", "sh", "rst", "row", "col", "pd", "vss"]
+    assert decks.connect_by_name(order, nets) == "vdd vrst 0 vdd row col in 0"
+    assert decks.connect_by_name(swapped, nets) == "vdd vrst vdd 0 row col in 0"
+    with pytest.raises(decks.DeckError, match="no net for"):
+        decks.connect_by_name(order + ["extra"], nets)
+    with pytest.raises(decks.DeckError, match="no port for"):
+        decks.connect_by_name(order[:-1], nets)

@@ -20,13 +20,13 @@ VIN in 0 DC {{ sn_op_v }} AC 1
 {{ mos("SF", "vdd", "in", "sfo", "0", "nmos", sizes.pixel.sf) }}
 {{ mos("SEL", "sfo", "row", "col", "0", "nmos", sizes.pixel.sel) }}
 {% else %}
-* The RC-extracted pixel (ports vdd vrst rst sh row col pd vss). Its follower's gate is
+* The RC-extracted pixel, connected by port name (its .subckt line gives the order). Its follower's gate is
 * internal: VIN drives PD, the sample switch SH is on and the reset switch off (gate at 0 V,
 * VRST at the same DC level as PD, so it carries no current); no DC current flows into the
 * follower's gate, so SN sits at VIN.
 VIN in 0 DC {{ sn_op_v }} AC 1
 VRST vrst 0 {{ sn_op_v }}
-XPIX vdd vrst 0 vdd row col in 0 pixel
+XPIX {{ pixel_nodes({"vdd": "vdd", "vrst": "vrst", "rst": "0", "sh": "vdd", "row": "row", "col": "col", "pd": "in", "vss": "0"}) }} pixel
 {% endif %}
 
 * Column bias sink: NMOS mirror fed by its reference current.

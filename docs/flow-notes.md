@@ -46,6 +46,8 @@ handled where the named module says.
   `port make` indices (seen on the pixel: vdd vrst rst sh row col pd vss).
 - On a GDS cell with no shapes `select top cell` gives the box 0 0 1 1, so a bounding-box test
   passes an empty cell: signoff/magic_run.py asks `select area; what -list` for paint.
+- A point label (zero-size) made a port with `port make` comes back from Magic's GDS as a plain
+  label, not a port: the test cells use labels of 0.01 um.
 - `feedback why` and `feedback find` print the warning text but return nothing to Tcl;
   `feedback save FILE` writes each entry as `box x0 y0 x1 y1` and `feedback add "text" style`.
 - Magic's RC extraction of the pixel read from GDS gave 228 resistors where the same cell read
