@@ -212,6 +212,8 @@ def plant(entry, workdir, jobs=1):
         for stage in ("schematic", "extracted"):
             for row, v in run_rows(copy, kit, stage, jobs).items():
                 outcome["others"][f"{row} {stage}"] = v["met"] and v["checks_pass"] is True
+        outcome["detail"] += "; every other check: " + ", ".join(
+            f"{name} {'pass' if ok else 'FAIL'}" for name, ok in outcome["others"].items())
     return outcome
 
 
