@@ -51,3 +51,14 @@ def workers():
     """How many runs go at once: RASTEL_JOBS, else the core count."""
     value = os.environ.get("RASTEL_JOBS")
     return max(1, int(value)) if value else max(1, os.cpu_count() or 1)
+
+
+def version(cmd, pattern, label, run_dir):
+    """'<label> <version>' from the last line of cmd's output that matches pattern (one group);
+    raise ToolError when the tool prints none."""
+    import re
+    text = run(cmd, cwd=run_dir, log=Path(run_dir) / f"{Path(cmd[0]).name}-version.log")
+    found = re.findall(pattern, text, re.MULTILINE)
+    if not found:
+        raise ToolError(f"`{' '.join(cmd)}` printed no version")
+    return f"{label} {found[-1]}"

@@ -21,7 +21,7 @@ from pathlib import Path
 
 from flow.provenance import VersionError, command, commit, stamp
 from flow.tools import ToolError
-from signoff.report import check_parser, exit_code, write_report
+from signoff.report import check_parser, run_check, write_report
 from kits.load import KitError, load_kit
 from signoff.magic_run import (SignoffError, check_cell_name, magic_version, read_gds_tcl,
                                run_magic, stage, tcl_guard)
@@ -163,11 +163,8 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None):
 
 
 def main(argv=None):
-    parser = check_parser("drc", "drc", __doc__)
-    args = parser.parse_args(argv)
-    result = check(args.kit, args.cell, args.layout, args.out, args.run_dir)
-    print(f"{args.kit} {args.cell}: {result['summary']}")
-    return exit_code(result)
+    return run_check(check_parser("drc", "drc", __doc__),
+                     lambda a: check(a.kit, a.cell, a.layout, a.out, a.run_dir), argv)
 
 
 if __name__ == "__main__":

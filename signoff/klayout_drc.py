@@ -24,10 +24,10 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from flow.provenance import VersionError, command, commit, stamp
-from flow.tools import ToolError, run
+from flow.tools import ToolError, run, version
 from kits.load import KitError, load_kit, pdk_root
 from signoff.magic_run import SignoffError, check_cell_name, stage
-from signoff.report import check_parser, exit_code, write_report
+from signoff.report import check_parser, run_check, write_report
 
 CHECK = "drc_klayout"
 KLAYOUT_TIMEOUT_S = 300
@@ -85,11 +85,7 @@ def check_cell_in_gds(gds, cell):
 
 def klayout_version(run_dir):
     """'KLayout 0.30.8' from `klayout -v`."""
-    text = run(["klayout", "-v"], cwd=run_dir, log=Path(run_dir) / "klayout-version.log")
-    found = re.findall(r"^KLayout (\d+\.\d+(?:\.\d+)?)\s*$", text, re.MULTILINE)
-    if not found:
-        raise SignoffError("`klayout -v` printed no version")
-    return f"KLayout {found[-1]}"
+    return version(["klayout", "-v"], r"^KLayout (\d+\.\d+(?:\.\d+)?)\s*$", "KLayout", run_dir)
 
 
 def klayout_command(deck, gds, cell, report, switches, threads):
@@ -219,11 +215,8 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None):
 
 
 def main(argv=None):
-    parser = check_parser("klayout_drc", CHECK, __doc__)
-    args = parser.parse_args(argv)
-    result = check(args.kit, args.cell, args.layout, args.out, args.run_dir)
-    print(f"{args.kit} {args.cell}: {result['summary']}")
-    return exit_code(result)
+    return run_check(check_parser("klayout_drc", CHECK, __doc__),
+                     lambda a: check(a.kit, a.cell, a.layout, a.out, a.run_dir), argv)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ from pathlib import Path
 
 from flow.provenance import VersionError, command, commit, stamp
 from flow.tools import ToolError, run
-from signoff.report import check_parser, exit_code, write_report
+from signoff.report import check_parser, run_check, write_report
 from kits.load import KitError, load_kit, pdk_root
 from signoff import netgen_json
 from signoff.magic_run import (SignoffError, allowed_warnings, check_cell_name, feedback_tcl,
@@ -263,10 +263,8 @@ def check(kit_name, cell, layout_dir, reference, out_dir, run_dir=None):
 def main(argv=None):
     parser = check_parser("lvs", "lvs", __doc__)
     parser.add_argument("--reference", required=True, help="reference netlist with .subckt <cell>")
-    args = parser.parse_args(argv)
-    result = check(args.kit, args.cell, args.layout, args.reference, args.out, args.run_dir)
-    print(f"{args.kit} {args.cell}: {result['summary']}")
-    return exit_code(result)
+    return run_check(parser, lambda a: check(a.kit, a.cell, a.layout, a.reference, a.out,
+                                             a.run_dir), argv)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import shutil
 import struct
 from pathlib import Path
 
-from flow.tools import ToolError, run
+from flow.tools import ToolError, run, version
 from kits.load import pdk_root
 
 CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -165,11 +165,7 @@ def judge_feedback(entries, allowed):
 
 def magic_version(run_dir):
     """'magic 8.3.629' from `magic --version`."""
-    text = run(["magic", "--version"], cwd=run_dir, log=Path(run_dir) / "magic-version.log")
-    found = re.findall(r"^\s*(\d+\.\d+\.\d+)\s*$", text, re.MULTILINE)
-    if not found:
-        raise SignoffError("`magic --version` printed no version")
-    return f"magic {found[-1]}"
+    return version(["magic", "--version"], r"^\s*(\d+\.\d+\.\d+)\s*$", "magic", run_dir)
 
 
 def tcl_guard(body):

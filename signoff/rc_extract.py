@@ -33,7 +33,7 @@ from pathlib import Path
 
 from flow.provenance import VersionError, command, commit, stamp
 from flow.tools import ToolError
-from signoff.report import check_parser, exit_code, write_report
+from signoff.report import check_parser, run_check, write_report
 from kits.load import KitError, load_kit
 from signoff import lvs, netgen_json, spice_read
 from signoff.magic_run import (SignoffError, allowed_warnings, check_cell_name, feedback_tcl,
@@ -514,10 +514,8 @@ def main(argv=None):
     parser = check_parser("rc_extract", "rc", __doc__,
                           out_help="folder for <cell>-rc.spice and <cell>-rc.json")
     parser.add_argument("--reference", help="schematic netlist (default: rendered from the kit)")
-    args = parser.parse_args(argv)
-    result = check(args.kit, args.cell, args.layout, args.out, args.run_dir, args.reference)
-    print(f"{args.kit} {args.cell}: {result['summary']}")
-    return exit_code(result)
+    return run_check(parser, lambda a: check(a.kit, a.cell, a.layout, a.out, a.run_dir,
+                                             a.reference), argv)
 
 
 if __name__ == "__main__":

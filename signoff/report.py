@@ -32,3 +32,11 @@ def check_parser(module, check, doc, out_help=None):
                         help=out_help or f"folder for <cell>-{check}.json")
     parser.add_argument("--run-dir", help=f"run folder (default: <out>/../runs/<cell>-{check})")
     return parser
+
+
+def run_check(parser, call, argv=None):
+    """Parse the arguments, run call(args) -> result, print its summary, return the exit code."""
+    args = parser.parse_args(argv)
+    result = call(args)
+    print(f"{args.kit} {args.cell}: {result['summary']}")
+    return exit_code(result)

@@ -91,3 +91,11 @@ def test_kit_version_without_pdk_root_raises(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(VersionError, match="PDK_ROOT"):
         kit_version(kit)
+
+
+def test_tool_version_read_and_missing_version_fails(tmp_path):
+    from flow.tools import version
+    assert version(["sh", "-c", "echo x; echo 'Tool 1.2.3'"], r"^Tool (\S+)$", "tool",
+                   tmp_path) == "tool 1.2.3"
+    with pytest.raises(ToolError, match="printed no version"):
+        version(["sh", "-c", "echo nothing"], r"^Tool (\S+)$", "tool", tmp_path)
