@@ -6,12 +6,11 @@ fresh Magic session; the gate reads only that GDS. Each reference below is
 tests/cases/signoff_lvs/lvs2t.spice with one stated change. One gate run takes about a second.
 """
 import json
-import os
 import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, path_without
 from flow.tools import run
 from kits.load import load_kit
 from signoff import lvs
@@ -167,13 +166,7 @@ def test_missing_device_fails(tmp_path, layout):
 
 @pytest.mark.parametrize("tool", ["netgen", "magic"])
 def test_tool_missing_from_path_fails(tmp_path, layout, monkeypatch, tool):
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    for other in {"netgen", "magic"} - {tool}:
-        os.symlink(shutil.which(other), bindir / other)
-    path = f"{bindir}:/usr/bin:/bin"
-    assert shutil.which(tool, path=path) is None
-    monkeypatch.setenv("PATH", path)
+    monkeypatch.setenv("PATH", path_without(tmp_path, tool))
     code, result = run_lvs(tmp_path, layout)
     assert code == 2 and result["pass"] is False
     assert f"tool not found on PATH: {tool}" in result["summary"]

@@ -3,13 +3,12 @@ kept in tests/fixtures/signoff_rc, with netgen for the connectivity), and real r
 check on the small test cell rcdemo (tests/cases/signoff_rc/rcdemo.mag, as mk_rcdemo.tcl draws
 it; its GDS is written here with Magic; about 2 s a run)."""
 import json
-import os
 import re
 import shutil
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, path_without
 from flow.tools import run as run_tool
 from kits.load import load_kit
 from signoff import lvs, rc_extract
@@ -415,13 +414,7 @@ def test_garbled_gds_cannot_run(tmp_path):
 @pytest.mark.parametrize("tool", ["magic", "netgen"])
 def test_tool_missing_from_path_cannot_run(tmp_path, rcdemo_mag, monkeypatch, tool):
     lay = write_gds(tmp_path, rcdemo_mag)
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    for other in {"netgen", "magic"} - {tool}:
-        os.symlink(shutil.which(other), bindir / other)
-    path = f"{bindir}:/usr/bin:/bin"
-    assert shutil.which(tool, path=path) is None
-    monkeypatch.setenv("PATH", path)
+    monkeypatch.setenv("PATH", path_without(tmp_path, tool))
     code, report, _ = extract(tmp_path, lay)
     assert code == 2 and not report["pass"]
     assert f"tool not found on PATH: {tool}" in report["summary"]
