@@ -4,7 +4,8 @@ Each deck prints its figures as `rastel_<name> = <value>` lines and ends with `r
 `expected()` lists the names the parser must find. Decks:
 - chain_gain: the slope of a DC sweep through the rendered cells (the row's value);
 - independent_gain: the chain written apart from the cells' templates, from the kit's devices
-  and size set, biased and measured its own way (low-frequency .ac), for the same row;
+  and size set, biased and measured its own way (low-frequency .ac; the column current through
+  the sink's output device), for both rows;
 - bias_current: the column current at the chain's operating point.
 Every deck also prints the kit's section marker (benches/loaded.py).
 """
@@ -17,7 +18,9 @@ from kits.load import model_library
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BENCHES = ("chain_gain", "bias_current")          # the specification rows the benches write
-DECKS = {"chain_gain": ("chain_gain", "independent_gain"), "bias_current": ("bias_current",)}
+# The decks of each row. A deck that serves two rows runs once per corner (benches/run.py).
+DECKS = {"chain_gain": ("chain_gain", "independent_gain"),
+         "bias_current": ("bias_current", "independent_gain")}
 STAGES = ("schematic", "extracted")
 
 # Half-width of the DC sweep around the operating point; the gain is the central difference.
@@ -93,7 +96,7 @@ def expected(deck, sn_node):
         return (["vrst", "vpd"] + sn + ["vcol", "vout", "icol", "marker"] + ops
                 + ["npts", "gain", "pd_slope"] + sn_slope)
     if deck == "independent_gain":
-        return ["vin", "vcol", "vout", "marker", "gain"]
+        return ["vin", "vcol", "vout", "icol", "marker", "gain"]
     return ["icol", "ipix", "vcol", "marker"] + ops
 
 

@@ -40,6 +40,15 @@ GAIN_TOL = 0.005
 #   same three faults as the hand formula, so it takes the same bound, under half the 1.1 %
 #   between corners.
 INDEPENDENT_TOL = 0.005
+# - current vs the independent deck (the column current through the sink's output device of the
+#   chain written apart): the same 7 printed digits as the bench's at every corner and both
+#   stages (no difference down to the print's 2e-7). The closest two corners differ by 0.31 %
+#   (tt 27 C 2.9501 uA, ff -20 C 2.9591 uA; ss 85 C 2.9386 uA lies 0.39 % and 0.70 % away), so
+#   one corner's figure set against another's (min for max) must fail at 0.3 %; a factor 2
+#   (100 %) and a reversed sign (200 %, and a negative reference fails) lie far beyond. 0.1 % is
+#   a third of the closest corners' gap, and 30 times the largest difference seen between two
+#   currents of the same chain (column vs the pixel's own supply, 0.003 %: junction leakage).
+CURRENT_INDEPENDENT_TOL = 1e-3
 # - current vs mirror hand estimate (sink devices of equal L, as built): agreed within 0.7 %
 #   (ss 85 C worst); 2 % catches a factor 2, a swapped sign and a mirror ratio off by 2 %.
 CURRENT_TOL = 0.02

@@ -1,8 +1,9 @@
 """Turn each corner's runs into the specification row's points and checks.
 
-Every point is checked against a hand formula from its own op point (benches/handcheck.py);
-the chain gain also against the independent deck (benches/templates/independent_gain.sp.j2),
-the bias current against the pixel's own supply current. At the extracted stage each point is
+Every point is checked against a hand formula from its own op point (benches/handcheck.py)
+and against the independent deck (benches/templates/independent_gain.sp.j2: its .ac gain, its
+column current through the sink's output device); the bias current also against the pixel's
+own supply current. At the extracted stage each point is
 also compared with the schematic result of the same corner. Every deck's log must show the
 asked model section and temperature (benches/loaded.py).
 
@@ -11,15 +12,19 @@ check["pass"] false) and the row's summary lists it in check["failed"].
 """
 import math
 
+from benches import decks
 from benches import handcheck as hc
 from benches import loaded as ld
 
 UNITS = {"chain_gain": "V/V", "bias_current": "A"}
+# The row's figure; the independent deck prints a figure of the same name.
 VALUE = {"chain_gain": "gain", "bias_current": "icol"}
+INDEPENDENT = "independent_gain"
+INDEPENDENT_TOL = {"chain_gain": hc.INDEPENDENT_TOL, "bias_current": hc.CURRENT_INDEPENDENT_TOL}
 # The chain-gain sweep is op - step, op, op + step; the gain is taken from its end points.
 SWEEP_POINTS = 3
 # The prefix of a deck's section and temperature checks in a point.
-DECK_PREFIX = {"chain_gain": "", "bias_current": "", "independent_gain": "independent_"}
+DECK_PREFIX = {"chain_gain": "", "bias_current": "", INDEPENDENT: "independent_"}
 
 
 class CheckFailed(Exception):
@@ -39,6 +44,9 @@ def point_check(row, stage, runs, kit, corner, temp_c, sections, schematic_value
     runs: {deck: {"figures": {...}, "temps_c": [...]}} of the row's decks at this corner;
     sections: {section: marker value} (benches/loaded.py section_values).
     """
+    missing = [deck for deck in decks.DECKS[row] if deck not in runs]
+    if missing:
+        raise CheckFailed(f"{row} {corner} {temp_c:g} C: no run of {missing}")
     figures = runs[row]["figures"]
     value = figures[VALUE[row]]
     marker = kit["ngspice"]["section_marker"]
@@ -52,8 +60,6 @@ def point_check(row, stage, runs, kit, corner, temp_c, sections, schematic_value
         parts["hand"] = hc.compare(value, hc.chain_gain_hand(figures), hc.GAIN_TOL)
         parts["hand"].update(pixel_stage=hc.pixel_follower_gain(figures),
                              buffer_stage=hc.buffer_gain(figures))
-        parts["independent"] = hc.compare(value, runs["independent_gain"]["figures"]["gain"],
-                                          hc.INDEPENDENT_TOL)
     else:
         sizes = kit["sizes"]["bias_sink"]
         ratio = hc.mirror_ratio(sizes)
@@ -61,6 +67,9 @@ def point_check(row, stage, runs, kit, corner, temp_c, sections, schematic_value
         parts["hand"] = hc.compare(value, hc.bias_current_hand(figures, iref, ratio),
                                    hc.CURRENT_TOL)
         parts["hand"].update(iref=iref, mirror_ratio=ratio)
+    parts["independent"] = hc.compare(value, runs[INDEPENDENT]["figures"][VALUE[row]],
+                                      INDEPENDENT_TOL[row])
+    if row == "bias_current":
         parts["supply"] = hc.compare(value, figures["ipix"], hc.KCL_TOL)
     if stage == "extracted":
         if schematic_value is None:
@@ -117,7 +126,8 @@ METHOD = {
     "chain_gain": "DC-sweep slope; hand formula from op-point gm, gmbs, gds "
                   "(benches/handcheck.py); independent deck (.ac of a chain written apart); "
                   "op point SN = VRST",
-    "bias_current": "mirror hand estimate with op-point gds; pixel supply current",
+    "bias_current": "mirror hand estimate with op-point gds; independent deck (current through "
+                    "the sink's output device in a chain written apart); pixel supply current",
 }
 
 

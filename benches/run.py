@@ -2,10 +2,10 @@
 
 python3 -m benches.run <kit> --stage schematic|extracted [--pixel PIXEL.spice] [--build build]
 
-Renders the cells into build/<kit>/netlists, writes one run folder per deck
-(build/<kit>/runs/<deck>-<stage>-<corner>-<temp>/: deck.sp, .spiceinit, netlists, ngspice.log),
-runs them with flow.tools.workers() workers, checks each point and writes
-build/<kit>/results/<row>-<stage>.json.
+Renders the cells into build/<kit>/netlists, writes one run folder per deck and corner
+(build/<kit>/runs/<deck>-<stage>-<corner>-<temp>/: deck.sp, .spiceinit, netlists, ngspice.log;
+a deck that two rows name, the independent deck, runs once and serves both), runs them with
+flow.tools.workers() workers, checks each point and writes build/<kit>/results/<row>-<stage>.json.
 
 Exit codes: 0 every result written and every check passed; 1 every result written but a check
 disagreed (the result records it: check["pass"] false, check["failed"] lists it); 2 a run could
@@ -66,8 +66,19 @@ def _run_one(job):
         return err
 
 
+def deck_rows(benches):
+    """{deck: (rows it serves)}, decks in the order the rows name them: a deck that two rows
+    name is one entry, so that it runs once per corner (two runs would share a run folder)."""
+    out = {}
+    for row in benches:
+        for deck in decks.DECKS[row]:
+            out.setdefault(deck, []).append(row)
+    return {deck: tuple(served) for deck, served in out.items()}
+
+
 def simulate(kit, stage, kit_build, pixel=None, corners=None, benches=decks.BENCHES):
-    """Run every deck of every row at every corner; return [(job, run or exception)]."""
+    """Run every deck the rows name once at every corner; return [(job, run or exception)],
+    job["rows"] the rows that the run serves."""
     netlists = kit_build / "netlists"
     render_cells(kit, netlists)
     if pixel is None:
@@ -78,16 +89,15 @@ def simulate(kit, stage, kit_build, pixel=None, corners=None, benches=decks.BENC
     if stage == "schematic" and info["sn_node"] is None:
         raise decks.DeckError(f"{pixel}: the schematic pixel names no storage node 'sn'")
     jobs = []
-    for row in benches:
-        for deck in decks.DECKS[row]:
-            for c in corners or kit["ci_corners"]:
-                name = decks.run_name(deck, stage, c["corner"], c["temp_c"])
-                folder = kit_build / "runs" / name
-                prepare(folder, kit, deck, stage, c["corner"], c["temp_c"], netlists,
-                        pixel_text, info)
-                jobs.append({"row": row, "deck": deck, "corner": c["corner"],
-                             "temp_c": c["temp_c"], "folder": folder, "run": f"runs/{name}",
-                             "names": decks.expected(deck, info["sn_node"])})
+    for deck, served in deck_rows(benches).items():
+        for c in corners or kit["ci_corners"]:
+            name = decks.run_name(deck, stage, c["corner"], c["temp_c"])
+            folder = kit_build / "runs" / name
+            prepare(folder, kit, deck, stage, c["corner"], c["temp_c"], netlists,
+                    pixel_text, info)
+            jobs.append({"rows": served, "deck": deck, "corner": c["corner"],
+                         "temp_c": c["temp_c"], "folder": folder, "run": f"runs/{name}",
+                         "names": decks.expected(deck, info["sn_node"])})
     with ThreadPoolExecutor(max_workers=tools.workers()) as pool:
         return list(zip(jobs, pool.map(_run_one, jobs)))
 
@@ -115,13 +125,17 @@ def build_row(kit, stage, row, outcomes, ref, sections, stamp):
     ref: {(corner, temp_c): schematic value} at the extracted stage, else empty.
     A check that disagrees is recorded in the result, not raised.
     """
-    mine = [(job, out) for job, out in outcomes if job["row"] == row]
+    mine = [(job, out) for job, out in outcomes if row in job["rows"]]
     failed = [f"{job['run']}: {out}" for job, out in mine if isinstance(out, Exception)]
     if failed:
         raise rows.CheckFailed("; ".join(failed))
     by_corner = {}
     for job, out in mine:
-        by_corner.setdefault((job["corner"], job["temp_c"]), {})[job["deck"]] = (job, out)
+        point_runs = by_corner.setdefault((job["corner"], job["temp_c"]), {})
+        if job["deck"] in point_runs:
+            raise rows.CheckFailed(f"{row} {job['corner']} {job['temp_c']:g} C: deck "
+                                   f"{job['deck']} ran twice")
+        point_runs[job["deck"]] = (job, out)
     points = []
     for (corner, temp_c), decks_run in by_corner.items():
         if set(decks_run) != set(decks.DECKS[row]):
@@ -134,9 +148,9 @@ def build_row(kit, stage, row, outcomes, ref, sections, stamp):
                                  ref.get((corner, temp_c)))
         point = {"corner": corner, "temp_c": temp_c, "value": runs[row]["figures"][rows.VALUE[row]],
                  "run": decks_run[row][0]["run"], "loaded": rows.point_loaded(runs, check)}
-        if row == "chain_gain":
-            point["independent"] = {"gain": runs["independent_gain"]["figures"]["gain"],
-                                    "run": decks_run["independent_gain"][0]["run"]}
+        value_name = rows.VALUE[row]
+        point["independent"] = {value_name: runs[rows.INDEPENDENT]["figures"][value_name],
+                                "run": decks_run[rows.INDEPENDENT][0]["run"]}
         point["check"] = check
         points.append(point)
     return {"kit": kit["kit"], "row": row, "stage": stage, "unit": rows.UNITS[row], **stamp,

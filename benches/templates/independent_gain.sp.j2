@@ -1,8 +1,9 @@
-* Rastel independent chain-gain deck, kit {{ kit.kit }}, stage {{ stage }}, corner {{ corner }} at {{ temp_c }} C.
-* Written apart from the cells' templates and from the chain_gain bench: the chain (pixel
-* follower + row select + column bias sink + PMOS buffer) is written here from the kit's devices
-* and size set, SN is driven by a source of its own, and the gain is read from a
-* low-frequency .ac, not from a DC sweep.
+* Rastel independent chain deck, kit {{ kit.kit }}, stage {{ stage }}, corner {{ corner }} at {{ temp_c }} C.
+* Written apart from the cells' templates and from the chain_gain and bias_current benches: the
+* chain (pixel follower + row select + column bias sink + PMOS buffer) is written here from the
+* kit's devices and size set, SN is driven by a source of its own, the gain is read from a
+* low-frequency .ac, not from a DC sweep, and the column current from an ammeter at the sink's
+* output device, not in the column line.
 .lib {{ model_library }} {{ corner }}
 .temp {{ temp_c }}
 {% if stage == "extracted" %}
@@ -29,10 +30,12 @@ VRST vrst 0 {{ sn_op_v }}
 XPIX {{ pixel_nodes({"vdd": "vdd", "vrst": "vrst", "rst": "0", "sh": "vdd", "row": "row", "col": "col", "pd": "in", "vss": "0"}) }} pixel
 {% endif %}
 
-* Column bias sink: NMOS mirror fed by its reference current.
+* Column bias sink: NMOS mirror fed by its reference current. The 0 V ammeter VICOL in series
+* with the output device's drain reads the column current (col into the sink: positive).
 ICB vdd iref {{ column_bias_ref_a }}
 {{ mos("CBREF", "iref", "iref", "0", "0", "nmos", sizes.bias_sink.ref) }}
-{{ mos("CBOUT", "col", "iref", "0", "0", "nmos", sizes.bias_sink.out) }}
+VICOL col cbd 0
+{{ mos("CBOUT", "cbd", "iref", "0", "0", "nmos", sizes.bias_sink.out) }}
 
 * Column buffer: PMOS follower, well tied to its source, biased by a PMOS mirror.
 IBB ibp 0 {{ buffer_bias_ref_a }}
@@ -40,17 +43,20 @@ IBB ibp 0 {{ buffer_bias_ref_a }}
 {{ mos("BSRC", "out", "ibp", "vdd", "vdd", "pmos", sizes.buffer.src) }}
 {{ mos("BSF", "0", "col", "out", "out", "pmos", sizes.buffer.sf) }}
 
-* Gain: the real part of v(out) / v(in) at {{ ac_freq_hz }} Hz (a swapped sign stays negative).
+* Column current at the operating point (SN = {{ sn_op_v }} V), then the gain: the real part of
+* v(out) / v(in) at {{ ac_freq_hz }} Hz (a swapped sign stays negative).
 .control
 op
 let rastel_marker = v(rastel_marker)
 let rastel_vin = v(in)
 let rastel_vcol = v(col)
 let rastel_vout = v(out)
+let rastel_icol = i(vicol)
 print rastel_marker
 print rastel_vin
 print rastel_vcol
 print rastel_vout
+print rastel_icol
 ac lin 1 {{ ac_freq_hz }} {{ ac_freq_hz }}
 let rastel_gain = real(v(out) / v(in))
 print rastel_gain
