@@ -43,7 +43,7 @@ def test_independent_deck_writes_its_own_chain_at_the_schematic_stage():
     for line in (f"XSF vdd in sfo 0 {nmos} W=1 L=0.5 nf=1",
                  f"XSEL sfo row col 0 {nmos} W=1 L=0.5 nf=1",
                  f"XCBREF iref iref 0 0 {nmos} W=1 L=4 nf=1",
-                 f"XCBOUT col iref 0 0 {nmos} W=1 L=4 nf=1",
+                 "VICOL col cbd 0", f"XCBOUT cbd iref 0 0 {nmos} W=1 L=4 nf=1",
                  f"XBREF ibp ibp vdd vdd {pmos} W=2 L=4 nf=1",
                  f"XBSRC out ibp vdd vdd {pmos} W=2 L=4 nf=1",
                  f"XBSF 0 col out out {pmos} W=4 L=0.5 nf=1",
@@ -51,6 +51,19 @@ def test_independent_deck_writes_its_own_chain_at_the_schematic_stage():
                  "let rastel_gain = real(v(out) / v(in))"):
         assert f"\n{line}\n" in text
     assert "\ndc " not in text
+
+
+@pytest.mark.parametrize("stage", decks.STAGES)
+def test_independent_deck_reads_the_column_current_at_the_sink_after_its_op(stage):
+    # The ammeter sits in the sink's output device's drain, not in the column line that the
+    # bias_current bench reads (VCOLM), and the figure is taken at the op point, before the .ac.
+    text = decks.render_deck(KIT, "independent_gain", stage, "tt", 27, INFO)
+    control = text[text.index("\n.control\n"):]
+    lines = control.splitlines()
+    assert "VCOLM" not in text and "\nVICOL col cbd 0\n" in text
+    assert lines.index("op") < lines.index("let rastel_icol = i(vicol)") \
+        < lines.index("print rastel_icol") < lines.index("ac lin 1 1 1")
+    assert "icol" in decks.expected("independent_gain", None)
 
 
 def test_independent_deck_takes_the_extracted_pixel_through_sh_with_reset_off():
@@ -65,7 +78,7 @@ def test_independent_deck_follows_the_kit_sizes():
     kit = {**KIT, "sizes": {**KIT["sizes"], "bias_sink": {"ref": {"w": 1.0, "l": 4.0, "nf": 1},
                                                           "out": {"w": 1.0, "l": 2.0, "nf": 1}}}}
     text = decks.render_deck(kit, "independent_gain", "schematic", "tt", 27, INFO)
-    assert f"\nXCBOUT col iref 0 0 {KIT['devices']['nmos']} W=1 L=2 nf=1\n" in text
+    assert f"\nXCBOUT cbd iref 0 0 {KIT['devices']['nmos']} W=1 L=2 nf=1\n" in text
 
 
 def test_chain_gain_sweep_is_centred_on_the_operating_point():

@@ -1,7 +1,7 @@
-"""Hand checks and the independent deck's figure against the recorded runs (tests/fixtures/
-benches/op_points.yaml): the formulas hold, each tolerance just past on both sides, a factor 2,
-a swapped sign, one corner's figure set against another's (min for max), a wrong section or
-temperature, and one failing corner among three on each side."""
+"""Hand checks and the independent deck's figures (gain and column current) against the
+recorded runs (tests/fixtures/benches/op_points.yaml): the formulas hold, each tolerance just
+past on both sides, a factor 2, a swapped sign, one corner's figure set against another's (min
+for max), a wrong section or temperature, and one failing corner among three on each side."""
 import copy
 import math
 
@@ -66,6 +66,14 @@ def test_hand_current_matches_column_current(stage, corner):
     assert hc.compare(op["icol"], hand, hc.CURRENT_TOL)["pass"]
 
 
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_independent_current_matches_column_current(stage, corner):
+    value = figs("bias_current", corner, stage)["icol"]
+    other = figs("independent_gain", corner, stage)["icol"]
+    assert hc.compare(value, other, hc.CURRENT_INDEPENDENT_TOL)["pass"]
+
+
 def test_hand_gain_stages_are_followers():
     op = figs("chain_gain", "tt")
     assert 0.75 < hc.pixel_follower_gain(op) < 0.9 and 0.9 < hc.buffer_gain(op) < 1
@@ -81,10 +89,19 @@ def test_corners_differ_by_more_than_twice_the_gain_tolerances():
                 assert rel > 2 * hc.GAIN_TOL and rel > 2 * hc.INDEPENDENT_TOL
 
 
+@pytest.mark.parametrize("stage", STAGES)
+def test_corners_differ_by_more_than_twice_the_current_tolerance(stage):
+    """The premise of CURRENT_INDEPENDENT_TOL: the closest two corners' column currents (tt and
+    ff, 0.31 %) lie more than twice the tolerance apart."""
+    currents = {c: figs("bias_current", c, stage)["icol"] for c in CORNERS}
+    gaps = [abs(currents[a] / currents[b] - 1) for a in CORNERS for b in CORNERS if a != b]
+    assert min(gaps) > 2 * hc.CURRENT_INDEPENDENT_TOL
+
+
 # --- compare(): just past each side, factor 2, sign, bad reference ------------------------------
 
-@pytest.mark.parametrize("tol", [hc.GAIN_TOL, hc.INDEPENDENT_TOL, hc.CURRENT_TOL, hc.KCL_TOL,
-                                 hc.STAGE_TOL])
+@pytest.mark.parametrize("tol", [hc.GAIN_TOL, hc.INDEPENDENT_TOL, hc.CURRENT_INDEPENDENT_TOL,
+                                 hc.CURRENT_TOL, hc.KCL_TOL, hc.STAGE_TOL])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_tolerance_just_past_each_side(tol, sign):
     ref = 0.8
@@ -110,6 +127,19 @@ def test_factor_two_and_swapped_sign_fail_against_independent(corner, factor, si
     else:
         other *= factor
     assert not hc.compare(value, other, hc.INDEPENDENT_TOL)["pass"]
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0, 0.0])
+@pytest.mark.parametrize("side", ["bench", "independent"])
+def test_factor_two_and_reversed_sign_current_fail_against_independent(stage, corner, factor,
+                                                                       side):
+    r = runs("bias_current", corner, stage)
+    deck = "bias_current" if side == "bench" else "independent_gain"
+    r[deck]["figures"]["icol"] *= factor
+    c = check("bias_current", corner, r, stage, figs("bias_current", corner)["icol"])
+    assert not c["independent"]["pass"] and not c["pass"]
 
 
 @pytest.mark.parametrize("reference", [0.0, -0.8, math.nan, math.inf])
@@ -139,6 +169,27 @@ def test_corner_mix_up_fails_against_independent(stage, sim, other):
                           hc.INDEPENDENT_TOL)["pass"]
 
 
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("sim, other", PAIRS)
+def test_corner_mix_up_fails_against_independent_current(stage, sim, other):
+    assert not hc.compare(figs("bias_current", sim, stage)["icol"],
+                          figs("independent_gain", other, stage)["icol"],
+                          hc.CURRENT_INDEPENDENT_TOL)["pass"]
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("sim, other", PAIRS)
+@pytest.mark.parametrize("side", ["bench", "independent"])
+def test_corner_figure_set_against_another_fails_the_point(stage, sim, other, side):
+    """One corner's column current (bench or independent deck) in another corner's point (min
+    for max): that point's independent check fails, whatever the pair."""
+    r = runs("bias_current", sim, stage)
+    deck = "bias_current" if side == "bench" else "independent_gain"
+    r[deck]["figures"]["icol"] = figs(deck, other, stage)["icol"]
+    c = check("bias_current", sim, r, stage, figs("bias_current", sim)["icol"])
+    assert not c["independent"]["pass"] and not c["pass"]
+
+
 @pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
 def test_factor_two_and_negative_current_fail(factor):
     op = figs("bias_current", "tt")
@@ -160,9 +211,10 @@ def test_mirror_ratio_follows_the_sizes_and_the_tolerance_does_not():
     op = figs("bias_current", "tt")
     hand = hc.bias_current_hand(op, 3e-6, 2.0)
     op["icol"] = op["ipix"] = past(hand, hc.CURRENT_TOL, +1, 1.05)
-    c = rows.point_check("bias_current", "schematic",
-                         {"bias_current": {"figures": op, "temps_c": [27.0]}}, kit, "tt", 27,
-                         SECTIONS)
+    r = runs("bias_current", "tt")
+    r["bias_current"]["figures"] = op
+    r["independent_gain"]["figures"]["icol"] = op["icol"]
+    c = rows.point_check("bias_current", "schematic", r, kit, "tt", 27, SECTIONS)
     assert c["hand"]["tolerance"] == hc.CURRENT_TOL and not c["hand"]["pass"]
 
 
@@ -240,6 +292,29 @@ def test_chain_gain_point_holds_the_three_figures():
         "independent_gain": {"section": "ss", "marker_value": 0.02, "temp_c": 85.0}}
 
 
+def test_bias_current_point_holds_the_four_figures():
+    c = check("bias_current", "ff", runs("bias_current", "ff"))
+    value = figs("bias_current", "ff")["icol"]
+    assert c["hand"]["value"] == c["independent"]["value"] == c["supply"]["value"] == value
+    assert c["independent"]["reference"] == figs("independent_gain", "ff")["icol"]
+    assert c["independent"]["tolerance"] == hc.CURRENT_INDEPENDENT_TOL
+    assert c["supply"]["reference"] == figs("bias_current", "ff")["ipix"]
+    assert set(c) == {"hand", "independent", "supply", "section", "temperature",
+                      "independent_section", "independent_temperature", "pass"}
+    assert c["pass"] is True
+    assert rows.point_loaded(runs("bias_current", "ff"), c) == {
+        "bias_current": {"section": "ff", "marker_value": -0.02, "temp_c": -20.0},
+        "independent_gain": {"section": "ff", "marker_value": -0.02, "temp_c": -20.0}}
+
+
+@pytest.mark.parametrize("row", decks.BENCHES)
+def test_point_without_its_independent_run_cant_be_checked(row):
+    r = runs(row, "tt")
+    del r["independent_gain"]
+    with pytest.raises(rows.CheckFailed, match="independent_gain"):
+        check(row, "tt", r)
+
+
 def spoil(part, r, corner, row, sign):
     """Make one part of one corner's check fail, on the side `sign`."""
     if part == "hand":
@@ -250,9 +325,11 @@ def spoil(part, r, corner, row, sign):
         else:
             hand = hc.bias_current_hand(f, 3e-6, 1.0)
             f["icol"] = f["ipix"] = past(hand, hc.CURRENT_TOL, sign, 1.05)
+            r["independent_gain"]["figures"]["icol"] = f["icol"]
     elif part == "independent":
+        name = rows.VALUE[row]
         f = r["independent_gain"]["figures"]
-        f["gain"] = past(r[row]["figures"]["gain"], hc.INDEPENDENT_TOL, -sign, 1.05)
+        f[name] = past(r[row]["figures"][name], rows.INDEPENDENT_TOL[row], -sign, 1.05)
     elif part == "supply":
         f = r[row]["figures"]
         f["ipix"] = past(f["icol"], hc.KCL_TOL, -sign, 1.05)
@@ -268,7 +345,9 @@ def spoil(part, r, corner, row, sign):
 CASES_ROW_PART = [("chain_gain", p) for p in ("hand", "independent", "section", "temperature",
                                                 "independent_section",
                                                 "independent_temperature")] + \
-                 [("bias_current", p) for p in ("hand", "supply", "section", "temperature")]
+                 [("bias_current", p) for p in ("hand", "independent", "supply", "section",
+                                                  "temperature", "independent_section",
+                                                  "independent_temperature")]
 
 
 @pytest.mark.parametrize("row, part", CASES_ROW_PART)
@@ -299,6 +378,37 @@ def test_failed_lines_say_value_reference_diff_and_tolerance():
         "tt 27 C: section: ss vs tt (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 0.02 vs 0, "
         "tolerance 1e-06)",
         "tt 27 C: independent_temperature: 85 C vs 27 C (+58 C, tolerance 0.001 C)"]
+
+
+@pytest.mark.parametrize("stage", STAGES)
+@pytest.mark.parametrize("edge", CORNERS)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_independent_current_just_inside_and_just_past_each_side(stage, edge, sign):
+    """One corner's independent column current at 0.99 x the tolerance from the bench's, above
+    or below: every point passes; at 1.01 x: that corner alone fails, on its independent check."""
+    ref = {c: figs("bias_current", c)["icol"] for c in CORNERS}
+    for factor, want in ((0.99, [True] * 3), (1.01, [c != edge for c in CORNERS])):
+        all_runs = {c: runs("bias_current", c, stage) for c in CORNERS}
+        value = all_runs[edge]["bias_current"]["figures"]["icol"]
+        all_runs[edge]["independent_gain"]["figures"]["icol"] = \
+            value / (1 + sign * hc.CURRENT_INDEPENDENT_TOL * factor)
+        pts = points("bias_current", all_runs, stage, ref if stage == "extracted" else None)
+        assert [p["check"]["independent"]["pass"] for p in pts] == want
+        assert [p["check"]["pass"] for p in pts] == want
+        assert rows.summary("bias_current", stage, pts)["pass"] is all(want)
+
+
+def test_failed_bias_current_lines_name_the_independent_deck():
+    r = runs("bias_current", "ss")
+    r["independent_gain"]["figures"]["icol"] = figs("independent_gain", "tt")["icol"]  # tt's
+    r["independent_gain"]["figures"]["marker"] = SECTIONS["tt"]                       # for ss
+    pts = points("bias_current", {"tt": runs("bias_current", "tt"), "ss": r,
+                                  "ff": runs("bias_current", "ff")})
+    failed = rows.summary("bias_current", "schematic", pts)["failed"]
+    assert failed == [
+        "ss 85 C: independent: 2.93856e-06 vs 2.9501e-06 (-0.391 %, tolerance 0.1 %)",
+        "ss 85 C: independent_section: tt vs ss (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 0 vs 0.02, "
+        "tolerance 1e-06)"]
 
 
 def test_sweep_with_wrong_point_count_fails():

@@ -40,8 +40,18 @@ def test_good_logs_parse():
     assert current["marker"] == pytest.approx(0.02)
     independent = parse(fixture("independent_gain_schematic_tt.log"), INDEPENDENT_NAMES)
     assert independent["gain"] == pytest.approx(0.8047506)
+    assert independent["icol"] == pytest.approx(2.950096e-06)
     extracted = parse(fixture("independent_gain_extracted_ff.log"), INDEPENDENT_NAMES)
     assert extracted["marker"] == pytest.approx(-0.02)
+    assert extracted["icol"] == pytest.approx(2.958999e-06)
+
+
+def test_independent_log_without_its_column_current_is_a_failure():
+    text = fixture("independent_gain_schematic_tt.log")
+    line = "rastel_icol = 2.950096e-06\n"
+    assert line in text
+    with pytest.raises(MeasurementError, match="figures missing: icol"):
+        parse(text.replace(line, ""), INDEPENDENT_NAMES)
 
 
 def test_harmless_warning_is_listed_and_passes():
