@@ -195,10 +195,6 @@ def compare(kit, kit_name, cell, layout_dir, reference, run_dir):
     })
 
 
-def _side(names):
-    return "[" + ", ".join(names) + "]"
-
-
 def reasons(result):
     """One line per failing item, naming the device and property, the net, the pin or the port
     position."""
@@ -211,14 +207,7 @@ def reasons(result):
                            for p in err["properties"])
         out.append(f"property error on {err['device']} (layout instance "
                    f"{err['layout']['instance']}): {values}")
-    for err in result["net_errors"]:
-        out.append(f"bad nets: layout {_side(err['layout'])} vs reference "
-                   f"{_side(err['reference'])}")
-    for err in result["device_errors"]:
-        out.append(f"{err['why']}: layout {err['layout']} vs reference {err['reference']}")
-    for err in result["pin_errors"]:
-        out.append(f"{err['why']} in {err['cell']}: layout {err['layout']} vs reference "
-                   f"{err['reference']}")
+    out += netgen_json.error_reasons(result)
     order = result["port_order"]
     if not order["pass"]:
         where = ", ".join(f"position {d['position']} layout {d['layout'] or '(none)'} "

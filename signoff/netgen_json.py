@@ -150,6 +150,22 @@ def judge(entries, cell):
     return found
 
 
+def _side(value):
+    return "[" + ", ".join(value) + "]" if isinstance(value, list) else str(value)
+
+
+def error_reasons(found, left="layout", right="reference"):
+    """One line per bad net group, device error and pin error of judge()'s result, naming the
+    nets, devices and pins; left and right name the two netlists compared."""
+    out = [f"bad nets: {left} {_side(e['layout'])} vs {right} {_side(e['reference'])}"
+           for e in found["net_errors"]]
+    out += [f"{e['why']}: {left} {e['layout']} vs {right} {e['reference']}"
+            for e in found["device_errors"]]
+    out += [f"{e['why']} in {e['cell']}: {left} {e['layout']} vs {right} {e['reference']}"
+            for e in found["pin_errors"]]
+    return out
+
+
 FINAL = re.compile(r"^Final result:\s*(.*)$")
 
 

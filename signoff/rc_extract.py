@@ -97,30 +97,14 @@ def logical_lines(text):
 
 
 def subckts(text):
-    """{name (lower case): (ports, body lines)} of every .subckt; raise RCError on a doubled,
-    nested or open one."""
-    found, name = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if name is not None:
-                raise RCError(f".subckt {name} has no .ends before the next .subckt")
-            if len(words) < 2:
-                raise RCError(f".subckt without a name: '{line}'")
-            name = words[1].lower()
-            if name in found:
-                raise RCError(f"two '.subckt {words[1]}' in the netlist")
-            found[name] = ([p for p in words[2:] if "=" not in p], [])
-        elif head == ".ends":
-            if name is None:
-                raise RCError(f"'{line}' closes no open .subckt")
-            name = None
-        elif name is not None:
-            found[name][1].append(line)
-    if name is not None:
-        raise RCError(f".subckt {name} has no .ends")
-    return found
+    """{name (lower case): (ports, body lines)} of every .subckt (signoff/spice_read.py);
+    raise RCError on a doubled, nested, open or unparsable one."""
+    try:
+        found = spice_read.parse_subckts(text, require=False)
+    except SignoffError as err:
+        raise RCError(str(err)) from err
+    return {name.lower(): (sub["ports"], [line for _, line in sub["body"]])
+            for name, sub in found.items()}
 
 
 def subckt(text, name):
@@ -378,14 +362,7 @@ def judge_connectivity(found, match, final):
     reasons = []
     if not match:
         reasons.append(f"netgen: {final}")
-    for err in found["net_errors"]:
-        reasons.append(f"bad nets: RC [{', '.join(err['layout'])}] vs schematic "
-                       f"[{', '.join(err['reference'])}]")
-    for err in found["device_errors"]:
-        reasons.append(f"{err['why']}: RC {err['layout']} vs schematic {err['reference']}")
-    for err in found["pin_errors"]:
-        reasons.append(f"{err['why']} in {err['cell']}: RC {err['layout']} vs schematic "
-                       f"{err['reference']}")
+    reasons += netgen_json.error_reasons(found, "RC", "schematic")
     return not reasons, reasons
 
 

@@ -33,8 +33,14 @@ def read_subckts(path):
     path = Path(path)
     if not path.is_file():
         raise SignoffError(f"netlist missing: {path}")
+    return parse_subckts(path.read_text(), path)
+
+
+def parse_subckts(text, path="netlist", require=True):
+    """read_subckts on a netlist's text; `path` names it in the errors. require=False returns {}
+    for a netlist with no .subckt (the caller names the one it looked for)."""
     subckts, current = {}, None
-    for number, line in logical_lines(path.read_text()):
+    for number, line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -59,7 +65,7 @@ def read_subckts(path):
             raise SignoffError(f"{path}:{number}: cannot parse '{line}'")
     if current is not None:
         raise SignoffError(f"{path}: cut, .subckt {current} has no .ends")
-    if not subckts:
+    if not subckts and require:
         raise SignoffError(f"{path}: no .subckt")
     return subckts
 

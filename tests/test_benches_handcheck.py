@@ -161,20 +161,14 @@ def test_corner_mix_up_fails_against_hand(sim, other):
                           hc.chain_gain_hand(figs("chain_gain", other)), hc.GAIN_TOL)["pass"]
 
 
+@pytest.mark.parametrize("row, figure, tol", [("chain_gain", "gain", hc.INDEPENDENT_TOL),
+                                             ("bias_current", "icol", hc.CURRENT_INDEPENDENT_TOL)])
 @pytest.mark.parametrize("stage", STAGES)
 @pytest.mark.parametrize("sim, other", PAIRS)
-def test_corner_mix_up_fails_against_independent(stage, sim, other):
-    assert not hc.compare(figs("chain_gain", sim, stage)["gain"],
-                          figs("independent_gain", other, stage)["gain"],
-                          hc.INDEPENDENT_TOL)["pass"]
-
-
-@pytest.mark.parametrize("stage", STAGES)
-@pytest.mark.parametrize("sim, other", PAIRS)
-def test_corner_mix_up_fails_against_independent_current(stage, sim, other):
-    assert not hc.compare(figs("bias_current", sim, stage)["icol"],
-                          figs("independent_gain", other, stage)["icol"],
-                          hc.CURRENT_INDEPENDENT_TOL)["pass"]
+def test_corner_mix_up_fails_against_independent(stage, sim, other, row, figure, tol):
+    """One corner's figure against another corner's independent figure (min for max)."""
+    assert not hc.compare(figs(row, sim, stage)[figure],
+                          figs("independent_gain", other, stage)[figure], tol)["pass"]
 
 
 @pytest.mark.parametrize("stage", STAGES)
