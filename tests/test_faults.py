@@ -11,7 +11,7 @@ import pytest
 
 from conftest import ROOT
 from fault_harness import (FAULTS_DIR, HarnessError, apply_patch, copy_repo, load_faults, plant,
-                           record, run_signoff)
+                           reason_given, record, run_signoff)
 from flow.tools import workers
 
 FAULTS = load_faults()
@@ -89,3 +89,17 @@ def test_a_report_that_says_could_not_run_is_never_a_catch(tmp_path):
     os.utime(gds, (later, later))
     with pytest.raises(HarnessError, match="could not run"):
         run_signoff(copy, "sky130A", "shield")
+
+
+def test_the_second_drc_deck_catches_the_photodiode_spacing_fault_for_its_rule(tmp_path):
+    """The KLayout deck (a second DRC gate) on the specification's fault
+    photodiode_to_reset_spacing_cut: it must fail on its LV-to-MV diffusion spacing rule
+    (difftap.3). The fault list judges the specification's deck (Magic); this holds the second
+    deck to a planted patch too. It has no 3.3 V diffusion-spacing rule, so spacing_cut is not
+    asked of it."""
+    copy = copy_repo(tmp_path / "copy")
+    apply_patch(copy, "photodiode_to_reset_spacing_cut.patch")
+    passed, report = run_signoff(copy, "sky130A", "drc_klayout")
+    assert not passed, report["summary"]
+    ok, why = reason_given("drc", {"rule": "difftap.3"}, report)
+    assert ok, why
