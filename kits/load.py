@@ -71,7 +71,32 @@ def load_kit(name, path=None):
         if not isinstance(c, dict) or c.get("corner") not in kit["models"].get("sections", []) \
                 or not isinstance(c.get("temp_c"), (int, float)):
             raise KitError(f"{path}: bad ci_corners entry {c!r}")
+    points = kit.get("all_points")
+    if not isinstance(points, dict) or not isinstance(points.get("corners"), list) \
+            or not isinstance(points.get("temps_c"), list) or not points["corners"] \
+            or not points["temps_c"]:
+        raise KitError(f"{path}: all_points needs lists corners and temps_c")
+    for corner in points["corners"]:
+        if corner not in kit["models"].get("sections", []):
+            raise KitError(f"{path}: all_points corner '{corner}' is not a model section")
+    for temp in points["temps_c"]:
+        if not isinstance(temp, (int, float)) or isinstance(temp, bool):
+            raise KitError(f"{path}: all_points temperature {temp!r} is not a number")
     return kit
+
+
+POINT_SETS = ("ci", "all")
+
+
+def bench_points(kit, which):
+    """The (corner, temperature) points a bench runs: "ci" the kit's ci_corners, "all" every
+    corner of all_points at each of its temperatures. [{"corner", "temp_c"}]."""
+    if which == "ci":
+        return [dict(c) for c in kit["ci_corners"]]
+    if which == "all":
+        pts = kit["all_points"]
+        return [{"corner": c, "temp_c": t} for c in pts["corners"] for t in pts["temps_c"]]
+    raise KitError(f"unknown point set '{which}' (known: {', '.join(POINT_SETS)})")
 
 
 def model_library(kit):
