@@ -1,8 +1,11 @@
 """Devices and contact stacks painted as Magic sky130A layers (no kit cell is copied).
 
-nfet_g5v0d10v5: Magic type mvnfet (gate) between two mvndiff sides; Magic extracts it as
-sky130_fd_pr__nfet_g5v0d10v5 with W the gate's vertical size and L its horizontal size.
+nfet_g5v0d10v5: Magic type mvnfet (gate) between two mvndiff sides; pfet_g5v0d10v5: mvpfet
+between two mvpdiff sides, inside an nwell (its body terminal). Magic extracts each with W the
+gate's vertical size and L its horizontal size.
 diode_pw2nd_05v5: Magic type ndiode; Magic extracts its area and perimeter.
+cap_mim_m3_1: Magic type mimcap (the top plate, GDS capm) over a metal3 bottom plate, its contact
+mimcc (via3 cuts) up to metal4; Magic extracts W as its horizontal size and L as its vertical.
 """
 from dataclasses import dataclass
 
@@ -12,11 +15,16 @@ from layout.geometry import LayoutError, Rect
 SD_LEN = R.DIFF_ENC_LICON + R.LICON + R.LICON_TO_GATE   # diffusion beside the gate: 0.29 um
 
 
+# Magic layers of a 3.3 V transistor: (diffusion, gate, diffusion contact).
+MOS_LAYERS = {"nmos": ("mvndiff", "mvnfet", "mvndiffc"),
+              "pmos": ("mvpdiff", "mvpfet", "mvpdiffc")}
+
+
 @dataclass(frozen=True)
 class Mos:
-    """A drawn one-finger nfet: where its gate and its two contacts are."""
+    """A drawn one-finger transistor: where its gate and its two contacts are."""
     name: str
-    gate: Rect          # the channel (mvnfet)
+    gate: Rect          # the channel (mvnfet or mvpfet)
     diff: Rect          # both diffusions and the channel
     left: Rect          # left contact (mvndiffc)
     right: Rect         # right contact
@@ -25,15 +33,20 @@ class Mos:
     nets: dict          # {"left": .., "gate": .., "right": ..}
 
 
-def nfet_hv(d, name, x_left, y_bottom, w, l, left, gate, right):
-    """Paint a 3.3 V nfet, W vertical and L horizontal, from (x_left, y_bottom)."""
+def mos_hv(d, name, kind, x_left, y_bottom, w, l, left, gate, right):
+    """Paint a 3.3 V transistor (kind nmos or pmos), W vertical and L horizontal, from
+    (x_left, y_bottom). A pmos needs an nwell around it (nwell())."""
+    if kind not in MOS_LAYERS:
+        raise LayoutError(f"{name}: no Magic layers for a transistor of kind {kind!r}")
+    diff_layer, gate_layer, contact_layer = MOS_LAYERS[kind]
     gx0 = x_left + SD_LEN
     channel = Rect(gx0, y_bottom, gx0 + l, y_bottom + w)
     diff = Rect(x_left, y_bottom, channel.x1 + SD_LEN, channel.y1)
-    d.paint("mvndiff", Rect(diff.x0, diff.y0, channel.x0, diff.y1), left, f"{name} left diffusion")
-    d.paint("mvndiff", Rect(channel.x1, diff.y0, diff.x1, diff.y1), right,
+    d.paint(diff_layer, Rect(diff.x0, diff.y0, channel.x0, diff.y1), left,
+            f"{name} left diffusion")
+    d.paint(diff_layer, Rect(channel.x1, diff.y0, diff.x1, diff.y1), right,
             f"{name} right diffusion")
-    d.paint("mvnfet", channel, gate, f"{name} gate")
+    d.paint(gate_layer, channel, gate, f"{name} gate")
     d.paint("poly", Rect(channel.x0, channel.y0 - R.POLY_ENDCAP, channel.x1, channel.y0), gate,
             f"{name} poly end cap")
     d.paint("poly", Rect(channel.x0, channel.y1, channel.x1, channel.y1 + R.POLY_ENDCAP), gate,
@@ -45,10 +58,29 @@ def nfet_hv(d, name, x_left, y_bottom, w, l, left, gate, right):
     pad_r = ct_r.grow(0, R.LI_ENC_LICON_DIR)
     d.paint("locali", pad_l, left, f"{name} left contact li")
     d.paint("locali", pad_r, right, f"{name} right contact li")
-    d.paint("mvndiffc", ct_l, left, f"{name} left contact")
-    d.paint("mvndiffc", ct_r, right, f"{name} right contact")
+    d.paint(contact_layer, ct_l, left, f"{name} left contact")
+    d.paint(contact_layer, ct_r, right, f"{name} right contact")
     return Mos(name, channel, diff, ct_l, ct_r, pad_l, pad_r,
                {"left": left, "gate": gate, "right": right})
+
+
+def ntap_column(d, x0, y0, h, net, role="n-well tap"):
+    """An MV n-tap (n+ in the n-well) R.TAP_W wide and h tall from (x0, y0), with its contact
+    and li pad; returns (tap, li pad)."""
+    if h < R.LICON + 2 * R.TAP_ENC_LICON:
+        raise LayoutError(f"{role}: {h} nm is too short for its contact")
+    tap = d.paint("mvnsubdiff", Rect(x0, y0, x0 + R.TAP_W, y0 + h), net, role)
+    ct = Rect(tap.x0 + R.TAP_ENC_LICON_SIDE, tap.y0 + R.TAP_ENC_LICON,
+              tap.x1 - R.TAP_ENC_LICON_SIDE, tap.y1 - R.TAP_ENC_LICON)
+    li = d.paint("locali", ct.grow(0, R.LI_ENC_LICON_DIR), net, f"{role} li")
+    d.paint("mvnsubdiffcont", ct, net, f"{role} contact")
+    return tap, li
+
+
+def nwell(d, rect, net, role="n-well"):
+    if rect.w < R.NWELL_W or rect.h < R.NWELL_W:
+        raise LayoutError(f"{role}: {rect.w} x {rect.h} nm is narrower than {R.NWELL_W} nm")
+    return d.paint("nwell", rect, net, role)
 
 
 def poly_contact(d, cx, cy, gate_w, net, role):
@@ -136,3 +168,24 @@ def li_path(d, net, role, *points, w=R.LI_W):
             raise LayoutError(f"{role}: leg {(xa, ya)} -> {(xb, yb)} is not Manhattan")
         d.paint("locali", Rect(min(xa, xb) - half, min(ya, yb) - half,
                                max(xa, xb) + half, max(ya, yb) + half), net, role)
+
+
+def via3(d, cx, cy, net, role):
+    """met3-to-met4 via with its met3 pad (longer along x; the met4 over it is the caller's)."""
+    d.paint("metal3", Rect.around(cx, cy, R.VIA3 + 2 * R.M3_ENC_VIA3_DIR, R.VIA3), net,
+            f"{role} met3 pad")
+    d.paint("via3", Rect.around(cx, cy, R.VIA3, R.VIA3), net, f"{role} via3")
+
+
+def mim_cap(d, capm, bottom, top, role="MIM"):
+    """The MIM capacitor: capm (Magic mimcap, the top plate, net top) over a metal3 bottom plate
+    (net bottom) that covers capm with R.M3_ENC_CAPM all round, and the top plate's contact area
+    (mimcc, via3 cuts placed by Magic) inside capm; the metal4 over it is the caller's.
+    Returns the bottom plate."""
+    if capm.w < R.CAPM_W or capm.h < R.CAPM_W:
+        raise LayoutError(f"{role}: {capm.w} x {capm.h} nm is below the MIM width rule "
+                          f"({R.CAPM_W} nm, capm.1)")
+    plate = d.paint("metal3", capm.grow(R.M3_ENC_CAPM), bottom, f"{role} bottom plate")
+    d.paint("mimcap", capm, top, f"{role} top plate")
+    d.paint("mimcc", capm.grow(-R.CAPM_ENC_MIMCC), top, f"{role} top plate contact")
+    return plate

@@ -4,8 +4,10 @@
 from layout.geometry import LayoutError, fmt_um
 
 # Wires and diffusions first, then contacts: a contact painted last keeps all its planes.
-PAINT_ORDER = ("ndiode", "psubdiff", "mvndiff", "mvnfet", "poly", "locali", "metal1", "metal2",
-               "metal3", "ndiodec", "psubdiffcont", "mvndiffc", "polycont", "viali", "via1", "via2")
+PAINT_ORDER = ("nwell", "ndiode", "psubdiff", "mvnsubdiff", "mvndiff", "mvpdiff", "mvnfet",
+               "mvpfet", "poly", "locali", "metal1", "metal2", "metal3", "mimcap", "metal4",
+               "ndiodec", "psubdiffcont", "mvnsubdiffcont", "mvndiffc", "mvpdiffc", "polycont",
+               "viali", "via1", "via2", "via3", "mimcc")
 DONE = "rastel-layout done"
 
 

@@ -20,6 +20,7 @@ LICON_TO_GATE = 60        # licon.11: diffusion contact to gate 0.055
 DIFF_ENC_LICON = 60       # licon.5c: diffusion overlap of contact 0.06 (0.04 all round, licon.5a)
 TAP_ENC_LICON = 120       # licon.7: tap overlap of tap contact 0.12 in one direction
 TAP_ENC_LICON_SIDE = 85   # licon.5a-like overlap on the other two sides (drawn)
+TAP_W = LICON + 2 * TAP_ENC_LICON_SIDE   # a tap column 0.34 wide
 
 # Poly.
 POLY_ENDCAP = 130         # poly.8: poly overhang of transistor 0.13
@@ -44,3 +45,25 @@ M3_ENC_VIA2 = 25          # met3.4
 M1_SPACE = 140            # met1.2
 M2_SPACE = 140            # met2.2
 M3_W = 300                # met3.1
+
+# 3.3 V PMOS in an n-well, and the n-well's tap (Magic mvpdiff / mvpfet / mvnsubdiff).
+NWELL_ENC_MV_PDIFF = 330  # diff/tap.17: n-well overlap of MV p-diffusion 0.33
+NWELL_ENC_MV_NTAP = 330   # diff/tap.19: n-well overlap of MV n-tap 0.33
+NDIFF_TO_NWELL = 340      # diff/tap.9: n-diffusion (photodiode, nfets) to n-well 0.34
+MV_DIFF_TO_TAP = 270      # diff/tap.3: MV diffusion to MV tap 0.27
+NWELL_W = 840             # nwell.1
+
+# Via 3 and metal 4.
+VIA3 = 320                # via3.1 + 2 * via3.4: Magic's via3 area (cut 0.20 + 0.06 each side)
+M3_ENC_VIA3_DIR = 30      # via3.5 - via3.4: met3 beyond Magic's via3 area in one direction
+M4_ENC_VIA3 = 5           # met4.3 - via3.4
+M4_W = 300                # met4.1
+M4_WIDE_SPACE = 400       # met4.5b: metal 4 wider than 3 um to other metal 4
+M3_AREA_NM2 = 240000      # met3.6: metal 3 minimum area 0.24 um^2
+
+# MIM capacitor (Magic mimcap on metal3, its top-plate contact mimcc to metal4).
+CAPM_W = 1000             # capm.1: MiM cap width 1.0
+M3_ENC_CAPM = 140         # capm.3: metal3 (bottom plate) overlap of the MiM cap 0.14
+CAPM_ENC_MIMCC = 80       # capm.4 - via3.4: MiM cap overlap of its contact area
+VIA2_TO_CAPM = 100        # capm.8 - via2.4: via2 area to the MiM cap 0.10
+M3_TO_CAPM = 1340         # capm.11: MiM cap to unrelated metal3 1.34

@@ -27,12 +27,17 @@ LAYERS = {
             "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
             "capm": (89, 44),           # MIM top plate: between met3 and met4
         },
-        # Derived layers: name -> (layer, minus layer).
+        # Derived layers: name -> (layer, "-" or "&", layer): the first less or and the second.
         "derived": {
-            "sd": ("diff", "poly"),
-            # Magic writes a MIM cap's top-plate contact as via3 on capm: it joins capm to
-            # met4, not met3 (the bottom plate) under it.
-            "via3_m3": ("via3", "capm"),
+            "sd": ("diff", "-", "poly"),
+            # The MIM capacitor: its top plate (capm) lies over its bottom plate (met3) and
+            # joins met4 through the via3 cuts over it (Magic writes its top-plate contact as
+            # via3 on capm); a via3 cut outside capm joins met3 and met4. Traced otherwise, the
+            # cuts over capm would join the bottom plate (sn) to met4 (the vss shield). The
+            # kit's KLayout LVS deck (libs.tech/klayout/lvs/sky130.lvs) joins capm to via3 and
+            # keeps met3 under capm apart in the same way.
+            "via3_capm": ("via3", "&", "capm"),
+            "via3_m3": ("via3", "-", "capm"),
         },
         # Cut -> the conductors it joins.
         "cuts": {
@@ -40,7 +45,7 @@ LAYERS = {
             "mcon": ("li", "met1"),
             "via": ("met1", "met2"),
             "via2": ("met2", "met3"),
-            "via3": ("capm", "met4"),
+            "via3_capm": ("capm", "met4"),
             "via3_m3": ("met3", "met4"),
             "via4": ("met4", "met5"),
         },
@@ -55,8 +60,9 @@ LAYERS = {
             (70, 5): "met3", (70, 16): "met3", (71, 5): "met4", (71, 16): "met4",
             (72, 5): "met5", (72, 16): "met5",
         },
-        "shield": (70, 20),             # met3: drawn only as the light shield
-        "shield_conductor": "met3",     # the traced conductor of the shield layer
+        "shield": (71, 20),             # met4: drawn only as the light shield (and the MIM's
+                                        # top-plate connection, which is the same plate)
+        "shield_conductor": "met4",     # the traced conductor of the shield layer
         # The photodiode: the diffusion of its net inside the diode marker (areaid.diode,
         # which Magic writes over every diode device).
         "diode_marker": (81, 23),

@@ -2,11 +2,14 @@
 photodiode open to light.
 
 Extraction cannot see a shield, so this check reads the GDS and traces it in KLayout through the
-kit's connectivity (diffusion, poly, contacts, li, met1 to met5 and their vias;
-signoff/gds_layers.py). Three terms, all must hold:
+kit's connectivity (diffusion, poly, contacts, li, met1 to met5 and their vias, the MIM's top
+plate capm joined to met4 only through the via3 cuts over it; signoff/gds_layers.py). On sky130A
+the shield is met4, which is also the top-plate connection of the MIM capacitor on sn (its
+bottom plate, met3, is sn). Three terms, all must hold:
 
 1. storage node: every shape of the net labelled `sn`, grown by the kit file's
-   layout.shield.margin_um, lies inside the shield (met3); the net stays below the shield.
+   layout.shield.margin_um, lies inside the shield (the kit file's layout.shield layer); the
+   net stays below the shield's level.
 2. shield net: all shield shapes form one net, and that net carries the label of the kit file's
    layout.shield.tie_net (vss) and no other label.
 3. photodiode: of the diffusion of the net layout.photodiode.net (pd) inside the diode marker,
@@ -91,8 +94,11 @@ class Traced:
         self.layers, self.dbu, self.cell = layers, layout.dbu, top.name
         self.l2n = db.LayoutToNetlist(top.name, layout.dbu)
         regions = {key: _region(layout, top, ld) for key, ld in layers["drawing"].items()}
-        for key, (base, minus) in layers["derived"].items():
-            regions[key] = regions[base] - regions[minus]
+        for key, (base, op, other) in layers["derived"].items():
+            if op not in ("-", "&"):
+                raise ShieldError(f"derived layer {key}: unknown operation {op!r}")
+            regions[key] = (regions[base] - regions[other] if op == "-"
+                            else regions[base] & regions[other])
         for key, reg in regions.items():
             self.l2n.register(reg, key)
         for key in layers["conductors"]:
