@@ -25,11 +25,11 @@ def test_every_fault_states_a_reason():
 
 
 def test_drc_rule_named_is_a_catch_and_another_rule_is_not():
-    report = {"rules": {"LV to MV Diffusion spacing < 0.27um (diff/tap.3)": 7}}
-    assert reason_given("drc", {"rule": "diff/tap.3"}, report)[0]
+    report = {"rules": {"N-Diffusion spacing to N-well < 0.34um (diff/tap.9)": 6}}
+    assert reason_given("drc", {"rule": "diff/tap.9"}, report)[0]
     assert not reason_given("drc", {"rule": "diff/tap.15a"}, report)[0]
-    assert not reason_given("drc", {"rule": "diff/tap.3"},
-                            {"rules": {"LV to MV Diffusion spacing < 0.27um (diff/tap.3)": 0}})[0]
+    assert not reason_given("drc", {"rule": "diff/tap.9"},
+                            {"rules": {"N-Diffusion spacing to N-well < 0.34um (diff/tap.9)": 0}})[0]
 
 
 def test_lvs_property_of_the_named_device_only():

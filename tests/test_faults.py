@@ -91,14 +91,15 @@ def test_a_report_that_says_could_not_run_is_never_a_catch(tmp_path):
         run_signoff(copy, "sky130A", "shield")
 
 
-def test_the_second_drc_deck_catches_the_photodiode_spacing_fault_for_its_rule(tmp_path):
-    """The KLayout deck (a second DRC gate) on the specification's fault
-    photodiode_to_reset_spacing_cut: it must fail on its LV-to-MV diffusion spacing rule
-    (difftap.3). The fault list judges the specification's deck (Magic); this holds the second
-    deck to a planted patch too. It has no 3.3 V diffusion-spacing rule, so spacing_cut is not
-    asked of it."""
+def test_the_second_drc_deck_catches_a_photodiode_spacing_cut_for_its_rule(tmp_path):
+    """The KLayout deck (a second DRC gate) held to a planted patch: the photodiode's spacing to
+    the substrate tap cut to 0.26 um, past the 0.27 um of difftap.3; it must fail on that rule.
+    The fault list judges the specification's deck (Magic). The KLayout deck has no n-well
+    spacing rule (diff/tap.9) and no 3.3 V diffusion-spacing rule, so neither
+    photodiode_to_reset_spacing_cut nor spacing_cut is asked of it."""
     copy = copy_repo(tmp_path / "copy")
-    apply_patch(copy, "photodiode_to_reset_spacing_cut.patch")
+    apply_patch(copy, str(ROOT / "tests" / "cases" / "fault_harness"
+                          / "photodiode_to_tap_spacing_cut.patch"))
     passed, report = run_signoff(copy, "sky130A", "drc_klayout")
     assert not passed, report["summary"]
     ok, why = reason_given("drc", {"rule": "difftap.3"}, report)

@@ -61,10 +61,20 @@ def li_joined(shapes, role_a, role_b):
     return goal in seen
 
 
-def pd_to_rst_gap(shapes):
+def pd_to_rst_well_gap(shapes):
     pd = next(rect for layer, rect, _, _ in shapes if layer == "ndiode")
+    well = next(rect for layer, rect, _, role in shapes if role == "n-well of RST and SH")
     rst = next(rect for layer, rect, _, role in shapes if role == "XRST left diffusion")
-    return rst.x0 - pd.x1
+    assert well.x0 <= rst.x0          # the well lies between the photodiode and RST
+    return well.x0 - pd.x1
+
+
+def diffusion_gaps(shapes):
+    """Gaps between the diffusions of RST and SH, and of SF and SEL."""
+    def diff(device, side):
+        return next(rect for _, rect, _, role in shapes if role == f"{device} {side} diffusion")
+    return [diff(b, "left").x0 - diff(a, "right").x1 for a, b in (("XRST", "XSH"),
+                                                                  ("XSF", "XSEL"))]
 
 
 def row_col_vias(shapes):
@@ -86,16 +96,34 @@ def test_row_select_shorted_to_column(tmp_path):
 
 
 def test_photodiode_to_reset_spacing_cut_below_the_rule(tmp_path):
-    assert pd_to_rst_gap(shapes_now()) >= R.LV_MV_DIFF_SPACE
-    gap = pd_to_rst_gap(patched_shapes(tmp_path, "photodiode_to_reset_spacing_cut.patch"))
-    assert gap == R.LV_MV_DIFF_SPACE - 10          # 0.26 um: just past the 0.27 um rule
+    assert pd_to_rst_well_gap(shapes_now()) >= R.NDIFF_TO_NWELL
+    gap = pd_to_rst_well_gap(patched_shapes(tmp_path, "photodiode_to_reset_spacing_cut.patch"))
+    assert gap == R.NDIFF_TO_NWELL - 10            # 0.33 um: just past the 0.34 um rule
+
+
+def test_spacing_cut_below_the_rule(tmp_path):
+    assert min(diffusion_gaps(shapes_now())) >= 300
+    assert diffusion_gaps(patched_shapes(tmp_path, "spacing_cut.patch")) == [290, 290]
 
 
 def test_light_shield_removed(tmp_path):
-    assert any(layer == "metal3" for layer, _, _, _ in shapes_now())
+    assert [role for layer, _, _, role in shapes_now() if layer == "metal4"] == ["light shield"]
     shapes = patched_shapes(tmp_path, "light_shield_removed.patch")
-    assert not any(layer == "metal3" for layer, _, _, _ in shapes)
+    assert not any(layer == "metal4" for layer, _, _, _ in shapes)
     assert any(net == "sn" for _, _, net, _ in shapes)
+
+
+def test_net_opened_leaves_the_follower_drain_off_vdd(tmp_path):
+    role = "SF drain to vdd met2 strap"
+    assert any(r == role for _, _, _, r in shapes_now())
+    assert not any(r == role for _, _, _, r in patched_shapes(tmp_path,
+                                                              "net_opened_in_layout.patch"))
+
+
+def test_key_device_missized_doubles_the_follower_width(tmp_path):
+    def sf_w(shapes):
+        return next(rect.h for _, rect, _, role in shapes if role == "XSF gate")
+    assert sf_w(patched_shapes(tmp_path, "key_device_missized.patch")) == 2 * sf_w(shapes_now())
 
 
 def test_patch_that_does_not_apply_is_an_error(tmp_path):

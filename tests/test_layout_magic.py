@@ -54,13 +54,15 @@ def test_build_writes_mag_gds_and_figures(built):
     assert fig["cell"] == "pixel"
 
 
-def test_mag_holds_ports_in_order_sn_label_and_shield(built):
+def test_mag_holds_ports_in_order_sn_label_shield_and_mim(built):
     out, _ = built
     labels = mag_labels(out / "pixel.mag")
     ports = sorted((idx, name) for name, _, idx in labels if idx)
     assert [name for _, name in ports] == subckt_pins()
     assert [(layer, idx) for name, layer, idx in labels if name == SN] == [("locali", 0)]
-    assert "<< metal3 >>" in (out / "pixel.mag").read_text()
+    mag = (out / "pixel.mag").read_text()
+    for layer in ("metal4", "metal3", "mimcap", "mimcapcontact", "nwell", "mvpdiff", "mvnsubdiff"):
+        assert f"<< {layer} >>" in mag, layer
 
 
 def test_extracted_subckt_line_has_the_port_order(built, tmp_path):

@@ -1,5 +1,6 @@
-"""The pixel's Magic Tcl (no tool run): ports in .subckt order, the internal sn label, and the
-met3 light shield over every shape of the sn net, tied to vss.
+"""The pixel's Magic Tcl (no tool run): ports in .subckt order, the internal sn label, the PMOS
+switches in their n-well, the MIM capacitor on sn from the kit's size set, and the met4 light
+shield (the MIM's top-plate connection) over every shape of the sn net, tied to vss.
 """
 import copy
 import re
@@ -73,44 +74,103 @@ def test_sn_label_is_internal_and_on_the_storage_node(drawn):
     assert "XSH right contact" in roles and "XSF gate" in roles   # SH source, SF gate
 
 
-def test_shield_is_met3_over_every_sn_shape_with_margin(kit, drawn):
+def inside(outer, inner, by=0):
+    return (outer.x0 + by <= inner.x0 and outer.y0 + by <= inner.y0
+            and inner.x1 <= outer.x1 - by and inner.y1 <= outer.y1 - by)
+
+
+def test_shield_is_met4_over_every_sn_shape_with_margin(kit, drawn):
     d, text = drawn
     cfg = kit["layout"]["shield"]
-    assert cfg["magic"] == "metal3" and cfg["gds"] == [70, 20]
+    assert cfg["magic"] == "metal4" and cfg["gds"] == [71, 20]
     shields = tcl_paint(text, cfg["magic"])
     assert len(shields) == 1 and shields[0][5] == "light shield"
     x0, y0, x1, y1 = shields[0][:4]
     margin = to_nm(cfg["margin_um"])
     sn_shapes = d.on_net(SN)
-    assert len(sn_shapes) >= 6
+    layers = {s.layer for s in sn_shapes}
+    assert {"mvpdiff", "mvnfet", "poly", "locali", "metal1", "metal2", "metal3"} <= layers
     for s in sn_shapes:
         r = s.rect
         assert x0 + margin <= r.x0 and y0 + margin <= r.y0 and r.x1 <= x1 - margin \
             and r.y1 <= y1 - margin, f"{s.role} is not under the shield with {margin} nm margin"
 
 
-def test_met3_is_drawn_only_as_the_shield(drawn):
+def test_met4_is_drawn_only_as_the_shield(drawn):
     d, text = drawn
-    assert {s.role for s in d.on_layer("metal3")} == {"light shield"}
-    assert text.count("paint metal3") == 1
+    assert {s.role for s in d.on_layer("metal4")} == {"light shield"}
+    assert text.count("paint metal4") == 1
+
+
+def test_mim_is_drawn_from_the_kit_sizes_with_its_plates_on_vss_and_sn(kit, drawn):
+    d, _ = drawn
+    size = kit["sizes"]["pixel"]["csn"]
+    capm = d.on_layer("mimcap")
+    assert len(capm) == 1 and capm[0].net == "vss"
+    c = capm[0].rect
+    assert (c.w, c.h) == (to_nm(size["w"]), to_nm(size["l"]))     # W along x, L along y
+    plate = next(s for s in d.on_layer("metal3") if s.role == "CSN bottom plate")
+    assert plate.net == SN and inside(plate.rect, c, by=140)       # capm.3: 0.14 um
+    contact = d.on_layer("mimcc")
+    assert len(contact) == 1 and contact[0].net == "vss" and inside(c, contact[0].rect, by=80)
+    shield = d.on_layer("metal4")[0].rect
+    assert inside(shield, contact[0].rect, by=5)                   # met4 over the contact
+
+
+def test_sh_and_sf_lie_under_the_mim(drawn):
+    d, _ = drawn
+    c = d.on_layer("mimcap")[0].rect
+    for device in ("XSH", "XSF"):
+        for side in ("left", "right"):
+            diff = next(s.rect for s in d.shapes if s.role == f"{device} {side} diffusion")
+            assert inside(c, diff), device
+
+
+def test_pmos_switches_sit_in_an_nwell_tied_to_vdd(drawn):
+    d, _ = drawn
+    wells = d.on_layer("nwell")
+    assert len(wells) == 1 and wells[0].net == "vdd"
+    well = wells[0].rect
+    pdiff = d.on_layer("mvpdiff")
+    assert {s.role.split()[0] for s in pdiff} == {"XRST", "XSH"}
+    assert all(inside(well, s.rect, by=330) for s in pdiff)        # diff/tap.17: 0.33 um
+    assert {s.net for s in d.on_layer("mvpfet")} == {"rst", "sh"}
+    taps = d.on_layer("mvnsubdiff")
+    assert len(taps) == 1 and taps[0].net == "vdd" and inside(well, taps[0].rect, by=330)
+    ndiff = [s.rect for s in d.on_layer("mvndiff")]
+    assert {s.role.split()[0] for s in d.on_layer("mvndiff")} == {"XSF", "XSEL"}
+    assert all(r.x0 - well.x1 >= 340 for r in ndiff)                # diff/tap.9: 0.34 um
 
 
 def test_shield_is_tied_to_vss(drawn):
     d, _ = drawn
-    shield = d.on_layer("metal3")[0]
+    shield = d.on_layer("metal4")[0]
     assert shield.net == "vss"
-    vias = [s for s in d.on_layer("via2") if shield.rect.contains(s.rect)]
+    vias = [s for s in d.on_layer("via3") if shield.rect.contains(s.rect)]
     assert vias and all(s.net == "vss" for s in vias)
+    pad = next(s for s in d.on_layer("metal3") if s.role == "shield tie met3 pad")
+    assert pad.net == "vss" and all(pad.rect.contains(s.rect) for s in vias)
+    assert any(s.net == "vss" and pad.rect.contains(s.rect) for s in d.on_layer("via2"))
+    capm = d.on_layer("mimcap")[0].rect
+    assert capm.y0 - pad.rect.y1 >= 1340                           # capm.11: 1.34 um
     rail = next(s for s in d.shapes if s.role == "vss rail")
     assert any(s.net == "vss" and rail.rect.contains(s.rect) for s in d.on_layer("via1"))
+
+
+def test_shield_stays_off_the_photodiode(drawn):
+    d, _ = drawn
+    pd = d.on_layer("ndiode")[0].rect
+    shield = d.on_layer("metal4")[0].rect
+    assert shield.x0 > pd.x1
 
 
 def test_no_other_shape_on_the_shield_layer_in_a_changed_size(kit):
     k = copy.deepcopy(kit)
     k["sizes"]["pixel"]["sf"]["w"] = 2.0
+    k["sizes"]["pixel"]["csn"]["l"] = 7.0
     d, text = pixel_tcl(k)
-    assert text.count("paint metal3") == 1
-    assert all(d.on_layer("metal3")[0].rect.contains(s.rect) for s in d.on_net(SN))
+    assert text.count("paint metal4") == 1
+    assert all(d.on_layer("metal4")[0].rect.contains(s.rect) for s in d.on_net(SN))
 
 
 def test_tcl_saves_mag_and_gds(drawn):

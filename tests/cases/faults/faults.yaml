@@ -40,7 +40,7 @@
   kit: sky130A
   patch: photodiode_to_reset_spacing_cut.patch
   check: drc
-  expect: {rule: diff/tap.3}
+  expect: {rule: diff/tap.9}
 - fault: light_shield_removed
   kit: sky130A
   patch: light_shield_removed.patch
