@@ -3,9 +3,11 @@ and the pixel itself built in copies of the repository with the planted cases of
 tests/cases/signoff_shield/.
 
 The test cell holds two transistors: SH (its right diffusion is the storage node `sn`) and SF
-(its poly gate is `sn`), joined by licon / li / mcon / met1 / via / met2. The shield (met3) is
-drawn flush with the bounding box of the sn shapes, so one grid step (1 nm) out on any side
-is past the limit; a via2, a met2 strap and a via tie it to the vss rail (met1, labelled vss).
+(its poly gate is `sn`), joined by licon / li / mcon / met1 / via / met2, and a via2 up to a met3
+plate, the bottom plate of a MIM capacitor whose top plate (capm) joins the shield through two
+via3 cuts over it. The shield (met4) is drawn flush with the bounding box of the sn shapes, so
+one grid step (1 nm) out on any side is past the limit; a via3 outside capm onto a met3 pad, a
+via2, a met2 strap and a via tie it to the vss rail (met1, labelled vss).
 A 5 um x 5 um photodiode (diffusion inside the diode marker, net pd) sits on the left; its li
 wire covers 0.125 um^2 of it (0.5 %).
 """
@@ -29,7 +31,7 @@ from signoff.magic_run import magicrc
 L = LAYERS["sky130A"]["drawing"]
 LI_TEXT = (67, 5)
 M1_TEXT = (68, 5)
-M3_TEXT = (70, 5)
+M4_TEXT = (71, 5)
 SHIELD = LAYERS["sky130A"]["shield"]
 MARKER = LAYERS["sky130A"]["diode_marker"]
 KIT = load_kit("sky130A")
@@ -50,11 +52,20 @@ BASE = {
     "met1_sn": ("met1", 2.05, 1.1, 2.6, 1.5),
     "via_sn": ("via", 2.2, 1.2, 2.35, 1.35),
     "met2_sn": ("met2", 2.0, 1.05, 3.5, 1.6),      # right edge sets the shield's
+    "via2_sn": ("via2", 2.6, 1.2, 2.8, 1.4),
+    "met3_sn": ("met3", 1.3, 1.1, 3.4, 4.2),       # the MIM's bottom plate
+    # the MIM's top plate (vss through the shield), two via3 cuts up to the shield
+    "capm": ("capm", 1.6, 1.9, 3.1, 3.9),
+    "via3_capm_a": ("via3", 1.9, 2.4, 2.1, 2.6),
+    "via3_capm_b": ("via3", 2.5, 3.1, 2.7, 3.3),
     "licon_pd": ("licon", 0.4, 0.35, 0.57, 0.52),  # pd side of SH: outside the shield
     "li_pd": ("li", 0.3, 0.25, 0.7, 0.9),
     "met1_island": ("met1", 5.0, 0.0, 6.0, 1.0),   # not connected to sn: outside is fine
-    # vss rail and the shield's tie: via2 in the shield, met2 strap down, via onto the rail
+    # vss rail and the shield's tie: via3 from the shield onto a met3 pad (clear of the plate),
+    # via2, met2 strap down, via onto the rail
     "rail_vss": ("met1", -8.5, -2.0, 7.0, -1.5),
+    "via3_tie": ("via3", 3.0, 0.1, 3.2, 0.3),
+    "met3_tie": ("met3", 2.95, 0.05, 3.25, 0.35),
     "via2_tie": ("via2", 3.0, 0.1, 3.2, 0.3),
     "met2_tie": ("met2", 2.95, -1.95, 3.25, 0.35),
     "via_tie": ("via", 3.025, -1.85, 3.175, -1.7),
@@ -121,9 +132,11 @@ def test_fully_covered_passes(tmp_path):
     assert report["pass"], report["summary"]
     assert report["uncovered"] == [] and report["reaches_shield_level"] == []
     assert report["net_bbox_um"] == list(SHIELD_BOX)
-    # sd, poly, li, met1, met2 and the cuts: the pd side, the SH gate, the island, the tie are not sn.
-    assert report["layers"] == ["li", "licon", "mcon", "met1", "met2", "poly", "sd", "via"]
-    assert report["shapes"] >= 9
+    # sd, poly, li, met1 to met3 and the cuts: the pd side, the SH gate, the island, the tie and
+    # the MIM's top plate (capm, over the sn plate) are not sn.
+    assert report["layers"] == ["li", "licon", "mcon", "met1", "met2", "met3", "poly", "sd",
+                                "via", "via2"]
+    assert report["shapes"] >= 11
 
 
 @pytest.mark.parametrize("name,index,delta,side", [
@@ -171,19 +184,48 @@ def test_shield_removed_fails_with_every_sn_shape_uncovered(tmp_path):
     assert not report["pass"]
     assert len(report["uncovered"]) >= len({k for k in BASE if k.endswith("_sn")})
     assert "not under the shield" in report["summary"]
-    assert report["shield_net"]["summary"] == "shield: no shapes on met3"
+    assert report["shield_net"]["summary"] == "shield: no shapes on met4"
 
 
 def test_sn_joined_to_the_shield_fails_both_terms(tmp_path):
-    """The sn trace stops below the shield: a via2 from sn's met2 up into the shield puts sn
-    and vss on one net."""
+    """The sn trace stops below the shield: a via3 from sn's met3 plate (outside capm) up into
+    the shield puts sn and vss on one net."""
     report = check(write_gds(tmp_path / "pixel.gds",
-                             with_shapes(via2_sn=("via2", 2.2, 1.2, 2.4, 1.4))))
+                             with_shapes(via3_sn=("via3", 1.35, 1.15, 1.55, 1.35))))
     assert not report["pass"]
-    assert report["reaches_shield_level"] == ["met3"]
-    assert "it reaches met3" in report["summary"]
+    assert report["reaches_shield_level"] == ["met4"]
+    assert "it reaches met4" in report["summary"]
     assert report["shield_net"]["nets"] == [{"labels": ["sn", "vss"], "shapes": 1}]
     assert report["shield_net"]["summary"] == "shield: 1 net in 1 shape, carries sn"
+
+
+def test_via3_over_capm_joins_the_top_plate_to_the_shield_not_the_bottom_plate(tmp_path):
+    """The cuts over capm join capm to met4 only: sn (the met3 under them) stays apart from the
+    shield, and the top plate is on the shield's net."""
+    path = write_gds(tmp_path / "pixel.gds")
+    spec = shield.shield_spec("sky130A")
+    traced = shield.Traced(*shield.read_top(path, "pixel"), spec["layers"])
+    sn, vss = traced.net_named("sn"), traced.net_named("vss")
+    assert traced.labels(sn) == ["sn"] and traced.labels(vss) == ["vss"]
+    assert "capm" not in traced.shapes(sn, ["capm"])
+    assert traced.shapes(vss, ["capm"])["capm"].area() > 0
+
+
+def test_via3_over_capm_traced_as_joining_met3_would_short_sn_to_the_shield(tmp_path):
+    """Why the table keeps the cuts over capm off met3: traced as a plain met3-met4 via, they
+    put the bottom plate (sn) on the shield's net."""
+    import copy
+    layers = copy.deepcopy(shield.shield_spec("sky130A")["layers"])
+    layers["cuts"]["via3_capm"] = ("capm", "met3", "met4")
+    traced = shield.Traced(*shield.read_top(write_gds(tmp_path / "pixel.gds"), "pixel"), layers)
+    assert traced.labels(traced.net_named("sn")) == ["sn", "vss"]
+
+
+def test_via3_over_capm_removed_leaves_the_top_plate_off_the_shield(tmp_path):
+    path = write_gds(tmp_path / "pixel.gds", without("via3_capm_a", "via3_capm_b"))
+    traced = shield.Traced(*shield.read_top(path, "pixel"), shield.shield_spec("sky130A")["layers"])
+    assert "capm" not in traced.shapes(traced.net_named("vss"), ["capm"])
+    assert check(path)["pass"]          # the shield itself is still there and tied
 
 
 # --- term 2: the shield one net, tied to vss ---------------------------------------------
@@ -204,6 +246,11 @@ def test_tie_via_deleted_fails_not_tied(tmp_path):
     assert report["uncovered"] == [] and report["photodiode"]["pass"]
 
 
+def test_tie_via3_outside_capm_deleted_fails_not_tied(tmp_path):
+    report = check(write_gds(tmp_path / "pixel.gds", without("via3_tie")))
+    assert report["shield_net"]["summary"] == "shield: 1 net in 1 shape, not tied to vss"
+
+
 def test_tie_via_on_the_rail_deleted_fails_not_tied(tmp_path):
     report = check(write_gds(tmp_path / "pixel.gds", without("via_tie")))
     assert report["shield_net"]["summary"] == "shield: 1 net in 1 shape, not tied to vss"
@@ -211,7 +258,7 @@ def test_tie_via_on_the_rail_deleted_fails_not_tied(tmp_path):
 
 @pytest.mark.parametrize("island", [(5.0, 0.0, 6.0, 1.0), (-2.5, 3.0, -2.1, 4.0)],
                          ids=["right", "left"])
-def test_second_met3_shape_not_joined_fails(tmp_path, island):
+def test_second_met4_shape_not_joined_fails(tmp_path, island):
     """One of two shield shapes floats while the other is tied: on either side of the shield."""
     report = check(write_gds(tmp_path / "pixel.gds", extra_shield=(island,)))
     net = report["shield_net"]
@@ -222,8 +269,10 @@ def test_second_met3_shape_not_joined_fails(tmp_path, island):
     assert report["uncovered"] == [] and report["photodiode"]["pass"]
 
 
-def test_second_met3_shape_with_its_own_tie_to_vss_is_one_net(tmp_path):
-    shapes = with_shapes(via2_tie2=("via2", 5.4, 0.4, 5.6, 0.6),
+def test_second_met4_shape_with_its_own_tie_to_vss_is_one_net(tmp_path):
+    shapes = with_shapes(via3_tie2=("via3", 5.4, 0.4, 5.6, 0.6),
+                         met3_tie2=("met3", 5.35, 0.35, 5.65, 0.65),
+                         via2_tie2=("via2", 5.4, 0.4, 5.6, 0.6),
                          met2_tie2=("met2", 5.35, -1.95, 5.65, 0.65),
                          via_tie2=("via", 5.425, -1.85, 5.575, -1.7))
     report = check(write_gds(tmp_path / "pixel.gds", shapes, extra_shield=((5.0, 0.0, 6.0, 1.0),)))
@@ -234,14 +283,14 @@ def test_second_met3_shape_with_its_own_tie_to_vss_is_one_net(tmp_path):
 
 def test_shield_tied_to_another_net_fails(tmp_path):
     """A vdd label on the shield with its vss tie gone: tied to vdd, not vss."""
-    labels = LABELS + (("vdd", M3_TEXT, 3.0, 3.0),)
+    labels = LABELS + (("vdd", M4_TEXT, 3.0, 3.0),)
     report = check(write_gds(tmp_path / "pixel.gds", without("via2_tie"), labels=labels))
     assert report["shield_net"]["summary"] == ("shield: 1 net in 1 shape, not tied to vss; "
                                                "carries vdd")
 
 
 def test_shield_carrying_vss_and_another_label_fails(tmp_path):
-    labels = LABELS + (("vdd", M3_TEXT, 3.0, 3.0),)
+    labels = LABELS + (("vdd", M4_TEXT, 3.0, 3.0),)
     report = check(write_gds(tmp_path / "pixel.gds", labels=labels))
     assert not report["pass"]
     assert report["shield_net"]["summary"] == "shield: 1 net in 1 shape, carries vdd"
@@ -284,9 +333,9 @@ def test_plate_on_one_layer_just_under_and_just_past_the_bound(tmp_path, layer, 
     assert layer in pd["covered_by_layer_um2"]
     assert ("above the bound" in pd["summary"]) is not ok
     assert report["uncovered"] == []
-    # a met3 plate is also a second, floating shield shape
-    assert report["shield_net"]["pass"] is (layer != "met3")
-    assert report["pass"] is (ok and layer != "met3")
+    # a met4 plate is also a second, floating shield shape
+    assert report["shield_net"]["pass"] is (layer != "met4")
+    assert report["pass"] is (ok and layer != "met4")
 
 
 def test_plates_stacked_on_two_layers_count_once(tmp_path):
@@ -398,7 +447,7 @@ def test_margin_default_comes_from_kit_file(tmp_path):
 
 
 def kit_with(shield_part=None, photodiode=None):
-    lay = {"shield": {"gds": [70, 20], "margin_um": 0.5, "tie_net": "vss", **(shield_part or {})},
+    lay = {"shield": {"gds": [71, 20], "margin_um": 0.5, "tie_net": "vss", **(shield_part or {})},
            "photodiode": {"net": "pd", "max_covered_fraction": 0.01, **(photodiode or {})}}
     return {"layout": {k: {kk: vv for kk, vv in v.items() if vv is not None}
                        for k, v in lay.items()}}
@@ -406,12 +455,12 @@ def kit_with(shield_part=None, photodiode=None):
 
 def test_kit_file_sections_are_read():
     spec = shield.shield_spec("sky130A", kit_with())
-    assert spec["layers"]["shield"] == (70, 20) and spec["margin"] == 0.5
+    assert spec["layers"]["shield"] == (71, 20) and spec["margin"] == 0.5
     assert spec["tie"] == "vss" and spec["pd_net"] == "pd" and spec["pd_bound"] == 0.01
 
 
 @pytest.mark.parametrize("shield_part,photodiode,match", [
-    ({"gds": [71, 20]}, None, "does not name"),
+    ({"gds": [70, 20]}, None, "does not name"),
     ({"margin_um": -1}, None, "margin_um"),
     ({"margin_um": None}, None, "margin_um"),
     ({"tie_net": None}, None, "tie_net"),
@@ -548,7 +597,7 @@ def traced_rcdemo(path):
 
 def sn_term(path):
     traced = traced_rcdemo(path)
-    return shield.storage_node_term(traced, traced.regions["met3"].merged(), 0.0)
+    return shield.storage_node_term(traced, traced.regions["met4"].merged(), 0.0)
 
 
 @pytest.fixture(scope="module")
@@ -615,6 +664,9 @@ def test_design_passes_with_its_figures(design):
     assert "error" not in report
     assert report["shield_net"]["summary"] == "shield: 1 net, tied to vss"
     assert report["shield_net"]["nets"] == [{"labels": ["vss"], "shapes": 1}]
+    assert report["shield_layer"] == [71, 20]
+    # sn reaches the MIM's bottom plate (met3) and stays below the shield
+    assert "met3" in report["layers"] and report["reaches_shield_level"] == []
     pd = report["photodiode"]
     assert pd["area_um2"] == pytest.approx(25.0)
     assert 0 < pd["covered_fraction"] < BOUND / 2      # the li pad of the diode's contact
@@ -628,8 +680,8 @@ def test_planted_shield_not_tied_fails_not_tied_to_vss(tmp_path_factory):
     assert report["uncovered"] == [] and report["photodiode"]["pass"]
 
 
-def test_planted_second_met3_plate_fails_not_one_net(tmp_path_factory):
-    code, report = make_shield(tmp_path_factory, "second_met3_plate.patch")
+def test_planted_second_met4_plate_fails_not_one_net(tmp_path_factory):
+    code, report = make_shield(tmp_path_factory, "second_met4_plate.patch")
     assert code != 0 and report["pass"] is False and "error" not in report
     assert report["shield_net"]["summary"] == ("shield: 2 nets in 2 shapes, not one net: "
                                                "1 tied to vss, 1 not tied to vss")
