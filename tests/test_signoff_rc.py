@@ -24,9 +24,12 @@ SCH = (CASE / "pixel_schematic.spice").read_text()
 FLAT = "pixel_rcflat"
 PORTS = "vdd vrst rst sh row col pd vss".split()
 SUBCKT = ".subckt pixel_rcflat vdd vrst rst sh row col pd vss"
-# The follower's line in the RC fixture: drain a_1930_974.t0, gate sn.t1, source vdd.
-X0 = ("X0 a_1930_974.t0 sn.t1 vdd.t0 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 "
+# The follower's line in the RC fixture: source a_2190_398.t0, gate sn.t2, drain vdd.
+X0 = ("X3 a_2190_398.t0 sn.t2 vdd.t0 vss.t1 sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 "
       "as=0.29 ps=2.58 w=1 l=0.5")
+# The MIM's line: top plate vss, bottom plate sn.
+XCSN = "X0 vss.t3 sn.t1 sky130_fd_pr__cap_mim_m3_1 l=6 w=6"
+R0 = "R0 col col.t0 98.4237"
 
 
 def lvs_devices(text=LVS_RAW):
@@ -51,19 +54,21 @@ def test_fixtures_say_where_they_came_from():
 
 def test_good_netlist_passes_with_counts_units_and_ports():
     text, topo, summary = post()
-    assert summary["resistors"] == 228 and summary["capacitors"] == 51
+    assert summary["resistors"] == 286 and summary["capacitors"] == 56
     c_values = [rc_extract.spice_number(l.split()[3]) for l in RAW.splitlines()
                 if l.startswith("C")]
     assert summary["total_cap_f"] == pytest.approx(sum(c_values))
-    assert summary["total_cap_f"] == pytest.approx(21.45768e-15)
-    assert summary["ports"] == PORTS and summary["devices"] == 5 and summary["nets"] == 10
+    assert summary["total_cap_f"] == pytest.approx(38.74658e-15)
+    assert summary["ports"] == PORTS and summary["devices"] == 6 and summary["nets"] == 10
     assert ".subckt pixel vdd vrst rst sh row col pd vss\n" in text
     assert "pixel_rcflat" not in text and text.rstrip().endswith(".ends pixel")
-    assert "X1 vss.t1 pd.t2 sky130_fd_pr__diode_pw2nd_05v5 perim=20 area=25\n" in text
+    assert "X2 vss.t0 pd.t2 sky130_fd_pr__diode_pw2nd_05v5 perim=20 area=25\n" in text
+    assert XCSN + "\n" in text
     assert summary["unit_fixes"] == 2
     # topology: resistors shorted, port names kept, parameters left out
-    assert "X0 a_1930_974.t0 sn vdd vss sky130_fd_pr__nfet_g5v0d10v5\n" in topo
-    assert "X1 vss pd sky130_fd_pr__diode_pw2nd_05v5\n" in topo
+    assert "X3 a_2190_398.t0 sn vdd vss sky130_fd_pr__nfet_g5v0d10v5\n" in topo
+    assert "X2 vss pd sky130_fd_pr__diode_pw2nd_05v5\n" in topo
+    assert "X0 vss sn sky130_fd_pr__cap_mim_m3_1\n" in topo
 
 
 def test_net_cap_of_sn_is_the_sum_of_the_c_elements_on_its_nodes():
@@ -97,6 +102,24 @@ def test_one_mos_width_off_the_lvs_extraction_each_side(w, ok):
         with pytest.raises(RCError, match=rf"only in the RC netlist: \[.*w={w!r}'\]; only "
                                           r"in the LVS extraction: \[.*w=1'\]"):
             post(raw=raw)
+
+
+@pytest.mark.parametrize("w,ok", [(6 * (1 + 2e-6), False), (6 * (1 - 2e-6), False),
+                                  (6 * (1 + 5e-7), True), (6 * (1 - 5e-7), True)])
+def test_mim_width_off_the_lvs_extraction_each_side(w, ok):
+    raw = edit(XCSN, XCSN.replace("w=6", f"w={w!r}"))
+    if ok:
+        post(raw=raw)
+    else:
+        with pytest.raises(RCError, match=rf"only in the RC netlist: \[.*cap_mim_m3_1 l=6 "
+                                          rf"w={w:.9g}'\]; only in the LVS extraction: "
+                                          r"\[.*cap_mim_m3_1 l=6 w=6'\]"):
+            post(raw=raw)
+
+
+def test_mim_missing_from_the_rc_netlist_fails():
+    with pytest.raises(RCError, match=r"only in the LVS extraction: \[.*cap_mim_m3_1"):
+        post(raw=edit(XCSN + "\n", ""))
 
 
 def test_sizes_are_not_judged_against_the_schematic():
@@ -166,7 +189,7 @@ def test_port_missing_on_the_schematic_side_fails():
 
 def test_two_ports_joined_by_resistors_fail():
     with pytest.raises(RCError, match="join the ports col and row"):
-        post(raw=edit("R0 col col.t0 97.8323", "R0 col col.t0 97.8323\nR999 col.t0 row 1.0"))
+        post(raw=edit(R0, R0 + "\nR999 col.t0 row 1.0"))
 
 
 def test_missing_subckt_or_ends_fails():
@@ -180,11 +203,11 @@ def test_missing_subckt_or_ends_fails():
 
 def test_garbled_lines_fail():
     with pytest.raises(RCError, match="SPICE number"):
-        post(raw=edit("R0 col col.t0 97.8323", "R0 col col.t0 97#8323"))
+        post(raw=edit(R0, R0.replace(".", "#")))
     with pytest.raises(RCError, match="cannot parse"):
-        post(raw=edit("R0 col col.t0 97.8323", "R0 col"))
+        post(raw=edit(R0, "R0 col"))
     with pytest.raises(RCError, match="unexpected line"):
-        post(raw=edit("R0 col col.t0 97.8323", "Q4 col vss pd npn"))
+        post(raw=edit(R0, "Q4 col vss pd npn"))
     with pytest.raises(RCError):
         post(raw=RAW[:len(RAW) // 2])
 
@@ -201,7 +224,7 @@ def test_missing_or_extra_device_fails():
 def test_continuation_lines_are_joined():
     raw = edit(X0, X0.replace(" w=1 l=0.5", "\n+ w=1 l=0.5"))
     text, _, _ = post(raw=raw)
-    assert "ps=2.58 w=1 l=0.5" in text.split("\nX0 ")[1].splitlines()[0]
+    assert "ps=2.58 w=1 l=0.5" in text.split("\nX3 ")[1].splitlines()[0]
 
 
 def test_spice_numbers():
@@ -241,7 +264,7 @@ def test_connectivity_of_the_pixel_matches_the_schematic(tmp_path):
 
 def test_gate_contact_deleted_fails_connectivity(tmp_path):
     # The follower's gate left on a node of its own (its contact to sn gone).
-    conn = connectivity(tmp_path, raw=edit(X0, X0.replace(" sn.t1 ", " a_1650_1810# ")))
+    conn = connectivity(tmp_path, raw=edit(X0, X0.replace(" sn.t2 ", " a_1650_1810# ")))
     assert not conn["pass"]
     assert conn["netgen_final"] == "Netlists do not match."
     assert "a_1650_1810#" in conn["net_errors"][0]["layout"]
@@ -250,12 +273,19 @@ def test_gate_contact_deleted_fails_connectivity(tmp_path):
 
 
 def test_gate_moved_to_another_net_fails_connectivity(tmp_path):
-    # The follower's gate on pd instead of sn.
-    conn = connectivity(tmp_path, raw=edit(X0, X0.replace(" sn.t1 ", " pd.t1 ")))
+    # The follower's gate on pd instead of sn (sn keeps the SH drain and the MIM).
+    conn = connectivity(tmp_path, raw=edit(X0, X0.replace(" sn.t2 ", " pd.t1 ")))
     assert not conn["pass"]
-    assert conn["netgen_final"] == "Top level cell failed pin matching."
+    assert conn["netgen_final"] == "Netlists do not match."
     assert "pd" in conn["net_errors"][0]["layout"] and "sn" in conn["net_errors"][0]["reference"]
-    assert "unpaired pin in pixel/pixel: RC pd vs schematic (no matching pin)" in conn["reasons"]
+    assert "bad nets: RC [pd, sn] vs schematic [pd, sn]" in conn["reasons"]
+
+
+def test_mim_plates_swapped_fail_connectivity(tmp_path):
+    # The MIM's top plate on sn and its bottom plate on vss: the plates are not interchangeable.
+    conn = connectivity(tmp_path, raw=edit(XCSN, XCSN.replace("vss.t3 sn.t1", "sn.t1 vss.t3")))
+    assert not conn["pass"]
+    assert conn["netgen_final"] == "Netlists do not match."
 
 
 def test_schematic_sizes_do_not_reach_the_connectivity_verdict(tmp_path):
