@@ -3,6 +3,9 @@
 #                 re-simulate, then print the verdict table and the list of unmet figures
 #   make test     the main job, then the tests (the planted faults included)
 #   make unmet    the list of unmet figures (runs what it needs first)
+# POINTS=all (the default) runs every row at each device corner and temperature of the kit file's
+# all_points (15 on sky130A); POINTS=ci the kit's CI corners (tt 27, ss 85, ff -20 C), which
+# `make test` (and so CI) runs. The verdict names the points it judged.
 # Each check writes a JSON report (kept for reading, pass or fail) and exits non-zero on a
 # miss; its make target is a .ok stamp made only on a pass, so a failed check runs again.
 
@@ -11,10 +14,11 @@ PY    ?= python3
 BUILD ?= build
 B     := $(BUILD)/$(KIT)
 CELL  := pixel
+POINTS ?= all
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: all netlists sim layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
+.PHONY: FORCE all netlists sim layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
 	@cat $<
@@ -30,14 +34,21 @@ $(DEPS): requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p $(BUILD) && touch $@
 
+# The point set of the last run, rewritten only when it changes: a run at another set re-runs
+# every bench.
+PTS := $(B)/points
+$(PTS): FORCE
+	@mkdir -p $(B); echo $(POINTS) | cmp -s - $@ || echo $(POINTS) > $@
+
 netlists: $(B)/netlists/$(CELL).spice
 $(B)/netlists/$(CELL).spice: $(DEPS) $(KIT_FILE) $(TEMPLATES)
 	$(PY) -m cells.render $(KIT) $(B)/netlists
 
 sim: $(B)/results/chain_gain-schematic.json
-$(B)/results/chain_gain-schematic.json: $(B)/netlists/$(CELL).spice $(BENCHES)
+$(B)/results/chain_gain-schematic.json: $(B)/netlists/$(CELL).spice $(BENCHES) $(PTS)
 	rm -f $(B)/results/chain_gain-schematic.json $(B)/results/bias_current-schematic.json
-	$(PY) -m benches.run $(KIT) --stage schematic --build $(BUILD) || [ $$? -eq 1 ]
+	$(PY) -m benches.run $(KIT) --stage schematic --points $(POINTS) --build $(BUILD) \
+	    || [ $$? -eq 1 ]
 	test -f $@
 
 layout: $(B)/layout/$(CELL).gds
@@ -81,7 +92,7 @@ sim-extracted: $(B)/results/chain_gain-extracted.json
 $(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/chain_gain-schematic.json
 	rm -f $(B)/results/chain_gain-extracted.json $(B)/results/bias_current-extracted.json
 	$(PY) -m benches.run $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice \
-	    --build $(BUILD) || [ $$? -eq 1 ]
+	    --points $(POINTS) --build $(BUILD) || [ $$? -eq 1 ]
 	test -f $@
 
 fill-factor: $(B)/results/fill_factor-extracted.json
@@ -98,21 +109,22 @@ $(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.o
                   $(B)/signoff/$(CELL)-lvs.ok \
                   $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
                   $(B)/results/fill_factor-extracted.json \
-                  $(wildcard spec/*.py spec/*.yaml)
-	$(PY) -m spec.unmet --build $(BUILD) --main-job --record --check-regressions > $@.part \
+                  $(PTS) $(wildcard spec/*.py spec/*.yaml)
+	$(PY) -m spec.unmet --build $(BUILD) --main-job --points $(POINTS) --record \
+	    --check-regressions > $@.part \
 	    || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 unmet: $(B)/verdict.txt
-	$(PY) -m spec.unmet --build $(BUILD) --main-job
+	$(PY) -m spec.unmet --build $(BUILD) --main-job --points $(POINTS)
 
 # CI time is counted from .ci/run's start (RASTEL_CI_START), else from this target's start.
 test:
 	start=$${RASTEL_CI_START:-$$(date +%s)}; \
-	$(MAKE) all; \
+	$(MAKE) all POINTS=ci; \
 	tests=0; $(PY) -m pytest tests -q -p no:cacheprovider || tests=$$?; \
 	$(PY) -m flow.ci_minutes --start $$start --out $(BUILD)/ci-minutes.json; \
-	$(PY) -m spec.unmet --build $(BUILD) --check-regressions; \
+	$(PY) -m spec.unmet --build $(BUILD) --points ci --check-regressions; \
 	if [ $$tests -ne 0 ]; then echo "make test: pytest failed (exit $$tests)"; exit $$tests; fi
 
 clean:

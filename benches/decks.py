@@ -39,6 +39,9 @@ CELL_DEVICES = {
     "buf_sf": ("xbuf.xsf", "pmos"), "buf_src": ("xbuf.xsrc", "pmos"),
 }
 PIXEL_ROLES = ("sf", "sel", "rst")
+# The kind of each of those devices in the pixel (cells/templates/pixel.spice.j2): the reset
+# switch is a PMOS, the follower and the row select NMOS.
+PIXEL_KIND = {"sf": "nmos", "sel": "nmos", "rst": "pmos"}
 # The op-point figures each bench prints: (device, parameter), at both stages.
 OP_POINT = {
     "chain_gain": [
@@ -81,7 +84,7 @@ def op_vectors(kit, deck, pixel_devices):
         if dev in CELL_DEVICES:
             path, kind = CELL_DEVICES[dev]
         else:
-            path, kind = f"xpix.{pixel_devices[dev]}", "nmos"
+            path, kind = f"xpix.{pixel_devices[dev]}", PIXEL_KIND[dev]
         out.append((f"{dev}_{param}", form.format(path=path, model=kit["devices"][kind],
                                                    param=param)))
     return out
@@ -186,7 +189,8 @@ def pixel_devices(text, kit):
     """{role: instance name} of the pixel's follower, row select and reset switch, found by
     what they connect to, so that the rendered and the RC-extracted pixel (other device names,
     nets split by series resistors) are read alike: the reset switch's gate is port rst, the
-    row select's gate is port row, the follower's drain or source is port vdd.
+    row select's gate is port row, the follower is the NMOS whose drain or source is port vdd.
+    Each must be of its kind in PIXEL_KIND.
 
     A device line is read as `X<name> d g s b <model> ...`, the order of the kit's spice.mos
     form (checked). Each role must be found exactly once.
@@ -194,21 +198,28 @@ def pixel_devices(text, kit):
     if not kit["spice"]["mos"].startswith("X{name} {d} {g} {s} {b} {model}"):
         raise DeckError(f"kit '{kit['kit']}': spice.mos is not 'X{{name}} {{d}} {{g}} {{s}} "
                         f"{{b}} {{model}} ...'; pixel_devices can't read its devices")
-    nmos = kit["devices"]["nmos"].lower()
+    kinds = {kit["devices"][k].lower(): k for k in ("nmos", "pmos")}
     found = {role: [] for role in PIXEL_ROLES}
     _, body = _subckt(text, "pixel")
     for line in body:
         words = line.split()
-        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != nmos:
+        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() not in kinds:
             continue
+        kind = kinds[words[5].lower()]
         d, g, s = (_net(w) for w in words[1:4])
         name = words[0].lower()
         if g == "rst":
-            found["rst"].append(name)
+            role = "rst"
         elif g == "row":
-            found["sel"].append(name)
-        elif "vdd" in (d, s):
-            found["sf"].append(name)
+            role = "sel"
+        elif "vdd" in (d, s) and kind == "nmos":
+            role = "sf"
+        else:
+            continue
+        if kind != PIXEL_KIND[role]:
+            raise DeckError(f"pixel device {name} ({role}) is a {kind}; the design's is a "
+                            f"{PIXEL_KIND[role]}")
+        found[role].append(name)
     bad = {role: names for role, names in found.items() if len(names) != 1}
     if bad:
         raise DeckError("pixel devices not found exactly once: " + ", ".join(

@@ -114,7 +114,8 @@ def op_point_check(op):
               "slope": slope, "slope_tolerance": SN_SLOPE_TOL}
     ok = abs(offset) <= SN_TOL_V and abs(slope - 1) <= SN_SLOPE_TOL
     if "rst_vgs" in op:
-        overdrive = op["rst_vgs"] - op["rst_vth"]
+        # |Vgs| - |Vth|: the same for the NMOS and the PMOS switch (the PMOS's are negative).
+        overdrive = abs(op["rst_vgs"]) - abs(op["rst_vth"])
         result.update(rst_overdrive_v=overdrive, rst_overdrive_min_v=RST_OVERDRIVE_MIN_V)
         ok = ok and overdrive >= RST_OVERDRIVE_MIN_V
     result["pass"] = bool(ok)

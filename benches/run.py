@@ -1,11 +1,13 @@
 """Run the benches over the kit's CI corners and write the results.
 
 python3 -m benches.run <kit> --stage schematic|extracted [--pixel PIXEL.spice] [--build build]
+                       [--points ci|all]
 
 Renders the cells into build/<kit>/netlists, writes one run folder per deck and corner
 (build/<kit>/runs/<deck>-<stage>-<corner>-<temp>/: deck.sp, .spiceinit, netlists, ngspice.log;
-a deck that two rows name, the independent deck, runs once and serves both), runs them with
-flow.tools.workers() workers, checks each point and writes build/<kit>/results/<row>-<stage>.json.
+a deck that two rows name, the independent deck, runs once and serves both), runs them at the
+point set asked (kits.load bench_points: "ci" the kit's CI corners, the default; "all" every
+corner at every temperature) with flow.tools.workers() workers, checks each point and writes build/<kit>/results/<row>-<stage>.json.
 
 Exit codes: 0 every result written and every check passed; 1 every result written but a check
 disagreed (the result records it: check["pass"] false, check["failed"] lists it); 2 a run could
@@ -26,7 +28,7 @@ import jinja2
 from benches import decks, loaded, ngspice, rows
 from cells.render import render_cell
 from flow import provenance, tools
-from kits.load import CELLS, KitError, load_kit
+from kits.load import CELLS, POINT_SETS, KitError, bench_points, load_kit
 
 CELL_FILES = ("bias_sink.spice", "buffer.spice")
 EXIT_PASS, EXIT_DISAGREED, EXIT_CANT_RUN = 0, 1, 2
@@ -230,9 +232,13 @@ def main(argv=None):
     ap.add_argument("--stage", required=True, choices=decks.STAGES)
     ap.add_argument("--pixel", type=Path, help="netlist holding .subckt pixel (e.g. RC extracted)")
     ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("--points", choices=POINT_SETS, default="ci",
+                    help="the point set: ci (the kit's CI corners) or all (every corner at every "
+                         "temperature)")
     args = ap.parse_args(argv)
     try:
-        return run_benches(args.kit, args.stage, args.build, args.pixel)
+        corners = bench_points(load_kit(args.kit), args.points)
+        return run_benches(args.kit, args.stage, args.build, args.pixel, corners)
     except (KitError, decks.DeckError, tools.ToolError, rows.CheckFailed, loaded.LibraryError,
             provenance.VersionError, jinja2.TemplateError) as err:
         print(f"bench error (could not run): {err}", file=sys.stderr)

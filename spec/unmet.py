@@ -192,11 +192,38 @@ class Report:
         self.kit_versions.setdefault(kit, {}).setdefault(data["kit_version"], str(what))
 
 
-def judge(build, table, plan, met, require_faults=True):
+def point_set(kit, points):
+    """{(corner, temp_c)} of the named point set (kits.load bench_points) for a kit."""
+    from kits.load import KitError, bench_points, load_kit
+    try:
+        return {(p["corner"], float(p["temp_c"])) for p in bench_points(load_kit(kit), points)}
+    except KitError as err:
+        raise SpecError(f"kit {kit}: point set '{points}': {err}") from err
+
+
+def check_points(rep, data, points):
+    """A binding row's result must hold exactly the points of the set this run judges."""
+    try:
+        want = point_set(data["kit"], points)
+    except SpecError as err:
+        rep.error(str(err))
+        return
+    got = [(p.get("corner"), float(p.get("temp_c", "nan"))) for p in data["points"]]
+    if len(set(got)) != len(got) or set(got) != want:
+        def text(pts):
+            return ", ".join(f"{c} {t:g}C" for c, t in sorted(pts))
+        label = f"{data['kit']} {data['row']} {data['stage']}"
+        rep.error(f"{label}: points {text(got)}; the point set '{points}' is {text(want)}")
+        rep.unmet.append(f"{label}: not judged at the point set '{points}'")
+
+
+def judge(build, table, plan, met, require_faults=True, points=None):
     """Read the build tree and return a Report.
 
     require_faults=False (`make`'s main job): planned faults and CI time without a result are
-    listed as not run in this job, not errors; `make test` runs and measures them."""
+    listed as not run in this job, not errors; `make test` runs and measures them.
+    points: the point set this run judges ("ci" or "all", kits.load bench_points): every binding
+    row's result must hold exactly those points; None checks no set."""
     build = Path(build)
     rep = Report()
     index = row_index(table)
@@ -212,6 +239,8 @@ def judge(build, table, plan, met, require_faults=True):
                     continue
                 results[(data["kit"], data["row"], data["stage"])] = data
                 rep.saw(data["kit"], data, path)
+                if points and index[data["row"]][1] == "row":
+                    check_points(rep, data, points)
     faults = read_faults(build, table, rep.errors)
     for (kit, fault), data in faults.items():
         rep.saw(kit, data, f"fault {fault}")
@@ -486,6 +515,26 @@ def render(rep, check_regressions):
     return "\n".join(out)
 
 
+def _points_judged(points, build):
+    """What the verdict says of the points it judged, per kit with results in the build tree."""
+    if points is None:
+        return "as each result holds them (no point set asked)"
+    from kits.load import KitError, bench_points, load_kit
+    names = {"ci": "the CI points", "all": "every corner at every temperature"}
+    build = Path(build)
+    kits = sorted(p.name for p in build.iterdir() if (p / "results").is_dir()) \
+        if build.is_dir() else []
+    out = [f"{names[points]} ('{points}')"]
+    for kit in kits:
+        try:
+            pts = bench_points(load_kit(kit), points)
+            out.append(f"{kit} {len(pts)} per row: "
+                       + ", ".join(f"{p['corner']} {p['temp_c']:g} C" for p in pts))
+        except KitError as err:
+            out.append(f"{kit}: {err}")
+    return "; ".join(out)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m spec.unmet", description=__doc__.split("\n\n")[0])
     ap.add_argument("--build", default=str(ROOT / "build"), help="build tree (default: <repo>/build)")
@@ -495,6 +544,9 @@ def main(argv=None):
     ap.add_argument("--main-job", action="store_true",
                     help="planned faults and CI time without a result are listed, not errors "
                          "(`make` runs no faults; `make test` does, and checks them without this flag)")
+    ap.add_argument("--points", choices=("ci", "all"),
+                    help="the point set the rows were run at (kits.load bench_points): every "
+                         "binding row's result must hold exactly those points")
     ap.add_argument("--table", default=str(TABLE), help=argparse.SUPPRESS)
     ap.add_argument("--plan", default=str(PLAN), help=argparse.SUPPRESS)
     ap.add_argument("--met", default=str(MET), help=argparse.SUPPRESS)
@@ -507,8 +559,10 @@ def main(argv=None):
         print(f"FAIL: {err}")
         return 1
     print(f"specification: {args.table} (agrees with {shared_dir()})")
-    print(f"plan: {args.plan}    build: {args.build}\n")
-    rep = judge(args.build, table, plan, met, require_faults=not args.main_job)
+    print(f"plan: {args.plan}    build: {args.build}")
+    print(f"points judged: {_points_judged(args.points, args.build)}\n")
+    rep = judge(args.build, table, plan, met, require_faults=not args.main_job,
+                points=args.points)
     if args.check_regressions:
         rep.errors += [f"regression: {r}" for r in rep.regressions]
     print(render(rep, args.check_regressions))

@@ -69,7 +69,7 @@ def test_independent_deck_reads_the_column_current_at_the_sink_after_its_op(stag
 def test_independent_deck_takes_the_extracted_pixel_through_sh_with_reset_off():
     text = decks.render_deck(KIT, "independent_gain", "extracted", "tt", 27, INFO)
     assert "\n.include pixel.spice\n" in text
-    assert "\nXPIX vdd vrst 0 vdd row col in 0 pixel\n" in text   # rst 0 V, sh at vdd
+    assert "\nXPIX vdd vrst vdd 0 row col in 0 pixel\n" in text   # PMOS rst off (vdd), sh on (0 V)
     assert "\nVRST vrst 0 1.8\n" in text and "\nVIN in 0 DC 1.8 AC 1\n" in text
     assert "XSF " not in text and "XSEL " not in text
 
@@ -151,8 +151,8 @@ def test_pixel_devices_read_through_rc_node_suffixes():
     text = (".subckt pixel vdd vrst rst sh row col pd vss\n"
             "X0 a_1.t0 sn.t1 vdd.t0 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
             "X2 col.t0 row.t0 a_1.t1 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
-            "X3 pd.t1 rst.t0 vrst.t0 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
-            "X4 sn.t0 sh.t0 pd.t0 vss.t0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+            "X3 pd.t1 rst.t0 vrst.t0 vdd.t1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n"
+            "X4 sn.t0 sh.t0 pd.t0 vdd.t2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n"
             ".ends pixel\n")
     assert decks.pixel_devices(text, KIT) == {"sf": "x0", "sel": "x2", "rst": "x3"}
 
@@ -160,12 +160,23 @@ def test_pixel_devices_read_through_rc_node_suffixes():
 @pytest.mark.parametrize("old, new, role", [
     ("X2 vdd sn sfo", "X2 vddx sn sfo", "sf"),            # no follower on vdd
     ("X3 sfo row col", "X3 sfo sn col", "sel"),           # no device gated by row
-    ("X1 pd sh sn", "X1 pd rst sn", "rst"),               # two devices gated by rst
+    ("X1 sn sh pd", "X1 sn rst pd", "rst"),               # two devices gated by rst
 ])
 def test_pixel_device_missing_or_twice_is_an_error(old, new, role):
     text = (CASE / "pixel_renamed_devices.spice").read_text()
     assert old in text
     with pytest.raises(decks.DeckError, match=role):
+        decks.pixel_devices(text.replace(old, new), KIT)
+
+
+@pytest.mark.parametrize("old, new, role", [
+    ("X0 pd rst vrst vdd sky130_fd_pr__pfet", "X0 pd rst vrst vss sky130_fd_pr__nfet", "rst"),
+    ("X3 sfo row col vss sky130_fd_pr__nfet", "X3 sfo row col vdd sky130_fd_pr__pfet", "sel"),
+])
+def test_pixel_device_of_the_wrong_kind_is_an_error(old, new, role):
+    text = (CASE / "pixel_renamed_devices.spice").read_text()
+    assert old in text
+    with pytest.raises(decks.DeckError, match=f"{role}.*the design's is a"):
         decks.pixel_devices(text.replace(old, new), KIT)
 
 

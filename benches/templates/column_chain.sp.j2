@@ -13,11 +13,11 @@ VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
 VDD vdd 0 {{ kit.supply_v }}
 VDDPIX vddpix 0 {{ kit.supply_v }}
 
-* Reset, sample and row select held at the supply: RST and SH conduct, so the storage node SN
-* follows VRST, and the DC sweep of VRST drives SN.
+* Reset and sample switches closed (PMOS: gates at 0 V) and row select on (gate at the supply):
+* the storage node SN follows VRST, and the DC sweep of VRST drives SN.
 VRST vrst 0 {{ sn_op_v }}
-VRSTG rst 0 {{ kit.supply_v }}
-VSH sh 0 {{ kit.supply_v }}
+VRSTG rst 0 0
+VSH sh 0 0
 VROW row 0 {{ kit.supply_v }}
 
 * Photocurrent across PD and VSS: 0 A in this DC bench (PD is held by VRST through RST).

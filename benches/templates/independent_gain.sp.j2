@@ -22,12 +22,12 @@ VIN in 0 DC {{ sn_op_v }} AC 1
 {{ mos("SEL", "sfo", "row", "col", "0", "nmos", sizes.pixel.sel) }}
 {% else %}
 * The RC-extracted pixel, connected by port name (its .subckt line gives the order). Its follower's gate is
-* internal: VIN drives PD, the sample switch SH is on and the reset switch off (gate at 0 V,
-* VRST at the same DC level as PD, so it carries no current); no DC current flows into the
-* follower's gate, so SN sits at VIN.
+* internal: VIN drives PD, the sample switch SH is on (PMOS, gate at 0 V) and the reset switch
+* off (gate at the supply, VRST at the same DC level as PD, so it carries no current); no DC
+* current flows into the follower's gate, so SN sits at VIN.
 VIN in 0 DC {{ sn_op_v }} AC 1
 VRST vrst 0 {{ sn_op_v }}
-XPIX {{ pixel_nodes({"vdd": "vdd", "vrst": "vrst", "rst": "0", "sh": "vdd", "row": "row", "col": "col", "pd": "in", "vss": "0"}) }} pixel
+XPIX {{ pixel_nodes({"vdd": "vdd", "vrst": "vrst", "rst": "vdd", "sh": "0", "row": "row", "col": "col", "pd": "in", "vss": "0"}) }} pixel
 {% endif %}
 
 * Column bias sink: NMOS mirror fed by its reference current. The 0 V ammeter VICOL in series
