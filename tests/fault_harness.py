@@ -6,7 +6,8 @@ A fault counts as caught only when its check fails FOR THE REASON faults.yaml st
 the DRC rule, the LVS device and property, net, pin or port-order term, the shield's uncovered
 net, or the specification row, term and limit. A check that fails for another reason, or could
 not run, is not a catch. A fault marked `alone` must leave every other check passing: both DRC
-decks, the shield check, the RC extraction and every row at both stages.
+decks, the shield check, the RC extraction and every row at both stages (the benches at the
+kit's CI points, as `make test` runs them).
 """
 import json
 import os
@@ -33,6 +34,9 @@ SIGNOFF = {
 STAGE_TARGET = {"schematic": "sim", "extracted": "sim-extracted"}
 # What an `alone` fault must leave passing, besides its own check.
 ALONE_OTHERS = ("drc", "drc_klayout", "shield", "rc")
+# The benches in a copy run at the kit's CI points (tt 27, ss 85, ff -20 C on sky130A), the set
+# `make test` judges; `make`'s default is every corner at every temperature.
+POINTS = "ci"
 
 
 class HarnessError(Exception):
@@ -69,7 +73,7 @@ def apply_patch(copy, patch):
 
 
 def _make(copy, kit, target, jobs):
-    return subprocess.run(["make", "-C", str(copy), f"KIT={kit}", target],
+    return subprocess.run(["make", "-C", str(copy), f"KIT={kit}", f"POINTS={POINTS}", target],
                           capture_output=True, text=True,
                           env={**os.environ, "RASTEL_JOBS": str(jobs)})
 
