@@ -1,0 +1,175 @@
+"""Hand formulas of the noise budget, apart from its deck (benches/noise_budget.py).
+
+kT/C of a node is k T / C (Kuroda, Essential Principles of Image Sensors, §3.2 Circuitry
+Noise (kTC Noise)). The capacitances here come from the kit's size set and its model library alone: the
+MIM capacitor's area density and edge growth are read from the library's parameter files,
+and C = density x (W + growth) x (L + growth), the form of the kit's MIM model. On the storage
+node SN in the hold state only the MIM counts: the sample switch SH is open, so the photodiode
+is not on SN, and the follower's gate and the switch's junction are parasitics the hand formula
+leaves out. The gain from SN to the hold cap is the hand formula of the chain gain
+(benches/handcheck.py: the pixel follower with its row select, and the buffer) from the deck's
+op point; at DC the closed switch and the hold cap add nothing to it.
+"""
+import ast
+import math
+import operator
+import re
+from pathlib import Path
+
+from benches import handcheck as hc
+from kits.load import model_library
+
+BOLTZMANN_J_PER_K = 1.380649e-23
+ZERO_C_IN_K = 273.15
+# Two samples reach the CDS output (VR - VS): the signal sample and the reset sample.
+SAMPLES = 2
+
+# The kit library's .params of the MIM model (the area density in F per um^2 and the growth of
+# W and L in metres), per kit. They belong in the kit file (models.mim_params); until the kit
+# file names them, this table does, and a kit in neither fails.
+MIM_PARAMS = {"sky130A": {"area_density": "sw_cap_mim_ca", "edge_growth": "sw_cap_mim_dw"}}
+# The library's sizes are in um (`.option scale=1.0u`); the growth parameter is in metres.
+UM_PER_M = 1e6
+
+_LIB = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
+_ENDL = re.compile(r"^\.endl\b", re.IGNORECASE)
+_INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", re.IGNORECASE)
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+        ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
+# Statistical functions of the library's Monte Carlo terms, taken at their mean (their first
+# argument). In the corner sections they are multiplied by MC_PR_SWITCH = 0.
+_STATISTICAL = {"gauss", "agauss"}
+
+
+class HandError(Exception):
+    """The library can't be read, or a parameter the hand formula needs is not in it."""
+
+
+def mim_param_names(kit):
+    names = kit.get("models", {}).get("mim_params") or MIM_PARAMS.get(kit["kit"])
+    if not names or not all(names.get(k) for k in ("area_density", "edge_growth")):
+        raise HandError(f"kit '{kit['kit']}': no MIM model parameters (models.mim_params)")
+    return names
+
+
+def _evaluate(expr, names, where):
+    """A library .param value: numbers, + - * /, known .params, {} braces, GAUSS/AGAUSS."""
+    text = expr.replace("{", "(").replace("}", ")")
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError as err:
+        raise HandError(f"{where}: '{expr}' is not an expression this reader knows") from err
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) \
+                and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in names:
+            return names[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](value(node.operand))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) \
+                and node.func.id.lower() in _STATISTICAL and node.args:
+            return value(node.args[0])
+        raise HandError(f"{where}: '{expr}' holds {ast.dump(node)[:60]}, not a known .param")
+    return value(tree)
+
+
+def section_params(library, section, wanted):
+    """{name: value} of the .params `wanted` as the library's section sets them: its own lines
+    and the files it includes (one level), in order, a later definition winning."""
+    library = Path(library)
+    try:
+        lines = library.read_text().splitlines()
+    except OSError as err:
+        raise HandError(f"model library unreadable: {library}: {err}") from err
+    body, inside, closed = [], False, False
+    for raw in lines:
+        line = raw.strip()
+        m = _LIB.match(line)
+        if m and not inside and m.group(1).lower() == section.lower():
+            inside = True
+        elif inside and _ENDL.match(line):
+            closed = True
+            break
+        elif inside:
+            body.append((line, f"{library} .lib {section}"))
+    if not closed:
+        raise HandError(f"{library}: no complete section '.lib {section}'")
+    names, found = {}, {}
+    want = {w.lower() for w in wanted}
+
+    def take(line, where):
+        m = _PARAM.match(line)
+        if not m:
+            return
+        name = m.group(1).lower()
+        if name in want:
+            found[name] = names[name] = _evaluate(m.group(2), names, f"{where}: {name}")
+        else:
+            try:
+                names[name] = _evaluate(m.group(2), names, where)
+            except HandError:
+                pass   # a .param this formula does not need, written in a form it can't read
+
+    for line, where in body:
+        m = _INCLUDE.match(line)
+        if not m:
+            take(line, where)
+            continue
+        path = library.parent / m.group(1)
+        try:
+            text = path.read_text()
+        except OSError as err:
+            raise HandError(f"{where}: include unreadable: {err}") from err
+        for included in text.splitlines():
+            take(included.strip(), str(path))
+    missing = sorted(want - set(found))
+    if missing:
+        raise HandError(f"{library} .lib {section}: no .param {', '.join(missing)}")
+    return {w: found[w.lower()] for w in wanted}
+
+
+def mim_density(kit, section, library=None):
+    """(area density in F/um^2, edge growth in um) of the kit's MIM in one library section."""
+    names = mim_param_names(kit)
+    values = section_params(library or model_library(kit), section,
+                            [names["area_density"], names["edge_growth"]])
+    density, growth_m = values[names["area_density"]], values[names["edge_growth"]]
+    if not (math.isfinite(density) and density > 0 and math.isfinite(growth_m)):
+        raise HandError(f"MIM density {density!r} F/um^2, growth {growth_m!r} m: not usable")
+    return density, growth_m * UM_PER_M
+
+
+def mim_capacitance(size, density, growth_um):
+    """C of one MIM of size {w, l} (um): density x (W + growth) x (L + growth)."""
+    return density * (float(size["w"]) + growth_um) * (float(size["l"]) + growth_um)
+
+
+def kelvin(temp_c):
+    return float(temp_c) + ZERO_C_IN_K
+
+
+def ktc(temp_c, capacitance):
+    """kT/C in V^2; a capacitance that is not positive and finite is an error, never a zero."""
+    if not (isinstance(capacitance, (int, float)) and math.isfinite(capacitance)
+            and capacitance > 0):
+        raise HandError(f"capacitance {capacitance!r} F is not positive and finite")
+    return BOLTZMANN_J_PER_K * kelvin(temp_c) / capacitance
+
+
+def gain_hand(op):
+    """SN to hold cap at DC, from op-point gm, gmbs and gds (benches/handcheck.py)."""
+    return hc.pixel_follower_gain(op) * hc.buffer_gain(op)
+
+
+def ktc_sum_hand(temp_c, c_sn, c_hold, gain_signal, gain_reset):
+    """The kT/C part of the budget at the CDS output, in V^2: SN's kT/C at the signal sample and
+    at the reset sample, each times its gain squared, and one hold cap's kT/C per sample."""
+    return ((gain_signal ** 2 + gain_reset ** 2) * ktc(temp_c, c_sn)
+            + SAMPLES * ktc(temp_c, c_hold))
