@@ -67,7 +67,6 @@ EXIT_PASS, EXIT_DISAGREED, EXIT_CANT_RUN = 0, 1, 2
 # The terms of the budget, each in V^2 at the CDS output; a point lacking one is not computed.
 TERMS = ("sn_ktc_signal", "sn_ktc_reset", "hold_ktc_vs", "hold_ktc_vr",
          "followers_signal", "followers_reset")
-KTC_TERMS = tuple(t for t in TERMS if "_ktc_" in t)
 
 # The two copies of the chain in the deck: the signal sample onto VS (VR held) and the reset
 # sample onto VR (VS held).
@@ -440,6 +439,70 @@ def build_result(kit, stage, points, limit_v, row_time_s, stamp):
     }
     result["summary"] = summary(result)
     return result
+
+
+# ------------------------------------------------------------- reading it for the verdict
+
+def _no_constant(name):
+    raise BudgetError(f"{name} is not a number")
+
+
+def read_result(path):
+    """A written budget, checked whole: its provenance, every term of every point, each total
+    equal to its terms' power sum, 'met' and 'worst' agreeing with the totals. Missing or
+    garbled raises BudgetError."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text(), parse_constant=_no_constant)
+    except (OSError, ValueError, BudgetError) as err:
+        raise BudgetError(f"{path}: unreadable: {err}") from err
+    try:
+        for key in ("kit", "stage", "command", "commit", "kit_version", "summary"):
+            if not isinstance(data[key], str) or not data[key].strip():
+                raise BudgetError(f"'{key}' missing or empty")
+        if data["budget"] != NAME or data["unit"] != UNIT or \
+                path.name != f"{NAME}-{data['stage']}.json":
+            raise BudgetError("not a noise budget of this name, unit and stage")
+        limit_v = _positive(data["limit"]["max_v"], "limit")
+        if not data["points"]:
+            raise BudgetError("no points")
+        for p in data["points"]:
+            value = total(p["terms_v2"])
+            if abs(value - p["total_v"]) > 1e-9 * value or p["met"] != (value <= limit_v):
+                raise BudgetError(f"point {p['corner']} {p['temp_c']}: total or met does not "
+                                  f"follow from its terms")
+        worst = worst_point(data["points"])
+        if (data["worst"]["corner"], data["worst"]["temp_c"]) != \
+                (worst["corner"], worst["temp_c"]):
+            raise BudgetError(f"worst names {data['worst']['corner']} "
+                              f"{data['worst']['temp_c']}, the greatest total is "
+                              f"{worst['corner']} {worst['temp_c']}")
+        if data["met"] != all(p["met"] for p in data["points"]):
+            raise BudgetError("'met' does not follow from the points")
+        check = data["check"]
+        if not isinstance(check["pass"], bool) or not isinstance(check["failed"], list) \
+                or check["pass"] == bool(check["failed"]):
+            raise BudgetError("check pass and failed disagree")
+    except (KeyError, TypeError, AttributeError) as err:
+        raise BudgetError(f"{path}: garbled: {err!r}") from err
+    except BudgetError as err:
+        raise BudgetError(f"{path}: {err}") from err
+    return data
+
+
+def summary_lines(build, kit_name, stages=decks.STAGES):
+    """(lines, ok) for the verdict: each stage's summary, what made it, and the checks that
+    disagree; ok is False when a point is above the limit or a check disagrees. A missing or
+    garbled result raises BudgetError (the verdict must fail on it)."""
+    lines, ok = [], True
+    for stage in stages:
+        data = read_result(result_path(Path(build) / kit_name, stage))
+        lines += data["summary"].splitlines()
+        lines.append(f"  made by: {data['command']} (commit {data['commit']}, kit "
+                     f"{data['kit_version']})")
+        lines += [f"  check FAILED: {t}" for t in data["check"]["failed"]]
+        ok = ok and data["met"] and data["check"]["pass"]
+    return lines, ok
 
 
 # ------------------------------------------------------------------------------ running

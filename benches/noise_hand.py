@@ -1,9 +1,9 @@
 """Hand formulas of the noise budget, apart from its deck (benches/noise_budget.py).
 
 kT/C of a node is k T / C (Kuroda, Essential Principles of Image Sensors, §3.2 Circuitry
-Noise (kTC Noise)). The capacitances here come from the kit's size set and its model library alone: the
-MIM capacitor's area density and edge growth are read from the library's parameter files,
-and C = density x (W + growth) x (L + growth), the form of the kit's MIM model. On the storage
+Noise (kTC Noise)). The capacitances here come from the kit's size set and its model library
+alone: the MIM capacitor's area density and edge growth are read from the library's parameter
+files, and C = density x (W + growth) x (L + growth), the form of the kit's MIM model. On the storage
 node SN in the hold state only the MIM counts: the sample switch SH is open, so the photodiode
 is not on SN, and the follower's gate and the switch's junction are parasitics the hand formula
 leaves out. The gain from SN to the hold cap is the hand formula of the chain gain
@@ -11,6 +11,7 @@ leaves out. The gain from SN to the hold cap is the hand formula of the chain ga
 op point; at DC the closed switch and the hold cap add nothing to it.
 """
 import ast
+import functools
 import math
 import operator
 import re
@@ -83,6 +84,12 @@ def _evaluate(expr, names, where):
 def section_params(library, section, wanted):
     """{name: value} of the .params `wanted` as the library's section sets them: its own lines
     and the files it includes (one level), in order, a later definition winning."""
+    return dict(_section_params(str(library), section, tuple(wanted)))
+
+
+@functools.lru_cache(maxsize=64)
+def _section_params(library, section, wanted):
+    """section_params(), read once per run (a section includes several megabytes of models)."""
     library = Path(library)
     try:
         lines = library.read_text().splitlines()
@@ -132,7 +139,7 @@ def section_params(library, section, wanted):
     missing = sorted(want - set(found))
     if missing:
         raise HandError(f"{library} .lib {section}: no .param {', '.join(missing)}")
-    return {w: found[w.lower()] for w in wanted}
+    return tuple((w, found[w.lower()]) for w in wanted)
 
 
 def mim_density(kit, section, library=None):

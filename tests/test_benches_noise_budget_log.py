@@ -1,0 +1,104 @@
+"""The .noise block reader (benches/noise_log.py) on self-written blocks in ngspice 45's form."""
+import math
+
+import pytest
+
+from benches import noise_log as nl
+from benches.ngspice import MeasurementError
+
+GROUPS = {"xpix_s": "pixel", "xbuf_s": "buffer", "xsh_s": "sample_hold"}
+
+
+def block(lines, tag="s"):
+    return "\n".join(["junk before", f"rastel_noise_begin {tag}"] + lines
+                     + [f"rastel_noise_end {tag}", "junk after"]) + "\n"
+
+
+# Two MOS devices with generators, a diode and a resistor; powers 9, 16, 0 and 0.0 (x1e-10).
+LINES = [
+    "inoise_total = 6.000000e-05",
+    "onoise_total = 5.000000e-05",
+    "onoise_total.m.xpix_s.xsf.mnmos = 3.000000e-05",
+    "onoise_total.m.xpix_s.xsf.mnmos.1overf = 1.800000e-05",
+    "onoise_total.m.xpix_s.xsf.mnmos.id = 2.400000e-05",
+    "onoise_total.m.xbuf_s.xsf.mpmos = 4.000000e-05",
+    "onoise_total.m.xbuf_s.xsf.mpmos.id = 4.000000e-05",
+    "onoise_total_d.xpix_s.xpd.ddiode = 0.000000e+00",
+    "onoise_total_d.xpix_s.xpd.ddiode_1overf = 0.000000e+00",
+    "onoise_total_r.xpix_s.r1 = 0.000000e+00",
+    "onoise_total_r.xpix_s.r1_thermal = 0.000000e+00",
+    "inoise_total.m.xpix_s.xsf.mnmos = 3.600000e-05",
+]
+
+
+def test_devices_groups_and_one_over_f():
+    got = nl.read(block(LINES), "s", GROUPS)
+    assert got["total"] == 5e-5
+    assert set(got["devices"]) == {"m.xpix_s.xsf.mnmos", "m.xbuf_s.xsf.mpmos",
+                                   "d.xpix_s.xpd.ddiode", "r.xpix_s.r1"}
+    assert got["groups"]["pixel"] == pytest.approx(3e-5)
+    assert got["groups"]["buffer"] == pytest.approx(4e-5)
+    assert got["one_over_f"] == pytest.approx(1.8e-5)
+    assert abs(got["closure_rel_diff"]) < 1e-12
+
+
+def test_a_device_of_no_listed_instance_goes_under_other():
+    lines = [line.replace("xbuf_s", "xnew_s") for line in LINES]
+    got = nl.read(block(lines), "s", GROUPS)
+    assert got["groups"][nl.OTHER] == pytest.approx(4e-5) and "buffer" not in got["groups"]
+
+
+def test_devices_that_do_not_add_up_to_the_total_fail():
+    lines = [line for line in LINES if not line.startswith("onoise_total.m.xbuf_s.xsf.mpmos")]
+    with pytest.raises(MeasurementError, match="add up"):
+        nl.read(block(lines), "s", GROUPS)
+
+
+def test_closure_just_inside_and_just_past_its_tolerance():
+    # total^2 = 25e-10; devices 9e-10 + 16e-10 * (1 + x): relative gap 16/25 x.
+    for x, ok in ((0.9 * nl.CLOSURE_TOL * 25 / 16, True), (1.1 * nl.CLOSURE_TOL * 25 / 16, False)):
+        value = math.sqrt(16e-10 * (1 + x))
+        lines = [line if not line.startswith("onoise_total.m.xbuf_s.xsf.mpmos =")
+                 else f"onoise_total.m.xbuf_s.xsf.mpmos = {value:.12e}" for line in LINES]
+        if ok:
+            nl.read(block(lines), "s", GROUPS)
+        else:
+            with pytest.raises(MeasurementError, match="add up"):
+                nl.read(block(lines), "s", GROUPS)
+
+
+@pytest.mark.parametrize("line", [
+    "onoise_total.m.xpix_s.xsf.mnmos = 3.0e-0x5",       # unparsable
+    "onoise_total.m.xpix_s.xsf.mnmos = -3.0e-05",       # negative
+    "onoise_total.m.xpix_s.xsf.mnmos = inf",            # not finite
+    "Error: no such vector",                            # not an entry
+    "onoise_total.m.xpix_s.xsf.mnmos =",                # no value
+])
+def test_a_garbled_entry_fails(line):
+    lines = [x for x in LINES if not x.startswith("onoise_total.m.xpix_s.xsf.mnmos =")] + [line]
+    with pytest.raises(MeasurementError):
+        nl.read(block(lines), "s", GROUPS)
+
+
+def test_an_entry_printed_twice_fails():
+    with pytest.raises(MeasurementError, match="twice"):
+        nl.read(block(LINES + [LINES[2]]), "s", GROUPS)
+
+
+@pytest.mark.parametrize("text", [
+    "rastel_noise_begin s\nonoise_total = 1e-5\n",                           # no end
+    "onoise_total = 1e-5\nrastel_noise_end s\n",                             # no begin
+    "rastel_noise_end s\nrastel_noise_begin s\n",                            # out of order
+    block(LINES) + block(LINES),                                             # twice
+    block(LINES, tag="r"),                                                   # another tag
+])
+def test_markers_missing_repeated_or_out_of_order_fail(text):
+    with pytest.raises(MeasurementError, match="markers"):
+        nl.read(text, "s", GROUPS)
+
+
+def test_a_block_without_its_total_or_devices_fails():
+    with pytest.raises(MeasurementError, match="no onoise_total"):
+        nl.read(block([x for x in LINES if not x.startswith("onoise_total =")]), "s", GROUPS)
+    with pytest.raises(MeasurementError, match="no device"):
+        nl.read(block(["onoise_total = 1e-5"]), "s", GROUPS)
