@@ -88,7 +88,11 @@ OP_POINT = [("sf", "gm"), ("sf", "gmbs"), ("sf", "gds"), ("sel", "gm"), ("sel", 
 GAIN_FREQ_HZ = 1.0
 CAP_FREQ_HZ = 1e5
 # The .noise band: from 1/row_time_s to 100 GHz, 10 points per decade (ngspice integrates a
-# power law between points). The density above the band is judged by TAIL_MAX.
+# power law between points; 40 per decade gave the followers' power 0.18 % higher and the total
+# 0.05 %, CI points, sky130A schematic). The density above the band is judged by TAIL_MAX
+# (0.11 % to 0.16 % over the 15 points). Above 100 GHz the models' resistive networks keep a
+# density that falls only as f^-1.06 (0.8 THz): a band to 1 THz added 0.14 % of the band's
+# power and fails the tail check, so the band stops at 100 GHz.
 NOISE_F_HIGH_HZ = 1e11
 NOISE_POINTS_PER_DECADE = 10
 
