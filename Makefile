@@ -18,7 +18,7 @@ POINTS ?= all
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: FORCE all netlists sim layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
+.PHONY: FORCE all netlists sim noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
 	@cat $<
@@ -95,6 +95,18 @@ $(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/resul
 	    --points $(POINTS) --build $(BUILD) || [ $$? -eq 1 ]
 	test -f $@
 
+# The noise budget at the CDS output (kT/C of SN and the hold caps, the followers from .noise),
+# printed beside the rows and held to the temporal_noise limit until that row is built.
+noise-budget: $(B)/budget/noise_budget-extracted.json
+$(B)/budget/noise_budget-schematic.json: $(B)/netlists/$(CELL).spice $(BENCHES) $(PTS) spec/table.yaml
+	$(PY) -m benches.noise_budget $(KIT) --stage schematic --points $(POINTS) --build $(BUILD) \
+	    || [ $$? -eq 1 ]
+	test -f $@
+$(B)/budget/noise_budget-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/budget/noise_budget-schematic.json
+	$(PY) -m benches.noise_budget $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice \
+	    --points $(POINTS) --build $(BUILD) || [ $$? -eq 1 ]
+	test -f $@
+
 fill-factor: $(B)/results/fill_factor-extracted.json
 $(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/fill_factor.py \
                                          signoff/shield.py signoff/gds_layers.py
@@ -109,6 +121,7 @@ $(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.o
                   $(B)/signoff/$(CELL)-lvs.ok \
                   $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
                   $(B)/results/fill_factor-extracted.json \
+                  $(B)/budget/noise_budget-extracted.json \
                   $(PTS) $(wildcard spec/*.py spec/*.yaml)
 	$(PY) -m spec.unmet --build $(BUILD) --main-job --points $(POINTS) --record \
 	    --check-regressions > $@.part \

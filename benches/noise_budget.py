@@ -539,7 +539,8 @@ def cell_ports(netlists, pixel_text):
 
 
 def result_path(kit_build, stage):
-    return kit_build / "results" / f"{NAME}-{stage}.json"
+    """Beside the rows' results, not among them (results/ holds the specification's rows)."""
+    return kit_build / "budget" / f"{NAME}-{stage}.json"
 
 
 def run_budget(kit_name, stage, build, pixel=None, which="ci"):

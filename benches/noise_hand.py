@@ -28,7 +28,6 @@ SAMPLES = 2
 # The kit library's .params of the MIM model (the area density in F per um^2 and the growth of
 # W and L in metres), per kit. They belong in the kit file (models.mim_params); until the kit
 # file names them, this table does, and a kit in neither fails.
-MIM_PARAMS = {"sky130A": {"area_density": "sw_cap_mim_ca", "edge_growth": "sw_cap_mim_dw"}}
 # The library's sizes are in um (`.option scale=1.0u`); the growth parameter is in metres.
 UM_PER_M = 1e6
 
@@ -48,7 +47,7 @@ class HandError(Exception):
 
 
 def mim_param_names(kit):
-    names = kit.get("models", {}).get("mim_params") or MIM_PARAMS.get(kit["kit"])
+    names = kit.get("models", {}).get("mim_params")
     if not names or not all(names.get(k) for k in ("area_density", "edge_growth")):
         raise HandError(f"kit '{kit['kit']}': no MIM model parameters (models.mim_params)")
     return names

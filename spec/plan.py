@@ -26,7 +26,11 @@ CHECKS = ("drc", "drc_klayout", "lvs", "shield", "extraction")
 CHECK_KEY = {"drc": "drc", "drc_klayout": "drc", "lvs": "lvs", "shield": "shield_coverage",
              "extraction": "extraction"}
 SHIELDED = ("pixel",)                 # cells that hold the storage node under the light shield
-KIT_KEYS = ("rows", "stretch", "layout", "faults", "views")
+KIT_KEYS = ("rows", "stretch", "layout", "faults", "views", "budgets")
+# Budgets the project prints beside the rows (not rows of the specification): name -> stages.
+# noise_budget: the temporal-noise budget at the CDS output (benches/noise_budget.py), held to
+# the temporal_noise row's limit until that row is built.
+BUDGETS = ("noise_budget",)
 VIEW_SLUG = {"xschem symbol": "xschem_symbol", "LEF": "lef",
              "Verilog-A model compiled by OpenVAF": "verilog_a", "datasheet": "datasheet"}
 
@@ -158,7 +162,9 @@ def load_plan(table, path=PLAN):
                                     "stretch row"),
                  "layout": layout,
                  "faults": _names(entry.get("faults"), f"{where}.faults", spec.get("faults") or {}, "fault"),
-                 "views": _names(entry.get("views"), f"{where}.views", spec.get("views") or [], "view")}
+                 "views": _names(entry.get("views"), f"{where}.views", spec.get("views") or [], "view"),
+                 "budgets": _stages(entry.get("budgets"), f"{where}.budgets",
+                                    {b: None for b in BUDGETS}, "budget")}
             extracted_rows = any("extracted" in s for s in k["rows"].values())
             extraction = any("extraction" in c for c in layout.values())
             if extraction and not extracted_rows:

@@ -9,6 +9,8 @@
 #            extraction: the rows at stage extracted)
 #   faults:  faults applied on this kit; results in build/faults/*.json, each must be caught
 #   views:   views built; results in build/<kit>/views/<view>.json
+#   budgets: budgets printed beside the rows, each held to its limit (noise_budget: the
+#            temporal_noise limit); results in build/<kit>/budget/<budget>-<stage>.json
 # ci_minutes: true once CI writes build/ci-minutes.json (judged against signoff ci_minutes_max).
 
 column_slice:
@@ -34,6 +36,8 @@ column_slice:
         - net_opened_in_layout
         - spacing_cut
       views: []
+      budgets:
+        noise_budget: [schematic, extracted]
     # ihp-sg13g2: nothing built yet
   ci_minutes: true          # measured by `make test` from .ci/run's start
 

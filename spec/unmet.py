@@ -177,6 +177,7 @@ def _made_by(data):
 class Report:
     def __init__(self):
         self.verdicts, self.stretch, self.signoff, self.faults = [], [], [], []
+        self.budgets = []
         self.unmet, self.errors, self.regressions = [], [], []
         self.met_now = set()      # kit/row/stage of planned rows met now, every check agreeing
         self.kit_versions = {}    # kit -> {kit_version: first file that carries it}
@@ -265,6 +266,10 @@ def judge(build, table, plan, met, require_faults=True, points=None):
             _fault(rep, item, on_plan, faults.get((item.kit, item.name)), require_faults)
         elif item.kind == "ci":
             _ci(rep, item, on_plan, build, spec, require_faults)
+    for block in BLOCKS:
+        for kit, entry in plan[block]["kits"].items():
+            for budget, stages in entry.get("budgets", {}).items():
+                _budget(rep, build, kit, budget, stages)
     for entry in met:
         kit, row, stage = entry.split("/")
         v = verdicts.get((kit, row, stage))
@@ -276,6 +281,24 @@ def judge(build, table, plan, met, require_faults=True, points=None):
             rep.error(f"kit {kit}: its results carry {len(versions)} kit versions: "
                       + "; ".join(f"'{v}' ({where})" for v, where in versions.items()))
     return rep
+
+
+def _budget(rep, build, kit, budget, stages):
+    """A planned budget: printed beside the rows; missing, garbled, over its limit or with a
+    check that disagrees, it is an error and an item on the unmet list."""
+    from benches import noise_budget
+    readers = {"noise_budget": (noise_budget.summary_lines, noise_budget.BudgetError)}
+    summary, error = readers[budget]
+    try:
+        text, ok = summary(build, kit, tuple(stages))
+    except error as err:
+        rep.error(f"{kit} {budget}: {err}")
+        rep.unmet.append(f"{kit} {budget}: can't be read ({err})")
+        return
+    rep.add(rep.budgets, *text)
+    if not ok:
+        rep.error(f"{kit} {budget}: over its limit, or a check disagrees (printed above)")
+        rep.unmet.append(f"{kit} {budget}: over its limit, or a check disagrees")
 
 
 def _points_text(points, field):
@@ -501,6 +524,9 @@ def record(path, old, now):
 def render(rep, check_regressions):
     out = ["VERDICTS (binding rows with results; a min is met at >= min, a max at <= max)"]
     out += [f"  {line}" for line in rep.verdicts] or ["  (no results)"]
+    if rep.budgets:
+        out += ["", "BUDGETS (printed beside the rows; each held to its limit)"]
+        out += [f"  {line}" for line in rep.budgets]
     out += ["", "STRETCH ROWS (printed, gating nothing)"] + [f"  {line}" for line in rep.stretch]
     out += ["", "LAYOUT AND SIGN-OFF"] + ([f"  {line}" for line in rep.signoff] or ["  (none built)"])
     out += ["", "FAULTS"] + ([f"  {line}" for line in rep.faults] or ["  (no results)"])

@@ -313,7 +313,7 @@ def test_a_run_writes_a_json_result_with_provenance(recorded, tmp_path, capsys):
     code = nb.main(["sky130A", "--stage", "schematic", "--points", "ci", "--build",
                     str(tmp_path)])
     assert code == nb.EXIT_PASS
-    path = tmp_path / "sky130A" / "results" / "noise_budget-schematic.json"
+    path = tmp_path / "sky130A" / "budget" / "noise_budget-schematic.json"
 
     def no_constant(name):
         raise ValueError(name)
@@ -342,7 +342,7 @@ def test_a_run_past_the_limit_writes_its_result_and_exits_1(recorded, tmp_path, 
     monkeypatch.setattr(nb, "spec_limit", lambda table: (value * (1 - 1e-6), 3.90625e-6))
     assert nb.main(["sky130A", "--stage", "schematic", "--points", "ci", "--build",
                     str(tmp_path)]) == nb.EXIT_DISAGREED
-    data = json.loads((tmp_path / "sky130A" / "results" /
+    data = json.loads((tmp_path / "sky130A" / "budget" /
                        "noise_budget-schematic.json").read_text())
     assert not data["met"] and not data["points"][0]["met"]
 
@@ -355,7 +355,7 @@ def test_a_run_just_inside_the_limit_exits_0(recorded, tmp_path, monkeypatch):
 
 
 def test_a_garbled_log_cannot_run_and_leaves_no_result(recorded, tmp_path):
-    path = tmp_path / "sky130A" / "results" / "noise_budget-schematic.json"
+    path = tmp_path / "sky130A" / "budget" / "noise_budget-schematic.json"
     path.parent.mkdir(parents=True)
     path.write_text("{}")                             # a stale result is removed
     recorded["log"] = GARBLED["noise block cut"](fixture_text())
@@ -368,7 +368,7 @@ def test_a_disagreeing_check_writes_its_result_and_exits_1(recorded, tmp_path):
     recorded["log"] = _scaled(fixture_text(), "c_held_r", 2.0)
     assert nb.main(["sky130A", "--stage", "schematic", "--points", "ci", "--build",
                     str(tmp_path)]) == nb.EXIT_DISAGREED
-    data = json.loads((tmp_path / "sky130A" / "results" /
+    data = json.loads((tmp_path / "sky130A" / "budget" /
                        "noise_budget-schematic.json").read_text())
     assert not data["check"]["pass"]
     assert "tt 27 C: hand_c_hold_vs" in data["check"]["failed"]
@@ -389,7 +389,7 @@ def test_an_unknown_kit_cannot_run(tmp_path):
 def _written(recorded, tmp_path):
     assert nb.main(["sky130A", "--stage", "schematic", "--points", "ci", "--build",
                     str(tmp_path)]) == nb.EXIT_PASS
-    return tmp_path / "sky130A" / "results" / "noise_budget-schematic.json"
+    return tmp_path / "sky130A" / "budget" / "noise_budget-schematic.json"
 
 
 def test_summary_lines_for_the_verdict(recorded, tmp_path):

@@ -54,6 +54,10 @@ def test_a_missing_library_fails(tmp_path):
 def test_a_kit_without_mim_parameters_fails():
     k = kit()
     k["kit"] = "nokit"
+    k["models"] = {key: v for key, v in k["models"].items() if key != "mim_params"}
+    with pytest.raises(nh.HandError, match="no MIM model parameters"):
+        nh.mim_param_names(k)
+    k["models"]["mim_params"] = {"area_density": "sw_cap_mim_ca"}     # one name missing
     with pytest.raises(nh.HandError, match="no MIM model parameters"):
         nh.mim_param_names(k)
 

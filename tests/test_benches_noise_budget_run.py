@@ -20,7 +20,7 @@ def tt_only(monkeypatch):
 
 
 def _result(build, stage):
-    return json.loads((build / "sky130A" / "results" / f"noise_budget-{stage}.json").read_text())
+    return json.loads((build / "sky130A" / "budget" / f"noise_budget-{stage}.json").read_text())
 
 
 def test_schematic_at_tt_27(tmp_path, capsys):
