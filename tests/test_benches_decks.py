@@ -42,10 +42,10 @@ def test_independent_deck_writes_its_own_chain_at_the_schematic_stage():
     nmos, pmos = KIT["devices"]["nmos"], KIT["devices"]["pmos"]
     for line in (f"XSF vdd in sfo 0 {nmos} W=1 L=0.5 nf=1",
                  f"XSEL sfo row col 0 {nmos} W=1 L=0.5 nf=1",
-                 f"XCBREF iref iref 0 0 {nmos} W=1 L=4 nf=1",
-                 "VICOL col cbd 0", f"XCBOUT cbd iref 0 0 {nmos} W=1 L=4 nf=1",
-                 f"XBREF ibp ibp vdd vdd {pmos} W=2 L=4 nf=1",
-                 f"XBSRC out ibp vdd vdd {pmos} W=2 L=4 nf=1",
+                 f"XCBREF iref iref 0 0 {nmos} W=4 L=4 nf=1",
+                 "VICOL col cbd 0", f"XCBOUT cbd iref 0 0 {nmos} W=4 L=4 nf=1",
+                 f"XBREF ibp ibp vdd vdd {pmos} W=8 L=4 nf=1",
+                 f"XBSRC out ibp vdd vdd {pmos} W=8 L=4 nf=1",
                  f"XBSF 0 col out out {pmos} W=4 L=0.5 nf=1",
                  "VIN in 0 DC 1.8 AC 1", "ac lin 1 1 1",
                  "let rastel_gain = real(v(out) / v(in))"):

@@ -29,7 +29,7 @@ def test_size_set_flows_into_netlist():
     kit = load_kit("sky130A")
     kit["sizes"]["bias_sink"]["out"]["l"] = 2.0
     text = render_cell(kit, "bias_sink")
-    assert "XOUT col iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1" in text
+    assert "XOUT col iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1" in text
 
 
 def test_missing_size_is_an_error():
