@@ -97,9 +97,10 @@ NOISE_F_HIGH_HZ = 1e11
 NOISE_POINTS_PER_DECADE = 10
 
 # Tolerances (relative unless named _V).
-# - capacitances against the MIM alone: the deck's SN adds the follower's gate and the sample
-#   switch's junction, the hold cap its switches' junctions. 10 % catches a factor 2 (50 % or
-#   100 %) while the MIM is at least ten times those parasitics.
+# - capacitances against the MIM (and, at the extracted stage, the extracted capacitors on sn,
+#   10.7 fF on the laid-out pixel, summed from the netlist's C lines): the deck's SN adds the
+#   follower's gate and the sample switch's junction, the hold cap its switches' junctions.
+#   10 % catches a factor 2 (50 % or 100 %) while the MIM is at least ten times those parasitics.
 CAP_TOL = 0.10
 # - gains against the chain-gain hand formula (benches/handcheck.py) from the deck's op point.
 #   With SN at the reset level the PMOS buffer runs at |Vds| about 2.7 V, where the model's
@@ -567,6 +568,7 @@ def run_budget(kit_name, stage, build, pixel=None, which="ci"):
     ports = cell_ports(netlists, pixel_text)
     devices = follower_devices(pixel_text, kit)
     sizes = kit["sizes"]
+    sn_parasitic = noise_hand.parasitic_on(pixel_text, "sn")
     points = bench_points(kit, which)
     jobs = []
     for pt in points:
@@ -575,7 +577,8 @@ def run_budget(kit_name, stage, build, pixel=None, which="ci"):
         prepare(folder, kit, stage, pt["corner"], pt["temp_c"], netlists, pixel_text, ports,
                 devices, 1.0 / row_time_s)
         density = noise_hand.mim_density(kit, pt["corner"])
-        mim = (noise_hand.mim_capacitance(sizes["pixel"]["csn"], *density),
+        # SN: the MIM, plus at the extracted stage the capacitors the extraction put on sn.
+        mim = (noise_hand.mim_capacitance(sizes["pixel"]["csn"], *density) + sn_parasitic,
                noise_hand.mim_capacitance(sizes["cds_sample_hold"]["cap"], *density))
         jobs.append((pt, f"runs/{run}", folder, mim))
     with ThreadPoolExecutor(max_workers=tools.workers()) as pool:

@@ -17,7 +17,7 @@ import operator
 import re
 from pathlib import Path
 
-from benches import handcheck as hc
+from benches import decks, handcheck as hc
 from kits.load import model_library
 
 BOLTZMANN_J_PER_K = 1.380649e-23
@@ -155,6 +155,38 @@ def mim_density(kit, section, library=None):
 def mim_capacitance(size, density, growth_um):
     """C of one MIM of size {w, l} (um): density x (W + growth) x (L + growth)."""
     return density * (float(size["w"]) + growth_um) * (float(size["l"]) + growth_um)
+
+
+_UNIT = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+
+
+def _farads(text):
+    """A SPICE capacitance value ('5.49637f', '2e-15'); ValueError if it is not one."""
+    text = text.lower()
+    if text and text[-1] in _UNIT:
+        return float(text[:-1]) * _UNIT[text[-1]]
+    return float(text)
+
+
+def parasitic_on(pixel_text, net="sn"):
+    """The extracted capacitors' sum (F) between the net `net` (its RC nodes net.t<k>, net.n<k>
+    included) and any other net, from the C lines of an RC-extracted netlist: in the hold state
+    every other net of the pixel is at AC ground or driven. The rendered pixel holds none (0).
+    A C line that can't be read is an error, never a zero."""
+    total = 0.0
+    for raw in pixel_text.splitlines():
+        words = raw.split()
+        if not words or words[0][0].lower() != "c" or words[0].startswith("*"):
+            continue
+        if len(words) < 4:
+            raise HandError(f"C line unreadable: {raw!r}")
+        on = [decks.RC_NODE_SUFFIX.sub("", w.lower()) == net for w in words[1:3]]
+        if on[0] != on[1]:
+            try:
+                total += _farads(words[3])
+            except ValueError as err:
+                raise HandError(f"C line unreadable: {raw!r}") from err
+    return total
 
 
 def kelvin(temp_c):

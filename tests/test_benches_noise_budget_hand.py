@@ -138,3 +138,20 @@ def test_the_planted_patch_drops_the_reset_ktc_and_the_hand_check_catches_it(tmp
     good = nb.build_point(k, "tt", 27, "runs/x", nb.read_log(fixture_text()), mim(k),
                           sections(), limit())
     assert good["check"]["hand_ktc"]["pass"]
+
+
+# --- the extracted capacitors on sn ------------------------------------------------------------
+
+def test_parasitic_on_sn_sums_its_capacitors_to_other_nets():
+    text = ("* made-up RC pixel\n.subckt pixel vdd vrst rst sh row col pd vss\n"
+            "C1 row sn 0.5f\nC2 sn.t0 vss 2f\nC3 vdd sn.n1 1e-15\n"
+            "C4 sn.t0 sn.n1 7f\n"                 # between two of sn's own nodes: not counted
+            "C5 pd vss 9f\nR1 sn sn.t0 12.5\n.ends pixel\n")
+    assert nh.parasitic_on(text, "sn") == pytest.approx(3.5e-15)
+    assert nh.parasitic_on(text.replace("C2 sn.t0", "C2 snx.t0"), "sn") == pytest.approx(1.5e-15)
+
+
+@pytest.mark.parametrize("line", ["C9 sn vss", "C9 sn vss 2q"])
+def test_an_unreadable_c_line_fails(line):
+    with pytest.raises(nh.HandError, match="unreadable"):
+        nh.parasitic_on(f"C1 sn vss 1f\n{line}\n", "sn")
