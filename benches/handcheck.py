@@ -21,36 +21,39 @@ channel-length term of its own: the project's mirrors are built of devices of eq
 sizes), so at equal Vgs the two share their threshold (short-channel roll-off included) and
 their mobility, and what remains between them is the drain-voltage difference that the gds
 term carries (channel-length modulation to first order). On the design's runs this held within
-0.7 % (below). A mirror of unequal lengths is outside this model and is not loosened for: its
+0.1 % (0.7 % with the spine's W 1 um sink; below). A mirror of unequal lengths is outside this model and is not loosened for: its
 hand check fails, and that failure is reported as its own failed check.
 """
 import math
 
 # Tolerances, relative unless named _V. Each is set by what it must catch and by the agreement
-# seen on the design's own runs (sky130A, ngspice 45, CI corners tt 27 C / ss 85 C / ff -20 C):
-# chain gain 0.8047 / 0.7937 / 0.8141 V/V (schematic; the extracted pixel within 0.01 %),
-# column current 2.950 / 2.939 / 2.959 uA.
+# seen on the design's own runs (sky130A, ngspice 45, CI corners tt 27 C / ss 85 C / ff -20 C,
+# `make` at 6685e106d2a8, tests/fixtures/benches/op_points.yaml):
+# chain gain 0.806223 / 0.796363 / 0.814982 V/V (schematic; the extracted pixel within 0.03 %),
+# column current 2.98593 / 2.98422 / 2.98788 uA.
 # - gain vs hand formula: agreed within 0.013 % at every corner and both stages. The corners'
-#   gains differ from each other by 1.1 % or more, so a tolerance under half of that, 0.5 %,
+#   gains differ from each other by 1.0 % or more, so a tolerance under half of that, 0.5 %,
 #   catches a factor 2, a negative gain and one corner's figure set against another corner's
 #   (min for max), with room for the hand formula's neglected terms.
 GAIN_TOL = 0.005
 # - gain vs the independent deck (benches/templates/independent_gain.sp.j2, .ac of a chain
 #   written apart): agreed within 0.005 % at every corner and both stages. It must catch the
-#   same three faults as the hand formula, so it takes the same bound, under half the 1.1 %
+#   same three faults as the hand formula, so it takes the same bound, under half the 1.0 %
 #   between corners.
 INDEPENDENT_TOL = 0.005
 # - current vs the independent deck (the column current through the sink's output device of the
 #   chain written apart): the same 7 printed digits as the bench's at every corner and both
-#   stages (no difference down to the print's 2e-7). The closest two corners differ by 0.31 %
-#   (tt 27 C 2.9501 uA, ff -20 C 2.9591 uA; ss 85 C 2.9386 uA lies 0.39 % and 0.70 % away), so
-#   one corner's figure set against another's (min for max) must fail at 0.3 %; a factor 2
-#   (100 %) and a reversed sign (200 %, and a negative reference fails) lie far beyond. 0.1 % is
-#   a third of the closest corners' gap, and 30 times the largest difference seen between two
-#   currents of the same chain (column vs the pixel's own supply, 0.003 %: junction leakage).
-CURRENT_INDEPENDENT_TOL = 1e-3
-# - current vs mirror hand estimate (sink devices of equal L, as built): agreed within 0.7 %
-#   (ss 85 C worst); 2 % catches a factor 2, a swapped sign and a mirror ratio off by 2 %.
+#   stages (no difference down to the print's 2e-7). With the sink at W 4 um the corners' currents
+#   lie close: the closest two differ by 0.057 % (tt 27 C 2.98593 uA, ss 85 C 2.98422 uA; ff
+#   -20 C 2.98788 uA lies 0.065 % and 0.12 % away), so one corner's figure set against another's
+#   (min for max) must fail at 0.05 %; a factor 2 (100 %) and a reversed sign (200 %, and a
+#   negative reference fails) lie far beyond. 0.01 % is a sixth of the closest corners' gap, and
+#   three times the largest difference seen between two currents of the same chain (column vs
+#   the pixel's own supply, 0.0032 %: junction leakage).
+CURRENT_INDEPENDENT_TOL = 1e-4
+# - current vs mirror hand estimate (sink devices of equal L, as built): agreed within 0.1 %
+#   at the 15 points (0.7 % with the spine's W 1 um sink); 2 % catches a factor 2, a swapped
+#   sign and a mirror ratio off by 2 %.
 CURRENT_TOL = 0.02
 # - current in the column line vs current out of the pixel's own VDD source (KCL; only
 #   junction leakage may differ): agreed within 0.003 %.

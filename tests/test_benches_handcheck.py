@@ -92,7 +92,7 @@ def test_corners_differ_by_more_than_twice_the_gain_tolerances():
 @pytest.mark.parametrize("stage", STAGES)
 def test_corners_differ_by_more_than_twice_the_current_tolerance(stage):
     """The premise of CURRENT_INDEPENDENT_TOL: the closest two corners' column currents (tt and
-    ff, 0.31 %) lie more than twice the tolerance apart."""
+    ss, 0.057 %) lie more than twice the tolerance apart."""
     currents = {c: figs("bias_current", c, stage)["icol"] for c in CORNERS}
     gaps = [abs(currents[a] / currents[b] - 1) for a in CORNERS for b in CORNERS if a != b]
     assert min(gaps) > 2 * hc.CURRENT_INDEPENDENT_TOL
@@ -368,7 +368,7 @@ def test_failed_lines_say_value_reference_diff_and_tolerance():
                                 "ff": runs("chain_gain", "ff")})
     failed = rows.summary("chain_gain", "schematic", pts)["failed"]
     assert failed == [
-        "tt 27 C: independent: 0.804749 vs -0.804751 (+200.000 %, tolerance 0.5 %)",
+        "tt 27 C: independent: 0.806223 vs -0.806223 (+200.000 %, tolerance 0.5 %)",
         "tt 27 C: section: ss vs tt (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 0.02 vs 0, "
         "tolerance 1e-06)",
         "tt 27 C: independent_temperature: 85 C vs 27 C (+58 C, tolerance 0.001 C)"]
@@ -400,7 +400,7 @@ def test_failed_bias_current_lines_name_the_independent_deck():
                                   "ff": runs("bias_current", "ff")})
     failed = rows.summary("bias_current", "schematic", pts)["failed"]
     assert failed == [
-        "ss 85 C: independent: 2.93856e-06 vs 2.9501e-06 (-0.391 %, tolerance 0.1 %)",
+        "ss 85 C: independent: 2.98422e-06 vs 2.98593e-06 (-0.057 %, tolerance 0.01 %)",
         "ss 85 C: independent_section: tt vs ss (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 0 vs 0.02, "
         "tolerance 1e-06)"]
 
