@@ -319,8 +319,8 @@ def test_a_run_writes_a_json_result_with_provenance(recorded, tmp_path, capsys):
         raise ValueError(name)
 
     data = json.loads(path.read_text(), parse_constant=no_constant)
-    assert data["command"].startswith("python3 -m benches.noise_budget") or \
-        "noise_budget" in data["command"]
+    # The command is the running process's (flow.provenance.stamp): here pytest's.
+    assert data["command"].startswith("python3 -m ")
     assert data["commit"] and data["kit_version"].startswith("sky130A: ")
     assert (data["kit"], data["budget"], data["stage"], data["unit"]) == \
         ("sky130A", "noise_budget", "schematic", "V rms")
