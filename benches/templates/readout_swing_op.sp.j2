@@ -1,0 +1,53 @@
+* Rastel swing hand-check deck, kit {{ kit.kit }}, stage {{ stage }}, corner {{ corner }} at {{ temp_c }} C.
+* DC op points of the chain (pixel follower and row select, column sink, buffer) with SN held
+* at each level of a grid: RST and SH closed (0 V), so SN follows VRST, which steps through
+* the grid. No transient, no light, no CDS: the hand check (benches/swing_check.py) reads the
+* devices' saturation margins and small-signal parameters at each op point. Every figure is
+* printed as `rastel_<name>_<k> = <value>`, k the grid index.
+.lib {{ model_library }} {{ corner }}
+.include pixel.spice
+.include bias_sink.spice
+.include buffer.spice
+.temp {{ temp_c }}
+
+* The kit's section marker (benches/loaded.py): a .param the library sets per section.
+VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+
+VDD vdd 0 {{ kit.supply_v }}
+VRST vrst 0 {{ grid[0] }}
+VRSTG rst 0 0
+VSH sh 0 0
+VROW row 0 {{ kit.supply_v }}
+
+XPIX {{ pixel_nodes }} pixel
+ICB vdd iref {{ column_bias_ref_a }}
+XSINK iref col 0 bias_sink
+XBUF col out ibp vdd 0 buffer
+IBB ibp 0 {{ buffer_bias_ref_a }}
+
+.control
+op
+let rastel_marker = v(rastel_marker)
+print rastel_marker
+destroy all
+{% for v in grid %}
+{% set k = loop.index0 %}
+alter vrst dc = {{ v }}
+op
+let rastel_vsn_{{ k }} = v({{ sn_node }})
+let rastel_vcol_{{ k }} = v(col)
+let rastel_vout_{{ k }} = v(out)
+{% for name, vector in op_vectors %}
+let rastel_{{ name }}_{{ k }} = {{ vector }}
+{% endfor %}
+print rastel_vsn_{{ k }}
+print rastel_vcol_{{ k }}
+print rastel_vout_{{ k }}
+{% for name, vector in op_vectors %}
+print rastel_{{ name }}_{{ k }}
+{% endfor %}
+destroy all
+{% endfor %}
+echo rastel_done
+.endc
+.end
