@@ -50,14 +50,19 @@ def windows(xs, ys):
     return out
 
 
-def largest_linear(xs, ys, limit_pct):
-    """The window of the largest swing whose deviation is at most limit_pct % of its swing
-    (at the limit it counts as linear); None when no window is. Ties go to the first."""
+def largest_of(candidates, limit_pct):
+    """Among Windows, the one of the largest swing whose deviation is at most limit_pct % of
+    its swing (at the limit it counts as linear); None when none is. Ties go to the first."""
     best = None
-    for w in windows(xs, ys):
+    for w in candidates:
         if w.linearity_pct <= limit_pct and (best is None or w.swing > best.swing):
             best = w
     return best
+
+
+def largest_linear(xs, ys, limit_pct):
+    """The window from dark of the largest linear swing (largest_of over windows())."""
+    return largest_of(windows(xs, ys), limit_pct)
 
 
 def saturated(xs, ys, limit_pct):

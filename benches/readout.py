@@ -351,20 +351,26 @@ def _guarded(fn, job):
 
 # --- checks and the result ----------------------------------------------------------------------
 
-def hand_check(value, hand_run, vrst):
-    """The point's hand check: the bench's figure against swing_check's prediction."""
+def hand_checks(value, end_sn, hand_run, vrst):
+    """The point's hand checks: the bench's figure against swing_check's predicted swing
+    ("hand"), and SN at the bench's linear range's end against the predicted bottom of SN
+    ("hand_end"). When the op points can't give a prediction both fail, with the reason."""
     try:
         ops = swing_check.op_points(hand_run["figures"], hand_run["n"])
         hand = swing_check.hand_swing(ops, vrst)
     except swing_check.HandError as err:
-        out = hc.compare(value, math.nan, swing_check.HAND_TOL)
-        out["error"] = str(err)
-        return out
-    out = hc.compare(value, hand["swing"], swing_check.HAND_TOL)
-    out.update({k: hand[k] for k in ("gain", "sn_span", "top", "top_by", "bottom", "bottom_by",
-                                     "sn_buffer", "sn_sink", "sn_switch",
-                                     "buffer_below_reset")})
-    return out
+        swing = hc.compare(value, math.nan, swing_check.HAND_TOL)
+        end = swing_check.end_check(end_sn, math.nan)
+        for check in (swing, end):
+            check["error"] = str(err)
+        return {"hand": swing, "hand_end": end}
+    swing = hc.compare(value, hand["swing"], swing_check.HAND_TOL)
+    swing.update({k: hand[k] for k in ("gain", "sn_span", "top", "top_by", "bottom",
+                                       "bottom_by", "sn_buffer", "sn_sink", "sn_switch",
+                                       "buffer_below_reset")})
+    end = swing_check.end_check(end_sn, hand["bottom"])
+    end["bottom_by"] = hand["bottom_by"]
+    return {"hand": swing, "hand_end": end}
 
 
 def resolution_check(step_pct):
@@ -385,7 +391,8 @@ def model_checks(name, run_out, corner, temp_c, sections, marker):
 def point_result(kit, corner, temp_c, sweep, hand_run, sections, limit_pct):
     figs = figures_of(sweep["levels"], limit_pct)
     marker = kit["ngspice"]["section_marker"]
-    check = {"hand": hand_check(figs["value"], hand_run, float(kit["bench"]["vrst_v"])),
+    check = {**hand_checks(figs["value"], figs["end"]["sn_sig_v"], hand_run,
+                           float(kit["bench"]["vrst_v"])),
              "resolution": resolution_check(figs["resolution_pct"])}
     runs = {**sweep["runs"], "hand": hand_run}
     for name in ("coarse", "fine", "hand"):
@@ -428,8 +435,8 @@ METHOD = ("transient of pixel, column sink, buffer and CDS sample-and-hold over 
           "per light level, in two passes (coarse from dark to past saturation, then fine "
           "around the linear range's end); largest swing from dark linear to the limit against "
           "the photocharge, windows starting at dark (benches/linearity.py); SN-referred figure "
-          "beside it; hand prediction from DC op points of a deck of its own "
-          "(benches/swing_check.py); model section and temperature read from each ngspice log")
+          "beside it; hand prediction of the swing and of SN at the range's end from DC op points "
+          "of a deck of its own (benches/swing_check.py); model section and temperature read from each ngspice log")
 
 
 def summary(points, spec):
@@ -456,7 +463,8 @@ def show(result):
                  f"({rows._num(100 * hand['rel_diff'], '+.2f')} %; SN "
                  f"{rows._num(hand.get('bottom'), '.3f')} to "
                  f"{rows._num(hand.get('top'), '.3f')} V, limited by "
-                 f"{hand.get('bottom_by', '?')} / {hand.get('top_by', '?')})",
+                 f"{hand.get('bottom_by', '?')} / {hand.get('top_by', '?')}; end "
+                 f"{rows._num(p['check']['hand_end']['diff'], '+.3f')} V from it)",
                  "SN-referred " + (f"{sn['value']:.4f} V" if sn else "none"),
                  f"{p['sweep']['levels']} levels, end step "
                  f"{p['sweep']['resolution_pct']:.3f} %",

@@ -21,6 +21,8 @@ the photocharge stays linear to 1 % over it (the photodiode's C(V) bends the oth
 hard top there would put the prediction 18-19 % under the bench's figure; with the reset level
 as the top it lies 5-6 % under, as at the other corners. The SN-referred figure of those points
 shows the compression (benches/readout.py).
+A second check compares SN at the bench's linear range's end with the predicted bottom
+(end_check): it tells which limit ends the swing.
 The device limits follow Kuroda, Essential Principles of Image Sensors, §2.3.2 Source Follower
 Amplifier (a follower is linear while its load stays saturated).
 """
@@ -68,6 +70,11 @@ MAGNITUDES = ("vds", "vdsat", "vgs", "vth")
 # swings lie 1.19 to 1.40 V, so only pairs more than about 10 % apart (e.g. fs 85 C against
 # ff 27 C) fail.
 HAND_TOL = 0.10
+# SN at the bench's linear range's end against the predicted bottom of SN, absolute (V): on the
+# 15 points the end lay -52 to +60 mV from it (the soft edge above). 0.1 V holds that with
+# room and catches the bottom taken as the lower of the two limits instead of the higher (min
+# for max) where they lie more than 0.16 V apart (ss 85 C: 0.22 V, fs 85 C: 0.42 V).
+END_TOL_V = 0.1
 
 
 class HandError(Exception):
@@ -207,3 +214,11 @@ def hand_swing(ops, vrst):
     span = lim["top"] - lim["bottom"]
     return {"swing": swing, "sn_span": span, "gain": swing / span if span > 0 else math.nan,
             **lim}
+
+
+def end_check(end_sn, bottom):
+    """SN at the bench's linear range's end against the predicted bottom (absolute, V); a
+    bottom that could not be predicted (NaN) fails."""
+    diff = end_sn - bottom
+    return {"value": end_sn, "reference": bottom, "diff": diff, "tolerance": END_TOL_V,
+            "pass": bool(math.isfinite(diff) and abs(diff) <= END_TOL_V)}
