@@ -435,8 +435,9 @@ METHOD = ("transient of pixel, column sink, buffer and CDS sample-and-hold over 
           "per light level, in two passes (coarse from dark to past saturation, then fine "
           "around the linear range's end); largest swing from dark linear to the limit against "
           "the photocharge, windows starting at dark (benches/linearity.py); SN-referred figure "
-          "beside it; hand prediction of the swing and of SN at the range's end from DC op points "
-          "of a deck of its own (benches/swing_check.py); model section and temperature read from each ngspice log")
+          "beside it; hand prediction of the swing and of SN at the range's end from DC op "
+          "points of a deck of its own (benches/swing_check.py); model section and temperature "
+          "read from each ngspice log")
 
 
 def summary(points, spec):
