@@ -316,7 +316,15 @@ def sweep_point(job):
         deck = render_deck(kit, job["stage"], job["corner"], job["temp_c"], job["pixel"],
                            settings, row_time_s, texts, pass_name)
         _prepare(folder, kit, job["netlists"], job["pixel_text"], CELL_FILES, deck)
-        out = ngspice.run(folder, expected(pass_name, len(texts)))
+        try:
+            out = ngspice.run(folder, expected(pass_name, len(texts)))
+        except ngspice.MeasurementError as err:
+            if pass_name == "coarse" and "probe_t" in str(err):
+                raise ReadoutError(
+                    f"{err} -- the probe's PD never fell to {settings['sweep']['probe_pd_v']} V "
+                    "in the exposure window (a reset or sample switch that does not open at "
+                    "the supply, or a pixel that holds PD?)") from err
+            raise
         runs[pass_name] = {**out, "run": f"runs/{name}"}
         new = read_levels(out["figures"], len(texts))
         if pass_name == "coarse":

@@ -196,15 +196,26 @@ def test_the_worst_point_is_the_least_swing_in_either_order(values):
 
 
 @pytest.mark.parametrize("bad", range(3))
+@pytest.mark.parametrize("check, plant", [
+    ("hand", lambda p, side: {"value": p["value"] * (1 + side * 0.5)}),
+    ("hand_end", lambda p, side: {"end": p["end_sn_v"] + side * 0.15})])
 @pytest.mark.parametrize("side", [+1, -1])
-def test_one_point_failing_its_hand_check_fails_the_row_on_each_side(bad, side):
+def test_one_point_failing_a_hand_check_fails_the_row_on_each_side(bad, check, plant, side):
     pts = []
     for i, key in enumerate(KEYS):
         p = POINTS[key]
-        value = p["value"] * (1 + side * 0.5) if i == bad else p["value"]
-        c = checks(key, value=value)
+        change = plant(p, side) if i == bad else {}
+        c = checks(key, **change)
         c["pass"] = all(v["pass"] for v in c.values())
-        pts.append({"corner": key[0], "temp_c": key[1], "value": value, "check": c})
+        pts.append({"corner": key[0], "temp_c": key[1], "value": change.get("value", p["value"]),
+                    "check": c})
     s = readout.summary(pts, {"min": 1.0, "linearity_max_pct": 1.0})
     assert not s["pass"] and len(s["failed"]) == 1
-    assert s["failed"][0].startswith(f"{KEYS[bad][0]} {KEYS[bad][1]:g} C: hand:")
+    assert s["failed"][0].startswith(f"{KEYS[bad][0]} {KEYS[bad][1]:g} C: {check}:")
+
+
+@pytest.mark.parametrize("step, ok", [(0.0, True), (0.2499, True), (0.2501, False),
+                                      (-0.001, False), (math.nan, False)])
+def test_resolution_gate_each_side(step, ok):
+    assert readout.RESOLUTION_MAX_PCT == 0.25
+    assert readout.resolution_check(step)["pass"] is ok
