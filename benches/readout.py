@@ -184,7 +184,7 @@ def sweep_point(job):
 
 
 def hand_point(job):
-    """Run the hand check's op-point deck of one point; return its run."""
+    """Run the hand check's op-point deck of one point; return its run and its grid."""
     kit = job["kit"]
     name = run_name("swing_op", job["stage"], job["corner"], job["temp_c"])
     folder = job["kit_build"] / "runs" / name
@@ -193,9 +193,9 @@ def hand_point(job):
                                    job["pixel"]["devices"])
     _prepare(folder, kit, job["netlists"], job["pixel_text"], ("bias_sink.spice", "buffer.spice"),
              deck)
-    n = len(swing_check.grid(float(kit["supply_v"])))
-    out = ngspice.run(folder, swing_check.expected(n))
-    return {**out, "run": f"runs/{name}", "n": n}
+    levels = swing_check.grid(float(kit["supply_v"]))
+    out = ngspice.run(folder, swing_check.expected(len(levels)))
+    return {**out, "run": f"runs/{name}", "levels": levels}
 
 
 def _guarded(fn, job):
@@ -208,13 +208,18 @@ def _guarded(fn, job):
 
 # --- checks and the result ----------------------------------------------------------------------
 
-def hand_checks(value, end_sn, hand_run, vrst):
+HAND_FIELDS = ("end_sn", "ended_by", "sn_referred", "gain", "top", "top_by", "bottom",
+               "bottom_by", "sn_buffer", "sn_sink", "sn_switch", "lowest_sn_held",
+               "buffer_below_reset", "node_c_top", "node_c_bottom")
+
+
+def hand_checks(value, end_sn, hand_run, vrst, limit_pct):
     """The point's hand checks: the bench's figure against swing_check's predicted swing
-    ("hand"), and SN at the bench's linear range's end against the predicted bottom of SN
+    ("hand"), and SN at the bench's linear range's end against the predicted end
     ("hand_end"). When the op points can't give a prediction both fail, with the reason."""
     try:
-        ops = swing_check.op_points(hand_run["figures"], hand_run["n"])
-        hand = swing_check.hand_swing(ops, vrst)
+        ops = swing_check.op_points(hand_run["figures"], hand_run["levels"])
+        hand = swing_check.hand_swing(ops, vrst, limit_pct)
     except swing_check.HandError as err:
         swing = hc.compare(value, math.nan, swing_check.HAND_TOL)
         end = swing_check.end_check(end_sn, math.nan)
@@ -222,11 +227,9 @@ def hand_checks(value, end_sn, hand_run, vrst):
             check["error"] = str(err)
         return {"hand": swing, "hand_end": end}
     swing = hc.compare(value, hand["swing"], swing_check.HAND_TOL)
-    swing.update({k: hand[k] for k in ("gain", "sn_span", "top", "top_by", "bottom",
-                                       "bottom_by", "sn_buffer", "sn_sink", "sn_switch",
-                                       "buffer_below_reset")})
-    end = swing_check.end_check(end_sn, hand["bottom"])
-    end["bottom_by"] = hand["bottom_by"]
+    swing.update({k: hand[k] for k in HAND_FIELDS})
+    end = swing_check.end_check(end_sn, hand["end_sn"])
+    end["ended_by"] = hand["ended_by"]
     return {"hand": swing, "hand_end": end}
 
 
@@ -249,7 +252,7 @@ def point_result(kit, corner, temp_c, sweep, hand_run, sections, limit_pct):
     figs = figures_of(sweep["levels"], limit_pct)
     marker = kit["ngspice"]["section_marker"]
     check = {**hand_checks(figs["value"], figs["end"]["sn_sig_v"], hand_run,
-                           float(kit["bench"]["vrst_v"])),
+                           float(kit["bench"]["vrst_v"]), limit_pct),
              "resolution": resolution_check(figs["resolution_pct"])}
     runs = {**sweep["runs"], "hand": hand_run}
     for name in ("coarse", "fine", "hand"):
@@ -318,12 +321,13 @@ def show(result):
         parts = [f"bench {p['value']:.4f} V (linearity {p['linearity_pct']:.3f} %, end at SN "
                  f"{p['sweep']['end']['sn_sig_v']:.3f} V)",
                  f"hand {rows._num(hand['reference'], '.4f')} V "
-                 f"({rows._num(100 * hand['rel_diff'], '+.2f')} %; SN "
-                 f"{rows._num(hand.get('bottom'), '.3f')} to "
-                 f"{rows._num(hand.get('top'), '.3f')} V, limited by "
-                 f"{hand.get('bottom_by', '?')} / {hand.get('top_by', '?')}; end "
+                 f"({rows._num(100 * hand['rel_diff'], '+.2f')} %; from SN "
+                 f"{rows._num(hand.get('top'), '.3f')} V to "
+                 f"{rows._num(hand.get('end_sn'), '.3f')} V, ended by "
+                 f"{hand.get('ended_by', '?')}; bench's end "
                  f"{rows._num(p['check']['hand_end']['diff'], '+.3f')} V from it)",
-                 "SN-referred " + (f"{sn['value']:.4f} V" if sn else "none"),
+                 "SN-referred " + (f"{sn['value']:.4f} V" if sn else "none")
+                 + f" (hand {rows._num(hand.get('sn_referred'), '.4f')} V)",
                  f"{p['sweep']['levels']} levels, end step "
                  f"{p['sweep']['resolution_pct']:.3f} %",
                  "loaded " + ", ".join(f"{deck} {v['section']} {v['temp_c']:g} C"

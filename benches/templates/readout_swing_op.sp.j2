@@ -1,9 +1,11 @@
 * Rastel swing hand-check deck, kit {{ kit.kit }}, stage {{ stage }}, corner {{ corner }} at {{ temp_c }} C.
 * DC op points of the chain (pixel follower and row select, column sink, buffer) with SN held
-* at each level of a grid: RST and SH closed (0 V), so SN follows VRST, which steps through
-* the grid. No transient, no light, no CDS: the hand check (benches/swing_check.py) reads the
-* devices' saturation margins and small-signal parameters at each op point. Every figure is
-* printed as `rastel_<name>_<k> = <value>`, k the grid index.
+* at each level of a grid: RST and SH closed (0 V), so PD and SN follow VRST, which steps
+* through the grid. No transient, no light, no CDS: the hand check (benches/swing_check.py)
+* reads the devices' saturation margins and small-signal parameters at each op point, and the
+* capacitance of PD and SN together from a small-signal .ac at {{ ac_freq_hz }} Hz (an AC current
+* into PD: the imaginary part of the node's admittance over 2 pi f; the closed RST to VRST adds
+* only a real part). Every figure is printed as `rastel_<name>_<k> = <value>`, k the grid index.
 .lib {{ model_library }} {{ corner }}
 .include pixel.spice
 .include bias_sink.spice
@@ -18,6 +20,7 @@ VRST vrst 0 {{ grid[0] }}
 VRSTG rst 0 0
 VSH sh 0 0
 VROW row 0 {{ kit.supply_v }}
+IAC 0 pd DC 0 AC 1
 
 XPIX {{ pixel_nodes }} pixel
 ICB vdd iref {{ column_bias_ref_a }}
@@ -46,6 +49,9 @@ print rastel_vout_{{ k }}
 {% for name, vector in op_vectors %}
 print rastel_{{ name }}_{{ k }}
 {% endfor %}
+ac lin 1 {{ ac_freq_hz }} {{ ac_freq_hz }}
+let rastel_cnode_{{ k }} = imag(1 / v(pd)) / (2 * pi * {{ ac_freq_hz }})
+print rastel_cnode_{{ k }}
 destroy all
 {% endfor %}
 echo rastel_done

@@ -22,17 +22,17 @@ def main(kit_build, stage, header):
     kit_build = Path(kit_build)
     kit = load_kit(kit_build.name)
     result = json.loads((kit_build / "results" / f"cds_swing-{stage}.json").read_text())
-    n = len(swing_check.grid(float(kit["supply_v"])))
+    levels = swing_check.grid(float(kit["supply_v"]))
     out = {"commit": result["commit"], "command": result["command"], "points": []}
     for p in result["points"]:
         log = (kit_build / p["runs"]["hand"] / ngspice.LOG).read_text()
-        run = {"figures": ngspice.parse(log, swing_check.expected(n)),
+        run = {"figures": ngspice.parse(log, swing_check.expected(len(levels))),
                "temps_c": ngspice.temperatures(log)}
         out["points"].append({
             "corner": p["corner"], "temp_c": p["temp_c"], "value": p["value"],
             "linearity_pct": p["linearity_pct"], "sn_referred": p["sn_referred"]["value"],
             "end_sn_v": p["sweep"]["end"]["sn_sig_v"],
-            "curve": p["curve"], "hand_run": {"n": n, **run}})
+            "curve": p["curve"], "hand_run": {"levels": levels, **run}})
     print(f"# {header}")
     print(yaml.safe_dump(out, sort_keys=False, width=100), end="")
 
