@@ -188,6 +188,9 @@ def test_the_hand_deck_steps_sn_through_the_grid_with_the_switches_closed():
     text = swing_check.render_deck(KIT, "schematic", "tt", 27, info["nodes"], info["sn_node"],
                                    info["devices"])
     assert "\nVRSTG rst 0 0\n" in text and "\nVSH sh 0 0\n" in text
+    # The node's capacitance: an AC current into PD, 1 kHz, after each op point.
+    assert "\nIAC 0 pd DC 0 AC 1\n" in text
+    assert text.count("\nac lin 1 1000 1000\n") == len(swing_check.grid(KIT["supply_v"]))
     grid = swing_check.grid(KIT["supply_v"])
     assert grid[0] == 0.6 and grid[-1] == pytest.approx(KIT["supply_v"]) and len(grid) == 55
     assert text.count("\nop\n") == len(grid) + 1

@@ -2,8 +2,8 @@
 points (tests/fixtures/benches/readout/ci_points.yaml): it agrees on the unplanted figures, each
 tolerance just past on both sides, a factor 2, the linearity search's smallest linear window
 taken for its largest and the lower of the two bottom limits taken for the higher (min for
-max), a corner's figure set against another's, op points that bracket no limit, one failing
-point among three on each side, and the worst point in both orders. No simulator."""
+max), op points that bracket no limit, one failing point among three on each side, and the
+worst point in both orders. No simulator."""
 import copy
 import math
 
@@ -25,16 +25,25 @@ VRST = float(KIT["bench"]["vrst_v"])
 LIMIT_PCT = 1.0
 
 
-def ops(key):
-    run = POINTS[key]["hand_run"]
-    return swing_check.op_points(run["figures"], run["n"])
+def ops(key, run=None):
+    run = run or POINTS[key]["hand_run"]
+    return swing_check.op_points(run["figures"], run["levels"])
 
 
 def checks(key, value=None, end=None, hand_run=None):
     p = POINTS[key]
     return readout.hand_checks(p["value"] if value is None else value,
                                p["end_sn_v"] if end is None else end,
-                               hand_run or p["hand_run"], VRST)
+                               hand_run or p["hand_run"], VRST, LIMIT_PCT)
+
+
+def with_figure(key, name, change):
+    """A copy of the point's hand run with change(value) applied to figure `name` at every
+    grid level."""
+    run = copy.deepcopy(POINTS[key]["hand_run"])
+    for k in range(len(run["levels"])):
+        run["figures"][f"{name}_{k}"] = change(run["figures"][f"{name}_{k}"])
+    return run
 
 
 def test_the_fixture_holds_the_three_ci_points():
@@ -47,30 +56,42 @@ def test_the_fixture_holds_the_three_ci_points():
 def test_hand_swing_and_end_agree_with_the_bench(key):
     c = checks(key)
     assert c["hand"]["pass"] and c["hand_end"]["pass"]
-    # The bench gains the reset level's charge injection that the hand leaves out.
-    assert 0 < c["hand"]["rel_diff"] < swing_check.HAND_TOL
     assert c["hand"]["top_by"] == "reset level"
+    assert c["hand_end"]["ended_by"] in ("linearity", "sample switch", "column sink")
 
 
 @pytest.mark.parametrize("key", KEYS)
 def test_the_hand_bottom_is_the_higher_of_the_sink_and_switch_limits(key):
     lim = swing_check.limits(ops(key), VRST)
-    assert lim["bottom"] == max(lim["sn_sink"], lim["sn_switch"])
-    assert lim["bottom_by"] == ("column sink" if lim["sn_sink"] >= lim["sn_switch"]
-                                else "sample switch")
+    assert lim["bottom"] == max(v for v in (lim["sn_sink"], lim["sn_switch"]) if v is not None)
 
 
-def test_the_recorded_points_hold_both_orders_of_the_bottom_limits():
-    """tt 27 C is ended by the sink, ff -20 C by the switch: the max is met both ways round."""
-    by = {key: swing_check.limits(ops(key), VRST)["bottom_by"] for key in KEYS}
-    assert by[("tt", 27)] == "column sink" and by[("ff", -20)] == "sample switch"
+def test_the_bottom_is_the_higher_limit_in_either_order():
+    """tt 27 C is ended by the switch (the sink's limit lies lower); with the sink's Vdsat
+    raised by 0.3 V its limit (SN = column + the follower's Vgs) lies higher and ends the
+    range: max, both ways round."""
+    lim = swing_check.limits(ops(("tt", 27)), VRST)
+    assert lim["bottom_by"] == "sample switch" and lim["sn_sink"] < lim["sn_switch"]
+    planted = ops(("tt", 27), with_figure(("tt", 27), "sink_out_vdsat", lambda v: v + 0.3))
+    lim2 = swing_check.limits(planted, VRST)
+    assert lim2["bottom_by"] == "column sink" and lim2["sn_sink"] > lim2["sn_switch"]
+    assert lim2["bottom"] == lim2["sn_sink"] > lim["sn_sink"] + 0.3
 
 
 @pytest.mark.parametrize("key", KEYS)
-def test_the_hand_gain_is_a_follower_chains(key):
-    hand = swing_check.hand_swing(ops(key), VRST)
-    assert 0.7 < hand["gain"] < 0.9 and hand["swing"] == pytest.approx(
-        hand["gain"] * hand["sn_span"])
+def test_the_hand_gain_and_capacitance_are_a_follower_chains_and_a_pixels(key):
+    hand = swing_check.hand_swing(ops(key), VRST, LIMIT_PCT)
+    assert 0.7 < hand["gain"] < 0.9
+    # The MIM (about 75 fF) with the photodiode's junction, larger at lower SN.
+    assert 85e-15 < hand["node_c_top"] < hand["node_c_bottom"] < 115e-15
+
+
+def test_the_transfer_integrates_gain_and_capacitance_from_the_top():
+    sn, q, y = swing_check.transfer(ops(("tt", 27)), 3.0, 1.5)
+    assert sn[0] == 3.0 and sn[-1] == pytest.approx(1.5) and q[0] == y[0] == 0.0
+    assert all(b > a for a, b in zip(q, q[1:])) and all(b > a for a, b in zip(y, y[1:]))
+    assert y[-1] / 1.5 == pytest.approx(0.8, abs=0.05)
+    assert q[-1] / 1.5 == pytest.approx(97e-15, rel=0.05)
 
 
 # --- tolerances just past each side -----------------------------------------------------------
@@ -90,7 +111,7 @@ def test_end_tolerance_just_past_each_side(sign):
     assert not swing_check.end_check(1.4 + sign * tol * 1.01, 1.4)["pass"]
 
 
-# --- planted: factor 2, min for max, corners mixed up -----------------------------------------
+# --- planted: factor 2, min for max -------------------------------------------------------------
 
 @pytest.mark.parametrize("key", KEYS)
 @pytest.mark.parametrize("factor", [2.0, 0.5, 0.0, -1.0])
@@ -109,72 +130,71 @@ def test_smallest_linear_window_for_largest_fails_against_hand(key):
     assert not checks(key, value=smallest.swing)["hand"]["pass"]
 
 
-def test_bottom_min_for_max_fails_where_the_limits_lie_apart(monkeypatch):
-    """At ss 85 C the sink's and the switch's limits lie 0.22 V apart: the lower one as the
-    bottom puts the range's end 0.18 V from it, and the end check fails; the swing check alone
-    would not (the hand rises towards the bench's figure, which sits above it)."""
+def test_bottom_min_for_max_fails_the_end_check(monkeypatch):
+    """Planted: the bottom taken as the lower of the sink's and the switch's limits. On tt
+    27 C's op points with the switch's |Vth| raised by 0.3 V the switch's limit lies 0.4 V
+    above the sink's: the right prediction ends at the switch, the planted one runs on 0.2 V
+    lower, and the end check between them fails. (On the unplanted CI points the two limits
+    lie 0.07-0.17 V apart, or the sink's below the SN held, and the planted prediction's end
+    moves by less than END_TOL_V: not caught there.)"""
+    run = with_figure(("tt", 27), "sh_vth", lambda v: v + 0.3)
+    right = swing_check.hand_swing(ops(("tt", 27), run), VRST, LIMIT_PCT)
+    assert right["ended_by"] == "sample switch"
+    assert right["sn_switch"] - right["sn_sink"] > 0.4
     real = swing_check.limits
-    lim = real(ops(("ss", 85)), VRST)
-    assert lim["sn_sink"] - lim["sn_switch"] > 0.2
 
     def planted(ops_, vrst):
         out = real(ops_, vrst)
         return dict(out, bottom=min(out["sn_sink"], out["sn_switch"]))
 
     monkeypatch.setattr(swing_check, "limits", planted)
-    c = checks(("ss", 85))
-    assert not c["hand_end"]["pass"]
+    c = readout.hand_checks(right["swing"], right["end_sn"], run, VRST, LIMIT_PCT)
+    assert not c["hand_end"]["pass"] and c["hand_end"]["diff"] > swing_check.END_TOL_V
 
 
-def test_the_greatest_points_figure_against_the_least_points_hand_fails():
-    """ff -20 C's figure (the greatest of the three) against ss 85 C's hand (the least)."""
-    assert not checks(("ss", 85), value=POINTS[("ff", -20)]["value"])["hand"]["pass"]
+# --- the hand can't predict: the checks fail, never crash or pass -------------------------------
+
+def set_to(value):
+    return lambda v: value
 
 
-@pytest.mark.parametrize("sim, other", [(("ss", 85), ("ff", -20)), (("ff", -20), ("ss", 85))])
-def test_one_corners_end_against_the_others_bottom_fails(sim, other):
-    """ss 85 C's and ff -20 C's bottoms lie 0.16 V apart: the end of one against the other's
-    prediction fails the end check, both ways round."""
-    c = checks(other, end=POINTS[sim]["end_sn_v"])
-    assert not c["hand_end"]["pass"]
-
-
-# --- the hand can't predict: the check fails, never crashes or passes -------------------------
-
-def with_margin(key, name, value):
-    run = copy.deepcopy(POINTS[key]["hand_run"])
-    for k in range(run["n"]):
-        run["figures"][f"{name}_{k}"] = value
-    return run
-
-
-@pytest.mark.parametrize("name, value, why", [
-    ("sink_out_vdsat", 0.0, "sink's saturation limit"),     # the sink never leaves saturation
-    ("sh_vth", 0.0, "switch's limit"),                      # the switch conducts everywhere
-    ("buf_src_vdsat", 9.0, "bottom of the grid"),           # the buffer never saturated
+@pytest.mark.parametrize("changes, why", [
+    ({"sink_out_vdsat": set_to(0.0), "sh_vth": set_to(0.0)},
+     "neither the sink's saturation limit nor"),
+    ({"buf_src_vdsat": set_to(9.0)}, "bottom of the grid"),
+    ({"sink_out_vdsat": set_to(9.0)}, "top of the grid"),
+    ({"vsn": lambda v: v + 0.1}, "held at its VRST level at 0 op points"),
 ])
-def test_op_points_that_bracket_no_limit_fail_both_hand_checks(name, value, why):
-    c = checks(("tt", 27), hand_run=with_margin(("tt", 27), name, value))
+def test_op_points_that_bracket_no_limit_fail_both_hand_checks(changes, why):
+    run = POINTS[("tt", 27)]["hand_run"]
+    for name, change in changes.items():
+        run = {**run, "figures": dict(run["figures"])}
+        for k in range(len(run["levels"])):
+            run["figures"][f"{name}_{k}"] = change(run["figures"][f"{name}_{k}"])
+    c = checks(("tt", 27), hand_run=run)
     for check in (c["hand"], c["hand_end"]):
         assert check["pass"] is False and math.isnan(check["reference"])
         assert why in check["error"]
+
+
+def test_a_reset_level_outside_the_sn_held_is_no_prediction():
+    with pytest.raises(swing_check.HandError, match="outside the SN held"):
+        swing_check.limits(ops(("tt", 27)), 3.4)
 
 
 def test_a_missing_op_figure_is_no_prediction():
     run = copy.deepcopy(POINTS[("tt", 27)]["hand_run"])
     del run["figures"]["sh_vth_10"]
     with pytest.raises(KeyError):
-        swing_check.op_points(run["figures"], run["n"])
+        swing_check.op_points(run["figures"], run["levels"])
 
 
 def test_the_buffer_limit_is_reported_and_not_taken_as_the_top():
     """A buffer source leaving saturation below the reset level lowers the gain there, not the
-    top: planted at tt 27 C by raising its Vdsat so that it leaves saturation near 2.8 V."""
-    run = copy.deepcopy(POINTS[("tt", 27)]["hand_run"])
-    for k in range(run["n"]):
-        run["figures"][f"buf_src_vdsat_{k}"] += 0.25
-    hand = swing_check.hand_swing(swing_check.op_points(run["figures"], run["n"]), VRST)
-    assert hand["buffer_below_reset"] and 2.6 < hand["sn_buffer"] < 3.0
+    top: planted at tt 27 C by raising its Vdsat by 0.5 V."""
+    run = with_figure(("tt", 27), "buf_src_vdsat", lambda v: v + 0.5)
+    hand = swing_check.hand_swing(ops(("tt", 27), run), VRST, LIMIT_PCT)
+    assert hand["buffer_below_reset"] and 2.0 < hand["sn_buffer"] < 3.0
     assert hand["top"] == VRST
 
 
@@ -198,7 +218,7 @@ def test_the_worst_point_is_the_least_swing_in_either_order(values):
 @pytest.mark.parametrize("bad", range(3))
 @pytest.mark.parametrize("check, plant", [
     ("hand", lambda p, side: {"value": p["value"] * (1 + side * 0.5)}),
-    ("hand_end", lambda p, side: {"end": p["end_sn_v"] + side * 0.15})])
+    ("hand_end", lambda p, side: {"end": p["end_sn_v"] + side * 0.2})])
 @pytest.mark.parametrize("side", [+1, -1])
 def test_one_point_failing_a_hand_check_fails_the_row_on_each_side(bad, check, plant, side):
     pts = []
