@@ -54,6 +54,13 @@ TRANSFER_STEP_V = 0.005
 # series with SN's MIM (tens of kilohms, up to megohms near its threshold, about 75 fF) under
 # 1e-3, so SN's capacitance is counted whole.
 AC_FREQ_HZ = 1e3
+# VRST reaches the pixel through an inductor of HOLD_H in the hand deck: a short at DC, at
+# 1 kHz 6e12 ohm, so that the closed reset switch's path to the source (1e-4 S) is no
+# conductance in the .ac; through an extracted pixel's series resistors it took a
+# bias-dependent share of the imaginary part (3.4 fF of 105 fF at 3 V, tt 27 C). A 100 Mohm
+# resistor did as well at AC but needed gmin stepping at ss 85 C, whose notes broke a printed
+# line of the log.
+HOLD_H = 1e9
 # Cell devices the hand check reads (paths in the bench, from cells/templates).
 CELL_DEVICES = {"sink_out": ("xsink.xout", "nmos"), "buf_src": ("xbuf.xsrc", "pmos"),
                 "buf_sf": ("xbuf.xsf", "pmos")}
@@ -68,27 +75,28 @@ NODE_FIGURES = ("vsn", "vcol", "vout", "cnode")
 # numbers; abs() keeps the check the same for a kit that signs them.
 MAGNITUDES = ("vds", "vdsat", "vth")
 
-# Tolerances, from what the prediction leaves out and from the 15 points of the design
-# (sky130A schematic, sink W 4 and buffer mirror W 8, python3 -m benches.readout sky130A
-# --stage schematic --points all at 51ce46e, the hand check of this module):
+# Tolerances, from what the prediction leaves out and from the unplanted figures (sky130A, sink
+# W 4 and buffer mirror W 8: python3 -m benches.readout sky130A --stage schematic --points all,
+# 15 points; --stage extracted on an RC-extracted PMOS-switch pixel, 3 CI points):
 # - the reset level: SN after reset sits above VRST by the sample switch's charge injection
 #   and clock feedthrough as SH opens, 42-50 mV, which the bench's figure gains: +2.5 to
 #   +2.7 % of it;
-# - the bottom: the switch keeps passing PD's fall in weak inversion during the exposure, so
-#   the bench's end lies up to 42 mV below the switch's zero-overdrive level (at -20 C) or up
-#   to 60 mV above the predicted end (at 85 C, and where the bend ends the range): about
-#   +-3.5 % of the swing.
-# The bench's figure lay -0.05 to +6.04 % from the prediction, its end -42 to +60 mV from the
-# predicted end. HAND_TOL, 10 %, holds both terms at their worst with room, and catches a
-# factor 2 (-50 %, +100 %) and the linearity search taking its smallest linear window for its
-# largest (min for max: under 0.1 V, -90 % or more). END_TOL_V, 0.1 V, holds the end's spread
-# with room and catches the bottom taken as the lower of the two device limits instead of the
-# higher (min for max) where that moves the predicted end by more than 0.1 V. Neither catches
-# every corner's figure set against another's: the 15 points' predictions lie 1.26 to 1.49 V
-# (the three CI points' 1.37 to 1.39 V), so only pairs more than about 10 % apart fail (e.g.
-# fs -20 C against ff 85 C).
+# - the bottom: during the exposure the switch must carry SN's share of the photocurrent.
+#   At -20 C it keeps doing so in weak inversion below its zero-overdrive level (the bench's
+#   end up to 42 mV lower); at 85 C, slower, it lags before it (up to 85 mV higher, ss):
+#   -3 to +6 % of the swing.
+# The bench's figure lay -1.4 to +6.0 % from the prediction (schematic; extracted +2.7 to
+# +6.0 %), its end -42 to +85 mV from the predicted end (extracted -21 to +36 mV).
+# HAND_TOL, 10 %, holds that with room and catches a factor 2 (-50 %, +100 %) and the
+# linearity search taking its smallest linear window for its largest (min for max: under
+# 0.1 V, -90 % or more). END_TOL_V, 0.15 V, holds the end's spread with 65 mV of room and
+# catches the bottom taken as the lower of the two device limits instead of the higher (min
+# for max) where that moves the predicted end by more than 0.15 V. Neither catches every
+# corner's figure set against another's: the 15 points' predictions lie 1.26 to 1.49 V (the
+# three CI points' 1.38 to 1.39 V), so only pairs more than about 10 % apart fail (e.g. fs
+# -20 C against ff 85 C).
 HAND_TOL = 0.10
-END_TOL_V = 0.1
+END_TOL_V = 0.15
 
 
 class HandError(Exception):
@@ -133,7 +141,8 @@ def render_deck(kit, stage, corner, temp_c, pixel_nodes, sn_node, pixel_devs):
         column_bias_ref_a=f"{float(kit['bench']['column_bias_ref_a']):g}",
         buffer_bias_ref_a=f"{float(kit['bench']['buffer_bias_ref_a']):g}",
         grid=[f"{v:g}" for v in grid(float(kit["supply_v"]))], pixel_nodes=pixel_nodes,
-        sn_node=sn_node, op_vectors=op_vectors(kit, pixel_devs), ac_freq_hz=f"{AC_FREQ_HZ:g}")
+        sn_node=sn_node, op_vectors=op_vectors(kit, pixel_devs), ac_freq_hz=f"{AC_FREQ_HZ:g}",
+        hold_h=f"{HOLD_H:g}")
 
 
 def op_points(figures, levels):

@@ -4,8 +4,11 @@
 * through the grid. No transient, no light, no CDS: the hand check (benches/swing_check.py)
 * reads the devices' saturation margins and small-signal parameters at each op point, and the
 * capacitance of PD and SN together from a small-signal .ac at {{ ac_freq_hz }} Hz (an AC current
-* into PD: the imaginary part of the node's admittance over 2 pi f; the closed RST to VRST adds
-* only a real part). Every figure is printed as `rastel_<name>_<k> = <value>`, k the grid index.
+* into PD: the imaginary part of the node's admittance over 2 pi f). VRST reaches the pixel
+* through LHOLD, a short at DC and open at AC, so that the closed reset switch's path to the
+* source is no large conductance in the .ac: through an extracted pixel's series resistors it
+* took a bias-dependent share of the imaginary part (3.4 fF of 105 fF at 3 V). Every figure is
+* printed as `rastel_<name>_<k> = <value>`, k the grid index.
 .lib {{ model_library }} {{ corner }}
 .include pixel.spice
 .include bias_sink.spice
@@ -16,7 +19,8 @@
 VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
 
 VDD vdd 0 {{ kit.supply_v }}
-VRST vrst 0 {{ grid[0] }}
+VRST vrst_source 0 {{ grid[0] }}
+LHOLD vrst_source vrst {{ hold_h }}
 VRSTG rst 0 0
 VSH sh 0 0
 VROW row 0 {{ kit.supply_v }}
