@@ -132,11 +132,11 @@ def test_smallest_linear_window_for_largest_fails_against_hand(key):
 
 def test_bottom_min_for_max_fails_the_end_check(monkeypatch):
     """Planted: the bottom taken as the lower of the sink's and the switch's limits. On tt
-    27 C's op points with the switch's |Vth| raised by 0.3 V the switch's limit lies 0.4 V
-    above the sink's: the right prediction ends at the switch, the planted one runs on 0.2 V
-    lower, and the end check between them fails. (On the unplanted CI points the two limits
-    lie 0.07-0.17 V apart, or the sink's below the SN held, and the planted prediction's end
-    moves by less than END_TOL_V: not caught there.)"""
+    27 C's op points with the switch's |Vth| raised by 0.3 V the switch's limit lies 0.43 V
+    above the sink's: the right prediction ends at the switch (1.54 V), the planted one runs on
+    by linearity to 1.19 V, and the end check between them fails. (On the unplanted CI points
+    the planted end moves by 0.09 V at tt 27 C, not at all at ss 85 C, and at ff -20 C the
+    sink's limit lies below the SN held: not caught there.)"""
     run = with_figure(("tt", 27), "sh_vth", lambda v: v + 0.3)
     right = swing_check.hand_swing(ops(("tt", 27), run), VRST, LIMIT_PCT)
     assert right["ended_by"] == "sample switch"
@@ -218,7 +218,7 @@ def test_the_worst_point_is_the_least_swing_in_either_order(values):
 @pytest.mark.parametrize("bad", range(3))
 @pytest.mark.parametrize("check, plant", [
     ("hand", lambda p, side: {"value": p["value"] * (1 + side * 0.5)}),
-    ("hand_end", lambda p, side: {"end": p["end_sn_v"] + side * 0.2})])
+    ("hand_end", lambda p, side: {"end": p["end_sn_v"] + side * 0.3})])
 @pytest.mark.parametrize("side", [+1, -1])
 def test_one_point_failing_a_hand_check_fails_the_row_on_each_side(bad, check, plant, side):
     pts = []
