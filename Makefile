@@ -18,14 +18,14 @@ POINTS ?= all
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: FORCE all netlists sim noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
+.PHONY: FORCE all netlists sim cds noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
 	@cat $<
 
 KIT_FILE  := kits/$(KIT).yaml kits/load.py
 TEMPLATES := $(wildcard cells/templates/*.j2) cells/render.py
-BENCHES   := $(wildcard benches/*.py benches/templates/*)
+BENCHES   := $(wildcard benches/*.py benches/*.yaml benches/templates/*)
 LAYOUT    := $(wildcard layout/*.py)
 
 # Python packages the project imports (the EDA tools come with the machine image).
@@ -95,6 +95,19 @@ $(B)/results/chain_gain-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/resul
 	    --points $(POINTS) --build $(BUILD) || [ $$? -eq 1 ]
 	test -f $@
 
+# cds_swing: the readout of one row time over a light sweep (benches/readout.py).
+cds: $(B)/results/cds_swing-extracted.json
+$(B)/results/cds_swing-schematic.json: $(B)/netlists/$(CELL).spice $(BENCHES) $(PTS) spec/table.yaml
+	rm -f $@
+	$(PY) -m benches.readout $(KIT) --stage schematic --points $(POINTS) --build $(BUILD) \
+	    || [ $$? -eq 1 ]
+	test -f $@
+$(B)/results/cds_swing-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/cds_swing-schematic.json
+	rm -f $@
+	$(PY) -m benches.readout $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice \
+	    --points $(POINTS) --build $(BUILD) || [ $$? -eq 1 ]
+	test -f $@
+
 # The noise budget at the CDS output (kT/C of SN and the hold caps, the followers from .noise),
 # printed beside the rows and held to the temporal_noise limit until that row is built.
 noise-budget: $(B)/budget/noise_budget-extracted.json
@@ -122,6 +135,7 @@ $(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.o
                   $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
                   $(B)/results/fill_factor-extracted.json \
                   $(B)/budget/noise_budget-extracted.json \
+                  $(B)/results/cds_swing-extracted.json \
                   $(PTS) $(wildcard spec/*.py spec/*.yaml)
 	$(PY) -m spec.unmet --build $(BUILD) --main-job --points $(POINTS) --record \
 	    --check-regressions > $@.part \

@@ -38,7 +38,8 @@ CELL_DEVICES = {
     "sink_out": ("xsink.xout", "nmos"), "sink_ref": ("xsink.xref", "nmos"),
     "buf_sf": ("xbuf.xsf", "pmos"), "buf_src": ("xbuf.xsrc", "pmos"),
 }
-PIXEL_ROLES = ("sf", "sel", "rst")
+PIXEL_ROLES = ("sf", "sel", "rst")            # the devices whose op point the decks print
+ALL_PIXEL_ROLES = ("rst", "sh", "sf", "sel")
 # The kind of each of those devices in the pixel (cells/templates/pixel.spice.j2): the reset
 # switch is a PMOS, the follower and the row select NMOS.
 PIXEL_KIND = {"sf": "nmos", "sel": "nmos", "rst": "pmos"}
@@ -185,21 +186,22 @@ def _net(word):
     return RC_NODE_SUFFIX.sub("", word.lower())
 
 
-def pixel_devices(text, kit):
-    """{role: instance name} of the pixel's follower, row select and reset switch, found by
-    what they connect to, so that the rendered and the RC-extracted pixel (other device names,
-    nets split by series resistors) are read alike: the reset switch's gate is port rst, the
-    row select's gate is port row, the follower is the NMOS whose drain or source is port vdd.
-    Each must be of its kind in PIXEL_KIND.
+def find_pixel_devices(text, kit):
+    """{role: {"instance", "kind" (nmos|pmos), "gate" (net as written)}} of the pixel's reset
+    switch (gate on port rst), sample switch (gate on port sh), row select (gate on port row)
+    and follower (the NMOS with port vdd on its drain or source), found by what they connect
+    to, so that the rendered and the RC-extracted pixel (other device names, nets split by
+    series resistors into <net>.t<k> / <net>.n<k>) are read alike. Each role must be found
+    exactly once.
 
     A device line is read as `X<name> d g s b <model> ...`, the order of the kit's spice.mos
-    form (checked). Each role must be found exactly once.
+    form (checked).
     """
     if not kit["spice"]["mos"].startswith("X{name} {d} {g} {s} {b} {model}"):
         raise DeckError(f"kit '{kit['kit']}': spice.mos is not 'X{{name}} {{d}} {{g}} {{s}} "
                         f"{{b}} {{model}} ...'; pixel_devices can't read its devices")
     kinds = {kit["devices"][k].lower(): k for k in ("nmos", "pmos")}
-    found = {role: [] for role in PIXEL_ROLES}
+    found = {role: [] for role in ALL_PIXEL_ROLES}
     _, body = _subckt(text, "pixel")
     for line in body:
         words = line.split()
@@ -207,24 +209,27 @@ def pixel_devices(text, kit):
             continue
         kind = kinds[words[5].lower()]
         d, g, s = (_net(w) for w in words[1:4])
-        name = words[0].lower()
-        if g == "rst":
-            role = "rst"
-        elif g == "row":
-            role = "sel"
-        elif "vdd" in (d, s) and kind == "nmos":
-            role = "sf"
-        else:
-            continue
-        if kind != PIXEL_KIND[role]:
-            raise DeckError(f"pixel device {name} ({role}) is a {kind}; the design's is a "
-                            f"{PIXEL_KIND[role]}")
-        found[role].append(name)
-    bad = {role: names for role, names in found.items() if len(names) != 1}
+        entry = {"instance": words[0].lower(), "kind": kind, "gate": words[2].lower()}
+        if g in ("rst", "sh", "row"):
+            found["sel" if g == "row" else g].append(entry)
+        elif kind == "nmos" and "vdd" in (d, s):
+            found["sf"].append(entry)
+    bad = {role: hits for role, hits in found.items() if len(hits) != 1}
     if bad:
         raise DeckError("pixel devices not found exactly once: " + ", ".join(
-            f"{role} {names or 'none'}" for role, names in bad.items()))
-    return {role: names[0] for role, names in found.items()}
+            f"{role} {[h['instance'] for h in hits] or 'none'}" for role, hits in bad.items()))
+    return {role: hits[0] for role, hits in found.items()}
+
+
+def pixel_devices(text, kit):
+    """{role: instance name} of the follower, row select and reset switch
+    (find_pixel_devices), each of its kind in PIXEL_KIND."""
+    found = find_pixel_devices(text, kit)
+    for role in PIXEL_ROLES:
+        if found[role]["kind"] != PIXEL_KIND[role]:
+            raise DeckError(f"pixel device {found[role]['instance']} ({role}) is a "
+                            f"{found[role]['kind']}; the design's is a {PIXEL_KIND[role]}")
+    return {role: found[role]["instance"] for role in PIXEL_ROLES}
 
 
 def pixel_info(text, kit):

@@ -144,29 +144,13 @@ def spec_limit(table):
 # ---------------------------------------------------------------------------------- deck
 
 def follower_devices(text, kit):
-    """{sf, sel}: the pixel's NMOS follower (gate on SN, drain or source on vdd) and row select
-    (gate on port row), found by what they connect to, so that the rendered and the RC-extracted
-    pixel read alike (a line is `X<name> d g s b <model> ...`, the kit's spice.mos form)."""
-    if not kit["spice"]["mos"].startswith("X{name} {d} {g} {s} {b} {model}"):
-        raise BudgetError(f"kit '{kit['kit']}': spice.mos is not 'X{{name}} {{d}} {{g}} {{s}} "
-                          f"{{b}} {{model}} ...'")
-    nmos = kit["devices"]["nmos"].lower()
-    found = {"sf": [], "sel": []}
-    _, body = decks._subckt(text, "pixel")
-    for line in body:
-        words = line.split()
-        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() != nmos:
-            continue
-        d, g, s = (decks._net(w) for w in words[1:4])
-        if g == "row":
-            found["sel"].append(words[0].lower())
-        elif g == "sn" and "vdd" in (d, s):
-            found["sf"].append(words[0].lower())
-    bad = {role: names for role, names in found.items() if len(names) != 1}
-    if bad:
-        raise BudgetError("pixel follower devices not found exactly once: " + ", ".join(
-            f"{role} {names or 'none'}" for role, names in bad.items()))
-    return {role: names[0] for role, names in found.items()}
+    """{sf, sel}: the pixel's NMOS follower and row select (benches/decks.py
+    find_pixel_devices, which finds them by what they connect to)."""
+    try:
+        found = decks.find_pixel_devices(text, kit)
+    except decks.DeckError as err:
+        raise BudgetError(str(err)) from err
+    return {role: found[role]["instance"] for role in ("sf", "sel")}
 
 
 def op_vectors(kit, tag, pixel_devices):

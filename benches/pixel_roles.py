@@ -9,33 +9,9 @@ SN where the chain sees it. Each role must be found exactly once.
 """
 from benches import decks
 
-ROLES = ("rst", "sh", "sf", "sel")
-
-
-def devices(text, kit):
-    """{role: {"instance", "kind" (nmos|pmos), "gate" (net as written)}} of the pixel."""
-    if not kit["spice"]["mos"].startswith("X{name} {d} {g} {s} {b} {model}"):
-        raise decks.DeckError(f"kit '{kit['kit']}': spice.mos is not 'X{{name}} {{d}} {{g}} "
-                              f"{{s}} {{b}} {{model}} ...'; the pixel's devices can't be read")
-    kinds = {kit["devices"][k].lower(): k for k in ("nmos", "pmos")}
-    found = {role: [] for role in ROLES}
-    _, body = decks._subckt(text, "pixel")
-    for line in body:
-        words = line.split()
-        if len(words) < 6 or words[0][0].lower() != "x" or words[5].lower() not in kinds:
-            continue
-        kind = kinds[words[5].lower()]
-        d, g, s = (decks._net(w) for w in words[1:4])
-        entry = {"instance": words[0].lower(), "kind": kind, "gate": words[2].lower()}
-        if g in ("rst", "sh", "row"):
-            found["sel" if g == "row" else g].append(entry)
-        elif kind == "nmos" and "vdd" in (d, s):
-            found["sf"].append(entry)
-    bad = {role: hits for role, hits in found.items() if len(hits) != 1}
-    if bad:
-        raise decks.DeckError("pixel devices not found exactly once: " + ", ".join(
-            f"{role} {[h['instance'] for h in hits] or 'none'}" for role, hits in bad.items()))
-    return {role: hits[0] for role, hits in found.items()}
+ROLES = decks.ALL_PIXEL_ROLES
+# {role: {"instance", "kind", "gate"}}: one finder for every bench (benches/decks.py).
+devices = decks.find_pixel_devices
 
 
 def sn_node(text, kit, path="xpix"):

@@ -19,6 +19,7 @@ column_slice:
       rows:
         chain_gain: [schematic, extracted]
         bias_current: [schematic, extracted]
+        cds_swing: [schematic, extracted]
       stretch:
         fill_factor: [extracted]
       layout:
