@@ -103,5 +103,5 @@ def run(folder, names):
     """Run deck.sp in `folder` (which holds its .spiceinit and netlists); return
     {"figures": {name: float}, "temps_c": [analysis temperatures]} from its log."""
     folder = Path(folder)
-    text = tools.run(["ngspice", "-b", DECK], cwd=folder, log=folder / LOG)
+    text = tools.run(["ngspice", "-b", DECK], cwd=folder, log=folder / LOG, stderr_apart=True)
     return {"figures": parse(text, names), "temps_c": temperatures(text)}

@@ -510,7 +510,8 @@ def prepare(folder, kit, stage, corner, temp_c, netlists, pixel_text, ports, dev
 
 def _run_one(folder):
     try:
-        text = tools.run(["ngspice", "-b", ngspice.DECK], cwd=folder, log=folder / ngspice.LOG)
+        text = tools.run(["ngspice", "-b", ngspice.DECK], cwd=folder, log=folder / ngspice.LOG,
+                         stderr_apart=True)
         return read_log(text)
     except (ngspice.MeasurementError, tools.ToolError) as err:
         return err

@@ -24,8 +24,13 @@ def need(tool):
     return path
 
 
-def run(cmd, cwd, log, timeout=DEFAULT_TIMEOUT_S, env=None, ok_codes=(0,)):
-    """Run cmd (a list) in cwd, write stdout+stderr to log, return the output text."""
+def run(cmd, cwd, log, timeout=DEFAULT_TIMEOUT_S, env=None, ok_codes=(0,), stderr_apart=False):
+    """Run cmd (a list) in cwd, write stdout+stderr to log, return the output text.
+
+    stderr_apart: read the two streams apart and put stderr after stdout. A tool that writes
+    both at once through one pipe can land a stderr line in the middle of a stdout line (seen:
+    ngspice's "Note: Starting dynamic gmin stepping" inside a printed figure); the benches'
+    parsers read whole lines."""
     need(cmd[0])
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
@@ -35,12 +40,16 @@ def run(cmd, cwd, log, timeout=DEFAULT_TIMEOUT_S, env=None, ok_codes=(0,)):
     full_env.setdefault("OMP_NUM_THREADS", "1")
     try:
         proc = subprocess.run(cmd, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE if stderr_apart else subprocess.STDOUT,
                               timeout=timeout, check=False)
     except subprocess.TimeoutExpired as err:
-        Path(log).write_bytes(err.stdout or b"")
+        Path(log).write_bytes((err.stdout or b"") + (err.stderr or b""))
         raise ToolError(f"{cmd[0]} ran past its {timeout} s time-out in {cwd}") from err
     text = proc.stdout.decode(errors="replace")
+    if stderr_apart and proc.stderr:
+        text += ("" if text.endswith("\n") or not text else "\n") + \
+            proc.stderr.decode(errors="replace")
     Path(log).write_text(text)
     if proc.returncode not in ok_codes:
         raise ToolError(f"{cmd[0]} exited {proc.returncode} in {cwd} (log: {log})")

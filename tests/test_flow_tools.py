@@ -1,6 +1,7 @@
 """The tool runner, the CI-time stamp and the kit version: a missing tool, a non-zero exit, a
 time-out, or a missing or garbled version file fails."""
 import json
+import sys
 import time
 
 import pytest
@@ -99,3 +100,15 @@ def test_tool_version_read_and_missing_version_fails(tmp_path):
                    tmp_path) == "tool 1.2.3"
     with pytest.raises(ToolError, match="printed no version"):
         version(["sh", "-c", "echo nothing"], r"^Tool (\S+)$", "tool", tmp_path)
+
+
+def test_stderr_apart_keeps_stdout_lines_whole_and_puts_stderr_after(tmp_path):
+    script = ("import sys\nsys.stdout.write('rastel_a = ')\nsys.stdout.flush()\n"
+              "sys.stderr.write('Note: a stderr line\\n')\nsys.stderr.flush()\n"
+              "sys.stdout.write('1.5\\n')\n")
+    merged = run([sys.executable, "-c", script], cwd=tmp_path, log=tmp_path / "m.log")
+    assert "rastel_a = 1.5" not in merged                   # one pipe: the line is cut
+    text = run([sys.executable, "-c", script], cwd=tmp_path, log=tmp_path / "a.log",
+                     stderr_apart=True)
+    assert text == "rastel_a = 1.5\nNote: a stderr line\n"
+    assert (tmp_path / "a.log").read_text() == text
