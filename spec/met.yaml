@@ -4,5 +4,7 @@
 met:
 - sky130A/bias_current/extracted
 - sky130A/bias_current/schematic
+- sky130A/cds_swing/extracted
+- sky130A/cds_swing/schematic
 - sky130A/chain_gain/extracted
 - sky130A/chain_gain/schematic

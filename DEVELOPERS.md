@@ -11,10 +11,11 @@ spec/table.yaml is the project's copy, held equal to it by a test. A limit never
 |---|---|
 | kits/ | one YAML file per kit (devices, supply, model library and corners, size set, layout layers) and its loader |
 | cells/ | Jinja2 SPICE templates of the four cells, shared by the kits, and the renderer |
-| benches/ | ngspice benches (Jinja2 control decks), the batch runner, hand formulas, the independent deck, the model section and temperature read from each log |
+| benches/ | ngspice benches (Jinja2 control decks) and their hand checks: chain gain and bias current (run.py, with the independent deck), the CDS readout and cds_swing (readout.py, swing_check.py), settling on the 256-pixel column line (settling.py), the noise budget (noise_budget.py); the model section and temperature read from each log |
 | layout/ | Python that writes Magic Tcl for each laid-out cell; `make layout` builds the GDS |
 | signoff/ | DRC (Magic's full deck and the kit's KLayout deck), LVS (with the port-order check), the light shield (coverage, its tie to vss, the photodiode's open area), RC extraction with its connectivity check; each reads the GDS that make delivers |
-| spec/ | the specification table, the plan of what is built, the verdict engine, the unmet list, spec/met.yaml |
+| spec/ | the specification table, the plan of what is built, the verdict engine (it names the points it judged: `make` all 15, CI the three CI points), the unmet list, spec/met.yaml |
+| docs/ | the traps found here (flow-notes.md), design notes with each attempt and the run that made it (design-readout.md) |
 | flow/ | the tool runner (fails on a missing tool, a non-zero exit or a time-out) and provenance |
 | views/ | handover views (none built yet) |
 | tests/ | pytest; tests/cases/ self-written inputs and fault patches, tests/fixtures/ files taken from elsewhere |
