@@ -18,7 +18,7 @@ POINTS ?= all
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: FORCE all netlists sim cds noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
+.PHONY: FORCE all netlists sim cds rows-schematic rows-extracted noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
 	@cat $<
@@ -128,14 +128,19 @@ $(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/f
 
 signoff: drc drc-klayout lvs shield
 
+# Every binding row built, at one stage (the planted-fault tests run these in a copy).
+ROWS_SCHEMATIC := $(B)/results/chain_gain-schematic.json $(B)/results/cds_swing-schematic.json
+ROWS_EXTRACTED := $(B)/results/chain_gain-extracted.json $(B)/results/cds_swing-extracted.json
+rows-schematic: $(ROWS_SCHEMATIC)
+rows-extracted: $(ROWS_EXTRACTED)
+
 # The verdict: table, stretch rows and the list of unmet figures. Rows met now are recorded
 # in spec/met.yaml; a recorded row that is missed fails here.
 $(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.ok \
                   $(B)/signoff/$(CELL)-lvs.ok \
-                  $(B)/signoff/$(CELL)-shield.ok $(B)/results/chain_gain-extracted.json \
+                  $(B)/signoff/$(CELL)-shield.ok $(ROWS_EXTRACTED) \
                   $(B)/results/fill_factor-extracted.json \
                   $(B)/budget/noise_budget-extracted.json \
-                  $(B)/results/cds_swing-extracted.json \
                   $(PTS) $(wildcard spec/*.py spec/*.yaml)
 	$(PY) -m spec.unmet --build $(BUILD) --main-job --points $(POINTS) --record \
 	    --check-regressions > $@.part \

@@ -30,8 +30,9 @@ SIGNOFF = {
     "shield": ("shield", f"signoff/{CELL}-shield.json"),
     "rc": ("rc", f"signoff/{CELL}-rc.json"),
 }
-# Bench stage -> make target that writes build/<kit>/results/<row>-<stage>.json.
-STAGE_TARGET = {"schematic": "sim", "extracted": "sim-extracted"}
+# Bench stage -> make target that writes every row's build/<kit>/results/<row>-<stage>.json
+# (the Makefile's rows-<stage>: each binding row built).
+STAGE_TARGET = {"schematic": "rows-schematic", "extracted": "rows-extracted"}
 # What an `alone` fault must leave passing, besides its own check.
 ALONE_OTHERS = ("drc", "drc_klayout", "shield", "rc")
 # The benches in a copy run at the kit's CI points (tt 27, ss 85, ff -20 C on sky130A), the set
