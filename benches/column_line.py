@@ -28,9 +28,9 @@ from pathlib import Path
 from benches.decks import DeckError, connect_by_name, subckt_ports
 from kits.load import pdk_root
 
-# Per kit: the column wire's GDS layer (a name of signoff/gds_layers.py) and where its sheet
-# resistance is read in the kit's own files. Proposed for the kit file (see the report of the
-# settling bench); kept here beside the GDS layer table's own per-kit entries until then.
+# Per kit: the column wire's GDS layer (a name of signoff/gds_layers.py), its net, and where
+# its sheet resistance is read in the kit's own files. A kit file's `column_wire` entry of the
+# same keys is read first; this table holds the entry for a kit file that has none yet.
 COLUMN_WIRE = {
     "sky130A": {
         "layer": "met2",
@@ -49,11 +49,18 @@ class LineError(DeckError):
     be read, a column wire that does not cross the cell."""
 
 
+WIRE_KEYS = ("layer", "net", "tech_file", "resist_types")
+
+
 def wire_spec(kit):
-    spec = COLUMN_WIRE.get(kit["kit"])
+    """The kit file's column_wire entry, else this module's entry for the kit."""
+    spec = kit.get("column_wire") or COLUMN_WIRE.get(kit["kit"])
     if spec is None:
-        raise LineError(f"no column wire entry for kit '{kit['kit']}' "
-                        f"(known: {', '.join(sorted(COLUMN_WIRE))})")
+        raise LineError(f"no column wire entry for kit '{kit['kit']}' in its kit file or "
+                        f"here (known: {', '.join(sorted(COLUMN_WIRE))})")
+    missing = [k for k in WIRE_KEYS if not isinstance(spec.get(k), str) or not spec[k].strip()]
+    if missing:
+        raise LineError(f"kit '{kit['kit']}': column_wire lacks {', '.join(missing)}")
     return spec
 
 

@@ -127,6 +127,10 @@ def test_a_wire_that_does_not_cross_the_cell_or_is_not_there_fails(tmp_path):
         cl.wire_squares(KIT, tmp_path / "none.gds")
     with pytest.raises(cl.LineError, match="no column wire entry"):
         cl.wire_spec(dict(KIT, kit="nokit"))
+    entry = dict(cl.COLUMN_WIRE["sky130A"], resist_types="(allm3)/metal3")
+    assert cl.wire_spec(dict(KIT, column_wire=entry)) == entry       # the kit file first
+    with pytest.raises(cl.LineError, match="lacks tech_file"):
+        cl.wire_spec(dict(KIT, column_wire=dict(entry, tech_file="")))
 
 
 # --- the line --------------------------------------------------------------------------------
