@@ -80,9 +80,10 @@ TMAX_S = 1e-9
 TIGHTEN_RELTOL, TIGHTEN_TMAX = 10, 2
 NUMERICS_TOL = 0.01
 # The linear solver per pixel netlist. KLU ran the full line of rendered pixels in 2.5 min at
-# tt 27 C with the same figures as Sparse to 1e-9 on the reduced line; on an RC-extracted
-# stand-in pixel (the spine's RC netlist, its switches made PMOS) KLU failed to converge the
-# operating point of any line holding an idle pixel, where Sparse converged (ngspice 45).
+# tt 27 C with the same figures as Sparse to 1e-9 on the reduced line. On RC-extracted pixels
+# (the RC netlist of the spine's layout, NMOS switches, and a stand-in made from it with PMOS
+# switches) KLU failed where Sparse ran: "Timestep too small" at the sample switches' edge, and
+# gmin stepping for the operating point of any line holding an idle pixel (ngspice 45).
 SOLVER = {"schematic": "klu", "extracted": "sparse"}
 SOLVERS = ("klu", "sparse")
 # The reduced line against the full line at the same point: the two differ only in where the
