@@ -47,7 +47,7 @@ from pathlib import Path
 import jinja2
 
 from benches import column_line as cl
-from benches import decks, loaded, ngspice
+from benches import decks, loaded, ngspice, rows
 from benches import settling_hand as sh
 from benches import settling_time as st
 from benches.handcheck import compare
@@ -111,13 +111,13 @@ def spec_terms(table=None):
     """The figures the bench reads from the specification table (never retyped here)."""
     table = checked_table() if table is None else table
     block = table["column_slice"]
-    rows = block["rows"]
-    return {"max_s": float(rows[ROW]["max"]),
-            "tolerance": float(rows[ROW]["tolerance_pct_of_full_swing"]) / 100,
+    spec_rows = block["rows"]
+    return {"max_s": float(spec_rows[ROW]["max"]),
+            "tolerance": float(spec_rows[ROW]["tolerance_pct_of_full_swing"]) / 100,
             "row_time_s": float(block["conditions"]["row_time_s"]),
             "rows": int(block["conditions"]["array"]["rows"]),
-            "cds_swing_min_v": float(rows["cds_swing"]["min"]),
-            "chain_gain_min": float(rows["chain_gain"]["min"])}
+            "cds_swing_min_v": float(spec_rows["cds_swing"]["min"]),
+            "chain_gain_min": float(spec_rows["chain_gain"]["min"])}
 
 
 def sn_levels(kit, spec):
@@ -426,8 +426,7 @@ def check_text(name, c):
         return (f"sn_set: SN {_num(c['sn_hi_v'], '.6g')} V / {_num(c['sn_lo_v'], '.6g')} V vs "
                 f"{c['target_hi_v']:.6g} V / {c['target_lo_v']:.6g} V (tolerance "
                 f"{c['tolerance_v']:g} V)")
-    from benches.rows import check_text as rows_text
-    return rows_text(name, c)
+    return rows.check_text(name, c)
 
 
 def failed_lines(points):

@@ -58,8 +58,8 @@ def test_switch_polarity_read_from_the_pixel():
     assert se.switch_levels(PIXEL, KIT) == ("pmos", 0.0, KIT["supply_v"])
     nmos = (CASES / "benches" / "pixel_rc.spice").read_text()
     assert se.switch_levels(nmos, KIT) == ("nmos", KIT["supply_v"], 0.0)
-    mixed = re.sub(r"(?m)^(XSH .*) sky130_fd_pr__pfet_g5v0d10v5", r"\1 sky130_fd_pr__nfet_g5v0d10v5",
-                   PIXEL)
+    mixed = re.sub(r"(?m)^(XSH .*) sky130_fd_pr__pfet_g5v0d10v5",
+                   r"\1 sky130_fd_pr__nfet_g5v0d10v5", PIXEL)
     assert mixed != PIXEL
     with pytest.raises(se.decks.DeckError, match="one kind"):
         se.switch_levels(mixed, KIT)

@@ -105,7 +105,8 @@ def test_drift_in_the_last_quarter_just_inside_and_just_past_its_bound():
     for frac, settles in ((0.95, True), (1.05, False)):
         d = frac * st.DRIFT_OF_BAND * BAND
         pts = [(T1, SWING), (10e-9, 5 * BAND), (12e-9, d), (quarter + 10e-9, d),
-               (T2 - 1e-12, 0.0), (T2, 0.0)] + [(T2 + dt, SWING - e) for dt, e in clean(50e-9)] + [(END, SWING)]
+               (T2 - 1e-12, 0.0), (T2, 0.0)] \
+            + [(T2 + dt, SWING - e) for dt, e in clean(50e-9)] + [(END, SWING)]
         _, (fall, _) = edges_of(pts)
         assert (fall.settling_s is not None) is settles, frac
         if not settles:
