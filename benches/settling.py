@@ -71,10 +71,11 @@ T_OPEN = 400e-9
 T_EDGE1 = 800e-9
 EDGE_S = 1e-9           # every gate edge of the bench's ideal sources
 # Numerics. The band is 0.05 % of a swing of about 1.16 V, 0.58 mV. With gear integration,
-# reltol 1e-5 and a time step of at most 1 ns, the figures of tt 27 C (schematic pixel, reduced
-# line) moved by 0.004 % when reltol went to 1e-6, and by 0.4 % and 0.5 % (0.2 % and 0.1 % more)
-# when the step went to 0.5 ns (0.2 ns); a 5 ns step moved them by 6 %. The numerics check runs
-# the reduced line again with reltol / 10 and the step / 2 at one point of every run.
+# reltol 1e-5 and a time step of at most 1 ns, the hold cap's figures at tt 27 C (rendered
+# pixel, reduced line) moved by 0.003 % or less when reltol went to 1e-6 alone; by 0.4 %
+# (falling) and 0.1 % (rising) when the step went to 0.5 ns, 0.5 % and 0.15 % at 0.2 ns; a 5 ns
+# step moved them by 6 %. The numerics check runs the reduced line again with reltol / 10 and
+# the step / 2 at the first point of every run, and allows 1 %.
 RELTOL = 1e-5
 TMAX_S = 1e-9
 TIGHTEN_RELTOL, TIGHTEN_TMAX = 10, 2
@@ -87,14 +88,16 @@ NUMERICS_TOL = 0.01
 SOLVER = {"schematic": "klu", "extracted": "sparse"}
 SOLVERS = ("klu", "sparse")
 # The reduced line against the full line at the same point: the two differ only in where the
-# idle pixels' load sits along the wire (tt 27 C: 0.004 % with the rendered pixel, 0.02 % with
-# the stand-in RC pixel). 2 % catches a reduced line that lost or doubled a share of the load
-# (a factor 2 is 100 %), with room for a layout whose wire resistance matters more.
+# idle pixels' load sits along the wire (tt 27 C, the hold cap's worst edge: 0.012 % with the
+# rendered pixel, 0.008 % with the RC pixel of the spine's layout, whose full line took 28 min
+# with Sparse). 2 % catches a reduced line that lost or doubled a share of the load (a factor 2
+# is 100 %), with room for a layout whose wire resistance matters more.
 LINE_TOL = 0.02
-# SN reached its level before the sample switch opens (0 to 1 uV seen, tt 27 C).
+# SN reached its level before the sample switch opens (within 1 uV seen at the CI points).
 SN_SET_TOL_V = 1e-3
-# The hand deck's admittance frequency: the nodes' poles lie above 2 MHz (tau below 80 ns),
-# the admittance is read as G + j w C where the circuit is quasi-static.
+# The hand deck's admittance frequency: the nodes' time constants came out 23 ns or less (poles
+# above 6 MHz), and 10 kHz and 100 kHz gave the same G and C within 1e-5: the admittance is
+# read as G + j w C where the circuit is quasi-static.
 AC_FREQ_HZ = 1e5
 DECK_TIMEOUT_S = {"reduced": 1800, "full": 4 * 3600}   # safety stops only
 KINDS = ("main", "hand", "line", "numerics")
