@@ -18,7 +18,7 @@ POINTS ?= all
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: FORCE all netlists sim cds rows-schematic rows-extracted noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
+.PHONY: FORCE all netlists sim cds settling settling-full rows-schematic rows-extracted noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
 	@cat $<
@@ -108,6 +108,33 @@ $(B)/results/cds_swing-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/result
 	    --points $(POINTS) --build $(BUILD) || [ $$? -eq 1 ]
 	test -f $@
 
+# settling (benches/settling.py): the column line of 256 pixels, a row change on both edges.
+# Judged on the reduced line (the idle pixels as four instances with m= on every element), at
+# every point of POINTS; checked against the full 256-instance line at tt 27 C: at both stages
+# in `make` (one full line of RC-extracted pixels took 28 min on one core), at the schematic
+# stage only in CI (POINTS=ci), which says so in its result. `make settling-full` runs the full
+# line at every point of POINTS and writes its results under $(BUILD)/settling-full/ (not judged
+# by the verdict).
+SETTLING_EXT_CHECK = $(if $(filter ci,$(POINTS)),--full-check no,--full-check yes)
+settling: $(B)/results/settling-extracted.json
+$(B)/results/settling-schematic.json: $(B)/netlists/$(CELL).spice $(B)/layout/$(CELL).gds $(BENCHES) \
+                                      $(PTS) spec/table.yaml
+	rm -f $@
+	$(PY) -m benches.settling $(KIT) --stage schematic --points $(POINTS) --line reduced \
+	    --full-check yes --build $(BUILD) || [ $$? -eq 1 ]
+	test -f $@
+$(B)/results/settling-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/settling-schematic.json
+	rm -f $@
+	$(PY) -m benches.settling $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice \
+	    --points $(POINTS) --line reduced $(SETTLING_EXT_CHECK) --build $(BUILD) || [ $$? -eq 1 ]
+	test -f $@
+settling-full: $(B)/signoff/$(CELL)-rc.spice $(B)/netlists/$(CELL).spice
+	$(PY) -m benches.settling $(KIT) --stage schematic --gds $(B)/layout/$(CELL).gds \
+	    --points $(POINTS) --line full --full-check no --build $(BUILD)/settling-full
+	$(PY) -m benches.settling $(KIT) --stage extracted --pixel $(B)/signoff/$(CELL)-rc.spice \
+	    --gds $(B)/layout/$(CELL).gds --points $(POINTS) --line full --full-check no \
+	    --build $(BUILD)/settling-full
+
 # The noise budget at the CDS output (kT/C of SN and the hold caps, the followers from .noise),
 # printed beside the rows and held to the temporal_noise limit until that row is built.
 noise-budget: $(B)/budget/noise_budget-extracted.json
@@ -129,8 +156,10 @@ $(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/f
 signoff: drc drc-klayout lvs shield
 
 # Every binding row built, at one stage (the planted-fault tests run these in a copy).
-ROWS_SCHEMATIC := $(B)/results/chain_gain-schematic.json $(B)/results/cds_swing-schematic.json
-ROWS_EXTRACTED := $(B)/results/chain_gain-extracted.json $(B)/results/cds_swing-extracted.json
+ROWS_SCHEMATIC := $(B)/results/chain_gain-schematic.json $(B)/results/cds_swing-schematic.json \
+                  $(B)/results/settling-schematic.json
+ROWS_EXTRACTED := $(B)/results/chain_gain-extracted.json $(B)/results/cds_swing-extracted.json \
+                  $(B)/results/settling-extracted.json
 rows-schematic: $(ROWS_SCHEMATIC)
 rows-extracted: $(ROWS_EXTRACTED)
 

@@ -28,20 +28,8 @@ from pathlib import Path
 from benches.decks import DeckError, connect_by_name, subckt_ports
 from kits.load import pdk_root
 
-# Per kit: the column wire's GDS layer (a name of signoff/gds_layers.py), its net, and where
-# its sheet resistance is read in the kit's own files. A kit file's `column_wire` entry of the
-# same keys is read first; this table holds the entry for a kit file that has none yet.
-COLUMN_WIRE = {
-    "sky130A": {
-        "layer": "met2",
-        "net": "col",
-        "tech_file": "libs.tech/magic/sky130A.tech",       # under $PDK_ROOT/<pdk_dir>
-        "resist_types": "(allm2)/metal2",                 # the extract section's resist line
-    },
-}
 # Magic's extract section gives `resist` in milliohms per square.
 MAGIC_RESIST_UNIT_OHM = 1e-3
-ROWS = 256          # the specification's array rows: pixels on one column line
 
 
 class LineError(DeckError):
@@ -53,11 +41,11 @@ WIRE_KEYS = ("layer", "net", "tech_file", "resist_types")
 
 
 def wire_spec(kit):
-    """The kit file's column_wire entry, else this module's entry for the kit."""
-    spec = kit.get("column_wire") or COLUMN_WIRE.get(kit["kit"])
-    if spec is None:
-        raise LineError(f"no column wire entry for kit '{kit['kit']}' in its kit file or "
-                        f"here (known: {', '.join(sorted(COLUMN_WIRE))})")
+    """The kit file's column_wire entry: the column wire's GDS layer (a name of
+    signoff/gds_layers.py), its net, and where its sheet resistance is read in the kit's files."""
+    spec = kit.get("column_wire")
+    if not isinstance(spec, dict):
+        raise LineError(f"kit '{kit['kit']}': no column_wire entry in its kit file")
     missing = [k for k in WIRE_KEYS if not isinstance(spec.get(k), str) or not spec[k].strip()]
     if missing:
         raise LineError(f"kit '{kit['kit']}': column_wire lacks {', '.join(missing)}")
@@ -226,7 +214,7 @@ LINE_KINDS = ("full", "reduced")
 REDUCED_GROUPS = 4
 
 
-def build_line(kind, rows=ROWS, groups=REDUCED_GROUPS):
+def build_line(kind, rows, groups=REDUCED_GROUPS):
     """The full line (one instance per idle pixel at positions 1 .. rows - 2) or the reduced
     one (`groups` contiguous groups of as equal size as can be, each at its mean position)."""
     idle = list(range(1, rows - 1))

@@ -20,6 +20,7 @@ column_slice:
         chain_gain: [schematic, extracted]
         bias_current: [schematic, extracted]
         cds_swing: [schematic, extracted]
+        settling: [schematic, extracted]
       stretch:
         fill_factor: [extracted]
       layout:

@@ -56,7 +56,8 @@ def test_sn_levels_from_the_kit_and_the_specification():
 
 def test_switch_polarity_read_from_the_pixel():
     assert se.switch_levels(PIXEL, KIT) == ("pmos", 0.0, KIT["supply_v"])
-    nmos = (CASES / "benches" / "pixel_rc.spice").read_text()
+    nmos = re.sub(r"(?m)^(X(RST|SH) .*) sky130_fd_pr__pfet_g5v0d10v5",
+                  r"\1 sky130_fd_pr__nfet_g5v0d10v5", PIXEL)         # the spine's NMOS switches
     assert se.switch_levels(nmos, KIT) == ("nmos", KIT["supply_v"], 0.0)
     mixed = re.sub(r"(?m)^(XSH .*) sky130_fd_pr__pfet_g5v0d10v5",
                    r"\1 sky130_fd_pr__nfet_g5v0d10v5", PIXEL)
@@ -125,10 +126,10 @@ def test_a_wire_that_does_not_cross_the_cell_or_is_not_there_fails(tmp_path):
         cl.wire_squares(KIT, nolabel)
     with pytest.raises(cl.LineError, match="GDS not found"):
         cl.wire_squares(KIT, tmp_path / "none.gds")
-    with pytest.raises(cl.LineError, match="no column wire entry"):
-        cl.wire_spec(dict(KIT, kit="nokit"))
-    entry = dict(cl.COLUMN_WIRE["sky130A"], resist_types="(allm3)/metal3")
-    assert cl.wire_spec(dict(KIT, column_wire=entry)) == entry       # the kit file first
+    with pytest.raises(cl.LineError, match="no column_wire entry"):
+        cl.wire_spec({k: v for k, v in dict(KIT, kit="nokit").items() if k != "column_wire"})
+    entry = dict(KIT["column_wire"], resist_types="(allm3)/metal3")
+    assert cl.wire_spec(dict(KIT, column_wire=entry)) == entry
     with pytest.raises(cl.LineError, match="lacks tech_file"):
         cl.wire_spec(dict(KIT, column_wire=dict(entry, tech_file="")))
 
@@ -174,7 +175,7 @@ def test_reduced_groups_sit_at_their_mean_position():
     assert cl.build_line("full", 256).idle[0] == (1.0, 1)
     assert cl.build_line("full", 256).idle[-1] == (254.0, 1)
     with pytest.raises(cl.LineError):
-        cl.build_line("half")
+        cl.build_line("half", 256)
 
 
 # --- decks -----------------------------------------------------------------------------------
