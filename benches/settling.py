@@ -441,16 +441,21 @@ def failed_lines(points):
 METHOD = ("transient row change on the column line (benches/settling.py), settling to "
           "+-tolerance x full swing at the hold cap, worst edge; hand formula per edge: slew "
           "C dV / I plus C / G x ln(1 / tolerance) from the hand deck's op points and "
-          "admittances (benches/settling_hand.py); reduced line against the full line and "
-          "tightened numerics at the first CI point; model section and temperature read from "
-          "each ngspice log")
+          "admittances (benches/settling_hand.py); {line} line judged; {full}; tightened "
+          "numerics at the first CI point; model section and temperature read from each "
+          "ngspice log")
 
 
-def summary(points, spec):
+def summary(points, spec, line_kind="reduced", full_check=True):
     hands = [p["check"]["hand"] for p in points]
     rels = [abs(h["rel_diff"]) for h in hands]
     failed = failed_lines(points)
-    return {"method": METHOD, "main": "hand", "tolerance": sh.HAND_TOL,
+    full = ("the full 256-instance line judged" if line_kind == "full" else
+            "checked against the full line at the first CI point" if full_check else
+            "NOT checked against the full line in this run (CI runs the full-line check at the "
+            "schematic stage only; `make` runs it at both stages)")
+    return {"method": METHOD.format(line=line_kind, full=full), "main": "hand",
+            "tolerance": sh.HAND_TOL,
             "worst_rel_diff": math.inf if any(math.isnan(r) for r in rels) else max(rels),
             "max": spec["max_s"],
             "pass": all(p["check"]["pass"] for p in points) and not failed, "failed": failed}
@@ -518,7 +523,7 @@ def build_result(kit, stage, outcomes, setup, points, line_kind, full_check, poi
         "reltol": RELTOL, "tmax_s": TMAX_S, "method": "gear"}
     return {"kit": kit["kit"], "row": ROW, "stage": stage, "unit": UNIT, **stamp,
             "line": line_kind, "conditions": conditions, "points": out,
-            "check": summary(out, spec)}
+            "check": summary(out, spec, line_kind, full_check)}
 
 
 def _s(x):

@@ -8,3 +8,5 @@ met:
 - sky130A/cds_swing/schematic
 - sky130A/chain_gain/extracted
 - sky130A/chain_gain/schematic
+- sky130A/settling/extracted
+- sky130A/settling/schematic
