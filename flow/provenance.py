@@ -7,11 +7,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def commit():
-    """The checked-out commit, with '+dirty' when the tree has uncommitted changes."""
+    """The checked-out commit, with '+dirty' when the tree has uncommitted changes, a new file
+    not yet added included (build output is ignored by .gitignore, so it does not count)."""
     try:
         sha = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, text=True,
                              capture_output=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=normal"],
                                cwd=ROOT, text=True, capture_output=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "no-git"

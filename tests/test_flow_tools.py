@@ -112,3 +112,24 @@ def test_stderr_apart_keeps_stdout_lines_whole_and_puts_stderr_after(tmp_path):
                      stderr_apart=True)
     assert text == "rastel_a = 1.5\nNote: a stderr line\n"
     assert (tmp_path / "a.log").read_text() == text
+
+
+def test_commit_is_dirty_with_a_change_or_a_new_file_not_yet_added(tmp_path, monkeypatch):
+    import subprocess
+    from flow import provenance
+    git = ["git", "-c", "user.name=t", "-c", "user.email=t@t", "-C", str(tmp_path)]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (tmp_path / ".gitignore").write_text("build/\n")
+    (tmp_path / "a.py").write_text("x = 1\n")
+    subprocess.run(git + ["add", "."], check=True)
+    subprocess.run(git + ["commit", "-qm", "one"], check=True)
+    monkeypatch.setattr(provenance, "ROOT", tmp_path)
+    assert not provenance.commit().endswith("+dirty")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "out.json").write_text("{}")          # ignored build output
+    assert not provenance.commit().endswith("+dirty")
+    (tmp_path / "new.py").write_text("y = 2\n")                 # a module not yet added
+    assert provenance.commit().endswith("+dirty")
+    (tmp_path / "new.py").unlink()
+    (tmp_path / "a.py").write_text("x = 2\n")                   # a change
+    assert provenance.commit().endswith("+dirty")
