@@ -74,9 +74,13 @@ def apply_patch(copy, patch):
 
 
 def _make(copy, kit, target, jobs):
+    # The copy lies away from the repository: it reads the shared specification where the
+    # repository does (RASTEL_SHARED, spec/table.py).
+    from spec.table import shared_dir
     return subprocess.run(["make", "-C", str(copy), f"KIT={kit}", f"POINTS={POINTS}", target],
                           capture_output=True, text=True,
-                          env={**os.environ, "RASTEL_JOBS": str(jobs)})
+                          env={**os.environ, "RASTEL_JOBS": str(jobs),
+                               "RASTEL_SHARED": str(shared_dir().parent)})
 
 
 def run_signoff(copy, kit, check, jobs=1):

@@ -14,8 +14,10 @@ TABLE = checked_table()
 def test_current_plan_loads_and_names_the_sky130a_spine():
     plan = load_plan(TABLE)
     sky = plan["column_slice"]["kits"]["sky130A"]
-    assert sky["rows"] == {"chain_gain": ["schematic", "extracted"],
-                           "bias_current": ["schematic", "extracted"]}
+    both = ["schematic", "extracted"]
+    assert sky["rows"] == {"chain_gain": both, "bias_current": both, "cds_swing": both,
+                           "settling": both}
+    assert sky["budgets"] == {"noise_budget": both}
     assert sky["layout"] == {"pixel": ["drc", "drc_klayout", "lvs", "shield", "extraction"]}
     assert sky["views"] == []
     # The plan names exactly the faults the fault list plants on this kit (tests/test_faults.py).
