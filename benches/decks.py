@@ -141,6 +141,22 @@ def render_deck(kit, deck, stage, corner, temp_c, pixel):
         pixel_nodes=lambda nets: connect_by_name(pixel.get("ports") or [], nets))
 
 
+def run_folder(folder, kit, netlists, pixel_text, cells):
+    """A fresh run folder: the pixel netlist (unless pixel_text is None), the rendered cells
+    named in `cells` copied from `netlists`, and the kit's .spiceinit (one thread)."""
+    import shutil
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    if pixel_text is not None:
+        (folder / "pixel.spice").write_text(pixel_text)
+    for name in cells:
+        shutil.copyfile(Path(netlists) / name, folder / name)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    return folder
+
+
 def spiceinit(kit):
     """The run folder's .spiceinit: the kit's lines, and one thread per ngspice run."""
     return "\n".join(list(kit["models"]["spiceinit"]) + ["set num_threads=1"]) + "\n"

@@ -33,11 +33,15 @@ class LibraryError(Exception):
     """The library can't be read, or its marker does not tell the kit's sections apart."""
 
 
-def _evaluate(expr, names, where):
-    """A plain arithmetic .param value ({...} braces, numbers, + - * /, earlier params)."""
-    text = expr.strip()
-    if text.startswith("{") and text.endswith("}") and text.count("{") == 1:
-        text = text[1:-1]
+# Statistical functions of a library's Monte Carlo terms; with statistical=True they are taken
+# at their mean (their first argument): in the corner sections they are multiplied by 0.
+_STATISTICAL = {"gauss", "agauss"}
+
+
+def _evaluate(expr, names, where, statistical=False):
+    """A plain arithmetic .param value ({...} braces, numbers, + - * /, earlier params); with
+    statistical=True also GAUSS/AGAUSS, taken at their mean. A section marker must be plain."""
+    text = expr.strip().replace("{", "(").replace("}", ")")
     try:
         tree = ast.parse(text, mode="eval")
     except SyntaxError as err:
@@ -46,7 +50,8 @@ def _evaluate(expr, names, where):
     def value(node):
         if isinstance(node, ast.Expression):
             return value(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) \
+                and not isinstance(node.value, bool):
             return float(node.value)
         if isinstance(node, ast.Name) and node.id.lower() in names:
             return names[node.id.lower()]
@@ -54,7 +59,11 @@ def _evaluate(expr, names, where):
             return _OPS[type(node.op)](value(node.left), value(node.right))
         if isinstance(node, ast.UnaryOp) and type(node.op) in _OPS:
             return _OPS[type(node.op)](value(node.operand))
-        raise LibraryError(f"{where}: '{expr}' is not a plain expression of known .params")
+        if statistical and isinstance(node, ast.Call) and isinstance(node.func, ast.Name) \
+                and node.func.id.lower() in _STATISTICAL and node.args:
+            return value(node.args[0])
+        raise LibraryError(f"{where}: '{expr}' is not a plain expression of known .params "
+                           f"(it holds {ast.dump(node)[:60]})")
     return value(tree)
 
 
@@ -77,38 +86,53 @@ def _section_lines(library, section):
     raise LibraryError(f"{library}: no complete section '.lib {section}'")
 
 
-def section_value(library, section, marker):
-    """The marker's value in one section, reading its lines and the files it includes (one
-    level deep) in order; a later definition wins, as in ngspice."""
+def section_param_lines(library, section):
+    """(line, where) of `.lib <section>` in order, each included file's lines (one level deep)
+    in the place of its .include."""
     library = Path(library)
-    names, found = {}, None
-
-    def param(line, where):
-        nonlocal found
-        m = _PARAM.match(line)
-        if not m:
-            return
-        name = m.group(1).lower()
-        if name == marker.lower():
-            found = names[name] = _evaluate(m.group(2), names, f"{where}: .param {m.group(1)}")
-        elif re.fullmatch(r"[-+]?[\d.]+(e[-+]?\d+)?", m.group(2), re.IGNORECASE):
-            names[name] = float(m.group(2))
-
+    out = []
     for line in _section_lines(library, section):
         m = _INCLUDE.match(line)
         if not m:
-            param(line, f"{library} .lib {section}")
+            out.append((line, f"{library} .lib {section}"))
             continue
         path = library.parent / m.group(1)
         try:
             text = path.read_text()
         except OSError as err:
             raise LibraryError(f"{library} .lib {section}: include unreadable: {err}") from err
-        for included in text.splitlines():
-            param(included.strip(), str(path))
-    if found is None:
-        raise LibraryError(f"{library} .lib {section}: no .param {marker}")
-    return found
+        out += [(included.strip(), str(path)) for included in text.splitlines()]
+    return out
+
+
+def section_params(library, section, wanted, statistical=False):
+    """{name: value} of the .params `wanted` as the library's section sets them, a later
+    definition winning, as in ngspice. Every other .param is evaluated where it can be (one
+    that can't is skipped: a `wanted` one that can't is an error)."""
+    names, found = {}, {}
+    want = {w.lower() for w in wanted}
+    for line, where in section_param_lines(library, section):
+        m = _PARAM.match(line)
+        if not m:
+            continue
+        name = m.group(1).lower()
+        if name in want:
+            found[name] = names[name] = _evaluate(m.group(2), names,
+                                                  f"{where}: .param {m.group(1)}", statistical)
+        else:
+            try:
+                names[name] = _evaluate(m.group(2), names, where, statistical)
+            except LibraryError:
+                pass
+    missing = sorted(want - set(found))
+    if missing:
+        raise LibraryError(f"{library} .lib {section}: no .param {', '.join(missing)}")
+    return {w: found[w.lower()] for w in wanted}
+
+
+def section_value(library, section, marker):
+    """The marker's value in one section (section_params); it must be plain arithmetic."""
+    return section_params(library, section, [marker])[marker]
 
 
 def section_values(kit):

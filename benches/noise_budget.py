@@ -42,7 +42,6 @@ budget could not be computed (no result is written, a stale one is removed).
 import argparse
 import json
 import math
-import shutil
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -497,13 +496,7 @@ def summary_lines(build, kit_name, stages=decks.STAGES):
 # ------------------------------------------------------------------------------ running
 
 def prepare(folder, kit, stage, corner, temp_c, netlists, pixel_text, ports, devices, f_low):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "pixel.spice").write_text(pixel_text)
-    for name in CELL_FILES:
-        shutil.copyfile(netlists / name, folder / name)
-    (folder / ".spiceinit").write_text(decks.spiceinit(kit))
+    decks.run_folder(folder, kit, netlists, pixel_text, CELL_FILES)
     (folder / ngspice.DECK).write_text(render_deck(kit, stage, corner, temp_c, ports, devices,
                                                    f_low))
 

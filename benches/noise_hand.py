@@ -10,14 +10,10 @@ leaves out. The gain from SN to the hold cap is the hand formula of the chain ga
 (benches/handcheck.py: the pixel follower with its row select, and the buffer) from the deck's
 op point; at DC the closed switch and the hold cap add nothing to it.
 """
-import ast
 import functools
 import math
-import operator
-import re
-from pathlib import Path
 
-from benches import decks, handcheck as hc
+from benches import decks, handcheck as hc, loaded as ld
 from kits.load import model_library
 
 BOLTZMANN_J_PER_K = 1.380649e-23
@@ -26,21 +22,9 @@ ZERO_C_IN_K = 273.15
 SAMPLES = 2
 
 # The kit library's .params of the MIM model (the area density in F per um^2 and the growth of
-# W and L in metres), per kit. They belong in the kit file (models.mim_params); until the kit
-# file names them, this table does, and a kit in neither fails.
+# W and L in metres) are named in the kit file (models.mim_params).
 # The library's sizes are in um (`.option scale=1.0u`); the growth parameter is in metres.
 UM_PER_M = 1e6
-
-_LIB = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
-_ENDL = re.compile(r"^\.endl\b", re.IGNORECASE)
-_INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
-_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", re.IGNORECASE)
-_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
-        ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
-# Statistical functions of the library's Monte Carlo terms, taken at their mean (their first
-# argument). In the corner sections they are multiplied by MC_PR_SWITCH = 0.
-_STATISTICAL = {"gauss", "agauss"}
-
 
 class HandError(Exception):
     """The library can't be read, or a parameter the hand formula needs is not in it."""
@@ -53,92 +37,19 @@ def mim_param_names(kit):
     return names
 
 
-def _evaluate(expr, names, where):
-    """A library .param value: numbers, + - * /, known .params, {} braces, GAUSS/AGAUSS."""
-    text = expr.replace("{", "(").replace("}", ")")
-    try:
-        tree = ast.parse(text, mode="eval")
-    except SyntaxError as err:
-        raise HandError(f"{where}: '{expr}' is not an expression this reader knows") from err
-
-    def value(node):
-        if isinstance(node, ast.Expression):
-            return value(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) \
-                and not isinstance(node.value, bool):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id.lower() in names:
-            return names[node.id.lower()]
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPS:
-            return _OPS[type(node.op)](value(node.left), value(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPS:
-            return _OPS[type(node.op)](value(node.operand))
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) \
-                and node.func.id.lower() in _STATISTICAL and node.args:
-            return value(node.args[0])
-        raise HandError(f"{where}: '{expr}' holds {ast.dump(node)[:60]}, not a known .param")
-    return value(tree)
-
-
 def section_params(library, section, wanted):
-    """{name: value} of the .params `wanted` as the library's section sets them: its own lines
-    and the files it includes (one level), in order, a later definition winning."""
+    """{name: value} of the .params `wanted` as the library's section sets them
+    (benches/loaded.py section_params, GAUSS/AGAUSS at their mean), read once per run."""
     return dict(_section_params(str(library), section, tuple(wanted)))
 
 
 @functools.lru_cache(maxsize=64)
 def _section_params(library, section, wanted):
-    """section_params(), read once per run (a section includes several megabytes of models)."""
-    library = Path(library)
     try:
-        lines = library.read_text().splitlines()
-    except OSError as err:
-        raise HandError(f"model library unreadable: {library}: {err}") from err
-    body, inside, closed = [], False, False
-    for raw in lines:
-        line = raw.strip()
-        m = _LIB.match(line)
-        if m and not inside and m.group(1).lower() == section.lower():
-            inside = True
-        elif inside and _ENDL.match(line):
-            closed = True
-            break
-        elif inside:
-            body.append((line, f"{library} .lib {section}"))
-    if not closed:
-        raise HandError(f"{library}: no complete section '.lib {section}'")
-    names, found = {}, {}
-    want = {w.lower() for w in wanted}
-
-    def take(line, where):
-        m = _PARAM.match(line)
-        if not m:
-            return
-        name = m.group(1).lower()
-        if name in want:
-            found[name] = names[name] = _evaluate(m.group(2), names, f"{where}: {name}")
-        else:
-            try:
-                names[name] = _evaluate(m.group(2), names, where)
-            except HandError:
-                pass   # a .param this formula does not need, written in a form it can't read
-
-    for line, where in body:
-        m = _INCLUDE.match(line)
-        if not m:
-            take(line, where)
-            continue
-        path = library.parent / m.group(1)
-        try:
-            text = path.read_text()
-        except OSError as err:
-            raise HandError(f"{where}: include unreadable: {err}") from err
-        for included in text.splitlines():
-            take(included.strip(), str(path))
-    missing = sorted(want - set(found))
-    if missing:
-        raise HandError(f"{library} .lib {section}: no .param {', '.join(missing)}")
-    return tuple((w, found[w.lower()]) for w in wanted)
+        found = ld.section_params(library, section, wanted, statistical=True)
+    except ld.LibraryError as err:
+        raise HandError(str(err)) from err
+    return tuple((w, found[w]) for w in wanted)
 
 
 def mim_density(kit, section, library=None):

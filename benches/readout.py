@@ -29,7 +29,6 @@ removed.
 import argparse
 import json
 import math
-import shutil
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -134,13 +133,7 @@ def bracket(levels, limit_pct):
 # --- running a point ----------------------------------------------------------------------------
 
 def _prepare(folder, kit, netlists, pixel_text, cells, deck_text):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "pixel.spice").write_text(pixel_text)
-    for name in cells:
-        shutil.copyfile(netlists / name, folder / name)
-    (folder / ".spiceinit").write_text(decks.spiceinit(kit))
+    decks.run_folder(folder, kit, netlists, pixel_text, cells)
     (folder / ngspice.DECK).write_text(deck_text)
 
 

@@ -17,7 +17,6 @@ library): no result is written for that row, and a stale one is removed.
 import argparse
 import json
 import math
-import shutil
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -46,17 +45,12 @@ def render_cells(kit, netlists):
 
 
 def prepare(folder, kit, deck, stage, corner, temp_c, netlists, pixel_text, pixel_info):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     # The independent deck writes its chain itself: it reads no rendered cell, and the pixel
     # netlist only at the extracted stage.
-    if deck != "independent_gain" or stage == "extracted":
-        (folder / "pixel.spice").write_text(pixel_text)
-    if deck != "independent_gain":
-        for name in CELL_FILES:
-            shutil.copyfile(netlists / name, folder / name)
-    (folder / ".spiceinit").write_text(decks.spiceinit(kit))
+    own = deck == "independent_gain"
+    decks.run_folder(folder, kit, netlists,
+                     pixel_text if not own or stage == "extracted" else None,
+                     () if own else CELL_FILES)
     (folder / ngspice.DECK).write_text(decks.render_deck(kit, deck, stage, corner, temp_c,
                                                         pixel_info))
 

@@ -38,7 +38,6 @@ waveform that can't be read): no result is written, and a stale one is removed.
 import argparse
 import json
 import math
-import shutil
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -215,14 +214,7 @@ SETTLING_FIGURES = ["marker", "sna_set", "snb_set", "sna_edge1", "snb_edge1", "s
 
 
 def prepare(job, kit, stage, setup, netlists):
-    folder = job["folder"]
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "pixel.spice").write_text(setup["pixel_text"])
-    for name in CELL_FILES:
-        shutil.copyfile(netlists / name, folder / name)
-    (folder / ".spiceinit").write_text(decks.spiceinit(kit))
+    folder = decks.run_folder(job["folder"], kit, netlists, setup["pixel_text"], CELL_FILES)
     if job["deck"] == HAND_DECK:
         text = render_hand(kit, stage, job["corner"], job["temp_c"], setup)
     else:
