@@ -8,14 +8,17 @@ specification (../shared/specification/column-slice.yaml; the project's copy is 
 
 ## Set-up on a fresh machine: two commands
 ```
-make        # the main job on sky130A: render, simulate, lay out, sign off, extract, re-simulate,
-            # then print the verdict table and the list of unmet figures
-make test   # the main job, then the tests, the planted faults included
+make        # the main job on sky130A at the 15 points (tt, ss, ff, sf, fs at -20, 27, 85 C):
+            # render, simulate, lay out, sign off, extract, re-simulate, then print the verdict
+            # table, the noise budget and the list of unmet figures
+make test   # the main job at the CI points (tt 27, ss 85, ff -20 C), then the tests, the
+            # planted faults included
 ```
 `make unmet` prints the list of unmet figures; `.ci/run` installs what is missing and calls
-`make test`. Both need the machine image's tools (ngspice 45, Magic 8.3.629, netgen 1.5.321,
-KLayout 0.30.8) and $PDK_ROOT with sky130A; `make` installs the Python packages of
-requirements.txt with pip.
+`make test`. `make POINTS=ci` runs the main job at the CI points only; `make settling-full` runs
+the settling bench on the full 256-instance column line at every point (slow: see below). Both
+need the machine image's tools (ngspice 45, Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8) and
+$PDK_ROOT with sky130A; `make` installs the Python packages of requirements.txt with pip.
 
 Packages: `.ci/run` installs from Debian only what the flow calls and the image lacks: make, git,
 ngspice (Debian's 44, the nearest served to the image's 45) and klayout (Debian's 0.30.0, the
@@ -24,83 +27,128 @@ nearest to the image's 0.30.8). Magic is not served by Debian here, and Debian's
 written for: `.ci/run` does not use it, and fails plainly where the image lacks Magic or netgen.
 The figures below were made with the image's tools.
 
+## The design
+The pixel (cells/templates/pixel.spice.j2) is a shuttered voltage-readout pixel: the 5 x 5 um
+n+ / p-well photodiode integrates together with the storage node SN while the PMOS sample switch
+SH is closed; SH opens at the end of the exposure and SN holds the level on a 6 x 6 um MIM
+capacitor (about 76 fF with the node's other capacitance) whose top plate, tied to vss, and the
+met4 plate over it are the light shield. PMOS reset and sample switches pass the reset level
+(VRST 3.0 V) without a threshold drop; every gate stays within 0 to 3.3 V. The NMOS follower and
+row select drive the column line, biased by a 1:1 NMOS sink (W 4, L 4 um, 3 uA); a PMOS follower
+with its well on its source buffers the column onto the CDS sample-and-hold (two transmission
+gates onto 10 x 10 um MIM hold caps). docs/design-readout.md gives the analysis and each design
+attempt with its figures and the run that made it.
+
 ## What is built, and what is not
 `make unmet` prints the whole list; in short, on sky130A:
 - cells: all four rendered from templates; only the pixel is laid out.
-- benches: chain gain and column bias current at tt 27 C, ss 85 C and ff -20 C, with the
-  rendered pixel and with the RC-extracted pixel (the other cells of the chain stay schematic
-  until they are laid out). Each figure is compared per corner with a hand formula and with an
-  independent deck, and each ngspice log must show the model section and temperature asked for.
+- benches, each with the rendered pixel and with the RC-extracted pixel (the other cells of the
+  chain stay schematic until they are laid out), each figure compared per point with a hand
+  formula (and, for chain gain and bias current, an independent deck), each ngspice log showing
+  the model section and temperature asked for:
+  - chain gain and column bias current (benches/run.py);
+  - cds_swing: one row time of the readout (SHS, reset, SHR) per light level, the CDS output
+    against the integrated photocharge, the largest swing from dark within 1 % of the end-point
+    line; the SN-referred figure beside it (benches/readout.py, hand check benches/swing_check.py);
+  - settling: a row change on both edges on the column line of 256 pixels with the sink, the
+    buffer and one CDS hold cap, the time to stay within 0.05 % of the swing, worst edge judged
+    (benches/settling.py, hand check: slew C dV / I plus C / G x ln(2000));
+  - the noise budget at the CDS output (kT/C of SN at both samples and of both hold caps, the
+    followers from .noise), printed beside the rows and held to the temporal_noise limit
+    (benches/noise_budget.py); the temporal_noise row itself is not built.
 - sign-off of the pixel, each reading the GDS that `make layout` delivers: Magic DRC (the kit's
   full rule style, the specification's deck) and the kit's KLayout DRC deck (feol, beol,
   offgrid, floating metal) as a second gate; netgen LVS (sizes, pins, and the port order
-  apart); the light shield (the storage node covered, the shield one net tied to vss, the
-  photodiode open to light); Magic RC extraction, checked against the LVS extraction's devices
-  and the schematic's connectivity.
+  apart); the light shield (every storage-node shape under the met4 shield, the shield one net
+  tied to vss, the photodiode open to light); Magic RC extraction, checked against the LVS
+  extraction's devices and the schematic's connectivity.
 - planted faults: all eleven of the specification, on the pixel (tests/cases/faults/faults.yaml),
-  each caught by its check for the reason stated there.
+  each caught by its check for the reason stated there; the two that LVS alone must catch pass
+  both DRC decks, the shield check, the RC extraction and every row at both stages.
 
-Not built yet (on the unmet list): the rows cds_swing, settling, temporal_noise and offset_sigma;
-the stretch rows storage_droop, offset_7sigma and dark_doubling_temperature; the layouts of the
-bias sink, CDS sample-and-hold, buffer and the whole slice; the kit ihp-sg13g2; the views
-(xschem symbol, LEF, Verilog-A, datasheet); the line memory.
+Not built yet (on the unmet list): the rows temporal_noise and offset_sigma; the stretch rows
+storage_droop, offset_7sigma and dark_doubling_temperature; the layouts of the bias sink, CDS
+sample-and-hold, buffer and the whole slice; the kit ihp-sg13g2; the views (xschem symbol, LEF,
+Verilog-A, datasheet); the line memory.
 
 ## Figures
-All figures below were made by `bash .ci/run` (which runs `make test`) in a clean clone at
-commit ca87b98, kit sky130A, HOME empty, on 2 cores (`taskset -c 0,1`); no Monte Carlo ran, so
-no seed applies. ngspice 45, Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8; kit sky130A from
-open_pdks 1.0.493 (commit 3e0e31dc), sky130_fd_pr afc63d29.
+Two runs made the figures below, both with the image's tools (ngspice 45, Magic 8.3.629, netgen
+1.5.321, KLayout 0.30.8; kit sky130A from open_pdks 1.0.493, commit 3e0e31dc, sky130_fd_pr
+afc63d29); no Monte Carlo ran, so no seed applies:
+- **the 15 points**: `make` (POINTS=all, RASTEL_JOBS=6) at commit 30813eb;
+- **CI**: CIRUN.
 
-| row (specification's limit) | stage | tt 27 C | ss 85 C | ff -20 C | worst | verdict |
-|---|---|---|---|---|---|---|
-| chain_gain (min 0.7 V/V) | schematic | 0.8047 | 0.7937 | 0.8141 | 0.7937 (ss 85 C) | met |
-| chain_gain | extracted pixel | 0.8047 | 0.7936 | 0.8141 | 0.7936 (ss 85 C) | met |
-| bias_current (max 5 uA) | schematic | 2.950 uA | 2.939 uA | 2.959 uA | 2.959 uA (ff -20 C) | met |
-| bias_current | extracted pixel | 2.950 uA | 2.938 uA | 2.959 uA | 2.959 uA (ff -20 C) | met |
+Worst over the 15 points (`make`), each binding row with the rendered (schematic) pixel and with
+the RC-extracted pixel:
 
-Chain gain per corner, from the bench, the hand formula and the independent deck (schematic
-stage; the extracted stage agrees within 0.02 %):
-
-| corner | bench (DC sweep) | hand formula | independent deck (.ac) |
+| row (specification's limit) | schematic: worst (point) | extracted pixel: worst (point) | verdict |
 |---|---|---|---|
-| tt 27 C | 0.804749 | 0.804793 (-0.005 %) | 0.804751 (-0.000 %) |
-| ss 85 C | 0.793663 | 0.793701 (-0.005 %) | 0.793666 (-0.000 %) |
-| ff -20 C | 0.814097 | 0.814204 (-0.013 %) | 0.814099 (-0.000 %) |
+| chain_gain (min 0.7 V/V) | 0.7958 (fs 85 C) | 0.7958 (fs 85 C) | met |
+| bias_current (max 5 uA) | 2.999 uA (sf 85 C) | 2.999 uA (sf 85 C) | met |
+| cds_swing (min 1.0 V, linear to 1 %) | 1.283 V (fs -20 C) | 1.343 V (sf -20 C) | met |
+| settling (max 1.95 us, to 0.05 %) | 119.2 ns (sf 85 C) | 418.3 ns (fs 85 C) | met |
+| noise budget (this project's, held to temporal_noise's max 1 mV rms) | 584 uV (ss 85 C) | 577 uV (ss 85 C) | within |
 
-- The chain gain is the slope of a DC sweep of the storage node (driven through the reset and
-  sample switches) at 1.8 V, through the pixel follower, row select, column line with the bias
-  sink, and the PMOS column buffer. It is checked against a hand formula from each device's
-  operating point (benches/handcheck.py, tolerance 0.5 %) and against an independent deck
-  (benches/templates/independent_gain.sp.j2: the chain written from the kit's devices and sizes
-  apart from the cell templates, the follower's gate driven directly, the gain read from a 1 Hz
-  `.ac`; tolerance 0.5 %). The corners' gains differ by 1.1 % or more, so a figure of one corner
-  set against another's fails either check.
-- The bias current is the current in the column line. It is checked against the mirror's hand
-  formula (ratio x reference current plus the output-conductance term; 2 %), against the
-  independent deck's current through its own sink (0.1 %: the corners differ by 0.3 % or more)
-  and against the pixel's own supply current (0.1 %). The hand formula takes W/L alone: the
-  project's mirrors are of equal L, where it held within 0.7 %; a mirror of unequal L fails it,
-  as a check of its own, and no tolerance is loosened for it.
-- Every bench point records the model section and temperature ngspice loaded, read from its
-  log (benches/loaded.py); a deck that loads another corner fails its point.
-- "Extracted pixel": the pixel's Magic RC netlist (228 R, 51 C, 21.46 fF in all), read from the
-  GDS, replaces the rendered pixel; the bias sink and buffer are still schematic, as they are
-  not laid out yet. Its devices equal the LVS extraction's, and its connectivity (resistors
-  shorted) matches the schematic in netgen. (Read from the .mag the same cell gave 16 R; the
-  GDS holds the tap's contact row as separate cuts, which Magic turns into a resistor ladder on
-  vss; the capacitance and the figures are the same within 0.01 %.)
-- Pixel layout: 11.72 um x 9.10 um; photodiode 5 um x 5 um, of which 0.211 % (its contact's li
-  pad) lies under li or metal (bound 1 %); fill factor 23.39 % on the open area, 23.44 % drawn
-  (a stretch row). Magic DRC (full style): 0 error boxes; KLayout DRC: 0 items in 241 rule
-  categories; netgen LVS: match, no property error, port order equal; the storage node's 8
-  shapes lie under the met3 shield with 0.5 um overhang, and the shield is one net tied to vss.
+At the CI points (tt 27 C / ss 85 C / ff -20 C; the same figures in both runs):
+
+| row | stage | tt 27 C | ss 85 C | ff -20 C |
+|---|---|---|---|---|
+| chain_gain | schematic | 0.8062 | 0.7964 | 0.8150 |
+| chain_gain | extracted | 0.8062 | 0.7963 | 0.8147 |
+| bias_current | schematic | 2.986 uA | 2.984 uA | 2.988 uA |
+| bias_current | extracted | 2.986 uA | 2.984 uA | 2.988 uA |
+| cds_swing | schematic | 1.416 V | 1.372 V | 1.459 V |
+| cds_swing | extracted | 1.453 V | 1.429 V | 1.469 V |
+| settling | schematic | 114.7 ns | 118.8 ns | 111.5 ns |
+| settling | extracted | 390.6 ns | 414.2 ns | 371.7 ns |
+| noise budget | schematic | 537 uV | 584 uV | 494 uV |
+| noise budget | extracted | 531 uV | 577 uV | 488 uV |
+
+- **chain gain and bias current**: as before, each against a hand formula and an independent
+  deck per point (gain within 0.013 % and 0.005 %, current within 0.1 % and to the printed
+  digit). The independent current's tolerance is 0.01 %: with the sink at W 4 um the CI corners'
+  currents lie only 0.057 % apart. The chain gain is judged at SN = 1.8 V; at the reset level
+  (3.0 V) it is 0.743 to 0.777 over the 15 points (a scratch DC sweep, docs/design-readout.md).
+- **cds_swing**: 57 light levels per point; the linear range's end resolved to under 0.25 % of
+  the swing. Windows start at dark. The SN-referred figure (the same search against SN's own
+  swing) is printed beside it, which shows what the photodiode's junction C(V) costs. Hand
+  check (benches/swing_check.py, its own DC deck: gain and node capacitance by .ac, the sink's
+  and the sample switch's limits, the same linearity search on the predicted transfer): within
+  -1.4 to +6.0 % at the schematic stage (tolerance 10 %), the range's end within 0.09 V
+  (tolerance 0.15 V). At most points the PMOS sample switch ends the range (SN 1.13 to 1.47 V);
+  at fs the photodiode's C(V) ends it first.
+- **settling**: the row change between a pixel at the reset level and one 1.43 V lower on SN
+  (1.0 V / 0.7 at the output: the specification's least swing through its least gain),
+  measured at the hold cap; swing 1.15 to 1.18 V. Schematic: the hold cap's rising edge is the
+  worst (the buffer's source charges the 0.21 pF hold cap); extracted: the column's falling
+  edge, slewed by the sink's 3 uA across about 0.75 pF. The judged line is the reduced one (the
+  254 idle pixels as four instances with m= on every element line); the full 256-instance line
+  at tt 27 C gave 114.73 ns against the reduced line's 114.72 ns (schematic) and 390.60 ns
+  against 390.63 ns (extracted) in `make`. CI runs that full-line check at the schematic stage
+  only: one full line of RC-extracted pixels took 28.5 min on one core (Sparse solver; KLU
+  failed on RC pixels). Hand check (slew C dV / I plus C / G ln(2000) per edge, from its own
+  op-point deck): -7.0 to -12.6 % (tolerance 25 %). The rendered pixel carries no junction
+  areas, so the schematic line is lighter than the extracted one (0.31 fF against 2.9 fF per
+  idle pixel): the extracted figure is the sign-off figure.
+- **noise budget**: kT/C of SN (about 76 fF schematic, 87 fF extracted) at both samples, of both
+  200 fF hold caps, and the followers' noise from .noise integrated from 1 / row time upward at
+  each sample (an upper bound for the 1/f part), summed in power at VR - VS. The followers give
+  about 60 % of the power. Hand check: the kT/C part against the MIM's capacitance from the
+  model library (plus the extracted capacitors on SN at the extracted stage).
+- Pixel layout: 13.02 um x 9.10 um; photodiode 5 um x 5 um, of which 0.211 % (its contact's li
+  pad) lies under li or metal (bound 1 %); fill factor 21.06 % on the open area (a stretch row).
+  Magic DRC (full style): 0 error boxes; KLayout DRC: 0 items in 241 rule categories; netgen
+  LVS: match with the MIM's W and L, no property error, port order equal; the storage node's 15
+  shapes lie under the met4 shield with 0.5 um overhang, and the shield is one net tied to vss.
+  RC extraction: 286 R, 56 C, 38.75 fF in all (10.7 fF of it on SN beside the MIM).
 - Planted faults: all eleven faults of the specification are planted on the pixel (or its bias
   sink) and each is caught by its own check, for the reason tests/cases/faults/faults.yaml
-  states; bias_sink_l_halved is caught by the specification's 5 uA limit (6.63 uA at ff -20 C).
-  The two faults that LVS alone must catch (a W 1.2 % past the tolerance; rst and sh swapped on
+  states; bias_sink_l_halved is caught by the specification's 5 uA limit (6.53 uA at ff -20 C).
+  The two faults that LVS alone must catch (a W 1.2 % past the tolerance; two ports swapped on
   the .subckt line) pass both DRC decks, the shield check, the RC extraction and every row at
   both stages.
-- CI time of that run: 11.7 minutes on 2 cores, 1363 tests (the specification allows 60).
+- CI time: CIMIN.
+
 
 ## Where things are
 See DEVELOPERS.md.

@@ -60,5 +60,11 @@ dominates).
 ## The design taken
 Design 6: PMOS reset and sample switches (W 1, L 0.5), NMOS follower and row select (W 1, L 0.5),
 a 6 x 6 um MIM on SN (about 76 fF with the node's other capacitance), VRST 3.0 V, the column sink
-W 4 L 4 (1:1, 3 uA), the buffer's PMOS mirror W 8 L 4. Its figures from the flow's own benches are
-in the README (schematic and extracted pixel).
+W 4 L 4 (1:1, 3 uA), the buffer's PMOS mirror W 8 L 4. Its figures from the flow's own benches
+(`make` at commit 30813eb, the 15 points, sky130A, no Monte Carlo): cds_swing worst 1.283 V (fs
+-20 C) with the schematic pixel and 1.343 V (sf -20 C) with the RC-extracted pixel; settling worst
+119.2 ns and 418.3 ns; chain gain worst 0.7958; bias current worst 2.999 uA; the noise budget at
+most 584 uV. The README gives them per point. The flow's readout bench found the sample switch
+ending the range at most points and the photodiode's C(V) at fs, as the analysis above expects;
+the scratch deck's worst (1.236 V at ss -20 C) and the bench's (1.283 V at fs -20 C) differ by
+the bench's finer light steps (57 levels against 61 coarse ones) and its exposure from reset.

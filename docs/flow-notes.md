@@ -20,6 +20,27 @@ handled where the named module says.
 - `@m...[vds]` and `[vgs]` are the internal device voltages; they differ from node voltages by
   about 0.4 mV on the sink.
 
+- ngspice writes its notes ("Note: Starting dynamic gmin stepping") to stderr while figures go
+  to stdout; read through one pipe, a note landed inside a printed figure line. The benches read
+  the two streams apart (flow/tools.py run(stderr_apart=True)).
+- `m=` on a subcircuit instance line (X... pixel m=2) did not reach the kit's devices, which are
+  subcircuits themselves: the pixel drew one pixel's current and capacitance. The settling
+  bench's reduced line writes `m=` on every element line of a scaled copy of the pixel
+  (benches/column_line.py).
+- KLU (the default solver) failed on lines of RC-extracted pixels ("Timestep too small" at the
+  sample switches' edge; gmin stepping for the operating point); Sparse ran them. One full line
+  of 256 RC-extracted pixels took 28.5 min on one core with Sparse, the reduced line about
+  1 min; lines of rendered pixels ran with KLU in 2.3 min (full).
+- sky130A's photodiode stops a transient ("Timestep too small", node pd) once PD is about 0.1 V
+  forward biased at photocurrents below about 1 uA: the readout bench's brightest level keeps PD
+  at 0.3 V or above.
+- A node's capacitance read by .ac through an extracted pixel's series resistors loses a
+  bias-dependent share to a closed switch (3.4 fF of 105 fF); the readout's hand deck holds
+  VRST through a 1e9 H inductor instead.
+- The rendered pixel carries no junction areas (ad, as, pd, ps): its drains load the column
+  with about 0.31 fF per pixel, the RC-extracted pixel with about 2.9 fF. The settling figure
+  at the schematic stage is the optimistic one.
+
 ## Magic
 - Magic goes on after a bad `.mag` line ("contained format error"), an unknown layer
   ("Unrecognized layer") or a cell of another tech (it makes an empty cell); each gave a clean DRC
@@ -54,6 +75,12 @@ handled where the named module says.
   from its .mag gave 16 (total C 21.46 fF both ways; chain gain within 0.01 %): the GDS holds
   contact arrays as separate cuts.
 
+- Magic saves the MIM's contact (`mimcc`) in the .mag as `mimcapcontact`.
+- Magic's `extresist` crashed (signal 11) on the planted copies net_shorted_in_layout and
+  row_select_shorted_to_column: the RC extraction can't run there; LVS is those faults' check.
+- The MIM's extracted `w` is its horizontal side and `l` its vertical one; netgen compares both
+  (W 6.07 against 6 failed, 6.05 passed).
+
 ## netgen
 - Without its setup file netgen only prints "Setup file ... does not exist" and goes on.
 - The MOS W/L tolerance is 1 % of the mean of the two values (1.0 vs 1.0101 fails, 1.0100
@@ -66,6 +93,8 @@ handled where the named module says.
   floating_met on it writes 241 rule categories on the pixel, with floating_met off 236 (so a
   run that shows 236 had that switch off). An unknown `-rd` name is ignored without a word:
   signoff/klayout_drc.py checks that the deck reads `$<name>` for each switch it passes.
+- sky130A_mr.drc has no n-well to n+ diffusion spacing rule (Magic's diff/tap.9): the
+  photodiode-to-n-well spacing fault is caught by Magic's deck only.
 - The deck's report quotes a category name that holds a dot in each item (`'m1.2'`).
 - A `Region` built from a shape iterator reads its `Layout` lazily: once the `Layout` object is
   garbage-collected the region reads as empty, without an error (the shield looked missing and
