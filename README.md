@@ -76,7 +76,9 @@ Two runs made the figures below, both with the image's tools (ngspice 45, Magic 
 1.5.321, KLayout 0.30.8; kit sky130A from open_pdks 1.0.493, commit 3e0e31dc, sky130_fd_pr
 afc63d29); no Monte Carlo ran, so no seed applies:
 - **the 15 points**: `make` (POINTS=all, RASTEL_JOBS=6) at commit 30813eb;
-- **CI**: CIRUN.
+- **CI**: `bash .ci/run` (which runs `make test`, POINTS=ci) in a clean clone at commit 371c45b,
+  HOME empty, CI=true, on 2 cores (`taskset -c 0,1`): 1701 tests passed, 0 errors, 129 unmet
+  items.
 
 Worst over the 15 points (`make`), each binding row with the rendered (schematic) pixel and with
 the RC-extracted pixel:
@@ -147,7 +149,8 @@ At the CI points (tt 27 C / ss 85 C / ff -20 C; the same figures in both runs):
   The two faults that LVS alone must catch (a W 1.2 % past the tolerance; two ports swapped on
   the .subckt line) pass both DRC decks, the shield check, the RC extraction and every row at
   both stages.
-- CI time: CIMIN.
+- CI time of that run: 43.0 minutes on 2 cores (the specification allows 60); the planted faults,
+  which run every row at both stages in their copies, take about 15 of them.
 
 
 ## Where things are
