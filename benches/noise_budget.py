@@ -43,7 +43,6 @@ import argparse
 import json
 import math
 import sys
-import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -51,7 +50,7 @@ import jinja2
 
 from benches import decks, loaded, ngspice, noise_hand, noise_log
 from benches import handcheck as hc
-from benches.run import render_cells
+from benches.run import could_not_run, render_cells
 from flow import provenance, tools
 from kits.load import KitError, bench_points, load_kit, model_library
 from spec.table import SpecError, checked_table
@@ -596,17 +595,12 @@ def main(argv=None):
     ap.add_argument("--points", required=True, choices=("ci", "all"))
     ap.add_argument("--build", type=Path, default=Path("build"))
     args = ap.parse_args(argv)
-    try:
-        return run_budget(args.kit, args.stage, args.build, args.pixel, args.points)
-    except (BudgetError, KitError, decks.DeckError, tools.ToolError, loaded.LibraryError,
-            noise_hand.HandError, provenance.VersionError, SpecError, ngspice.MeasurementError,
-            jinja2.TemplateError) as err:
-        print(f"{NAME} error (could not run): {err}", file=sys.stderr)
-        return EXIT_CANT_RUN
-    except Exception:  # a crash is a budget that could not be computed, never a pass
-        traceback.print_exc()
-        print(f"{NAME} error (could not run): crashed", file=sys.stderr)
-        return EXIT_CANT_RUN
+    # A crash is a budget that could not be computed, never a pass.
+    return could_not_run(
+        NAME, lambda: run_budget(args.kit, args.stage, args.build, args.pixel, args.points),
+        (BudgetError, KitError, decks.DeckError, tools.ToolError, loaded.LibraryError,
+         noise_hand.HandError, provenance.VersionError, SpecError, ngspice.MeasurementError,
+         jinja2.TemplateError))
 
 
 if __name__ == "__main__":

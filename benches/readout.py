@@ -30,7 +30,6 @@ import argparse
 import json
 import math
 import sys
-import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -407,16 +406,11 @@ def main(argv=None):
     ap.add_argument("--points", choices=("ci", "all"), default="ci")
     ap.add_argument("--build", type=Path, default=Path("build"))
     args = ap.parse_args(argv)
-    try:
-        return run_readout(args.kit, args.stage, args.build, args.pixel, args.points)
-    except (KitError, decks.DeckError, tools.ToolError, loaded.LibraryError, ReadoutError,
-            provenance.VersionError, SpecError, jinja2.TemplateError) as err:
-        print(f"readout bench error (could not run): {err}", file=sys.stderr)
-        return run.EXIT_CANT_RUN
-    except Exception:  # a crash is a run that could not run, never a disagreement (exit 1)
-        traceback.print_exc()
-        print("readout bench error (could not run): crashed", file=sys.stderr)
-        return run.EXIT_CANT_RUN
+    return run.could_not_run(
+        "readout bench",
+        lambda: run_readout(args.kit, args.stage, args.build, args.pixel, args.points),
+        (KitError, decks.DeckError, tools.ToolError, loaded.LibraryError, ReadoutError,
+         provenance.VersionError, SpecError, jinja2.TemplateError))
 
 
 if __name__ == "__main__":

@@ -220,6 +220,20 @@ def run_benches(kit_name, stage, build, pixel=None, corners=None, benches=decks.
     return code
 
 
+def could_not_run(label, call, known):
+    """call()'s exit code. Any exception is a run that could not run (EXIT_CANT_RUN), never a
+    disagreement (exit 1): one of the `known` types is printed as its message, any other (a
+    crash) with its traceback."""
+    try:
+        return call()
+    except known as err:
+        print(f"{label} error (could not run): {err}", file=sys.stderr)
+    except Exception:
+        traceback.print_exc()
+        print(f"{label} error (could not run): crashed", file=sys.stderr)
+    return EXIT_CANT_RUN
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m benches.run", description=__doc__.split("\n")[0])
     ap.add_argument("kit")
@@ -230,17 +244,13 @@ def main(argv=None):
                     help="the point set: ci (the kit's CI corners) or all (every corner at every "
                          "temperature)")
     args = ap.parse_args(argv)
-    try:
+
+    def call():
         corners = bench_points(load_kit(args.kit), args.points)
         return run_benches(args.kit, args.stage, args.build, args.pixel, corners)
-    except (KitError, decks.DeckError, tools.ToolError, rows.CheckFailed, loaded.LibraryError,
-            provenance.VersionError, jinja2.TemplateError) as err:
-        print(f"bench error (could not run): {err}", file=sys.stderr)
-        return EXIT_CANT_RUN
-    except Exception:  # a crash is a run that could not run, never a disagreement (exit 1)
-        traceback.print_exc()
-        print("bench error (could not run): crashed", file=sys.stderr)
-        return EXIT_CANT_RUN
+    return could_not_run("bench", call, (KitError, decks.DeckError, tools.ToolError,
+                                         rows.CheckFailed, loaded.LibraryError,
+                                         provenance.VersionError, jinja2.TemplateError))
 
 
 if __name__ == "__main__":

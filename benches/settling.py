@@ -39,7 +39,6 @@ import argparse
 import json
 import math
 import sys
-import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -50,7 +49,7 @@ from benches import decks, loaded, ngspice, rows
 from benches import settling_hand as sh
 from benches import settling_time as st
 from benches.handcheck import compare
-from benches.run import finite_or_null, render_cells
+from benches.run import could_not_run, finite_or_null, render_cells
 from flow import provenance, tools
 from kits.load import KitError, bench_points, load_kit, model_library
 from spec.table import SpecError, checked_table
@@ -601,17 +600,12 @@ def main(argv=None):
     ap.add_argument("--gds", type=Path, help="the pixel's GDS (default build/<kit>/layout)")
     ap.add_argument("--build", type=Path, default=Path("build"))
     args = ap.parse_args(argv)
-    try:
-        return run_bench(args.kit, args.stage, args.build, args.pixel, args.points, args.line,
-                         args.full_check == "yes", args.gds, solver=args.solver)
-    except (KitError, decks.DeckError, tools.ToolError, loaded.LibraryError, SpecError,
-            provenance.VersionError, jinja2.TemplateError) as err:
-        print(f"bench error (could not run): {err}", file=sys.stderr)
-        return EXIT_CANT_RUN
-    except Exception:  # a crash is a run that could not run, never a disagreement (exit 1)
-        traceback.print_exc()
-        print("bench error (could not run): crashed", file=sys.stderr)
-        return EXIT_CANT_RUN
+    return could_not_run(
+        "bench",
+        lambda: run_bench(args.kit, args.stage, args.build, args.pixel, args.points, args.line,
+                          args.full_check == "yes", args.gds, solver=args.solver),
+        (KitError, decks.DeckError, tools.ToolError, loaded.LibraryError, SpecError,
+         provenance.VersionError, jinja2.TemplateError))
 
 
 if __name__ == "__main__":
