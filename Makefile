@@ -1,7 +1,10 @@
 # Rastel: the pixel column slice, from kit file and templates to extracted sign-off.
 #   make          the main job on sky130A: render, simulate, lay out, sign off, extract,
 #                 re-simulate, then print the verdict table and the list of unmet figures
-#   make test     the main job, then the tests (the planted faults included)
+#   make KIT=ihp-sg13g2   the same on the second kit, as far as it is built: a kit whose kit file
+#                 has no layout section (its pixel is not laid out yet) runs the schematic stage
+#   make test     the main job on both kits at the CI points, then the tests (the planted faults
+#                 included) and the list of unmet figures of both kits
 #   make unmet    the list of unmet figures (runs what it needs first)
 # POINTS=all (the default) runs every row at each device corner and temperature of the kit file's
 # all_points (15 on sky130A); POINTS=ci the kit's CI corners (tt 27, ss 85, ff -20 C), which
@@ -15,6 +18,11 @@ BUILD ?= build
 B     := $(BUILD)/$(KIT)
 CELL  := pixel
 POINTS ?= all
+
+# A kit whose kit file has a layout section is laid out, signed off and extracted; another runs
+# its rows at the schematic stage only (benches/column_line.py reads the same section).
+LAID_OUT := $(shell grep -qs '^layout:' kits/$(KIT).yaml && echo yes)
+KITS := sky130A ihp-sg13g2
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
@@ -117,8 +125,8 @@ $(B)/results/cds_swing-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/result
 # by the verdict).
 SETTLING_EXT_CHECK = $(if $(filter ci,$(POINTS)),--full-check no,--full-check yes)
 settling: $(B)/results/settling-extracted.json
-$(B)/results/settling-schematic.json: $(B)/netlists/$(CELL).spice $(B)/layout/$(CELL).gds $(BENCHES) \
-                                      $(PTS) spec/table.yaml
+$(B)/results/settling-schematic.json: $(B)/netlists/$(CELL).spice $(if $(LAID_OUT),$(B)/layout/$(CELL).gds) \
+                                      $(BENCHES) $(PTS) spec/table.yaml
 	rm -f $@
 	$(PY) -m benches.settling $(KIT) --stage schematic --points $(POINTS) --line reduced \
 	    --full-check yes --build $(BUILD) || [ $$? -eq 1 ]
@@ -163,26 +171,30 @@ ROWS_EXTRACTED := $(B)/results/chain_gain-extracted.json $(B)/results/cds_swing-
 rows-schematic: $(ROWS_SCHEMATIC)
 rows-extracted: $(ROWS_EXTRACTED)
 
-# The verdict: table, stretch rows and the list of unmet figures. Rows met now are recorded
-# in spec/met.yaml; a recorded row that is missed fails here.
-$(B)/verdict.txt: $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.ok \
-                  $(B)/signoff/$(CELL)-lvs.ok \
-                  $(B)/signoff/$(CELL)-shield.ok $(ROWS_EXTRACTED) \
-                  $(B)/results/fill_factor-extracted.json \
-                  $(B)/budget/noise_budget-extracted.json \
-                  $(PTS) $(wildcard spec/*.py spec/*.yaml)
-	$(PY) -m spec.unmet --build $(BUILD) --main-job --points $(POINTS) --record \
+# The verdict of this kit's job: table, stretch rows and the list of unmet figures (the other
+# kit's items listed as not run in this job). Rows met now are recorded in spec/met.yaml; a
+# recorded row of this kit that is missed fails here.
+ifeq ($(LAID_OUT),yes)
+VERDICT_INPUTS := $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.ok \
+                  $(B)/signoff/$(CELL)-lvs.ok $(B)/signoff/$(CELL)-shield.ok $(ROWS_EXTRACTED) \
+                  $(B)/results/fill_factor-extracted.json $(B)/budget/noise_budget-extracted.json
+else
+VERDICT_INPUTS := $(ROWS_SCHEMATIC) $(B)/budget/noise_budget-schematic.json
+endif
+$(B)/verdict.txt: $(VERDICT_INPUTS) $(PTS) $(wildcard spec/*.py spec/*.yaml)
+	$(PY) -m spec.unmet --build $(BUILD) --main-job --kits $(KIT) --points $(POINTS) --record \
 	    --check-regressions > $@.part \
 	    || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 unmet: $(B)/verdict.txt
-	$(PY) -m spec.unmet --build $(BUILD) --main-job --points $(POINTS)
+	$(PY) -m spec.unmet --build $(BUILD) --main-job --kits $(KIT) --points $(POINTS)
 
 # CI time is counted from .ci/run's start (RASTEL_CI_START), else from this target's start.
+# Both kits' jobs run (each prints its verdict); the last verdict judges both kits together.
 test:
 	start=$${RASTEL_CI_START:-$$(date +%s)}; \
-	$(MAKE) all POINTS=ci; \
+	for kit in $(KITS); do $(MAKE) all POINTS=ci KIT=$$kit; done; \
 	tests=0; $(PY) -m pytest tests -q -p no:cacheprovider || tests=$$?; \
 	$(PY) -m flow.ci_minutes --start $$start --out $(BUILD)/ci-minutes.json; \
 	$(PY) -m spec.unmet --build $(BUILD) --points ci --check-regressions; \

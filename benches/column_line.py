@@ -136,12 +136,33 @@ def wire_squares(kit, gds, cell="pixel"):
 
 
 def wire(kit, gds, cell="pixel"):
-    """The column wire through one pixel: pitch, squares, sheet resistance, resistance."""
+    """The column wire through one pixel: pitch, squares, sheet resistance, resistance; read
+    from the GDS, or for a kit whose pixel is not laid out (no layout section in its kit file)
+    the kit file's planned wire (planned_wire)."""
+    if "layout" not in kit:
+        return planned_wire(kit)
     pitch, squares = wire_squares(kit, gds, cell)
     sheet, source = sheet_resistance(kit)
-    return {"gds": str(gds), "pitch_um": pitch, "squares": squares,
+    return {"gds": str(gds), "planned": False, "pitch_um": pitch, "squares": squares,
             "mean_width_um": pitch / squares, "sheet_ohm_per_sq": sheet,
             "sheet_source": source, "r_segment_ohm": sheet * squares}
+
+
+def planned_wire(kit):
+    """The column wire of a pixel not yet laid out: the kit file's column_wire.planned pitch and
+    width (um), the sheet resistance read as for a drawn wire."""
+    planned = wire_spec(kit).get("planned")
+    try:
+        pitch, width = float(planned["pitch_um"]), float(planned["width_um"])
+    except (TypeError, KeyError, ValueError):
+        raise LineError(f"kit '{kit['kit']}': the pixel is not laid out and column_wire has no "
+                        f"planned pitch_um and width_um") from None
+    if not (pitch > 0 and width > 0):
+        raise LineError(f"kit '{kit['kit']}': planned wire {pitch} x {width} um is not positive")
+    sheet, source = sheet_resistance(kit)
+    return {"gds": None, "planned": True, "pitch_um": pitch, "squares": pitch / width,
+            "mean_width_um": width, "sheet_ohm_per_sq": sheet, "sheet_source": source,
+            "r_segment_ohm": sheet * pitch / width}
 
 
 # --- the pixel, scaled -------------------------------------------------------------------------

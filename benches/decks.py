@@ -14,7 +14,8 @@ from pathlib import Path
 
 import jinja2
 
-from kits.load import model_library
+from benches import loaded
+from kits.load import model_lines, pdk_root
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BENCHES = ("chain_gain", "bias_current")          # the specification rows the benches write
@@ -72,6 +73,17 @@ def _ngspice_form(kit, key):
     return value
 
 
+def op_vector(kit, path, kind, param):
+    """The ngspice vector of one op-point figure of a MOS instance at `path`: the kit file's
+    ngspice.op_vector form, with the kit's name of the project's parameter `param` (ngspice.
+    op_params: BSIM4 and PSP name the body transconductance and the saturation voltage apart)."""
+    names = _ngspice_form(kit, "op_params")
+    if param not in names:
+        raise DeckError(f"kit '{kit['kit']}': ngspice.op_params has no name for '{param}'")
+    return _ngspice_form(kit, "op_vector").format(path=path, model=kit["devices"][kind],
+                                                  param=names[param])
+
+
 def op_vectors(kit, deck, pixel_devices):
     """[(name, ngspice vector)] of the op-point figures this deck prints.
 
@@ -79,15 +91,13 @@ def op_vectors(kit, deck, pixel_devices):
     """
     if deck not in OP_POINT:
         raise DeckError(f"unknown deck {deck}")
-    form = _ngspice_form(kit, "op_vector")
     out = []
     for dev, param in OP_POINT[deck]:
         if dev in CELL_DEVICES:
             path, kind = CELL_DEVICES[dev]
         else:
             path, kind = f"xpix.{pixel_devices[dev]}", PIXEL_KIND[dev]
-        out.append((f"{dev}_{param}", form.format(path=path, model=kit["devices"][kind],
-                                                   param=param)))
+        out.append((f"{dev}_{param}", op_vector(kit, path, kind, param)))
     return out
 
 
@@ -97,11 +107,11 @@ def expected(deck, sn_node):
     if deck == "chain_gain":
         sn = ["vsn"] if sn_node else []
         sn_slope = ["sn_slope"] if sn_node else []
-        return (["vrst", "vpd"] + sn + ["vcol", "vout", "icol", "marker"] + ops
+        return (["vrst", "vpd"] + sn + ["vcol", "vout", "icol"] + ops
                 + ["npts", "gain", "pd_slope"] + sn_slope)
     if deck == "independent_gain":
-        return ["vin", "vcol", "vout", "icol", "marker", "gain"]
-    return ["icol", "ipix", "vcol", "marker"] + ops
+        return ["vin", "vcol", "vout", "icol", "gain"]
+    return ["icol", "ipix", "vcol"] + ops
 
 
 def _fmt(value):
@@ -131,14 +141,22 @@ def render_deck(kit, deck, stage, corner, temp_c, pixel):
 
     return env.get_template(f"{deck}.sp.j2").render(
         bench=deck, kit=kit, stage=stage, corner=corner, temp_c=temp_c,
-        model_library=model_library(kit), sn_op_v=f"{sn_op:g}",
+        **model_context(kit, corner), sn_op_v=f"{sn_op:g}",
         column_bias_ref_a=f"{float(kit['bench']['column_bias_ref_a']):g}",
         buffer_bias_ref_a=f"{float(kit['bench']['buffer_bias_ref_a']):g}",
         step_v=f"{STEP_V:g}", sweep_lo=f"{sn_op - STEP_V:.6g}", sweep_hi=f"{sn_op + STEP_V:.6g}",
-        ac_freq_hz=f"{AC_FREQ_HZ:g}", section_marker=_ngspice_form(kit, "section_marker"),
+        ac_freq_hz=f"{AC_FREQ_HZ:g}",
         sn_node=pixel["sn_node"], op_vectors=op_vectors(kit, deck, pixel["devices"]),
         sizes=sizes, mos=mos,
         pixel_nodes=lambda nets: connect_by_name(pixel.get("ports") or [], nets))
+
+
+def model_context(kit, corner):
+    """What every deck template needs of the kit's models at one corner: the .lib lines, the
+    section markers' sources and their print lines (benches/loaded.py)."""
+    return {"model_lines": model_lines(kit, corner), "marker_sources": loaded.marker_sources(kit),
+            "marker_prints": loaded.marker_prints(kit),
+            "marker_prints_first": loaded.marker_prints(kit, "[0]")}
 
 
 def run_folder(folder, kit, netlists, pixel_text, cells):
@@ -158,8 +176,19 @@ def run_folder(folder, kit, netlists, pixel_text, cells):
 
 
 def spiceinit(kit):
-    """The run folder's .spiceinit: the kit's lines, and one thread per ngspice run."""
-    return "\n".join(list(kit["models"]["spiceinit"]) + ["set num_threads=1"]) + "\n"
+    """The run folder's .spiceinit: the kit's own file (models.spiceinit_file, under the kit's
+    folder, copied unchanged), the kit file's lines (models.spiceinit), and one thread per
+    ngspice run."""
+    parts = []
+    own = kit["models"].get("spiceinit_file")
+    if own:
+        path = Path(pdk_root()) / kit["pdk_dir"] / own
+        try:
+            parts.append(path.read_text().rstrip("\n"))
+        except OSError as err:
+            raise DeckError(f"kit '{kit['kit']}': its .spiceinit is unreadable: {err}") from err
+    parts += list(kit["models"].get("spiceinit", []))
+    return "\n".join(parts + ["set num_threads=1"]) + "\n"
 
 
 def _subckt(text, name):

@@ -1,10 +1,12 @@
-"""Which model section and temperature ngspice actually loaded, read from its own output.
+"""Which model sections and temperature ngspice actually loaded, read from its own output.
 
-ngspice does not print the `.lib` section it read. Every deck therefore prints the value of
-a .param that the kit's library sets differently in each section (the kit file's
-ngspice.section_marker); `section_values()` reads the library to learn each section's value,
-and `section_check()` maps the printed value back to its section. The temperature is read
-from ngspice's "Doing analysis at TEMP = ..." lines (benches/ngspice.py temperatures()).
+ngspice does not print the `.lib` section it read. A device corner loads one section of each of
+the kit's model libraries (kit file models.libraries, paired per corner in models.corners); each
+library names a .param (its marker) that it sets differently in each section. Every deck prints
+each library's marker as `rastel_marker_<library>` (marker_sources, marker_prints);
+`section_values()` reads the libraries to learn each corner's values, and `section_check()` maps
+the printed values back to the corner whose sections set them all. The temperature is read from
+ngspice's "Doing analysis at TEMP = ..." lines (benches/ngspice.py temperatures()).
 """
 import ast
 import math
@@ -12,11 +14,14 @@ import operator
 import re
 from pathlib import Path
 
-from kits.load import model_library
+from kits.load import KitError, corner_sections, corner_names, library_file
 
-# The marker is printed with 7 significant digits (ngspice `print`); the sky130A sections'
-# values lie 0.02 V or more apart, so 1e-6 tells them apart and absorbs the print rounding.
-MARKER_ATOL = 1e-6
+# A marker is printed with 7 significant digits (ngspice `print`): a rounding of at most 5e-7 of
+# its value. A library's markers are compared within MARKER_RTOL of the greatest magnitude among
+# its sections (marker_tolerance): 20 times the rounding, and far below the steps between
+# sections (sky130A's threshold shift 0.02 V apart around 0.045 at most; ihp-sg13g2's MIM
+# density 10 % apart, its NMOS mobility factor 5 % or more).
+MARKER_RTOL = 1e-5
 # ngspice prints the analysis temperature with 6 decimals; the asked temperatures are whole
 # degrees and the CI corners lie 47 C or more apart. 1e-3 C accepts only the asked one.
 TEMP_ATOL_C = 1e-3
@@ -64,7 +69,10 @@ def _evaluate(expr, names, where, statistical=False):
             return value(node.args[0])
         raise LibraryError(f"{where}: '{expr}' is not a plain expression of known .params "
                            f"(it holds {ast.dump(node)[:60]})")
-    return value(tree)
+    try:
+        return value(tree)
+    except (ZeroDivisionError, OverflowError) as err:
+        raise LibraryError(f"{where}: '{expr}' can't be evaluated: {err}") from err
 
 
 def _section_lines(library, section):
@@ -135,37 +143,79 @@ def section_value(library, section, marker):
     return section_params(library, section, [marker])[marker]
 
 
+def marker_names(kit):
+    """The figure names (without rastel_) of the kit's markers, one per model library."""
+    return [f"marker_{lib['name']}" for lib in kit["models"]["libraries"]]
+
+
+def marker_sources(kit):
+    """Deck lines: one voltage source per library, its value the library's marker .param."""
+    return "\n".join(f"VMARK_{lib['name'].upper()} rastel_marker_{lib['name']} 0 "
+                     f"{{{lib['marker']}}}" for lib in kit["models"]["libraries"])
+
+
+def marker_prints(kit, index=""):
+    """.control lines that print every marker (index "[0]" for a transient's first point)."""
+    return "\n".join(f"let rastel_{n} = v(rastel_{n}){index}\nprint rastel_{n}"
+                     for n in marker_names(kit))
+
+
 def section_values(kit):
-    """{section: marker value} for every section of the kit file's models.sections; raise
-    LibraryError when two sections share a value (the marker could not tell them apart)."""
-    marker = kit.get("ngspice", {}).get("section_marker")
-    if not marker:
-        raise LibraryError(f"kit '{kit['kit']}' names no ngspice.section_marker")
-    library = model_library(kit)
-    values = {s: section_value(library, s, marker) for s in kit["models"]["sections"]}
-    for a in values:
-        for b in values:
-            if a < b and abs(values[a] - values[b]) <= MARKER_ATOL:
-                raise LibraryError(f"{marker} is {values[a]:g} in both '{a}' and '{b}': it "
-                                   f"can't tell the sections apart")
+    """{corner: {library: marker value}} for every corner of the kit file, read from the
+    libraries; raise LibraryError when two sections of one library share a value (its marker
+    could not tell them apart)."""
+    try:
+        corners = {c: corner_sections(kit, c) for c in corner_names(kit)}
+    except (KitError, KeyError) as err:
+        raise LibraryError(f"kit '{kit['kit']}': models.corners unreadable: {err}") from err
+    values = {c: {} for c in corners}
+    for lib in kit["models"]["libraries"]:
+        library, marker = library_file(kit, lib), lib["marker"]
+        per_section = {}
+        for corner, pairs in corners.items():
+            section = dict((entry["name"], sec) for entry, sec in pairs)[lib["name"]]
+            if section not in per_section:
+                per_section[section] = section_value(library, section, marker)
+            values[corner][lib["name"]] = per_section[section]
+        tol = MARKER_RTOL * max(abs(v) for v in per_section.values())
+        for a in per_section:
+            for b in per_section:
+                if a < b and abs(per_section[a] - per_section[b]) <= 2 * tol:
+                    raise LibraryError(f"{marker} is {per_section[a]:g} in both '{a}' and "
+                                       f"'{b}': it can't tell {lib['name']}'s sections apart")
     return values
 
 
-def loaded_section(marker_value, values):
-    """The section whose marker value equals the printed one, or None."""
-    hits = [s for s, v in values.items() if abs(marker_value - v) <= MARKER_ATOL]
+def marker_tolerance(values, lib):
+    """The tolerance on one library's printed marker: MARKER_RTOL of the greatest magnitude
+    among its values in `values` (section_values)."""
+    return MARKER_RTOL * max(abs(v[lib]) for v in values.values())
+
+
+def loaded_section(printed, values):
+    """The corner all of whose library markers equal the printed ones, or None."""
+    hits = [c for c, v in values.items()
+            if all(abs(printed[lib] - v[lib]) <= marker_tolerance(values, lib) for lib in v)]
     return hits[0] if len(hits) == 1 else None
 
 
-def section_check(asked, marker_value, values, marker):
-    """The point's check that ngspice loaded the asked section."""
+def section_check(asked, figures, values):
+    """The point's check that ngspice loaded the asked corner's section of every library.
+    figures: the deck's parsed figures (marker_<library> each); values: section_values()."""
     if asked not in values:
-        raise LibraryError(f"section '{asked}' is not one of the kit's {sorted(values)}")
-    loaded = loaded_section(marker_value, values)
-    reference = values[asked]
-    return {"asked": asked, "loaded": loaded, "marker": marker, "value": marker_value,
-            "reference": reference, "diff": marker_value - reference,
-            "tolerance": MARKER_ATOL, "pass": loaded == asked}
+        raise LibraryError(f"corner '{asked}' is not one of the kit's {sorted(values)}")
+    try:
+        printed = {lib: float(figures[f"marker_{lib}"]) for lib in values[asked]}
+    except KeyError as err:
+        raise LibraryError(f"the deck printed no marker {err}") from None
+    libraries = {}
+    for lib, reference in values[asked].items():
+        diff, tol = printed[lib] - reference, marker_tolerance(values, lib)
+        libraries[lib] = {"value": printed[lib], "reference": reference, "diff": diff,
+                          "tolerance": tol, "pass": bool(math.isfinite(diff) and abs(diff) <= tol)}
+    loaded = loaded_section(printed, values)
+    return {"asked": asked, "loaded": loaded, "libraries": libraries,
+            "pass": loaded == asked}
 
 
 def worst_temperature(asked, temps):
@@ -186,5 +236,6 @@ def temperature_check(asked, temps):
 
 def loaded(section, temperature):
     """What a point records of one deck's run: the section and temperature ngspice loaded."""
-    return {"section": section["loaded"], "marker_value": section["value"],
+    return {"section": section["loaded"],
+            "markers": {lib: c["value"] for lib, c in section["libraries"].items()},
             "temp_c": temperature["value"]}

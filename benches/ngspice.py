@@ -22,34 +22,49 @@ FAILURE = re.compile(
     r"error|fatal|fail|abort|not converge|no convergence|timestep too small|singular|"
     r"iteration limit|too many iterations|can't|cannot|could not|unknown|undefined|"
     r"not available|not found|no such|invalid|\bnan\b|\binf\b", re.IGNORECASE)
-# Warnings seen on this machine and judged harmless; any other warning fails the run.
-HARMLESS_WARNINGS = (
-    # sky130A's photodiode model disables its high-injection knee (IKR) at load time.
-    re.compile(r"^Warning: [\w.]+:ndiode: IKR too small - model effect disabled!$"),
-)
+# Warnings seen on this machine and judged harmless are listed per kit, each with its reason, in
+# the kit file (ngspice.harmless_warnings: full-line regular expressions); any other warning
+# fails the run.
 
 
 class MeasurementError(Exception):
     """The run's log holds an error, a non-convergence, or a missing or bad figure."""
 
 
-def problems(text):
-    """Lines of the log that mean the run can't be trusted."""
+def harmless_warnings(kit):
+    """The kit's harmless warnings as compiled full-line patterns."""
+    entries = kit.get("ngspice", {}).get("harmless_warnings", [])
+    try:
+        if not isinstance(entries, list) or not all(
+                isinstance(e.get("reason"), str) and e["reason"].strip() for e in entries):
+            raise TypeError("each entry needs a pattern and a reason")
+        return tuple(re.compile(e["pattern"]) for e in entries)
+    except (TypeError, KeyError, AttributeError, re.error) as err:
+        raise MeasurementError(f"kit '{kit['kit']}': ngspice.harmless_warnings unreadable: "
+                               f"{err}") from err
+
+
+def problems(text, harmless=()):
+    """Lines of the log that mean the run can't be trusted; `harmless`: the kit's patterns of
+    warnings judged harmless (harmless_warnings)."""
     bad = []
     for line in text.splitlines():
         s = line.strip()
         if FIGURE.match(s):
             continue  # a figure's value is judged by parse(); its name may hold any word
-        if s.lower().startswith("warning") and not any(p.match(s) for p in HARMLESS_WARNINGS):
+        if s.lower().startswith("warning") and not any(p.fullmatch(s) for p in harmless):
             bad.append(s)
         elif FAILURE.search(s) and not s.lower().startswith("warning"):
             bad.append(s)
     return bad
 
 
-def parse(text, names):
-    """Return {name: float} for every expected figure; raise MeasurementError otherwise."""
-    bad = problems(text)
+def parse(text, names, kit):
+    """Return {name: float} for every expected figure (`names`, and the kit's model markers,
+    benches/loaded.py marker_names); raise MeasurementError otherwise."""
+    from benches.loaded import marker_names
+    names = list(names) + marker_names(kit)
+    bad = problems(text, harmless_warnings(kit))
     if bad:
         raise MeasurementError("ngspice reported: " + " | ".join(bad[:5]))
     lines = [line.strip() for line in text.splitlines()]
@@ -99,9 +114,20 @@ def temperatures(text):
     return temps
 
 
-def run(folder, names):
-    """Run deck.sp in `folder` (which holds its .spiceinit and netlists); return
-    {"figures": {name: float}, "temps_c": [analysis temperatures]} from its log."""
+def env(kit):
+    """The environment a kit's ngspice runs need (kit file models.env, e.g. the PDK variable
+    that the kit's own .spiceinit reads)."""
+    return {k: str(v) for k, v in kit["models"].get("env", {}).items()}
+
+
+def run_text(folder, kit, timeout=tools.DEFAULT_TIMEOUT_S):
+    """Run deck.sp in `folder` (which holds its .spiceinit and netlists); return the log."""
     folder = Path(folder)
-    text = tools.run(["ngspice", "-b", DECK], cwd=folder, log=folder / LOG, stderr_apart=True)
-    return {"figures": parse(text, names), "temps_c": temperatures(text)}
+    return tools.run(["ngspice", "-b", DECK], cwd=folder, log=folder / LOG, env=env(kit),
+                     timeout=timeout, stderr_apart=True)
+
+
+def run(folder, names, kit):
+    """run_text(), then {"figures": {name: float}, "temps_c": [analysis temperatures]}."""
+    text = run_text(folder, kit)
+    return {"figures": parse(text, names, kit), "temps_c": temperatures(text)}

@@ -52,7 +52,7 @@ from benches import decks, loaded, ngspice, noise_hand, noise_log
 from benches import handcheck as hc
 from benches.run import could_not_run, render_cells
 from flow import provenance, tools
-from kits.load import KitError, bench_points, load_kit, model_library
+from kits.load import KitError, bench_points, load_kit
 from spec.table import SpecError, checked_table
 
 NAME = "noise_budget"
@@ -152,7 +152,6 @@ def follower_devices(text, kit):
 
 
 def op_vectors(kit, tag, pixel_devices):
-    form = decks._ngspice_form(kit, "op_vector")
     out = []
     for dev, param in OP_POINT:
         if dev in decks.CELL_DEVICES:
@@ -161,8 +160,7 @@ def op_vectors(kit, tag, pixel_devices):
             path = f"{top}_{tag}.{rest}"
         else:
             path, kind = f"xpix_{tag}.{pixel_devices[dev]}", "nmos"
-        out.append((f"{dev}_{param}", form.format(path=path, model=kit["devices"][kind],
-                                                   param=param)))
+        out.append((f"{dev}_{param}", decks.op_vector(kit, path, kind, param)))
     return out
 
 
@@ -193,8 +191,7 @@ def render_deck(kit, stage, corner, temp_c, ports, pixel_devices, f_low_hz):
     copies = [dict(c, **copy_nodes(ports, c), op_vectors=op_vectors(kit, c["tag"], pixel_devices))
               for c in COPIES]
     return env.get_template(TEMPLATE).render(
-        kit=kit, stage=stage, corner=corner, temp_c=temp_c, model_library=model_library(kit),
-        section_marker=decks._ngspice_form(kit, "section_marker"),
+        kit=kit, stage=stage, corner=corner, temp_c=temp_c, **decks.model_context(kit, corner),
         vrst_v=f"{float(kit['bench']['vrst_v']):g}", sn_v=f"{float(kit['bench']['vrst_v']):g}",
         column_bias_ref_a=f"{float(kit['bench']['column_bias_ref_a']):g}",
         buffer_bias_ref_a=f"{float(kit['bench']['buffer_bias_ref_a']):g}",
@@ -205,7 +202,7 @@ def render_deck(kit, stage, corner, temp_c, ports, pixel_devices, f_low_hz):
 
 def expected():
     """The figure names (without rastel_) the deck prints, each once."""
-    names = ["marker"]
+    names = []
     for c in COPIES:
         t = c["tag"]
         names += [f"vsn_{t}", f"vcol_{t}", f"vout_{t}", f"vsampled_{t}", f"vheld_{t}"]
@@ -219,11 +216,11 @@ def noise_groups():
     return {f"{inst}_{c['tag']}": group for c in COPIES for inst, group in GROUPS.items()}
 
 
-def read_log(text):
+def read_log(text, kit):
     """{"figures", "temps_c", "noise": {tag: noise_log.read()}} of one deck's log; raise
     ngspice.MeasurementError when anything is missing or garbled."""
-    out = {"figures": ngspice.parse(text, expected()), "temps_c": ngspice.temperatures(text)}
-    out["noise"] = {c["tag"]: noise_log.read(text, c["tag"], noise_groups()) for c in COPIES}
+    out = {"figures": ngspice.parse(text, expected(), kit), "temps_c": ngspice.temperatures(text)}
+    out["noise"] = {c["tag"]: noise_log.read(text, c["tag"], noise_groups(), kit) for c in COPIES}
     for c in COPIES:
         t = c["tag"]
         total, printed = out["noise"][t]["total"], out["figures"][f"noise_{t}"]
@@ -329,8 +326,7 @@ def point_checks(kit, corner, temp_c, log, terms, mim, sections):
                     - figures[f"vsampled_{c['tag']}"] for c in COPIES})
     checks["op_point"] = {"offsets_v": offsets, "tolerance_v": OP_TOL_V,
                           "pass": all(abs(v) <= OP_TOL_V for v in offsets.values())}
-    marker = kit["ngspice"]["section_marker"]
-    checks["section"] = loaded.section_check(corner, figures["marker"], sections, marker)
+    checks["section"] = loaded.section_check(corner, figures, sections)
     checks["temperature"] = loaded.temperature_check(temp_c, log["temps_c"])
     checks["pass"] = all(c["pass"] for c in checks.values())
     return checks
@@ -500,11 +496,9 @@ def prepare(folder, kit, stage, corner, temp_c, netlists, pixel_text, ports, dev
                                                    f_low))
 
 
-def _run_one(folder):
+def _run_one(folder, kit):
     try:
-        text = tools.run(["ngspice", "-b", ngspice.DECK], cwd=folder, log=folder / ngspice.LOG,
-                         stderr_apart=True)
-        return read_log(text)
+        return read_log(ngspice.run_text(folder, kit), kit)
     except (ngspice.MeasurementError, tools.ToolError) as err:
         return err
 
@@ -559,7 +553,7 @@ def run_budget(kit_name, stage, build, pixel=None, which="ci"):
                noise_hand.mim_capacitance(sizes["cds_sample_hold"]["cap"], *density))
         jobs.append((pt, f"runs/{run}", folder, mim))
     with ThreadPoolExecutor(max_workers=tools.workers()) as pool:
-        logs = list(pool.map(_run_one, [job[2] for job in jobs]))
+        logs = list(pool.map(_run_one, [job[2] for job in jobs], [kit] * len(jobs)))
     failed = [f"{run}: {log}" for (_, run, _, _), log in zip(jobs, logs)
               if isinstance(log, Exception)]
     if failed:

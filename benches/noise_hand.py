@@ -14,7 +14,7 @@ import functools
 import math
 
 from benches import decks, handcheck as hc, loaded as ld
-from kits.load import model_library
+from kits.load import corner_sections, library_file
 
 BOLTZMANN_J_PER_K = 1.380649e-23
 ZERO_C_IN_K = 273.15
@@ -31,9 +31,12 @@ class HandError(Exception):
 
 
 def mim_param_names(kit):
+    """models.mim_params: the library that holds the MIM model, its area density's .param and,
+    where the model grows W and L, the growth's .param (edge_growth; without it, no growth)."""
     names = kit.get("models", {}).get("mim_params")
-    if not names or not all(names.get(k) for k in ("area_density", "edge_growth")):
-        raise HandError(f"kit '{kit['kit']}': no MIM model parameters (models.mim_params)")
+    if not names or not all(names.get(k) for k in ("library", "area_density")):
+        raise HandError(f"kit '{kit['kit']}': no MIM model parameters (models.mim_params "
+                        f"library and area_density)")
     return names
 
 
@@ -52,12 +55,25 @@ def _section_params(library, section, wanted):
     return tuple((w, found[w]) for w in wanted)
 
 
-def mim_density(kit, section, library=None):
-    """(area density in F/um^2, edge growth in um) of the kit's MIM in one library section."""
+def mim_density(kit, corner):
+    """(area density in F/um^2, edge growth in um) of the kit's MIM at one device corner: the
+    section that corner loads of the library named in models.mim_params."""
     names = mim_param_names(kit)
-    values = section_params(library or model_library(kit), section,
-                            [names["area_density"], names["edge_growth"]])
-    density, growth_m = values[names["area_density"]], values[names["edge_growth"]]
+    pairs = {lib["name"]: (lib, section) for lib, section in corner_sections(kit, corner)}
+    if names["library"] not in pairs:
+        raise HandError(f"kit '{kit['kit']}': models.mim_params names library "
+                        f"'{names['library']}', not one of {sorted(pairs)}")
+    lib, section = pairs[names["library"]]
+    return mim_density_in(kit, library_file(kit, lib), section)
+
+
+def mim_density_in(kit, library, section):
+    """mim_density() from one library file's section."""
+    names = mim_param_names(kit)
+    wanted = [names["area_density"]] + ([names["edge_growth"]] if names.get("edge_growth") else [])
+    values = section_params(library, section, wanted)
+    density = values[names["area_density"]]
+    growth_m = values[names["edge_growth"]] if names.get("edge_growth") else 0.0
     if not (math.isfinite(density) and density > 0 and math.isfinite(growth_m)):
         raise HandError(f"MIM density {density!r} F/um^2, growth {growth_m!r} m: not usable")
     return density, growth_m * UM_PER_M

@@ -158,7 +158,7 @@ def sweep_point(job):
                            settings, row_time_s, texts, pass_name)
         _prepare(folder, kit, job["netlists"], job["pixel_text"], CELL_FILES, deck)
         try:
-            out = ngspice.run(folder, expected(pass_name, len(texts)))
+            out = ngspice.run(folder, expected(pass_name, len(texts)), kit)
         except ngspice.MeasurementError as err:
             if pass_name == "coarse" and "probe_t" in str(err):
                 raise ReadoutError(
@@ -186,7 +186,7 @@ def hand_point(job):
     _prepare(folder, kit, job["netlists"], job["pixel_text"], ("bias_sink.spice", "buffer.spice"),
              deck)
     levels = swing_check.grid(float(kit["supply_v"]))
-    out = ngspice.run(folder, swing_check.expected(len(levels)))
+    out = ngspice.run(folder, swing_check.expected(len(levels)), kit)
     return {**out, "run": f"runs/{name}", "levels": levels}
 
 
@@ -233,22 +233,20 @@ def resolution_check(step_pct):
 DECK_PREFIX = {"coarse": "", "fine": "fine_", "hand": "hand_"}
 
 
-def model_checks(name, run_out, corner, temp_c, sections, marker):
+def model_checks(name, run_out, corner, temp_c, sections):
     pre = DECK_PREFIX[name]
-    return {f"{pre}section": loaded.section_check(corner, run_out["figures"]["marker"],
-                                                  sections, marker),
+    return {f"{pre}section": loaded.section_check(corner, run_out["figures"], sections),
             f"{pre}temperature": loaded.temperature_check(temp_c, run_out["temps_c"])}
 
 
 def point_result(kit, corner, temp_c, sweep, hand_run, sections, limit_pct):
     figs = figures_of(sweep["levels"], limit_pct)
-    marker = kit["ngspice"]["section_marker"]
     check = {**hand_checks(figs["value"], figs["end"]["sn_sig_v"], hand_run,
                            float(kit["bench"]["vrst_v"]), limit_pct),
              "resolution": resolution_check(figs["resolution_pct"])}
     runs = {**sweep["runs"], "hand": hand_run}
     for name in ("coarse", "fine", "hand"):
-        check.update(model_checks(name, runs[name], corner, temp_c, sections, marker))
+        check.update(model_checks(name, runs[name], corner, temp_c, sections))
     check["pass"] = all(c["pass"] for c in check.values())
     levels = sweep["levels"]
     return {

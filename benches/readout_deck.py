@@ -8,7 +8,6 @@ import jinja2
 import yaml
 
 from benches import decks
-from kits.load import model_library
 
 DECK = "readout"
 SETTINGS = Path(__file__).resolve().with_name("readout.yaml")
@@ -87,8 +86,12 @@ def _wave(start, events, edge):
 def gate_waves(t, supply, edge):
     """[(source, node, PWL)] of the bench's timing sources."""
     hi = supply
-    shs = [(t["shs_close"], hi), (t["shs_open"], 0)]
-    shr = [(t["shr_close"], hi), (t["shr_open"], 0)]
+    # SHS and SHR start closed and open one edge after t = 0, inside the reset: the hold caps
+    # then start charged from the buffer's output in the operating point. Open from t = 0 they
+    # have no DC path, and on ihp-sg13g2 the operating point fails (ngspice falls back to a
+    # transient op that drives PD through 0 V, where the kit's photodiode model has a step).
+    shs = [(edge, 0), (t["shs_close"], hi), (t["shs_open"], 0)]
+    shr = [(edge, 0), (t["shr_close"], hi), (t["shr_open"], 0)]
     flip = lambda ev: [(time, hi - v) for time, v in ev]   # noqa: E731
     return [
         ("VRSTG", "rst", _wave(0, [(t["rst_open"], hi), (t["reset_close"], 0),
@@ -96,8 +99,8 @@ def gate_waves(t, supply, edge):
         ("VSH", "sh", _wave(0, [(t["sh_open"], hi), (t["reset_close"], 0),
                                 (t["sh_open2"], hi)], edge)),
         ("VROW", "row", _wave(0, [(t["row_start"], hi), (t["row_off"], 0)], edge)),
-        ("VSHS", "shs", _wave(0, shs, edge)), ("VSHSB", "shs_b", _wave(hi, flip(shs), edge)),
-        ("VSHR", "shr", _wave(0, shr, edge)), ("VSHRB", "shr_b", _wave(hi, flip(shr), edge)),
+        ("VSHS", "shs", _wave(hi, shs, edge)), ("VSHSB", "shs_b", _wave(0, flip(shs), edge)),
+        ("VSHR", "shr", _wave(hi, shr, edge)), ("VSHRB", "shr_b", _wave(0, flip(shr), edge)),
     ]
 
 
@@ -139,9 +142,8 @@ def render_deck(kit, stage, corner, temp_c, pixel, settings, row_time_s, levels,
                  "stop_s": f"{t['sh_open']:.9g}"}
     return env.get_template(f"{DECK}.sp.j2").render(
         kit=kit, stage=stage, corner=corner, temp_c=temp_c, pass_name=pass_name,
-        row_time=f"{row_time_s:g}", model_library=model_library(kit),
+        row_time=f"{row_time_s:g}", **decks.model_context(kit, corner),
         reltol=f"{float(sweep['reltol']):g}",
-        section_marker=decks._ngspice_form(kit, "section_marker"),
         vrst_v=f"{float(kit['bench']['vrst_v']):g}",
         column_bias_ref_a=f"{float(kit['bench']['column_bias_ref_a']):g}",
         buffer_bias_ref_a=f"{float(kit['bench']['buffer_bias_ref_a']):g}",
@@ -156,7 +158,7 @@ def render_deck(kit, stage, corner, temp_c, pixel, settings, row_time_s, levels,
 
 def expected(pass_name, n):
     """The figure names a pass prints for n levels."""
-    names = ["marker"] + (["qmax"] if pass_name == "coarse" else [])
+    names = ["qmax"] if pass_name == "coarse" else []
     return names + [f"{f}_{k}" for k in range(n) for f in LEVEL_FIGURES]
 
 

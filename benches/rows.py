@@ -31,10 +31,10 @@ class CheckFailed(Exception):
     """A point can't be checked (a figure or the schematic result is missing)."""
 
 
-def model_checks(deck, run, corner, temp_c, sections, marker):
+def model_checks(deck, run, corner, temp_c, sections):
     """{section, temperature} checks of one deck's run (prefixed for the independent deck)."""
     pre = DECK_PREFIX[deck]
-    return {f"{pre}section": ld.section_check(corner, run["figures"]["marker"], sections, marker),
+    return {f"{pre}section": ld.section_check(corner, run["figures"], sections),
             f"{pre}temperature": ld.temperature_check(temp_c, run["temps_c"])}
 
 
@@ -42,14 +42,13 @@ def point_check(row, stage, runs, kit, corner, temp_c, sections, schematic_value
     """The check dict of one point; its 'pass' is the AND of every part.
 
     runs: {deck: {"figures": {...}, "temps_c": [...]}} of the row's decks at this corner;
-    sections: {section: marker value} (benches/loaded.py section_values).
+    sections: {corner: {library: marker value}} (benches/loaded.py section_values).
     """
     missing = [deck for deck in decks.DECKS[row] if deck not in runs]
     if missing:
         raise CheckFailed(f"{row} {corner} {temp_c:g} C: no run of {missing}")
     figures = runs[row]["figures"]
     value = figures[VALUE[row]]
-    marker = kit["ngspice"]["section_marker"]
     parts = {}
     if row == "chain_gain":
         npts = figures["npts"]
@@ -76,13 +75,13 @@ def point_check(row, stage, runs, kit, corner, temp_c, sections, schematic_value
             raise CheckFailed(f"{row}: no schematic result to compare with")
         parts["schematic"] = hc.compare(value, schematic_value, hc.STAGE_TOL)
     for deck in sorted(runs):
-        parts.update(model_checks(deck, runs[deck], corner, temp_c, sections, marker))
+        parts.update(model_checks(deck, runs[deck], corner, temp_c, sections))
     parts["pass"] = all(p["pass"] for p in parts.values())
     return parts
 
 
 def point_loaded(runs, check):
-    """{deck: {section, marker_value, temp_c}}: what ngspice loaded for each deck."""
+    """{deck: {section, markers, temp_c}}: what ngspice loaded for each deck."""
     return {deck: ld.loaded(check[f"{DECK_PREFIX[deck]}section"],
                             check[f"{DECK_PREFIX[deck]}temperature"]) for deck in sorted(runs)}
 
@@ -94,9 +93,9 @@ def _num(x, spec):
 def check_text(name, c):
     """'check: value vs reference (diff, tolerance)' of one check."""
     if name.endswith("section"):
-        return (f"{name}: {c['loaded'] or 'no kit section'} vs {c['asked']} ({c['marker']} "
-                f"{_num(c['value'], '.6g')} vs {_num(c['reference'], '.6g')}, "
-                f"tolerance {c['tolerance']:g})")
+        return (f"{name}: {c['loaded'] or 'no kit corner'} vs {c['asked']} (" + "; ".join(
+            f"{lib} marker {_num(m['value'], '.6g')} vs {_num(m['reference'], '.6g')}, "
+            f"tolerance {m['tolerance']:.2g}" for lib, m in c["libraries"].items()) + ")")
     if name.endswith("temperature"):
         return (f"{name}: {_num(c['value'], 'g')} C vs {_num(c['reference'], 'g')} C "
                 f"({_num(c['diff'], '+g')} C, tolerance {c['tolerance']:g} C)")

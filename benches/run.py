@@ -57,7 +57,7 @@ def prepare(folder, kit, deck, stage, corner, temp_c, netlists, pixel_text, pixe
 
 def _run_one(job):
     try:
-        return ngspice.run(job["folder"], job["names"])
+        return ngspice.run(job["folder"], job["names"], job["kit"])
     except (ngspice.MeasurementError, tools.ToolError) as err:
         return err
 
@@ -91,7 +91,7 @@ def simulate(kit, stage, kit_build, pixel=None, corners=None, benches=decks.BENC
             folder = kit_build / "runs" / name
             prepare(folder, kit, deck, stage, c["corner"], c["temp_c"], netlists,
                     pixel_text, info)
-            jobs.append({"rows": served, "deck": deck, "corner": c["corner"],
+            jobs.append({"rows": served, "deck": deck, "corner": c["corner"], "kit": kit,
                          "temp_c": c["temp_c"], "folder": folder, "run": f"runs/{name}",
                          "names": decks.expected(deck, info["sn_node"])})
     with ThreadPoolExecutor(max_workers=tools.workers()) as pool:

@@ -51,7 +51,7 @@ from benches import settling_time as st
 from benches.handcheck import compare
 from benches.run import could_not_run, finite_or_null, render_cells
 from flow import provenance, tools
-from kits.load import KitError, bench_points, load_kit, model_library
+from kits.load import KitError, bench_points, load_kit
 from spec.table import SpecError, checked_table
 
 ROW = "settling"
@@ -171,8 +171,7 @@ def _common(kit, stage, corner, temp_c, setup):
     kind, on_v, off_v = setup["switch"]
     ports = setup["ports"]
     return dict(kit=kit, stage=stage, corner=corner, temp_c=temp_c,
-                model_library=model_library(kit),
-                section_marker=kit["ngspice"]["section_marker"],
+                **decks.model_context(kit, corner),
                 vrst_v=_g(float(kit["bench"]["vrst_v"])), sn_hi=_g(setup["levels"][0]),
                 sn_lo=_g(setup["levels"][1]), switch_kind=kind, on_v=_g(on_v), off_v=_g(off_v),
                 column_bias_ref_a=_g(float(kit["bench"]["column_bias_ref_a"])),
@@ -195,7 +194,8 @@ def render_settling(kit, stage, corner, temp_c, setup, line, tighten=False):
         **_common(kit, stage, corner, temp_c, setup), line=line, line_text=text,
         scaled=line.kind == "reduced", options=options(setup["solver"], tighten),
         t_ramp0=_g(T_RAMP[0]), t_ramp1=_g(T_RAMP[1]), t_open=_g(T_OPEN),
-        t_open_end=_g(T_OPEN + EDGE_S), t_edge1=_g(t["edge1"]),
+        t_open_end=_g(T_OPEN + EDGE_S), t_shr_open=_g(EDGE_S), t_shr_open_end=_g(2 * EDGE_S),
+        t_edge1=_g(t["edge1"]),
         t_edge1_end=_g(t["edge1"] + EDGE_S), t_edge2=_g(t["edge2"]),
         t_edge2_end=_g(t["edge2"] + EDGE_S), t_stop=_g(t["stop"]), tstep=_g(tmax),
         tmax=_g(tmax), wave_file=WAVE_FILE, sn_a=setup["sn_path"]("xpa"),
@@ -208,7 +208,7 @@ def render_hand(kit, stage, corner, temp_c, setup):
         sn_node=setup["sn_path"])
 
 
-SETTLING_FIGURES = ["marker", "sna_set", "snb_set", "sna_edge1", "snb_edge1", "sna_edge2",
+SETTLING_FIGURES = ["sna_set", "snb_set", "sna_edge1", "snb_edge1", "sna_edge2",
                     "snb_edge2"]
 
 
@@ -226,11 +226,10 @@ def prepare(job, kit, stage, setup, netlists):
     (folder / ngspice.DECK).write_text(text)
 
 
-def run_deck(folder, names, timeout):
+def run_deck(folder, names, timeout, kit):
     """ngspice in the folder; the figures and temperatures from its log (benches/ngspice.py)."""
-    text = tools.run(["ngspice", "-b", ngspice.DECK], cwd=folder, log=folder / ngspice.LOG,
-                     timeout=timeout)
-    return {"figures": ngspice.parse(text, names), "temps_c": ngspice.temperatures(text)}
+    text = ngspice.run_text(folder, kit, timeout=timeout)
+    return {"figures": ngspice.parse(text, names, kit), "temps_c": ngspice.temperatures(text)}
 
 
 def analyse(folder, spec):
@@ -250,15 +249,15 @@ def analyse(folder, spec):
 def execute(job):
     try:
         if job["deck"] == HAND_DECK:
-            return run_deck(job["folder"], sh.FIGURES, DECK_TIMEOUT_S["reduced"])
-        run = run_deck(job["folder"], SETTLING_FIGURES, DECK_TIMEOUT_S[job["line"]])
+            return run_deck(job["folder"], sh.FIGURES, DECK_TIMEOUT_S["reduced"], job["kit"])
+        run = run_deck(job["folder"], SETTLING_FIGURES, DECK_TIMEOUT_S[job["line"]], job["kit"])
         run["nodes"] = analyse(job["folder"], job["spec"])
         return run
     except (ngspice.MeasurementError, tools.ToolError, st.WaveError) as err:
         return err
 
 
-def jobs_for(points, stage, line_kind, full_check, kit_build, spec):
+def jobs_for(points, stage, line_kind, full_check, kit_build, spec, kit):
     """Every run: the line and the hand deck at each point; at the first point the other line
     (the full line only when full_check; the reduced line always, it is cheap) and the reduced
     line again with tightened numerics."""
@@ -271,7 +270,7 @@ def jobs_for(points, stage, line_kind, full_check, kit_build, spec):
         name = f"{tag}-{p['corner']}-{p['temp_c']:g}"
         jobs.append({"kind": kind, "deck": deck, "corner": p["corner"], "temp_c": p["temp_c"],
                      "line": line, "folder": kit_build / "runs" / name, "run": f"runs/{name}",
-                     "spec": spec})
+                     "spec": spec, "kit": kit})
     for p in points:
         add("main", DECK, p, line_kind)
         add("hand", HAND_DECK, p)
@@ -328,7 +327,7 @@ def sn_check(fig, levels):
             "pass": all(abs(e) <= SN_SET_TOL_V for e in errors.values())}
 
 
-def point_check(runs, spec, levels, corner, temp_c, sections, marker):
+def point_check(runs, spec, levels, corner, temp_c, sections):
     """The point's checks; runs: {kind: run} (main and hand always)."""
     window = spec["row_time_s"]
     nodes = runs["main"]["nodes"]
@@ -359,8 +358,7 @@ def point_check(runs, spec, levels, corner, temp_c, sections, marker):
         parts["numerics"].update(reltol=RELTOL / TIGHTEN_RELTOL, tmax_s=TMAX_S / TIGHTEN_TMAX)
     for kind in sorted(runs, key=KINDS.index):
         pre = PREFIX[kind]
-        parts[f"{pre}section"] = loaded.section_check(corner, runs[kind]["figures"]["marker"],
-                                                      sections, marker)
+        parts[f"{pre}section"] = loaded.section_check(corner, runs[kind]["figures"], sections)
         parts[f"{pre}temperature"] = loaded.temperature_check(temp_c, runs[kind]["temps_c"])
     parts["pass"] = all(p["pass"] for p in parts.values())
     return parts, hand
@@ -376,8 +374,7 @@ def _edges_json(node):
 
 def build_point(p, runs, spec, levels, sections, kit):
     window = spec["row_time_s"]
-    check, hand = point_check(runs, spec, levels, p["corner"], p["temp_c"], sections,
-                              kit["ngspice"]["section_marker"])
+    check, hand = point_check(runs, spec, levels, p["corner"], p["temp_c"], sections)
     main = runs["main"]
     edge, value = worst_of(main["nodes"]["hold"], window)
     fig = main["figures"]
@@ -472,7 +469,7 @@ def setup_for(kit, stage, kit_build, pixel, gds, spec, solver=None):
 
 
 def simulate(kit, stage, kit_build, setup, points, line_kind, full_check):
-    jobs = jobs_for(points, stage, line_kind, full_check, kit_build, setup["spec"])
+    jobs = jobs_for(points, stage, line_kind, full_check, kit_build, setup["spec"], kit)
     for job in jobs:
         prepare(job, kit, stage, setup, kit_build / "netlists")
     with ThreadPoolExecutor(max_workers=tools.workers()) as pool:
@@ -512,9 +509,21 @@ def build_result(kit, stage, outcomes, setup, points, line_kind, full_check, poi
         "switches": setup["switch"][0], "wire": setup["wire"], "window_s": spec["row_time_s"],
         "tolerance_of_swing": spec["tolerance"], "solver": setup["solver"],
         "reltol": RELTOL, "tmax_s": TMAX_S, "method": "gear"}
-    return {"kit": kit["kit"], "row": ROW, "stage": stage, "unit": UNIT, **stamp,
-            "line": line_kind, "conditions": conditions, "points": out,
-            "check": summary(out, spec, line_kind, full_check)}
+    result = {"kit": kit["kit"], "row": ROW, "stage": stage, "unit": UNIT, **stamp,
+              "line": line_kind, "conditions": conditions, "points": out,
+              "check": summary(out, spec, line_kind, full_check)}
+    if setup["wire"]["planned"]:
+        result["note"] = planned_note(setup["wire"], spec["rows"])
+    return result
+
+
+def planned_note(wire, rows):
+    """What the verdict prints beside a line whose pixel is not laid out."""
+    return (f"column load from the schematic pixel: {rows} pixels with their device "
+            f"capacitances and a planned wire of {wire['r_segment_ohm']:.3g} ohm a pixel "
+            f"(pitch {wire['pitch_um']:g} um, {wire['mean_width_um']:g} um wide, "
+            f"{wire['sheet_ohm_per_sq']:g} ohm/sq): the pixel is not laid out on this kit, "
+            f"so this is not the specification's line of extracted pixels")
 
 
 def _s(x):

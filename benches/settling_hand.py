@@ -46,7 +46,7 @@ HAND_TOL = 0.25
 LEVELS = ("hi", "lo")
 FIGURES = [f"{name}_{level}" for level in LEVELS for name in (
     "vsn", "vcol", "vout", "vs", "isink", "ibuf", "vci", "gcol", "ccol", "gout", "cout",
-    "cidle")] + ["marker"]
+    "cidle")]
 
 
 class HandError(ValueError):

@@ -34,7 +34,6 @@ import jinja2
 from benches import decks
 from benches import handcheck as hc
 from benches import linearity
-from kits.load import model_library
 
 DECK = "readout_swing_op"
 TEMPLATES = decks.TEMPLATES
@@ -43,9 +42,10 @@ TEMPLATES = decks.TEMPLATES
 # device-limited swing from a 50 mV grid was within 0.01 % of that from a 25 mV grid.
 GRID_LO_V = 0.6
 GRID_STEP_V = 0.05
-# Below about 1.1-1.2 V the PMOS switches, gates at 0 V, no longer pull SN down to VRST at DC
-# (their subthreshold current meets the junctions' leakage): an op point whose SN lies more
-# than HELD_TOL_V from its VRST is not an op point at that level and is left out.
+# The deck holds the PMOS switches' gates one supply below VRST, so that they pull SN to VRST at
+# every level (with gates at 0 V they stopped doing so below about 1.1-1.2 V on sky130A, and on
+# ihp-sg13g2 the floating PD stopped the op); an op point whose SN still lies more than
+# HELD_TOL_V from its VRST is not an op point at that level and is left out.
 HELD_TOL_V = 0.005
 # The transfer curve is integrated in steps of TRANSFER_STEP_V of SN (G and C interpolated
 # linearly between op points): its linear range's end is found to about 4 mV of output.
@@ -110,21 +110,19 @@ def grid(supply_v):
 
 def op_vectors(kit, pixel_devs):
     """[(name, ngspice vector)] of the op-point figures; pixel_devs from pixel_roles.devices."""
-    form = decks._ngspice_form(kit, "op_vector")
     out = []
     for dev, param in OP_POINT:
         if dev in CELL_DEVICES:
             path, kind = CELL_DEVICES[dev]
         else:
             path, kind = f"xpix.{pixel_devs[dev]['instance']}", pixel_devs[dev]["kind"]
-        out.append((f"{dev}_{param}", form.format(path=path, model=kit["devices"][kind],
-                                                   param=param)))
+        out.append((f"{dev}_{param}", decks.op_vector(kit, path, kind, param)))
     return out
 
 
 def expected(n):
     """The figure names the deck prints for a grid of n levels."""
-    names = ["marker"]
+    names = []
     for k in range(n):
         names += [f"{x}_{k}" for x in NODE_FIGURES]
         names += [f"{dev}_{param}_{k}" for dev, param in OP_POINT]
@@ -136,8 +134,7 @@ def render_deck(kit, stage, corner, temp_c, pixel_nodes, sn_node, pixel_devs):
                              lstrip_blocks=True, undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     return env.get_template(f"{DECK}.sp.j2").render(
-        kit=kit, stage=stage, corner=corner, temp_c=temp_c, model_library=model_library(kit),
-        section_marker=decks._ngspice_form(kit, "section_marker"),
+        kit=kit, stage=stage, corner=corner, temp_c=temp_c, **decks.model_context(kit, corner),
         column_bias_ref_a=f"{float(kit['bench']['column_bias_ref_a']):g}",
         buffer_bias_ref_a=f"{float(kit['bench']['buffer_bias_ref_a']):g}",
         grid=[f"{v:g}" for v in grid(float(kit["supply_v"]))], pixel_nodes=pixel_nodes,

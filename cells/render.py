@@ -18,24 +18,35 @@ def _fmt(value):
     return f"{float(value):.6g}"
 
 
+def _sizes(size):
+    """The size's values as SPICE text, by the kit file's names (w, l, nf, area, perim, ...);
+    nf is a whole number of fingers (1 if not given)."""
+    out = {key: _fmt(value) for key, value in size.items() if key != "nf"}
+    out["nf"] = int(size.get("nf", 1))
+    return out
+
+
 def device_writers(kit):
-    """The functions the templates call to write one device line."""
+    """The functions the templates call to write one device line: the kit file's spice forms
+    filled with the nodes, the model and the size (a form names the size keys it uses)."""
     form = kit["spice"]
     dev = kit["devices"]
 
+    def line(kind, model, name, size, **nodes):
+        try:
+            return form[kind].format(name=name.upper(), model=model, **nodes, **_sizes(size))
+        except KeyError as err:
+            raise KitError(f"kit '{kit['kit']}': spice.{kind} needs {err}, which the size "
+                           f"{size!r} of {name} does not give") from None
+
     def mos(name, d, g, s, b, kind, size):
-        return form["mos"].format(name=name.upper(), d=d, g=g,
-                                  s=s, b=b, model=dev[kind], w=_fmt(size["w"]),
-                                  l=_fmt(size["l"]), nf=int(size.get("nf", 1)))
+        return line("mos", dev[kind], name, size, d=d, g=g, s=s, b=b)
 
     def diode(name, anode, cathode, size):
-        return form["diode"].format(name=name.upper(), anode=anode, cathode=cathode,
-                                    model=dev["photodiode"], area=_fmt(size["area"]),
-                                    perim=_fmt(size["perim"]))
+        return line("diode", dev["photodiode"], name, size, anode=anode, cathode=cathode)
 
     def cap(name, top, bot, size):
-        return form["cap"].format(name=name.upper(), top=top, bot=bot, model=dev["mim_cap"],
-                                  w=_fmt(size["w"]), l=_fmt(size["l"]))
+        return line("cap", dev["mim_cap"], name, size, top=top, bot=bot)
 
     return {"mos": mos, "diode": diode, "cap": cap}
 

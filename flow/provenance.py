@@ -37,7 +37,9 @@ def kit_version(kit):
 
     kit: the loaded kit dict (kits.load). Its version_file (under $PDK_ROOT/<pdk_dir>) is read
     and each of version_keys ('a/b' walks a JSON object; a plain text file is taken whole,
-    first line). A missing file or key raises VersionError: a result without it is no result.
+    first line), or the groups of the first match of version_pattern (a regular expression,
+    for a kit that records its version only in a change log). A missing file, key or match
+    raises VersionError: a result without it is no result.
     """
     import json
     import os
@@ -50,6 +52,13 @@ def kit_version(kit):
         text = path.read_text()
     except OSError as err:
         raise VersionError(f"kit version file unreadable: {path}: {err}") from err
+    pattern = kit.get("version_pattern")
+    if pattern:
+        import re
+        found = re.search(pattern, text, re.MULTILINE)
+        if not found or not found.groups() or not all(found.groups()):
+            raise VersionError(f"{path}: no line matches the kit's version_pattern {pattern!r}")
+        return f"{name}: {rel} " + " ".join(found.groups())
     keys = kit.get("version_keys") or []
     if not keys:
         first = text.strip().splitlines()[0].strip() if text.strip() else ""

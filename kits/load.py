@@ -4,6 +4,7 @@ A garbled file, a missing key or an unknown kit is an error, never a default:
 `python -m kits.load <kit>` exits non-zero with the reason.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ REQUIRED = {
 DEVICES = ("nmos", "pmos", "photodiode", "mim_cap")
 SPICE_FORMS = ("mos", "diode", "cap")
 CELLS = ("pixel", "bias_sink", "buffer", "cds_sample_hold")
+LIBRARY_KEYS = ("name", "file", "marker")
 
 
 class KitError(Exception):
@@ -64,11 +66,12 @@ def load_kit(name, path=None):
     for cell in CELLS:
         if not isinstance(kit["sizes"].get(cell), dict):
             raise KitError(f"{path}: sizes.{cell} missing")
-    for section in kit["models"].get("sections", []):
-        if not isinstance(kit["rc_corners"].get(section), str):
-            raise KitError(f"{path}: rc_corners has no extraction corner for '{section}'")
+    corners = _check_models(kit, path)
+    for corner in corners:
+        if not isinstance(kit["rc_corners"].get(corner), str):
+            raise KitError(f"{path}: rc_corners has no extraction corner for '{corner}'")
     for c in kit["ci_corners"]:
-        if not isinstance(c, dict) or c.get("corner") not in kit["models"].get("sections", []) \
+        if not isinstance(c, dict) or c.get("corner") not in corners \
                 or not isinstance(c.get("temp_c"), (int, float)):
             raise KitError(f"{path}: bad ci_corners entry {c!r}")
     points = kit.get("all_points")
@@ -77,8 +80,8 @@ def load_kit(name, path=None):
             or not points["temps_c"]:
         raise KitError(f"{path}: all_points needs lists corners and temps_c")
     for corner in points["corners"]:
-        if corner not in kit["models"].get("sections", []):
-            raise KitError(f"{path}: all_points corner '{corner}' is not a model section")
+        if corner not in corners:
+            raise KitError(f"{path}: all_points corner '{corner}' is not one of models.corners")
     for temp in points["temps_c"]:
         if not isinstance(temp, (int, float)) or isinstance(temp, bool):
             raise KitError(f"{path}: all_points temperature {temp!r} is not a number")
@@ -99,8 +102,70 @@ def bench_points(kit, which):
     raise KitError(f"unknown point set '{which}' (known: {', '.join(POINT_SETS)})")
 
 
-def model_library(kit):
-    return kit["models"]["library"].format(pdk_root=pdk_root())
+def _check_models(kit, path):
+    """Check the model libraries and the corner pairing; return the corner names in order.
+
+    models.libraries: [{name, file, marker}], each library a file of `.lib <section>` blocks
+    and the .param (marker) whose value tells its sections apart (benches/loaded.py);
+    models.corners: {corner: {library name: section}}, every library paired in every corner,
+    no two corners with the same sections."""
+    models = kit["models"]
+    libs = models.get("libraries")
+    if not isinstance(libs, list) or not libs:
+        raise KitError(f"{path}: models.libraries must be a non-empty list")
+    names = []
+    for lib in libs:
+        if not isinstance(lib, dict) or not all(isinstance(lib.get(k), str) and lib[k]
+                                                for k in LIBRARY_KEYS):
+            raise KitError(f"{path}: models.libraries entry {lib!r} needs "
+                           f"{', '.join(LIBRARY_KEYS)}")
+        if not re.fullmatch(r"[a-z][a-z0-9]*", lib["name"]) or lib["name"] in names:
+            raise KitError(f"{path}: library name '{lib['name']}' is not a lower-case word "
+                           f"or is used twice")
+        names.append(lib["name"])
+    corners = models.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise KitError(f"{path}: models.corners must map each corner to its sections")
+    seen = {}
+    for corner, sections in corners.items():
+        if not isinstance(sections, dict) or sorted(sections) != sorted(names) \
+                or not all(isinstance(v, str) and v for v in sections.values()):
+            raise KitError(f"{path}: corner '{corner}' must name one section of each library "
+                           f"({', '.join(names)}), got {sections!r}")
+        key = tuple(sections[n] for n in names)
+        if key in seen:
+            raise KitError(f"{path}: corners '{seen[key]}' and '{corner}' load the same "
+                           f"sections")
+        seen[key] = corner
+    for key in ("spiceinit", "env"):
+        if key in models and not isinstance(models[key], (list if key == "spiceinit" else dict)):
+            raise KitError(f"{path}: models.{key} has the wrong type")
+    return list(corners)
+
+
+def corner_names(kit):
+    """The kit's device corners, in the kit file's order."""
+    return list(kit["models"]["corners"])
+
+
+def library_file(kit, lib):
+    return lib["file"].format(pdk_root=pdk_root())
+
+
+def corner_sections(kit, corner):
+    """[(library entry, section)] that the decks load for one device corner."""
+    try:
+        sections = kit["models"]["corners"][corner]
+    except KeyError:
+        raise KitError(f"kit '{kit['kit']}' has no corner '{corner}' "
+                       f"(known: {', '.join(corner_names(kit))})") from None
+    return [(lib, sections[lib["name"]]) for lib in kit["models"]["libraries"]]
+
+
+def model_lines(kit, corner):
+    """The `.lib <file> <section>` lines of one device corner, one per library."""
+    return "\n".join(f".lib {library_file(kit, lib)} {section}"
+                     for lib, section in corner_sections(kit, corner))
 
 
 def main(argv):

@@ -40,7 +40,16 @@ column_slice:
       views: []
       budgets:
         noise_budget: [schematic, extracted]
-    # ihp-sg13g2: nothing built yet
+    ihp-sg13g2:
+      # The schematic stage only: the pixel is not laid out on this kit yet (no layout,
+      # sign-off, extraction, faults or views), so every such item stays on the unmet list.
+      rows:
+        chain_gain: [schematic]
+        bias_current: [schematic]
+        cds_swing: [schematic]
+        settling: [schematic]
+      budgets:
+        noise_budget: [schematic]
   ci_minutes: true          # measured by `make test` from .ci/run's start
 
 line_memory:

@@ -76,6 +76,8 @@ def read_result(path, table, index):
     for key in ("kit", "row", "stage") + PROVENANCE:
         _text(data, key, path)
     _text(data, "unit", path, empty=True)
+    if "note" in data:
+        _text(data, "note", path)
     kit, row, stage = data["kit"], data["row"], data["stage"]
     if path.name != f"{row}-{stage}.json" or path.parent.parent.name != kit:
         raise SpecError(f"{path}: names {kit}/{row}-{stage}, which does not match its path")
@@ -218,13 +220,18 @@ def check_points(rep, data, points):
         rep.unmet.append(f"{label}: not judged at the point set '{points}'")
 
 
-def judge(build, table, plan, met, require_faults=True, points=None):
+def judge(build, table, plan, met, require_faults=True, points=None, kits=None):
     """Read the build tree and return a Report.
 
     require_faults=False (`make`'s main job): planned faults and CI time without a result are
     listed as not run in this job, not errors; `make test` runs and measures them.
     points: the point set this run judges ("ci" or "all", kits.load bench_points): every binding
-    row's result must hold exactly those points; None checks no set."""
+    row's result must hold exactly those points; None checks no set.
+    kits: the kits this job ran (`make KIT=...` judges one); an item of another kit is listed as
+    not run in this job (planned) or not built, and is not judged; None judges every kit."""
+
+    def this_job(kit):
+        return kits is None or not kit or kit in kits
     build = Path(build)
     rep = Report()
     index = row_index(table)
@@ -238,18 +245,23 @@ def judge(build, table, plan, met, require_faults=True, points=None):
                     rep.error(str(err))
                     garbled.add((kit_dir.name, path.name))
                     continue
+                if not this_job(data["kit"]):
+                    continue
                 results[(data["kit"], data["row"], data["stage"])] = data
                 rep.saw(data["kit"], data, path)
                 if points and index[data["row"]][1] == "row":
                     check_points(rep, data, points)
     faults = read_faults(build, table, rep.errors)
+    faults = {key: data for key, data in faults.items() if this_job(key[0])}
     for (kit, fault), data in faults.items():
         rep.saw(kit, data, f"fault {fault}")
     verdicts = {}
     for item in spec_items(table):
         on_plan = planned(plan, item)
         spec = table[item.block]
-        if item.kind == "kit":
+        if not this_job(item.kit):
+            rep.unmet.append(f"{item}: {'not run in this job' if on_plan else 'not built'}")
+        elif item.kind == "kit":
             if not on_plan:
                 rep.unmet.append(f"{item}: not built")
         elif item.kind == "row":
@@ -269,9 +281,14 @@ def judge(build, table, plan, met, require_faults=True, points=None):
     for block in BLOCKS:
         for kit, entry in plan[block]["kits"].items():
             for budget, stages in entry.get("budgets", {}).items():
-                _budget(rep, build, kit, budget, stages)
+                if this_job(kit):
+                    _budget(rep, build, kit, budget, stages)
+                else:
+                    rep.unmet.append(f"{kit} {budget}: not run in this job")
     for entry in met:
         kit, row, stage = entry.split("/")
+        if not this_job(kit):
+            continue
         v = verdicts.get((kit, row, stage))
         if v is None or not v.met:
             rep.regressions.append(f"{entry}: recorded as met in spec/met.yaml, "
@@ -358,6 +375,8 @@ def _row(rep, item, on_plan, spec, data, garbled=False):
                 f"{_g(t.worst)} at {t.corner} {t.temp_c:g} C | {t.term.name} {_g(t.term.limit)}"
                 f"{_unit(t, unit)} | {'MET' if t.met else 'NOT MET'}{tag}")
     bad = _checks(rep, item, rep.verdicts, data, unit)
+    if data.get("note"):
+        rep.add(rep.verdicts, f"      note: {data['note']}")
     rep.add(rep.verdicts, _made_by(data))
     if not on_plan:
         rep.unmet.append(f"{item}: not built (a result is present but the plan does not name it)")
@@ -541,15 +560,15 @@ def render(rep, check_regressions):
     return "\n".join(out)
 
 
-def _points_judged(points, build):
+def _points_judged(points, build, only=None):
     """What the verdict says of the points it judged, per kit with results in the build tree."""
     if points is None:
         return "as each result holds them (no point set asked)"
     from kits.load import KitError, bench_points, load_kit
     names = {"ci": "the CI points", "all": "every corner at every temperature"}
     build = Path(build)
-    kits = sorted(p.name for p in build.iterdir() if (p / "results").is_dir()) \
-        if build.is_dir() else []
+    kits = sorted(p.name for p in build.iterdir() if (p / "results").is_dir()
+                  and (only is None or p.name in only)) if build.is_dir() else []
     out = [f"{names[points]} ('{points}')"]
     for kit in kits:
         try:
@@ -570,6 +589,9 @@ def main(argv=None):
     ap.add_argument("--main-job", action="store_true",
                     help="planned faults and CI time without a result are listed, not errors "
                          "(`make` runs no faults; `make test` does, and checks them without this flag)")
+    ap.add_argument("--kits", type=lambda text: text.split(","),
+                    help="the kits this job ran, comma-separated (default: every kit); the "
+                         "other kits' items are listed as not run in this job, not judged")
     ap.add_argument("--points", choices=("ci", "all"),
                     help="the point set the rows were run at (kits.load bench_points): every "
                          "binding row's result must hold exactly those points")
@@ -584,11 +606,18 @@ def main(argv=None):
     except SpecError as err:
         print(f"FAIL: {err}")
         return 1
+    known = sorted({k for block in BLOCKS for k in table[block]["kits"]})
+    unknown = [k for k in args.kits or [] if k not in known]
+    if unknown:
+        print(f"FAIL: --kits names {', '.join(unknown)}, not a kit of the specification "
+              f"({', '.join(known)})")
+        return 1
     print(f"specification: {args.table} (agrees with {shared_dir()})")
     print(f"plan: {args.plan}    build: {args.build}")
-    print(f"points judged: {_points_judged(args.points, args.build)}\n")
+    print(f"kits judged: {', '.join(args.kits) if args.kits else 'every kit'}")
+    print(f"points judged: {_points_judged(args.points, args.build, args.kits)}\n")
     rep = judge(args.build, table, plan, met, require_faults=not args.main_job,
-                points=args.points)
+                points=args.points, kits=args.kits)
     if args.check_regressions:
         rep.errors += [f"regression: {r}" for r in rep.regressions]
     print(render(rep, args.check_regressions))

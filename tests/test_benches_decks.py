@@ -21,7 +21,7 @@ def test_deck_holds_corner_sources_marker_and_every_expected_print(deck, stage):
     text = decks.render_deck(KIT, deck, stage, "ss", 85, INFO)
     assert re.search(r"^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss$", text, re.M)
     assert "\n.temp 85\n" in text
-    assert "\nVMARK rastel_marker 0 {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5}\n" in text
+    assert "\nVMARK_COMBINED rastel_marker_combined 0 {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5}\n" in text
     assert "\nICB vdd iref 3e-06\n" in text and "\nIBB ibp 0 3e-06\n" in text
     for name in decks.expected(deck, INFO["sn_node"]):
         assert f"\nprint rastel_{name}\n" in text
@@ -96,7 +96,7 @@ def test_op_vectors_name_the_kit_devices():
     assert decks.op_vectors(KIT, "independent_gain", rc) == []
 
 
-@pytest.mark.parametrize("key", ["op_vector", "section_marker"])
+@pytest.mark.parametrize("key", ["op_vector", "op_params"])
 def test_kit_without_its_ngspice_forms_is_an_error(key):
     kit = dict(KIT, kit="nokit", ngspice={k: v for k, v in KIT["ngspice"].items() if k != key})
     with pytest.raises(decks.DeckError, match=key):

@@ -282,8 +282,8 @@ def test_chain_gain_point_holds_the_three_figures():
     assert set(c) >= {"sweep", "op_point", "hand", "independent", "section", "temperature",
                       "independent_section", "independent_temperature", "pass"}
     assert rows.point_loaded(runs("chain_gain", "ss"), c) == {
-        "chain_gain": {"section": "ss", "marker_value": 0.02, "temp_c": 85.0},
-        "independent_gain": {"section": "ss", "marker_value": 0.02, "temp_c": 85.0}}
+        "chain_gain": {"section": "ss", "markers": {"combined": 0.02}, "temp_c": 85.0},
+        "independent_gain": {"section": "ss", "markers": {"combined": 0.02}, "temp_c": 85.0}}
 
 
 def test_bias_current_point_holds_the_four_figures():
@@ -297,8 +297,8 @@ def test_bias_current_point_holds_the_four_figures():
                       "independent_section", "independent_temperature", "pass"}
     assert c["pass"] is True
     assert rows.point_loaded(runs("bias_current", "ff"), c) == {
-        "bias_current": {"section": "ff", "marker_value": -0.02, "temp_c": -20.0},
-        "independent_gain": {"section": "ff", "marker_value": -0.02, "temp_c": -20.0}}
+        "bias_current": {"section": "ff", "markers": {"combined": -0.02}, "temp_c": -20.0},
+        "independent_gain": {"section": "ff", "markers": {"combined": -0.02}, "temp_c": -20.0}}
 
 
 @pytest.mark.parametrize("row", decks.BENCHES)
@@ -330,7 +330,8 @@ def spoil(part, r, corner, row, sign):
     elif part.endswith("section"):
         deck = "independent_gain" if part.startswith("independent") else row
         others = [s for s in CORNERS if s != corner]
-        r[deck]["figures"]["marker"] = SECTIONS[others[0] if sign > 0 else others[1]]
+        r[deck]["figures"]["marker_combined"] = \
+            SECTIONS[others[0] if sign > 0 else others[1]]["combined"]
     elif part.endswith("temperature"):
         deck = "independent_gain" if part.startswith("independent") else row
         r[deck]["temps_c"][-1] = TEMP[corner] + sign * 1.01 * ld.TEMP_ATOL_C
@@ -361,7 +362,7 @@ def test_one_corner_fails_alone(row, part, bad, sign):
 
 def test_failed_lines_say_value_reference_diff_and_tolerance():
     r = runs("chain_gain", "tt")
-    r["chain_gain"]["figures"]["marker"] = SECTIONS["ss"]          # loaded ss for tt
+    r["chain_gain"]["figures"]["marker_combined"] = SECTIONS["ss"]["combined"]  # ss for tt
     r["independent_gain"]["temps_c"] = [27.0, 85.0]                # one analysis at 85 C
     r["independent_gain"]["figures"]["gain"] *= -1                  # swapped sign
     pts = points("chain_gain", {"tt": r, "ss": runs("chain_gain", "ss"),
@@ -369,8 +370,7 @@ def test_failed_lines_say_value_reference_diff_and_tolerance():
     failed = rows.summary("chain_gain", "schematic", pts)["failed"]
     assert failed == [
         "tt 27 C: independent: 0.806223 vs -0.806223 (+200.000 %, tolerance 0.5 %)",
-        "tt 27 C: section: ss vs tt (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 0.02 vs 0, "
-        "tolerance 1e-06)",
+        "tt 27 C: section: ss vs tt (combined marker 0.02 vs 0, tolerance 4.5e-07)",
         "tt 27 C: independent_temperature: 85 C vs 27 C (+58 C, tolerance 0.001 C)"]
 
 
@@ -395,14 +395,13 @@ def test_independent_current_just_inside_and_just_past_each_side(stage, edge, si
 def test_failed_bias_current_lines_name_the_independent_deck():
     r = runs("bias_current", "ss")
     r["independent_gain"]["figures"]["icol"] = figs("independent_gain", "tt")["icol"]  # tt's
-    r["independent_gain"]["figures"]["marker"] = SECTIONS["tt"]                       # for ss
+    r["independent_gain"]["figures"]["marker_combined"] = SECTIONS["tt"]["combined"]  # for ss
     pts = points("bias_current", {"tt": runs("bias_current", "tt"), "ss": r,
                                   "ff": runs("bias_current", "ff")})
     failed = rows.summary("bias_current", "schematic", pts)["failed"]
     assert failed == [
         "ss 85 C: independent: 2.98422e-06 vs 2.98593e-06 (-0.057 %, tolerance 0.01 %)",
-        "ss 85 C: independent_section: tt vs ss (sw_vth0_sky130_fd_pr__nfet_g5v0d10v5 0 vs 0.02, "
-        "tolerance 1e-06)"]
+        "ss 85 C: independent_section: tt vs ss (combined marker 0 vs 0.02, tolerance 4.5e-07)"]
 
 
 def test_sweep_with_wrong_point_count_fails():

@@ -7,30 +7,61 @@ from benches import loaded as ld
 from benches.ngspice import parse, temperatures
 from benches.decks import expected
 from conftest import CASES, ROOT
-from kits.load import load_kit
+from kits.load import corner_names, load_kit
 
 KIT = load_kit("sky130A")
+IHP = load_kit("ihp-sg13g2")
 LIB = CASES / "benches" / "model_lib" / "lib.spice"
+LIB2 = CASES / "benches" / "model_lib" / "lib2.spice"
 FIXTURES = ROOT / "tests" / "fixtures" / "benches"
 SECTIONS = {"tt": 0.0, "ss": 0.02, "ff": -0.02}
 
 
 def fake_kit(sections, library=LIB, marker="mark"):
-    return {"kit": "nokit", "ngspice": {"section_marker": marker},
-            "models": {"library": str(library), "sections": sections}}
+    """A kit of one library, each corner loading the section of its own name."""
+    return {"kit": "nokit",
+            "models": {"libraries": [{"name": "one", "file": str(library), "marker": marker}],
+                       "corners": {s: {"one": s} for s in sections}}}
+
+
+def two_library_kit():
+    """Two libraries; the second's sections are shared by corners (as ihp-sg13g2's cap_typ)."""
+    return {"kit": "nokit", "models": {
+        "libraries": [{"name": "one", "file": str(LIB), "marker": "mark"},
+                      {"name": "two", "file": str(LIB2), "marker": "cap_mark"}],
+        "corners": {"tt": {"one": "tt", "two": "cap_typ"}, "ss": {"one": "ss", "two": "cap_wcs"},
+                    "ff": {"one": "ff", "two": "cap_bcs"}, "sf": {"one": "tt", "two": "cap_wcs"}}}}
+
+
+def printed(values):
+    """Figures as a deck prints them: {marker_<library>: value}."""
+    return {f"marker_{lib}": v for lib, v in values.items()}
 
 
 # --- the marker's value per section, read from the library -----------------------------------
 
 def test_kit_library_marker_tells_every_section_apart():
     values = ld.section_values(KIT)
-    assert list(values) == KIT["models"]["sections"]
-    assert values["tt"] == 0.0 and values["ss"] > 0 > values["ff"]
-    assert len({round(v, 9) for v in values.values()}) == len(values)
+    assert list(values) == corner_names(KIT)
+    v = {c: values[c]["combined"] for c in values}
+    assert v["tt"] == 0.0 and v["ss"] > 0 > v["ff"]
+    assert len({round(x, 9) for x in v.values()}) == len(v)
+
+
+def test_ihp_markers_tell_every_corner_apart_and_follow_the_pairing():
+    values = ld.section_values(IHP)
+    assert list(values) == corner_names(IHP) == ["tt", "ss", "ff", "sf", "fs"]
+    assert len({tuple(round(x, 20) for x in v.values()) for v in values.values()}) == 5
+    cap = {c: values[c]["cap"] for c in values}
+    # cornerCAP.lib: cap_typ 1.5 fF/um^2, cap_wcs 1.1x, cap_bcs 0.9x.
+    assert cap["tt"] == cap["sf"] == cap["fs"] == pytest.approx(1.5e-15)
+    assert cap["ss"] == pytest.approx(1.65e-15) and cap["ff"] == pytest.approx(1.35e-15)
+    assert len({values[c]["mos"] for c in values}) == 5
 
 
 def test_self_written_library_read():
-    assert ld.section_values(fake_kit(["tt", "ss", "ff"])) == pytest.approx(SECTIONS)
+    values = ld.section_values(fake_kit(["tt", "ss", "ff"]))
+    assert {c: v["one"] for c, v in values.items()} == pytest.approx(SECTIONS)
 
 
 def test_later_definition_wins():
@@ -50,11 +81,13 @@ def test_library_that_cant_tell_sections_apart_is_an_error(sections, match):
         ld.section_values(fake_kit(sections))
 
 
-def test_missing_library_or_marker_is_an_error(tmp_path):
+def test_missing_library_or_pairing_is_an_error(tmp_path):
     with pytest.raises(ld.LibraryError, match="unreadable"):
         ld.section_values(fake_kit(["tt"], library=tmp_path / "none.spice"))
-    with pytest.raises(ld.LibraryError, match="section_marker"):
-        ld.section_values({**fake_kit(["tt"]), "ngspice": {}})
+    kit = fake_kit(["tt"])
+    del kit["models"]["corners"]
+    with pytest.raises(ld.LibraryError, match="corners"):
+        ld.section_values(kit)
     with pytest.raises(ld.LibraryError, match="no .param"):
         ld.section_value(LIB, "tt", "not_in_the_library")
 
@@ -71,41 +104,75 @@ def test_marker_expression_evaluated():
         pytest.approx(1.26e-08)
 
 
-# --- the printed marker mapped back to its section ---------------------------------------------
+def test_markers_are_printed_one_per_library():
+    kit = two_library_kit()
+    assert ld.marker_names(kit) == ["marker_one", "marker_two"]
+    assert ld.marker_sources(kit).splitlines() == [
+        "VMARK_ONE rastel_marker_one 0 {mark}", "VMARK_TWO rastel_marker_two 0 {cap_mark}"]
+    assert "let rastel_marker_two = v(rastel_marker_two)[0]" in ld.marker_prints(kit, "[0]")
+
+
+# --- the printed markers mapped back to the corner ---------------------------------------------
+
+ONE = {c: {"one": v} for c, v in SECTIONS.items()}
+
 
 @pytest.mark.parametrize("asked", list(SECTIONS))
-@pytest.mark.parametrize("printed", list(SECTIONS))
-def test_section_check_passes_only_on_the_asked_section(asked, printed):
-    c = ld.section_check(asked, SECTIONS[printed], SECTIONS, "mark")
-    assert c["loaded"] == printed and c["pass"] is (asked == printed)
+@pytest.mark.parametrize("loaded", list(SECTIONS))
+def test_section_check_passes_only_on_the_asked_section(asked, loaded):
+    c = ld.section_check(asked, printed(ONE[loaded]), ONE)
+    assert c["loaded"] == loaded and c["pass"] is (asked == loaded)
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_marker_tolerance_just_past_each_side(sign):
-    ok = ld.section_check("ss", 0.02 + sign * 0.99 * ld.MARKER_ATOL, SECTIONS, "mark")
-    bad = ld.section_check("ss", 0.02 + sign * 1.01 * ld.MARKER_ATOL, SECTIONS, "mark")
+    tol = ld.marker_tolerance(ONE, "one")
+    assert tol == pytest.approx(0.02 * ld.MARKER_RTOL)
+    ok = ld.section_check("ss", {"marker_one": 0.02 + sign * 0.99 * tol}, ONE)
+    bad = ld.section_check("ss", {"marker_one": 0.02 + sign * 1.01 * tol}, ONE)
     assert ok["pass"] and not bad["pass"] and bad["loaded"] is None
+    assert not bad["libraries"]["one"]["pass"]
 
 
-def test_marker_of_no_section_fails_and_unknown_asked_section_is_an_error():
-    c = ld.section_check("tt", 0.033, SECTIONS, "mark")
+def test_marker_of_no_section_fails_and_unknown_or_unprinted_is_an_error():
+    c = ld.section_check("tt", {"marker_one": 0.033}, ONE)
     assert c["loaded"] is None and not c["pass"]
-    with pytest.raises(ld.LibraryError):
-        ld.section_check("sf", 0.0, SECTIONS, "mark")
+    with pytest.raises(ld.LibraryError, match="not one of"):
+        ld.section_check("fs", {"marker_one": 0.0}, ONE)
+    with pytest.raises(ld.LibraryError, match="printed no marker"):
+        ld.section_check("tt", {"marker": 0.0}, ONE)
 
 
-@pytest.mark.parametrize("log, names, printed", [
+@pytest.mark.parametrize("asked", ["tt", "ss", "ff", "sf"])
+@pytest.mark.parametrize("wrong", ["one", "two"])
+@pytest.mark.parametrize("side", ["other", "past"])
+def test_one_library_wrong_while_the_other_is_right_fails(asked, wrong, side):
+    """Each library of a corner on its own: one printed wrong (another corner's section, or
+    just past the tolerance) while the other is right fails the check, naming the library."""
+    values = ld.section_values(two_library_kit())
+    figures = printed(values[asked])
+    if side == "other":
+        other = next(c for c in values if values[c][wrong] != values[asked][wrong])
+        figures[f"marker_{wrong}"] = values[other][wrong]
+    else:
+        figures[f"marker_{wrong}"] += 1.01 * ld.marker_tolerance(values, wrong)
+    c = ld.section_check(asked, figures, values)
+    assert not c["pass"] and c["loaded"] != asked
+    assert [lib for lib, m in c["libraries"].items() if not m["pass"]] == [wrong]
+    assert ld.section_check(asked, printed(values[asked]), values)["pass"]
+
+
+@pytest.mark.parametrize("log, names, loaded", [
     ("chain_gain_schematic_tt.log", expected("chain_gain", "xpix.sn"), "tt"),
     ("bias_current_schematic_ss.log", expected("bias_current", None), "ss"),
     ("independent_gain_extracted_ff.log", expected("independent_gain", None), "ff"),
 ])
 @pytest.mark.parametrize("asked", ["tt", "ss", "ff"])
-def test_recorded_log_naming_another_section_fails(log, names, printed, asked):
+def test_recorded_log_naming_another_section_fails(log, names, loaded, asked):
     """A deck that loaded `ss` for the `tt` point (or any other swap) fails its check."""
-    figures = parse((FIXTURES / log).read_text(), names)
-    c = ld.section_check(asked, figures["marker"], ld.section_values(KIT), KIT["ngspice"]
-                         ["section_marker"])
-    assert c["loaded"] == printed and c["pass"] is (asked == printed)
+    figures = parse((FIXTURES / log).read_text(), names, KIT)
+    c = ld.section_check(asked, figures, ld.section_values(KIT))
+    assert c["loaded"] == loaded and c["pass"] is (asked == loaded)
 
 
 # --- the temperature ngspice ran at -----------------------------------------------------------

@@ -4,8 +4,12 @@ logs edited from them (text cut or put in) are in tests/cases/benches."""
 import pytest
 
 from benches.decks import expected
-from benches.ngspice import MeasurementError, parse, problems, temperatures
+from benches.ngspice import (MeasurementError, harmless_warnings, parse, problems,
+                             temperatures)
 from conftest import CASES, ROOT
+from kits.load import load_kit
+
+KIT = load_kit("sky130A")
 
 FIXTURES = ROOT / "tests" / "fixtures" / "benches"
 GAIN_NAMES = expected("chain_gain", "xpix.sn")
@@ -30,19 +34,19 @@ def test_first_line_says_where_the_log_came_from_and_trips_nothing(path):
 
 
 def test_good_logs_parse():
-    gain = parse(fixture("chain_gain_schematic_tt.log"), GAIN_NAMES)
+    gain = parse(fixture("chain_gain_schematic_tt.log"), GAIN_NAMES, KIT)
     assert gain["gain"] == pytest.approx(0.8047487)
     assert gain["sf_gm"] == pytest.approx(3.841804e-05)
-    assert gain["marker"] == 0.0
-    assert set(gain) == set(GAIN_NAMES)
-    current = parse(fixture("bias_current_schematic_ss.log"), CURRENT_NAMES)
+    assert gain["marker_combined"] == 0.0
+    assert set(gain) == set(GAIN_NAMES) | {"marker_combined"}
+    current = parse(fixture("bias_current_schematic_ss.log"), CURRENT_NAMES, KIT)
     assert current["icol"] == pytest.approx(2.938558e-06)
-    assert current["marker"] == pytest.approx(0.02)
-    independent = parse(fixture("independent_gain_schematic_tt.log"), INDEPENDENT_NAMES)
+    assert current["marker_combined"] == pytest.approx(0.02)
+    independent = parse(fixture("independent_gain_schematic_tt.log"), INDEPENDENT_NAMES, KIT)
     assert independent["gain"] == pytest.approx(0.8047506)
     assert independent["icol"] == pytest.approx(2.950096e-06)
-    extracted = parse(fixture("independent_gain_extracted_ff.log"), INDEPENDENT_NAMES)
-    assert extracted["marker"] == pytest.approx(-0.02)
+    extracted = parse(fixture("independent_gain_extracted_ff.log"), INDEPENDENT_NAMES, KIT)
+    assert extracted["marker_combined"] == pytest.approx(-0.02)
     assert extracted["icol"] == pytest.approx(2.958999e-06)
 
 
@@ -51,12 +55,23 @@ def test_independent_log_without_its_column_current_is_a_failure():
     line = "rastel_icol = 2.950096e-06\n"
     assert line in text
     with pytest.raises(MeasurementError, match="figures missing: icol"):
-        parse(text.replace(line, ""), INDEPENDENT_NAMES)
+        parse(text.replace(line, ""), INDEPENDENT_NAMES, KIT)
 
 
-def test_harmless_warning_is_listed_and_passes():
-    assert problems(fixture("chain_gain_schematic_tt.log")) == []
-    assert problems(fixture("independent_gain_extracted_ff.log")) == []
+def test_harmless_warning_is_listed_in_the_kit_file_and_passes():
+    harmless = harmless_warnings(KIT)
+    assert problems(fixture("chain_gain_schematic_tt.log"), harmless) == []
+    assert problems(fixture("independent_gain_extracted_ff.log"), harmless) == []
+    # Without the kit's list the same warning fails the run.
+    assert problems(fixture("chain_gain_schematic_tt.log")) == [
+        "Warning: xpix.xpd:ndiode: IKR too small - model effect disabled!"]
+
+
+def test_a_kit_whose_harmless_list_is_garbled_fails():
+    for bad in ([{"reason": "no pattern"}], [{"pattern": "(unclosed", "reason": "r"}], "text"):
+        kit = dict(KIT, kit="nokit", ngspice=dict(KIT["ngspice"], harmless_warnings=bad))
+        with pytest.raises(MeasurementError, match="harmless_warnings"):
+            harmless_warnings(kit)
 
 
 @pytest.mark.parametrize("name, temps", [
@@ -97,7 +112,7 @@ def test_log_without_temperature_line_is_a_failure():
     ("rastel_gain = 8.047487e-01", "rastel_gain 8.047487e-01"),         # no '='
     ("rastel_gain = 8.047487e-01\n", ""),                                # figure missing
     ("rastel_sf_gm = 3.841804e-05\n", ""),                               # op figure missing
-    ("rastel_marker = 0.000000e+00\n", ""),                              # marker missing
+    ("rastel_marker_combined = 0.000000e+00\n", ""),                              # marker missing
     ("rastel_gain = 8.047487e-01", "rastel_gain = 8.047487e-01\nrastel_gain = 0.9"),  # twice
     ("rastel_gain = 8.047487e-01", "rastel_gain = 8.047487e-01\nrastel_extra = 1"),   # unknown
     ("rastel_done\n", ""),                                               # cut short
@@ -113,7 +128,7 @@ def test_garbled_or_failed_log_is_a_failure(old, new):
     text = fixture("chain_gain_schematic_tt.log")
     assert old in text
     with pytest.raises(MeasurementError):
-        parse(text.replace(old, new, 1), GAIN_NAMES)
+        parse(text.replace(old, new, 1), GAIN_NAMES, KIT)
 
 
 @pytest.mark.parametrize("path, match", [
@@ -123,11 +138,11 @@ def test_garbled_or_failed_log_is_a_failure(old, new):
 ])
 def test_failed_runs_are_failures_for_their_reason(path, match):
     with pytest.raises(MeasurementError, match=match):
-        parse(path.read_text(), CURRENT_NAMES)
+        parse(path.read_text(), CURRENT_NAMES, KIT)
 
 
 def test_empty_log_is_a_failure():
     with pytest.raises(MeasurementError):
-        parse("", CURRENT_NAMES)
+        parse("", CURRENT_NAMES, KIT)
     with pytest.raises(MeasurementError):
         temperatures("")

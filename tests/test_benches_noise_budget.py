@@ -15,6 +15,8 @@ from benches import noise_hand, loaded
 from benches.ngspice import MeasurementError
 from conftest import ROOT, SHARED
 from kits.load import load_kit
+
+KIT = load_kit("sky130A")
 from spec.table import checked_table
 
 FIXTURE = ROOT / "tests" / "fixtures" / "noise_budget" / "schematic-tt-27.log"
@@ -57,7 +59,7 @@ def sections():
 
 def fixture_point(text=None, kit=None, limit_v=None):
     kit = kit or fixture_kit()
-    log = nb.read_log(text if text is not None else fixture_text())
+    log = nb.read_log(text if text is not None else fixture_text(), KIT)
     return nb.build_point(kit, "tt", 27, "runs/x", log, mim(kit), sections(),
                           limit_v or limit())
 
@@ -135,7 +137,7 @@ def test_the_recorded_point_its_terms_and_checks():
     assert 400e-6 < p["total_v"] < 600e-6 and p["met"]
     assert p["check"]["pass"], [k for k, c in p["check"].items() if k != "pass"
                                 and not c["pass"]]
-    assert p["loaded"] == {"noise_budget": {"section": "tt", "marker_value": 0.0,
+    assert p["loaded"] == {"noise_budget": {"section": "tt", "markers": {"combined": 0.0},
                                             "temp_c": 27.0}}
 
 
@@ -179,7 +181,7 @@ def _replace(text, old, new, count=1):
 
 def test_the_recorded_log_against_the_wrong_corner_fails_its_section_check():
     kit = fixture_kit()
-    log = nb.read_log(fixture_text())
+    log = nb.read_log(fixture_text(), KIT)
     p = nb.build_point(kit, "ss", 85, "runs/x", log, mim(kit, "ss"), sections(), limit())
     assert not p["check"]["section"]["pass"] and not p["check"]["temperature"]["pass"]
 
@@ -211,7 +213,7 @@ GARBLED = {
 @pytest.mark.parametrize("case", sorted(GARBLED))
 def test_a_garbled_log_fails(case):
     with pytest.raises(MeasurementError):
-        nb.read_log(GARBLED[case](fixture_text()))
+        nb.read_log(GARBLED[case](fixture_text()), KIT)
 
 
 def test_a_negative_capacitance_cannot_be_computed():
@@ -297,14 +299,14 @@ def recorded(monkeypatch):
     monkeypatch.setattr(nb, "load_kit", lambda name: copy.deepcopy(kit))
     monkeypatch.setattr(nb, "bench_points", lambda kit, which: [dict(p) for p in TT])
     texts = {"log": fixture_text()}
-    monkeypatch.setattr(nb, "_run_one", lambda folder: _read(texts["log"]))
+    monkeypatch.setattr(nb, "_run_one", lambda folder, kit: _read(texts["log"]))
     monkeypatch.setenv("RASTEL_JOBS", "2")
     return texts
 
 
 def _read(text):
     try:
-        return nb.read_log(text)
+        return nb.read_log(text, KIT)
     except MeasurementError as err:
         return err
 

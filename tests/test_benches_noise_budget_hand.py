@@ -11,7 +11,7 @@ import pytest
 
 from benches import noise_hand as nh
 from conftest import CASES, ROOT
-from kits.load import load_kit
+from kits.load import corner_names, load_kit
 
 LIB = CASES / "noise_budget" / "model_lib" / "lib.spice"
 PATCH = CASES / "noise_budget" / "reset_ktc_dropped.patch"
@@ -24,17 +24,17 @@ def kit():
 # --- the MIM from the model library -----------------------------------------------------------
 
 def test_mim_density_and_growth_from_a_library_section():
-    density, growth_um = nh.mim_density(kit(), "tt", LIB)
+    density, growth_um = nh.mim_density_in(kit(), LIB, "tt")
     assert density == pytest.approx(2e-15, rel=1e-12)
     assert growth_um == pytest.approx(0.15, rel=1e-12)
 
 
 def test_a_later_definition_wins():
-    assert nh.mim_density(kit(), "later", LIB)[0] == pytest.approx(4e-15, rel=1e-12)
+    assert nh.mim_density_in(kit(), LIB, "later")[0] == pytest.approx(4e-15, rel=1e-12)
 
 
 def test_the_statistical_term_is_taken_at_its_mean():
-    assert nh.mim_density(kit(), "mc", LIB)[0] == pytest.approx(2e-15, rel=1e-12)
+    assert nh.mim_density_in(kit(), LIB, "mc")[0] == pytest.approx(2e-15, rel=1e-12)
 
 
 @pytest.mark.parametrize("section,match", [
@@ -43,12 +43,12 @@ def test_the_statistical_term_is_taken_at_its_mean():
     ("nosection", "no complete section")])
 def test_a_library_without_what_the_formula_needs_fails(section, match):
     with pytest.raises(nh.HandError, match=match):
-        nh.mim_density(kit(), section, LIB)
+        nh.mim_density_in(kit(), LIB, section)
 
 
 def test_a_missing_library_fails(tmp_path):
     with pytest.raises(nh.HandError, match="unreadable"):
-        nh.mim_density(kit(), "tt", tmp_path / "none.spice")
+        nh.mim_density_in(kit(), tmp_path / "none.spice", "tt")
 
 
 def test_a_kit_without_mim_parameters_fails():
@@ -57,7 +57,7 @@ def test_a_kit_without_mim_parameters_fails():
     k["models"] = {key: v for key, v in k["models"].items() if key != "mim_params"}
     with pytest.raises(nh.HandError, match="no MIM model parameters"):
         nh.mim_param_names(k)
-    k["models"]["mim_params"] = {"area_density": "sw_cap_mim_ca"}     # one name missing
+    k["models"]["mim_params"] = {"area_density": "sw_cap_mim_ca"}     # the library missing
     with pytest.raises(nh.HandError, match="no MIM model parameters"):
         nh.mim_param_names(k)
 
@@ -70,9 +70,25 @@ def test_mim_capacitance_is_density_times_grown_w_times_grown_l():
 
 def test_the_kits_library_gives_sky130As_mim_in_every_section():
     k = kit()
-    for section in k["models"]["sections"]:
-        density, growth = nh.mim_density(k, section)
+    for corner in corner_names(k):
+        density, growth = nh.mim_density(k, corner)
         assert density == pytest.approx(2e-15) and growth == pytest.approx(0.15)
+
+
+def test_ihp_mim_density_follows_the_corner_pairing_without_growth():
+    """cornerCAP.lib: cap_carea 1.5 fF/um^2, x1.1 in cap_wcs (paired with ss), x0.9 in cap_bcs
+    (ff); the model grows neither W nor L."""
+    k = load_kit("ihp-sg13g2")
+    want = {"tt": 1.5e-15, "ss": 1.65e-15, "ff": 1.35e-15, "sf": 1.5e-15, "fs": 1.5e-15}
+    for corner, density in want.items():
+        assert nh.mim_density(k, corner) == (pytest.approx(density), 0.0)
+
+
+def test_a_mim_library_not_among_the_kits_libraries_fails():
+    k = load_kit("ihp-sg13g2")
+    k["models"]["mim_params"] = dict(k["models"]["mim_params"], library="nolib")
+    with pytest.raises(nh.HandError, match="nolib"):
+        nh.mim_density(k, "tt")
 
 
 # --- kT/C -------------------------------------------------------------------------------------
@@ -126,7 +142,7 @@ def test_the_planted_patch_drops_the_reset_ktc_and_the_hand_check_catches_it(tmp
     planted = _patched_module(tmp_path)
     assert "sn_ktc_reset" not in planted.TERMS
     k = fixture_kit()
-    log = planted.read_log(fixture_text())
+    log = planted.read_log(fixture_text(), kit())
     p = planted.build_point(k, "tt", 27, "runs/x", log, mim(k), sections(),
                             limit())
     assert "sn_ktc_reset" not in p["terms_v2"]
@@ -135,7 +151,7 @@ def test_the_planted_patch_drops_the_reset_ktc_and_the_hand_check_catches_it(tmp
     assert not p["check"]["pass"]
     # The same log through the product passes the same check.
     from benches import noise_budget as nb
-    good = nb.build_point(k, "tt", 27, "runs/x", nb.read_log(fixture_text()), mim(k),
+    good = nb.build_point(k, "tt", 27, "runs/x", nb.read_log(fixture_text(), kit()), mim(k),
                           sections(), limit())
     assert good["check"]["hand_ktc"]["pass"]
 

@@ -5,6 +5,7 @@ import pytest
 
 from benches import noise_log as nl
 from benches.ngspice import MeasurementError
+from kits.load import load_kit
 
 GROUPS = {"xpix_s": "pixel", "xbuf_s": "buffer", "xsh_s": "sample_hold"}
 
@@ -15,6 +16,8 @@ def block(lines, tag="s"):
 
 
 # Two MOS devices with generators, a diode and a resistor; powers 9, 16, 0 and 0.0 (x1e-10).
+KIT = load_kit("sky130A")
+IHP = load_kit("ihp-sg13g2")
 LINES = [
     "inoise_total = 6.000000e-05",
     "onoise_total = 5.000000e-05",
@@ -32,7 +35,7 @@ LINES = [
 
 
 def test_devices_groups_and_one_over_f():
-    got = nl.read(block(LINES), "s", GROUPS)
+    got = nl.read(block(LINES), "s", GROUPS, KIT)
     assert got["total"] == 5e-5
     assert set(got["devices"]) == {"m.xpix_s.xsf.mnmos", "m.xbuf_s.xsf.mpmos",
                                    "d.xpix_s.xpd.ddiode", "r.xpix_s.r1"}
@@ -44,27 +47,28 @@ def test_devices_groups_and_one_over_f():
 
 def test_a_device_of_no_listed_instance_goes_under_other():
     lines = [line.replace("xbuf_s", "xnew_s") for line in LINES]
-    got = nl.read(block(lines), "s", GROUPS)
+    got = nl.read(block(lines), "s", GROUPS, KIT)
     assert got["groups"][nl.OTHER] == pytest.approx(4e-5) and "buffer" not in got["groups"]
 
 
 def test_devices_that_do_not_add_up_to_the_total_fail():
     lines = [line for line in LINES if not line.startswith("onoise_total.m.xbuf_s.xsf.mpmos")]
     with pytest.raises(MeasurementError, match="add up"):
-        nl.read(block(lines), "s", GROUPS)
+        nl.read(block(lines), "s", GROUPS, KIT)
 
 
 def test_closure_just_inside_and_just_past_its_tolerance():
     # total^2 = 25e-10; devices 9e-10 + 16e-10 * (1 + x): relative gap 16/25 x.
     for x, ok in ((0.9 * nl.CLOSURE_TOL * 25 / 16, True), (1.1 * nl.CLOSURE_TOL * 25 / 16, False)):
         value = math.sqrt(16e-10 * (1 + x))
-        lines = [line if not line.startswith("onoise_total.m.xbuf_s.xsf.mpmos =")
-                 else f"onoise_total.m.xbuf_s.xsf.mpmos = {value:.12e}" for line in LINES]
+        # The device's total is its generators' sum: change its one generator.
+        lines = [line if not line.startswith("onoise_total.m.xbuf_s.xsf.mpmos.id =")
+                 else f"onoise_total.m.xbuf_s.xsf.mpmos.id = {value:.12e}" for line in LINES]
         if ok:
-            nl.read(block(lines), "s", GROUPS)
+            nl.read(block(lines), "s", GROUPS, KIT)
         else:
             with pytest.raises(MeasurementError, match="add up"):
-                nl.read(block(lines), "s", GROUPS)
+                nl.read(block(lines), "s", GROUPS, KIT)
 
 
 @pytest.mark.parametrize("line", [
@@ -77,12 +81,12 @@ def test_closure_just_inside_and_just_past_its_tolerance():
 def test_a_garbled_entry_fails(line):
     lines = [x for x in LINES if not x.startswith("onoise_total.m.xpix_s.xsf.mnmos =")] + [line]
     with pytest.raises(MeasurementError):
-        nl.read(block(lines), "s", GROUPS)
+        nl.read(block(lines), "s", GROUPS, KIT)
 
 
 def test_an_entry_printed_twice_fails():
     with pytest.raises(MeasurementError, match="twice"):
-        nl.read(block(LINES + [LINES[2]]), "s", GROUPS)
+        nl.read(block(LINES + [LINES[2]]), "s", GROUPS, KIT)
 
 
 @pytest.mark.parametrize("text", [
@@ -94,11 +98,49 @@ def test_an_entry_printed_twice_fails():
 ])
 def test_markers_missing_repeated_or_out_of_order_fail(text):
     with pytest.raises(MeasurementError, match="markers"):
-        nl.read(text, "s", GROUPS)
+        nl.read(text, "s", GROUPS, KIT)
 
 
 def test_a_block_without_its_total_or_devices_fails():
     with pytest.raises(MeasurementError, match="no onoise_total"):
-        nl.read(block([x for x in LINES if not x.startswith("onoise_total =")]), "s", GROUPS)
+        nl.read(block([x for x in LINES if not x.startswith("onoise_total =")]), "s", GROUPS,
+                KIT)
     with pytest.raises(MeasurementError, match="no device"):
-        nl.read(block(["onoise_total = 1e-5"]), "s", GROUPS)
+        nl.read(block(["onoise_total = 1e-5"]), "s", GROUPS, KIT)
+
+
+# --- PSP 103 (ihp-sg13g2): a generator name printed twice, 1/f generators named flicker ---------
+
+PSP_LINES = [
+    "onoise_total = 5.000000e-05",
+    # The device's own entry far above its generators, as ngspice 45 prints an OSDI device's.
+    "onoise_total_n.xpix_s.xsf.nsg13_hv_nmos = 1.100000e-02",
+    "onoise_total_n.xpix_s.xsf.nsg13_hv_nmos_flicker = 0.600000e-05",
+    "onoise_total_n.xpix_s.xsf.nsg13_hv_nmos_flicker = 0.800000e-05",
+    "onoise_total_n.xpix_s.xsf.nsg13_hv_nmos_idid = 2.828427e-05",
+    "onoise_total_n.xbuf_s.xsf.nsg13_hv_pmos = 8.000000e-03",
+    "onoise_total_n.xbuf_s.xsf.nsg13_hv_pmos_flicker = 0.000000e+00",
+    "onoise_total_n.xbuf_s.xsf.nsg13_hv_pmos_flicker = 0.000000e+00",
+    "onoise_total_n.xbuf_s.xsf.nsg13_hv_pmos_idid = 4.000000e-05",
+]
+
+
+def test_psp_repeated_flicker_adds_in_power_and_counts_as_one_over_f():
+    got = nl.read(block(PSP_LINES), "s", GROUPS, IHP)
+    assert got["one_over_f"] == pytest.approx(1e-5)            # 0.6 and 0.8 in power
+    assert got["groups"]["pixel"] == pytest.approx(3e-5)       # with 2.83 in power
+    assert got["groups"]["buffer"] == pytest.approx(4e-5)
+
+
+def test_a_repeat_the_kit_does_not_list_fails():
+    with pytest.raises(MeasurementError, match="printed twice"):
+        nl.read(block(PSP_LINES), "s", GROUPS, KIT)          # sky130A lists no repeat
+    lines = PSP_LINES + ["onoise_total_n.xbuf_s.xsf.nsg13_hv_pmos = 4.000000e-05"]
+    with pytest.raises(MeasurementError, match="printed twice"):
+        nl.read(block(lines), "s", GROUPS, IHP)              # a device total twice
+
+
+def test_a_kit_without_noise_generator_names_fails():
+    kit = dict(KIT, kit="nokit", ngspice={k: v for k, v in KIT["ngspice"].items() if k != "noise"})
+    with pytest.raises(MeasurementError, match="ngspice.noise"):
+        nl.read(block(LINES), "s", GROUPS, kit)

@@ -29,7 +29,7 @@ def test_schematic_at_tt_27(tmp_path, capsys):
     (p,) = data["points"]
     assert set(p["terms_v2"]) == set(nb.TERMS) and all(v > 0 for v in p["terms_v2"].values())
     assert p["met"] and p["check"]["pass"] and data["kit_version"].startswith("sky130A: ")
-    assert p["loaded"]["noise_budget"] == {"section": "tt", "marker_value": 0.0, "temp_c": 27.0}
+    assert p["loaded"]["noise_budget"] == {"section": "tt", "markers": {"combined": 0.0}, "temp_c": 27.0}
     kit = load_kit("sky130A")
     # SN's capacitance is the kit's MIM and a little more; the hold caps likewise.
     assert 1.0 < p["capacitances_f"]["sn_signal"] / p["hand_capacitances_f"]["sn"] < 1.10

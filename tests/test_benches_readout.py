@@ -107,7 +107,7 @@ def test_the_deck_holds_corner_temperature_marker_cells_and_kit_settings():
     text = render()
     assert re.search(r"^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss$", text, re.M)
     assert "\n.temp 85\n" in text and "\n.option reltol=1e-05\n" in text
-    assert "\nVMARK rastel_marker 0 {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5}\n" in text
+    assert "\nVMARK_COMBINED rastel_marker_combined 0 {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5}\n" in text
     for cell in ("pixel", "bias_sink", "buffer", "cds_sample_hold"):
         assert f"\n.include {cell}.spice\n" in text
     assert f"\nVRST vrst 0 {KIT['bench']['vrst_v']:g}\n" in text
@@ -156,7 +156,7 @@ def test_only_the_coarse_pass_probes():
     coarse, fine = render(pass_name="coarse"), render(levels=("1e-13",), pass_name="fine")
     assert "BPROBE" in coarse and "rastel_qmax" in coarse
     assert "BPROBE" not in fine and "rastel_qmax" not in fine
-    assert readout.expected("coarse", 2)[:2] == ["marker", "qmax"]
+    assert readout.expected("coarse", 2)[:1] == ["qmax"]
     assert "qmax" not in readout.expected("fine", 2)
 
 
@@ -187,7 +187,8 @@ def test_the_hand_deck_steps_sn_through_the_grid_with_the_switches_closed():
     info = pixel_info()
     text = swing_check.render_deck(KIT, "schematic", "tt", 27, info["nodes"], info["sn_node"],
                                    info["devices"])
-    assert "\nVRSTG rst 0 0\n" in text and "\nVSH sh 0 0\n" in text
+    # The PMOS switches' gates one supply below VRST: on at every level of the grid.
+    assert "\nVRSTG rst vrst_source -3.3\n" in text and "\nVSH sh vrst_source -3.3\n" in text
     # The node's capacitance: an AC current into PD, 1 kHz, after each op point.
     assert "\nIAC 0 pd DC 0 AC 1\n" in text
     assert text.count("\nac lin 1 1000 1000\n") == len(swing_check.grid(KIT["supply_v"]))
@@ -227,9 +228,9 @@ def test_the_real_run_passes_and_the_specifications_reader_takes_its_result(real
     assert p["sweep"]["levels"] == 25 + 32 and p["sweep"]["resolution_pct"] < 0.25
     assert p["sweep"]["top_pd_v"] > 0.0                   # never forward biased
     assert p["sn_referred"]["value"] > p["value"]        # the photodiode's C(V) costs swing
-    assert p["loaded"] == {f"readout_{n}": {"section": "tt", "marker_value": 0.0,
+    assert p["loaded"] == {f"readout_{n}": {"section": "tt", "markers": {"combined": 0.0},
                                             "temp_c": 27.0} for n in ("coarse", "fine")} | {
-        "readout_swing_op": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0}}
+        "readout_swing_op": {"section": "tt", "markers": {"combined": 0.0}, "temp_c": 27.0}}
     assert p["runs"] == {"coarse": "runs/cds_swing-schematic-tt-27-coarse",
                          "fine": "runs/cds_swing-schematic-tt-27-fine",
                          "hand": "runs/swing_op-schematic-tt-27"}
@@ -311,15 +312,15 @@ def test_a_log_from_the_wrong_section_is_written_and_fails_its_check(
     build, _ = real_tt
     only_tt(monkeypatch)
     replay(monkeypatch, build, lambda name, text: re.sub(
-        r"^rastel_marker = .*$", "rastel_marker = 2.000000e-02", text, flags=re.M)
+        r"^rastel_marker_combined = .*$", "rastel_marker_combined = 2.000000e-02", text, flags=re.M)
         if run_name in name else text)
     assert readout.run_readout("sky130A", "schematic", tmp_path) == readout.run.EXIT_DISAGREED
     data = json.loads(result_path(tmp_path).read_text())
     p = data["points"][0]
     assert p["check"][check]["loaded"] == "ss" and not p["check"]["pass"]
     assert [k for k, v in p["check"].items() if k != "pass" and not v["pass"]] == [check]
-    assert data["check"]["failed"] == [f"tt 27 C: {check}: ss vs tt (sw_vth0_sky130_fd_pr__"
-                                       "nfet_g5v0d10v5 0.02 vs 0, tolerance 1e-06)"]
+    assert data["check"]["failed"] == [f"tt 27 C: {check}: ss vs tt (combined marker 0.02 vs 0, "
+                                       "tolerance 4.5e-07)"]
     unmet.read_result(result_path(tmp_path), TABLE, row_index(TABLE))   # well-formed
 
 

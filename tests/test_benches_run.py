@@ -57,8 +57,8 @@ def test_tt_schematic_then_extracted(tmp_path, capsys):
     for name in ("hand", "independent"):
         assert abs(point["check"][name]["rel_diff"]) < 0.005
     assert point["loaded"] == {
-        "chain_gain": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0},
-        "independent_gain": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0}}
+        "chain_gain": {"section": "tt", "markers": {"combined": 0.0}, "temp_c": 27.0},
+        "independent_gain": {"section": "tt", "markers": {"combined": 0.0}, "temp_c": 27.0}}
     assert (tmp_path / "sky130A" / point["run"] / "ngspice.log").is_file()
     # The independent deck reads no rendered cell.
     folder = tmp_path / "sky130A" / point["independent"]["run"]
@@ -69,8 +69,8 @@ def test_tt_schematic_then_extracted(tmp_path, capsys):
     assert cpoint["independent"]["run"] == point["independent"]["run"]
     assert abs(cpoint["check"]["independent"]["rel_diff"]) < 1e-3
     assert cpoint["loaded"] == {
-        "bias_current": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0},
-        "independent_gain": {"section": "tt", "marker_value": 0.0, "temp_c": 27.0}}
+        "bias_current": {"section": "tt", "markers": {"combined": 0.0}, "temp_c": 27.0},
+        "independent_gain": {"section": "tt", "markers": {"combined": 0.0}, "temp_c": 27.0}}
     assert sorted(p.name for p in (tmp_path / "sky130A" / "runs").iterdir()) == [
         "bias_current-schematic-tt-27", "chain_gain-schematic-tt-27",
         "independent_gain-schematic-tt-27"]

@@ -183,7 +183,7 @@ def test_reduced_groups_sit_at_their_mean_position():
 def _setup(stage="schematic"):
     return {"pixel": "pixel.spice", "pixel_text": PIXEL, "ports": cl.pixel_ports(PIXEL),
             "switch": se.switch_levels(PIXEL, KIT), "levels": LEVELS,
-            "wire": {"r_segment_ohm": 4.375}, "spec": SPEC, "timing": se.timing(SPEC),
+            "wire": {"r_segment_ohm": 4.375, "planned": False}, "spec": SPEC, "timing": se.timing(SPEC),
             "solver": se.SOLVER[stage], "sn_path": lambda inst: f"{inst.lower()}.sn"}
 
 
@@ -193,7 +193,7 @@ def test_settling_deck_holds_the_corner_the_line_and_the_row_change(kind):
     text = se.render_settling(KIT, "schematic", "ss", 85, _setup(), line)
     assert re.search(r"^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss$", text, re.M)
     assert "\n.temp 85\n" in text and "\n.options reltol=1e-05 method=gear klu\n" in text
-    assert "\nVMARK rastel_marker 0 {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5}\n" in text
+    assert "\nVMARK_COMBINED rastel_marker_combined 0 {sw_vth0_sky130_fd_pr__nfet_g5v0d10v5}\n" in text
     assert "\nXPA vdd vrst swoff sha rowa cfar pda 0 pixel\n" in text
     assert "\nXPB vdd vrst swoff shb rowb cfar pdb 0 pixel\n" in text
     assert "\nVSWON swon 0 0\n" in text and "\nVSWOFF swoff 0 3.3\n" in text
@@ -218,11 +218,11 @@ def test_hand_deck_prints_every_figure_the_formula_reads():
 # --- checks on made-up waveforms --------------------------------------------------------------
 
 FIG = ngspice.parse((FIXTURES / "settling_schematic_reduced_tt.log").read_text(),
-                    se.SETTLING_FIGURES)
-HAND_FIG = ngspice.parse((FIXTURES / "settling_hand_schematic_tt.log").read_text(), sh.FIGURES)
+                    se.SETTLING_FIGURES, KIT)
+HAND_FIG = ngspice.parse((FIXTURES / "settling_hand_schematic_tt.log").read_text(), sh.FIGURES,
+                         KIT)
 HAND = sh.hand_edges(HAND_FIG, SPEC["rows"], SPEC["tolerance"])
 SECTIONS = loaded.section_values(KIT)
-MARKER = KIT["ngspice"]["section_marker"]
 
 
 def _node(t_fall, t_rise, hi, lo, tol):
@@ -264,7 +264,7 @@ def hand_run(figures=HAND_FIG, temps=(27.0, 27.0, 27.0)):
 
 def check_of(tmp_path, hold, **kw):
     runs = {"main": made_up_run(tmp_path / "main", hold, **kw), "hand": hand_run()}
-    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS, MARKER)
+    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS)
     return check
 
 
@@ -304,7 +304,7 @@ def test_a_waveform_whose_first_edge_rises_fails_its_edge_order(tmp_path):
                for n in ("v(vs)", "v(col)", "v(cfar)")}
     write_wave(tmp_path / "main" / se.WAVE_FILE, flipped)
     runs["main"]["nodes"] = se.analyse(tmp_path / "main", SPEC)
-    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS, MARKER)
+    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS)
     assert t["edge1"] < t["edge2"]
     assert not check["edge_order"]["pass"] and not check["pass"]
     assert check["edge_order"]["edges"]["hold"] == ["rising", "falling"]
@@ -331,11 +331,11 @@ def test_sn_not_reached_before_the_switches_open_fails(tmp_path):
 
 def test_another_section_or_temperature_in_a_log_fails(tmp_path):
     runs = {"main": made_up_run(tmp_path / "m", at_hand(), temps=(85.0,)), "hand": hand_run()}
-    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS, MARKER)
+    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS)
     assert not check["temperature"]["pass"] and check["hand_temperature"]["pass"]
     runs = {"main": made_up_run(tmp_path / "n", at_hand()),
-            "hand": hand_run(figures=dict(HAND_FIG, marker=SECTIONS["ss"]))}
-    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS, MARKER)
+            "hand": hand_run(figures=dict(HAND_FIG, marker_combined=SECTIONS["ss"]["combined"]))}
+    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS)
     assert not check["hand_section"]["pass"] and check["section"]["pass"]
 
 
@@ -344,12 +344,12 @@ def test_reduced_against_full_and_tightened_numerics(tmp_path):
     runs = {"main": made_up_run(tmp_path / "r", base), "hand": hand_run(),
             "line": made_up_run(tmp_path / "f", (base[0], base[1] * 1.015), line="full"),
             "numerics": made_up_run(tmp_path / "t", (base[0], base[1] * 0.995))}
-    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS, MARKER)
+    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS)
     assert check["line"]["pass"] and check["numerics"]["pass"]
     assert check["line"]["full"] > check["line"]["reduced"]
     runs["line"] = made_up_run(tmp_path / "f2", (base[0], base[1] * 2), line="full")
     runs["numerics"] = made_up_run(tmp_path / "t2", (base[0], base[1] * 1.02))
-    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS, MARKER)
+    check, _ = se.point_check(runs, SPEC, LEVELS, "tt", 27, SECTIONS)
     assert not check["line"]["pass"] and not check["numerics"]["pass"]
 
 
@@ -363,10 +363,11 @@ def outcomes_for(tmp_path, holds, markers=None):
     """[(job, run)] as simulate() returns them, one main and one hand run per point."""
     out = []
     for i, (p, hold) in enumerate(zip(POINTS, holds)):
-        marker = SECTIONS[p["corner"]]
+        marker = SECTIONS[p["corner"]]["combined"]
         main = made_up_run(tmp_path / f"main{i}", hold, temps=(float(p["temp_c"]),),
-                           figures=dict(FIG, marker=marker))
-        hand = hand_run(figures=dict(HAND_FIG, marker=marker), temps=(float(p["temp_c"]),) * 3)
+                           figures=dict(FIG, marker_combined=marker))
+        hand = hand_run(figures=dict(HAND_FIG, marker_combined=marker),
+                        temps=(float(p["temp_c"]),) * 3)
         for kind, run in (("main", main), ("hand", hand)):
             job = {"kind": kind, "corner": p["corner"], "temp_c": p["temp_c"],
                    "line": run["line"], "run": run["run"]}
@@ -376,7 +377,7 @@ def outcomes_for(tmp_path, holds, markers=None):
 
 
 def result_of(tmp_path, holds):
-    setup = dict(_setup(), wire={"r_segment_ohm": 4.375, "pitch_um": 9.1})
+    setup = dict(_setup(), wire={"r_segment_ohm": 4.375, "pitch_um": 9.1, "planned": False})
     stamp = {"command": "python3 -m benches.settling sky130A ...", "commit": "abc+dirty",
              "kit_version": "sky130A: build/open_pdks 1.0.493"}
     return se.build_result(KIT, "schematic", outcomes_for(tmp_path, holds), setup, POINTS,

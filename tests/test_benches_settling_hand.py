@@ -10,6 +10,9 @@ from benches import ngspice
 from benches import settling_hand as sh
 from benches.handcheck import compare
 from conftest import ROOT
+from kits.load import load_kit
+
+KIT = load_kit("sky130A")
 
 FIXTURE = ROOT / "tests" / "fixtures" / "settling" / "settling_hand_schematic_tt.log"
 ROWS, TOL = 256, 5e-4
@@ -17,7 +20,7 @@ ROWS, TOL = 256, 5e-4
 
 @pytest.fixture(scope="module")
 def fig():
-    return ngspice.parse(FIXTURE.read_text(), sh.FIGURES)
+    return ngspice.parse(FIXTURE.read_text(), sh.FIGURES, KIT)
 
 
 @pytest.fixture(scope="module")
@@ -110,4 +113,4 @@ def test_a_cut_hand_log_fails():
     text = FIXTURE.read_text()
     cut = text[:text.index("rastel_gcol_lo")]
     with pytest.raises(ngspice.MeasurementError):
-        ngspice.parse(cut, sh.FIGURES)
+        ngspice.parse(cut, sh.FIGURES, KIT)

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases" / "spec"
 TABLE = checked_table()
 
 
-def test_current_plan_loads_and_names_the_sky130a_spine():
+def test_current_plan_loads_and_names_both_kits():
     plan = load_plan(TABLE)
     sky = plan["column_slice"]["kits"]["sky130A"]
     both = ["schematic", "extracted"]
@@ -23,7 +23,12 @@ def test_current_plan_loads_and_names_the_sky130a_spine():
     # The plan names exactly the faults the fault list plants on this kit (tests/test_faults.py).
     fault_list = yaml.safe_load((CASES.parent / "faults" / "faults.yaml").read_text())
     assert sorted(sky["faults"]) == sorted(e["fault"] for e in fault_list if e["kit"] == "sky130A")
-    assert "ihp-sg13g2" not in plan["column_slice"]["kits"]
+    ihp = plan["column_slice"]["kits"]["ihp-sg13g2"]
+    # The second kit at the schematic stage only: no layout, sign-off, faults or views yet.
+    assert ihp["rows"] == {"chain_gain": ["schematic"], "bias_current": ["schematic"],
+                           "cds_swing": ["schematic"], "settling": ["schematic"]}
+    assert ihp["budgets"] == {"noise_budget": ["schematic"]}
+    assert not ihp["layout"] and not ihp["faults"] and not ihp["views"] and not ihp["stretch"]
     assert plan["line_memory"]["kits"] == {}
 
 

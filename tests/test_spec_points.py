@@ -24,7 +24,7 @@ def test_bench_points_ci_and_all():
 @pytest.mark.parametrize("points, match", [
     (None, "all_points needs"),
     ({"corners": [], "temps_c": [27]}, "all_points needs"),
-    ({"corners": ["tt", "nokit"], "temps_c": [27]}, "not a model section"),
+    ({"corners": ["tt", "nokit"], "temps_c": [27]}, "not one of models.corners"),
     ({"corners": ["tt"], "temps_c": [27, "hot"]}, "not a number"),
 ])
 def test_a_garbled_all_points_entry_fails(tmp_path, points, match):

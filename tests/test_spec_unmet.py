@@ -295,7 +295,11 @@ def test_the_current_plan_with_no_build_fails_and_lists(tmp_path, capsys):
     assert rc == 1
     lines = unmet_list(out)
     assert "column_slice sky130A: row chain_gain at stage schematic: planned, no result" in lines
-    assert "column_slice ihp-sg13g2: kit: not built" in lines
+    assert "column_slice ihp-sg13g2: row chain_gain at stage schematic: planned, no result" in lines
+    # The second kit's layout, sign-off and extracted stage are not built yet.
+    assert "column_slice ihp-sg13g2: layout of pixel: not built" in lines
+    assert "column_slice ihp-sg13g2: row cds_swing at stage extracted: not built" in lines
+    assert "column_slice ihp-sg13g2: fault spacing_cut: not built" in lines
     assert "planned, but the build tree has no sky130A/results/chain_gain-schematic.json" in out
 
 
@@ -715,3 +719,38 @@ def test_stretch_least_and_greatest_in_both_orders(tmp_path, capsys, built, valu
          lambda d: [p.update(value=v) for p, v in zip(d["points"], values)])
     rc, out = run(tmp_path, capsys)
     assert rc == 0 and text in out
+
+
+# --- one kit's job: the other kit's items are listed, not judged ----------------------------------
+
+def test_a_job_of_one_kit_lists_the_other_kits_items_as_not_run(tmp_path, capsys, built):
+    """`make KIT=...` judges its kit; the other kit's planned items are on the list as not run in
+    this job, its items not planned as not built, and its missing results are no error."""
+    import shutil
+    shutil.rmtree(built / "ihp-sg13g2")
+    rc, out = run(tmp_path, capsys, "--kits", "sky130A", "--check-regressions")
+    assert rc == 0, out
+    lines = unmet_list(out)
+    ihp = [i for i in spec_items(TABLE) if i.kit == "ihp-sg13g2"]
+    budgets = len(load_plan(TABLE, ALL_PLAN)["column_slice"]["kits"]["ihp-sg13g2"]["budgets"])
+    assert len(lines) == len(ihp) + budgets
+    assert "column_slice ihp-sg13g2: row chain_gain at stage schematic: not run in this job" in lines
+    assert all("ihp-sg13g2" in line for line in lines)
+    assert "kits judged: sky130A" in out
+
+
+def test_a_job_of_one_kit_still_judges_its_own_rows(tmp_path, capsys, built):
+    edit(result_path(built, "sky130A", "chain_gain", "schematic"),
+         lambda d: d["points"][0].update(value=0.69))
+    rc, out = run(tmp_path, capsys, "--kits", "sky130A", "--check-regressions")
+    assert rc == 1 and "regression: sky130A/chain_gain/schematic" in out
+    # The same miss in the other kit's job is not judged there.
+    rc, out = run(tmp_path, capsys, "--kits", "ihp-sg13g2", "--check-regressions")
+    assert rc == 0, out
+    assert "column_slice sky130A: row chain_gain at stage schematic: not run in this job" in \
+        unmet_list(out)
+
+
+def test_an_unknown_kit_in_the_job_fails(tmp_path, capsys, built):
+    rc, out = run(tmp_path, capsys, "--kits", "sky130A,nokit")
+    assert rc == 1 and "nokit, not a kit of the specification" in out

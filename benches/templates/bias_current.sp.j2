@@ -4,14 +4,13 @@
 .control
 op
 let rastel_icol = i(vcolm)
-let rastel_marker = v(rastel_marker)
+{{ marker_prints }}
 let rastel_ipix = -i(vddpix)
 let rastel_vcol = v(col)
 {% for name, vector in op_vectors %}
 let rastel_{{ name }} = {{ vector }}
 {% endfor %}
 print rastel_icol
-print rastel_marker
 print rastel_ipix
 print rastel_vcol
 {% for name, vector in op_vectors %}

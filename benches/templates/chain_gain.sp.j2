@@ -11,7 +11,7 @@ let rastel_vsn = v({{ sn_node }})
 let rastel_vcol = v(col)
 let rastel_vout = v(out)
 let rastel_icol = i(vcolm)
-let rastel_marker = v(rastel_marker)
+{{ marker_prints }}
 {% for name, vector in op_vectors %}
 let rastel_{{ name }} = {{ vector }}
 {% endfor %}
@@ -23,7 +23,6 @@ print rastel_vsn
 print rastel_vcol
 print rastel_vout
 print rastel_icol
-print rastel_marker
 {% for name, vector in op_vectors %}
 print rastel_{{ name }}
 {% endfor %}

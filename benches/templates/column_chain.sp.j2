@@ -1,13 +1,13 @@
 {# The circuit both benches share: pixel -> column line with the bias sink -> column buffer. #}
 * Rastel bench {{ bench }}, kit {{ kit.kit }}, stage {{ stage }}, corner {{ corner }} at {{ temp_c }} C.
-.lib {{ model_library }} {{ corner }}
+{{ model_lines }}
 .include pixel.spice
 .include bias_sink.spice
 .include buffer.spice
 .temp {{ temp_c }}
 
-* The kit's section marker (benches/loaded.py): a .param the library sets per section.
-VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+* The kit's section markers (benches/loaded.py): a .param each library sets per section.
+{{ marker_sources }}
 
 * Supplies. The pixel has a VDD source of its own so that its current can be read apart.
 VDD vdd 0 {{ kit.supply_v }}

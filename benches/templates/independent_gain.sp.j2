@@ -4,14 +4,14 @@
 * kit's devices and size set, SN is driven by a source of its own, the gain is read from a
 * low-frequency .ac, not from a DC sweep, and the column current from an ammeter at the sink's
 * output device, not in the column line.
-.lib {{ model_library }} {{ corner }}
+{{ model_lines }}
 .temp {{ temp_c }}
 {% if stage == "extracted" %}
 .include pixel.spice
 {% endif %}
 
-* The kit's section marker (benches/loaded.py): a .param the library sets per section.
-VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+* The kit's section markers (benches/loaded.py): a .param each library sets per section.
+{{ marker_sources }}
 
 VDD vdd 0 {{ kit.supply_v }}
 VROW row 0 {{ kit.supply_v }}
@@ -47,12 +47,11 @@ IBB ibp 0 {{ buffer_bias_ref_a }}
 * v(out) / v(in) at {{ ac_freq_hz }} Hz (a swapped sign stays negative).
 .control
 op
-let rastel_marker = v(rastel_marker)
+{{ marker_prints }}
 let rastel_vin = v(in)
 let rastel_vcol = v(col)
 let rastel_vout = v(out)
 let rastel_icol = i(vicol)
-print rastel_marker
 print rastel_vin
 print rastel_vcol
 print rastel_vout

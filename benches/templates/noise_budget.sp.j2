@@ -3,26 +3,29 @@
 * sample-and-hold), one per sample, every cell connected by port name:
 *   copy s, the signal sample: SHS closed (the buffer drives VS), SHR open (VR held);
 *   copy r, the reset sample:  SHR closed (the buffer drives VR), SHS open (VS held).
-* In both the pixel is in the hold state: RST and SH open (gates at the supply), ROW selected.
+* In both the pixel is in the hold state: SH open (gate at the supply), ROW selected. RST is
+* closed (gate at 0 V) so that PD has a DC level: with SH open PD is not on SN, and a floating
+* PD has none (on ihp-sg13g2 the op fails at the photodiode model's step near 0 V).
 * The storage node SN (the pixel's internal node sn) is set to {{ sn_v }} V by VSN_<copy>, an
 * ideal source that is also the AC and .noise input; the held cap's node is set by VHOLD_<copy>
 * to the level the buffer gives its sampled cap (read from a first op). Every figure is printed
 * as `rastel_<name> = <value>`; each .noise prints its integrated-noise plot between
 * `rastel_noise_begin <copy>` and `rastel_noise_end <copy>` (benches/noise_log.py).
-.lib {{ model_library }} {{ corner }}
+{{ model_lines }}
 .include pixel.spice
 .include bias_sink.spice
 .include buffer.spice
 .include cds_sample_hold.spice
 .temp {{ temp_c }}
 
-* The kit's section marker (benches/loaded.py): a .param the library sets per section.
-VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+* The kit's section markers (benches/loaded.py): a .param each library sets per section.
+{{ marker_sources }}
 
 VDD vdd 0 {{ kit.supply_v }}
 VRST vrst 0 {{ vrst_v }}
-* RST and SH are PMOS switches: a gate at the supply holds them open. ROW high selects the row.
-VRSTG rst 0 {{ kit.supply_v }}
+* RST and SH are PMOS switches: a gate at the supply holds them open, at 0 V closed. ROW high
+* selects the row.
+VRSTG rst 0 0
 VSHG sh 0 {{ kit.supply_v }}
 VROW row 0 {{ kit.supply_v }}
 {% for c in copies %}
@@ -45,8 +48,7 @@ let hold_{{ c.tag }} = v(out_{{ c.tag }})
 alter vhold_{{ c.tag }} dc = $&hold_{{ c.tag }}
 {% endfor %}
 op
-let rastel_marker = v(rastel_marker)
-print rastel_marker
+{{ marker_prints }}
 {% for c in copies %}
 let rastel_vsn_{{ c.tag }} = v(xpix_{{ c.tag }}.sn)
 let rastel_vcol_{{ c.tag }} = v(col_{{ c.tag }})

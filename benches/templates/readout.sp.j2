@@ -3,7 +3,7 @@
 * through an exposure and one row time ({{ row_time }} s) at each light level. Ideal timing sources
 * and the photocurrent live only here. Timing: benches/readout.yaml. Every figure is printed as
 * `rastel_<name> = <value>`.
-.lib {{ model_library }} {{ corner }}
+{{ model_lines }}
 .include pixel.spice
 .include bias_sink.spice
 .include buffer.spice
@@ -11,14 +11,15 @@
 .temp {{ temp_c }}
 .option reltol={{ reltol }}
 
-* The kit's section marker (benches/loaded.py): a .param the library sets per section.
-VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+* The kit's section markers (benches/loaded.py): a .param each library sets per section.
+{{ marker_sources }}
 
 VDD vdd 0 {{ kit.supply_v }}
 VRST vrst 0 {{ vrst_v }}
 
 * Gates (RST and SH close at 0 V, ROW, SHS and SHR at the supply; SHS_B and SHR_B the
-* complements of the transmission gates): closed reset from t = 0, the exposure, then the row.
+* complements of the transmission gates): closed reset from t = 0 (SHS and SHR closed too, opening
+* one edge later: the hold caps start from the buffer's output), the exposure, then the row.
 {% for name, node, wave in gates %}
 {{ name }} {{ node }} 0 {{ wave }}
 {% endfor %}
@@ -43,8 +44,7 @@ XCDS out vr vs shr shr_b shs shs_b vdd 0 cds_sample_hold
 
 .control
 op
-let rastel_marker = v(rastel_marker)
-print rastel_marker
+{{ marker_prints }}
 {% if probe %}
 * Probe: the charge that brings PD to {{ probe.pd_v }} V with SH closed.
 alter vprobe dc = {{ probe.current_a }}

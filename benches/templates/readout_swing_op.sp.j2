@@ -1,7 +1,10 @@
 * Rastel swing hand-check deck, kit {{ kit.kit }}, stage {{ stage }}, corner {{ corner }} at {{ temp_c }} C.
 * DC op points of the chain (pixel follower and row select, column sink, buffer) with SN held
-* at each level of a grid: RST and SH closed (0 V), so PD and SN follow VRST, which steps
-* through the grid. No transient, no light, no CDS: the hand check (benches/swing_check.py)
+* at each level of a grid: RST and SH closed, their gates one supply below VRST (a PMOS stays
+* on at every level: a switch that opens leaves PD and SN floating, and on ihp-sg13g2 the op
+* then fails at the photodiode model's step near 0 V), so PD and SN follow VRST, which steps
+* through the grid. The sample switch's limit is read from its threshold (swing_check.py),
+* not from where it opens. No transient, no light, no CDS: the hand check (benches/swing_check.py)
 * reads the devices' saturation margins and small-signal parameters at each op point, and the
 * capacitance of PD and SN together from a small-signal .ac at {{ ac_freq_hz }} Hz (an AC current
 * into PD: the imaginary part of the node's admittance over 2 pi f). VRST reaches the pixel
@@ -9,20 +12,20 @@
 * source is no large conductance in the .ac: through an extracted pixel's series resistors it
 * took a bias-dependent share of the imaginary part (3.4 fF of 105 fF at 3 V). Every figure is
 * printed as `rastel_<name>_<k> = <value>`, k the grid index.
-.lib {{ model_library }} {{ corner }}
+{{ model_lines }}
 .include pixel.spice
 .include bias_sink.spice
 .include buffer.spice
 .temp {{ temp_c }}
 
-* The kit's section marker (benches/loaded.py): a .param the library sets per section.
-VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+* The kit's section markers (benches/loaded.py): a .param each library sets per section.
+{{ marker_sources }}
 
 VDD vdd 0 {{ kit.supply_v }}
 VRST vrst_source 0 {{ grid[0] }}
 LHOLD vrst_source vrst {{ hold_h }}
-VRSTG rst 0 0
-VSH sh 0 0
+VRSTG rst vrst_source -{{ kit.supply_v }}
+VSH sh vrst_source -{{ kit.supply_v }}
 VROW row 0 {{ kit.supply_v }}
 IAC 0 pd DC 0 AC 1
 
@@ -34,8 +37,7 @@ IBB ibp 0 {{ buffer_bias_ref_a }}
 
 .control
 op
-let rastel_marker = v(rastel_marker)
-print rastel_marker
+{{ marker_prints }}
 destroy all
 {% for v in grid %}
 {% set k = loop.index0 %}

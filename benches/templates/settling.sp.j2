@@ -10,7 +10,7 @@
 * switches from A to B at {{ t_edge1 }} s (the column falls) and back from B to A at
 * {{ t_edge2 }} s (it rises); each level is held one row time. v(vs) (the hold cap), v(col)
 * (the buffer's input) and v(cfar) (the far end) are written to {{ wave_file }}.
-.lib {{ model_library }} {{ corner }}
+{{ model_lines }}
 .include pixel.spice
 {% if scaled %}
 .include pixel_scaled.spice
@@ -21,8 +21,8 @@
 .temp {{ temp_c }}
 .options {{ options }}
 
-* The kit's section marker (benches/loaded.py): a .param the library sets per section.
-VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+* The kit's section markers (benches/loaded.py): a .param each library sets per section.
+{{ marker_sources }}
 
 VDD vdd 0 {{ kit.supply_v }}
 VRST vrst 0 {{ vrst_v }}
@@ -41,7 +41,9 @@ VSHB shb 0 PWL(0 {{ on_v }} {{ t_open }} {{ on_v }} {{ t_open_end }} {{ off_v }}
 VROWA rowa 0 PWL(0 {{ kit.supply_v }} {{ t_edge1 }} {{ kit.supply_v }} {{ t_edge1_end }} 0 {{ t_edge2 }} 0 {{ t_edge2_end }} {{ kit.supply_v }})
 VROWB rowb 0 PWL(0 0 {{ t_edge1 }} 0 {{ t_edge1_end }} {{ kit.supply_v }} {{ t_edge2 }} {{ kit.supply_v }} {{ t_edge2_end }} 0)
 
-* Column bias sink, column buffer, and the CDS hold cap: SHS closed, SHR open.
+* Column bias sink, column buffer, and the CDS hold cap: SHS closed, SHR open (SHR closed at
+* t = 0 and opened one edge later: its hold cap then starts from the buffer's output in the
+* operating point; open from t = 0 it has no DC path, and on ihp-sg13g2 the op fails).
 ICB vdd iref {{ column_bias_ref_a }}
 XSINK iref col 0 bias_sink
 XBUF col out ibp vdd 0 buffer
@@ -49,13 +51,12 @@ IBB ibp 0 {{ buffer_bias_ref_a }}
 XCDS out vr vs shr shr_b shs shs_b vdd 0 cds_sample_hold
 VSHS shs 0 {{ kit.supply_v }}
 VSHSB shs_b 0 0
-VSHR shr 0 0
-VSHRB shr_b 0 {{ kit.supply_v }}
+VSHR shr 0 PWL(0 {{ kit.supply_v }} {{ t_shr_open }} {{ kit.supply_v }} {{ t_shr_open_end }} 0)
+VSHRB shr_b 0 PWL(0 0 {{ t_shr_open }} 0 {{ t_shr_open_end }} {{ kit.supply_v }})
 
 .control
 tran {{ tstep }} {{ t_stop }} 0 {{ tmax }}
-let rastel_marker = v(rastel_marker)[0]
-print rastel_marker
+{{ marker_prints_first }}
 meas tran sna_set find v({{ sn_a }}) at={{ t_open }}
 meas tran snb_set find v({{ sn_b }}) at={{ t_open }}
 meas tran sna_edge1 find v({{ sn_a }}) at={{ t_edge1 }}

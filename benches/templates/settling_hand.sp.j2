@@ -8,15 +8,15 @@
 *   (copy o): the node's admittance Y = G + j w C at {{ ac_freq_hz }} Hz;
 * - one idle pixel (ROW low, RST and SH closed to VRST) with its column driven at the chain's
 *   column level and 1 V AC: the capacitance one idle pixel adds to the line.
-.lib {{ model_library }} {{ corner }}
+{{ model_lines }}
 .include pixel.spice
 .include bias_sink.spice
 .include buffer.spice
 .include cds_sample_hold.spice
 .temp {{ temp_c }}
 
-* The kit's section marker (benches/loaded.py): a .param the library sets per section.
-VMARK rastel_marker 0 {{ '{' }}{{ section_marker }}{{ '}' }}
+* The kit's section markers (benches/loaded.py): a .param each library sets per section.
+{{ marker_sources }}
 
 VDD vdd 0 {{ kit.supply_v }}
 VRST vrst 0 {{ vrst_v }}
@@ -40,6 +40,8 @@ VDDB{{ copy }}{{ level }} vddb{{ copy }}{{ level }} 0 {{ kit.supply_v }}
 XBUF{{ copy }}{{ level }} col{{ copy }}{{ level }} out{{ copy }}{{ level }} ibp{{ copy }}{{ level }} vddb{{ copy }}{{ level }} 0 buffer
 IBB{{ copy }}{{ level }} ibp{{ copy }}{{ level }} 0 {{ buffer_bias_ref_a }}
 XCDS{{ copy }}{{ level }} out{{ copy }}{{ level }} vr{{ copy }}{{ level }} vs{{ copy }}{{ level }} shr shr_b shs shs_b vdd 0 cds_sample_hold
+* The open side's hold cap (SHR open) held at 0 V: it has no DC path of its own.
+VVR{{ copy }}{{ level }} vr{{ copy }}{{ level }} 0 0
 IAC{{ copy }}{{ level }} 0 {{ ("col" if copy == "c" else "out") ~ copy ~ level }} DC 0 AC 1
 {% endfor %}
 
@@ -50,8 +52,7 @@ VCI{{ level }} ci{{ level }} 0 DC 0 AC 0
 
 .control
 op
-let rastel_marker = v(rastel_marker)
-print rastel_marker
+{{ marker_prints }}
 {% for level in ("hi", "lo") %}
 let rastel_vsn_{{ level }} = v({{ sn_node("XPc" ~ level) }})
 let rastel_vcol_{{ level }} = v(colc{{ level }})
