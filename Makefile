@@ -123,13 +123,17 @@ $(B)/results/cds_swing-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/result
 # stage only in CI (POINTS=ci), which says so in its result. `make settling-full` runs the full
 # line at every point of POINTS and writes its results under $(BUILD)/settling-full/ (not judged
 # by the verdict).
-SETTLING_EXT_CHECK = $(if $(filter ci,$(POINTS)),--full-check no,--full-check yes)
+# SETTLING_FULL_CHECK=no leaves the full-line check out at the schematic stage too (the planted-
+# fault copies of tests/fault_harness.py: their rows are judged on the reduced line; each result
+# says the check did not run).
+SETTLING_FULL_CHECK ?= yes
+SETTLING_EXT_CHECK = $(if $(filter ci,$(POINTS)),--full-check no,--full-check $(SETTLING_FULL_CHECK))
 settling: $(B)/results/settling-extracted.json
 $(B)/results/settling-schematic.json: $(B)/netlists/$(CELL).spice $(if $(LAID_OUT),$(B)/layout/$(CELL).gds) \
                                       $(BENCHES) $(PTS) spec/table.yaml
 	rm -f $@
 	$(PY) -m benches.settling $(KIT) --stage schematic --points $(POINTS) --line reduced \
-	    --full-check yes --build $(BUILD) || [ $$? -eq 1 ]
+	    --full-check $(SETTLING_FULL_CHECK) --build $(BUILD) || [ $$? -eq 1 ]
 	test -f $@
 $(B)/results/settling-extracted.json: $(B)/signoff/$(CELL)-rc.spice $(B)/results/settling-schematic.json
 	rm -f $@

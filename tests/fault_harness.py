@@ -38,6 +38,9 @@ ALONE_OTHERS = ("drc", "drc_klayout", "shield", "rc")
 # The benches in a copy run at the kit's CI points (tt 27, ss 85, ff -20 C on sky130A), the set
 # `make test` judges; `make`'s default is every corner at every temperature.
 POINTS = "ci"
+# The settling row in a copy is judged on its reduced line without the full 256-instance line
+# check (2 to 3 min on one core each time): CI runs that check once, in the main job.
+SETTLING_FULL_CHECK = "no"
 
 
 class HarnessError(Exception):
@@ -77,7 +80,8 @@ def _make(copy, kit, target, jobs):
     # The copy lies away from the repository: it reads the shared specification where the
     # repository does (RASTEL_SHARED, spec/table.py).
     from spec.table import shared_dir
-    return subprocess.run(["make", "-C", str(copy), f"KIT={kit}", f"POINTS={POINTS}", target],
+    return subprocess.run(["make", "-C", str(copy), f"KIT={kit}", f"POINTS={POINTS}",
+                           f"SETTLING_FULL_CHECK={SETTLING_FULL_CHECK}", target],
                           capture_output=True, text=True,
                           env={**os.environ, "RASTEL_JOBS": str(jobs),
                                "RASTEL_SHARED": str(shared_dir().parent)})

@@ -13,10 +13,14 @@ handled where the named module says.
   warning not on its short allow-list.
 - Every sky130A deck with the photodiode prints `Warning: <inst>:ndiode: IKR too small - model
   effect disabled!`: the one allowed warning.
-- ngspice prints nothing about which `.lib` section it read. The benches print a parameter that
-  the kit's sections set differently (sky130A: `sw_vth0_sky130_fd_pr__nfet_g5v0d10v5`, through
-  a source `VMARK rastel_marker 0 {...}`) and map it back to its section by reading the library
-  (benches/loaded.py); the temperature is read from the "Doing analysis at TEMP" lines.
+- ngspice prints nothing about which `.lib` section it read. The benches print, for each of the
+  kit's model libraries, a parameter that its sections set differently (sky130A:
+  `sw_vth0_sky130_fd_pr__nfet_g5v0d10v5`; ihp-sg13g2: `sg13g2_hv_nmos_mueo`, `cap_carea`,
+  `schottky_nbl1_is`), through sources `VMARK_<LIB> rastel_marker_<lib> 0 {...}`, and map them
+  back to the corner by reading the libraries (benches/loaded.py); the temperature is read from
+  the "Doing analysis at TEMP" lines. ihp-sg13g2's MIM density is 1.5e-15: an absolute tolerance
+  of 1e-6 (the first one, fit for sky130A's 0.02 V steps) took every cap section for every other;
+  each library's tolerance is now relative to its values.
 - `@m...[vds]` and `[vgs]` are the internal device voltages; they differ from node voltages by
   about 0.4 mV on the sink.
 
@@ -40,6 +44,31 @@ handled where the named module says.
 - The rendered pixel carries no junction areas (ad, as, pd, ps): its drains load the column
   with about 0.31 fF per pixel, the RC-extracted pixel with about 2.9 fF. The settling figure
   at the schematic stage is the optimistic one.
+
+### ihp-sg13g2 (found 2026-12-17 building the second kit, ngspice 45, PSP 103 by OSDI)
+- The kit's own `.spiceinit` loads the OSDI models from `$PDK_ROOT/$PDK`: every run folder gets
+  that file unchanged and ngspice runs with PDK=ihp-sg13g2 (kit file models.spiceinit_file, env).
+- PSP's op-point names differ from BSIM4's: `gmb` (not gmbs), `vdss` (not vdsat); `gmbs`, `id`
+  and `vdsat` give "no such parameter". The vector is `@n.<path>.nsg13_hv_nmos[<name>]` (kit file
+  ngspice.op_vector, op_params). PMOS vds, vth, ids and gm print as positive magnitudes.
+- A node with no DC path (a hold cap behind an open transmission gate, a photodiode behind open
+  switches) fails the operating point on this kit ("gmin stepping failed", "source stepping
+  failed"); ngspice's fallback transient op then ramps the supplies, drives PD through 0 V and
+  stops at the photodiode model's step there ("Timestep too small ... trouble with
+  darea-instance d.xpix.xpd.d1"). dantenna's reverse current jumps from 0.23 pA at 76 mV to
+  37.5 pA at 84 mV (its breakdown branch). The benches give every such node a DC path: the CDS
+  gates start closed and open one edge after t = 0 (readout, settling), the swing hand deck holds
+  the PMOS switches' gates one supply below VRST, the noise deck holds PD through a closed RST.
+  `.option rshunt=1e12` also cleared the warnings but leaks 3 pA at 3 V from every node: not used.
+- dantenna's reverse current is about 0.24 nA at 2.4 V (27 C) whatever its size: the model's
+  breakdown term (`ibv`, not scaled by area) makes all of it; the dio corner sections change only
+  the Schottky diode, so dantenna is the same in every corner. docs/design-ihp-sg13g2.md.
+- In `.noise`, an OSDI device's own entry in the integrated-noise plot (`onoise_total_n.<path>`)
+  is far above the sum of its generators (0.011 V rms beside 1.3e-4), and PSP prints the
+  generator name `flicker` twice per device (channel and edge transistor); the generators add up
+  to onoise_total. benches/noise_log.py sums the generators; the kit file names the repeated one.
+- cap_cmim holds a 55 milliohm series resistor whose thermal noise reaches the hold node flat up
+  to about 14 THz: the total output spectrum has no tail that falls faster than 1/f.
 
 ## Magic
 - Magic goes on after a bad `.mag` line ("contained format error"), an unknown layer
