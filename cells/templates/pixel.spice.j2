@@ -6,8 +6,8 @@
 * RST and SH are PMOS switches (wells on VDD): they pass the reset level VRST without a
 * threshold drop, and their gates stay within 0 to VDD. Low on RST or SH closes the switch.
 * CSN, the kit's MIM capacitor, is SN's capacitance: its bottom plate is SN, its top plate is
-* tied to VSS (which metals those are is the kit's: its kit file and the layout say). The photocurrent source lives in the benches, across PD and VSS; nothing
-* ideal is in this cell.
+* tied to VSS (the kit's layers). The photocurrent source lives in the benches, across PD and
+* VSS; nothing ideal is in this cell.
 .subckt pixel vdd vrst rst sh row col pd vss
 {{ mos('rst', d='pd',   g='rst', s='vrst', b='vdd', kind='pmos', size=sizes.rst) }}
 {{ mos('sh',  d='sn',   g='sh',  s='pd',   b='vdd', kind='pmos', size=sizes.sh) }}
