@@ -1,13 +1,14 @@
 """Deck rendering, the pixel-netlist checks and the pixel's devices found by connection (no
 simulator)."""
 import re
+from pathlib import Path
 
 import pytest
 
 from benches import decks
 from cells.render import render_cell
 from conftest import CASES
-from kits.load import load_kit
+from kits.load import load_kit, pdk_root
 
 KIT = load_kit("sky130A")
 PIXEL = render_cell(KIT, "pixel")
@@ -199,3 +200,100 @@ def test_independent_deck_connects_the_extracted_pixel_by_port_name():
         decks.connect_by_name(order + ["extra"], nets)
     with pytest.raises(decks.DeckError, match="no port for"):
         decks.connect_by_name(order[:-1], nets)
+
+
+# --- the second kit: its .spiceinit and its op-point vectors -------------------------------------
+
+IHP = load_kit("ihp-sg13g2")
+IHP_SPICEINIT = Path(pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def test_ihp_spiceinit_is_the_kits_own_file_unchanged_plus_one_thread():
+    own = IHP_SPICEINIT.read_text()
+    assert "osdi" in own and "num_threads" not in own
+    text = decks.spiceinit(IHP)
+    assert text == own.rstrip("\n") + "\nset num_threads=1\n"
+    assert text.count("num_threads") == 1
+
+
+def test_sky130A_spiceinit_has_no_file_of_the_kit():
+    assert "spiceinit_file" not in KIT["models"]
+    assert decks.spiceinit(KIT).count("set num_threads=1") == 1
+
+
+def test_ihp_run_folder_holds_the_kits_spiceinit(tmp_path):
+    folder = decks.run_folder(tmp_path / "run", IHP, tmp_path, None, [])
+    assert (folder / ".spiceinit").read_text() == decks.spiceinit(IHP)
+
+
+def test_ihp_spiceinit_with_the_kit_files_lines_after_the_kits_own():
+    kit = dict(IHP, models=dict(IHP["models"], spiceinit=["set ng_nomodcheck"]))
+    assert decks.spiceinit(kit).endswith(
+        IHP_SPICEINIT.read_text().rstrip("\n") + "\nset ng_nomodcheck\nset num_threads=1\n")
+
+
+@pytest.mark.parametrize("own", ["libs.tech/ngspice/.spiceinit_nokit", "libs.tech/ngspice"])
+def test_a_spiceinit_file_that_does_not_exist_or_is_a_folder_fails(own):
+    kit = dict(IHP, models=dict(IHP["models"], spiceinit_file=own))
+    with pytest.raises(decks.DeckError, match="its .spiceinit is unreadable"):
+        decks.spiceinit(kit)
+
+
+def test_a_spiceinit_file_under_another_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(decks.DeckError, match="unreadable"):
+        decks.spiceinit(IHP)
+
+
+@pytest.mark.parametrize("path, kind, param, want", [
+    ("xpix.xsf", "nmos", "gm", "@n.xpix.xsf.nsg13_hv_nmos[gm]"),
+    ("xpix.xsf", "nmos", "gmbs", "@n.xpix.xsf.nsg13_hv_nmos[gmb]"),
+    ("xsink.xout", "nmos", "vdsat", "@n.xsink.xout.nsg13_hv_nmos[vdss]"),
+    ("xbuf.xsf", "pmos", "gds", "@n.xbuf.xsf.nsg13_hv_pmos[gds]"),
+    ("xpix.xrst", "pmos", "vth", "@n.xpix.xrst.nsg13_hv_pmos[vth]"),
+])
+def test_ihp_op_vectors_use_the_psp_names(path, kind, param, want):
+    assert decks.op_vector(IHP, path, kind, param) == want
+
+
+def test_ihp_op_vectors_of_the_rendered_pixel():
+    info = decks.pixel_info(render_cell(IHP, "pixel"), IHP)
+    vectors = dict(decks.op_vectors(IHP, "chain_gain", info["devices"]))
+    assert vectors["sf_gm"] == "@n.xpix.xsf.nsg13_hv_nmos[gm]"
+    assert vectors["sf_gmbs"] == "@n.xpix.xsf.nsg13_hv_nmos[gmb]"
+    assert vectors["rst_vth"] == "@n.xpix.xrst.nsg13_hv_pmos[vth]"
+    assert vectors["buf_sf_gm"] == "@n.xbuf.xsf.nsg13_hv_pmos[gm]"
+    assert all(v.startswith("@n.") for v in vectors.values())
+
+
+@pytest.mark.parametrize("kit", [KIT, IHP], ids=["sky130A", "ihp-sg13g2"])
+def test_every_parameter_the_decks_print_has_a_name_in_each_kit(kit):
+    used = {param for pairs in decks.OP_POINT.values() for _, param in pairs} | {"vdsat"}
+    assert used <= set(kit["ngspice"]["op_params"])
+
+
+@pytest.mark.parametrize("param", ["gm", "gmbs", "gds", "vth", "vgs", "vds", "vdsat"])
+def test_ihp_without_one_op_param_name_fails(param):
+    names = {k: v for k, v in IHP["ngspice"]["op_params"].items() if k != param}
+    kit = dict(IHP, ngspice=dict(IHP["ngspice"], op_params=names))
+    with pytest.raises(decks.DeckError, match=f"no name for '{param}'"):
+        decks.op_vector(kit, "xpix.xsf", "nmos", param)
+    # The other names still resolve.
+    other = next(p for p in IHP["ngspice"]["op_params"] if p != param)
+    assert decks.op_vector(kit, "xpix.xsf", "nmos", other).startswith("@n.xpix.xsf.")
+
+
+@pytest.mark.parametrize("key", ["op_vector", "op_params"])
+@pytest.mark.parametrize("value", ["drop", None, {}, ""])
+def test_ihp_without_its_op_forms_fails(key, value):
+    forms = {k: v for k, v in IHP["ngspice"].items() if k != key}
+    if value != "drop":
+        forms[key] = value
+    with pytest.raises(decks.DeckError, match=f"ngspice.{key}"):
+        decks.op_vector(dict(IHP, ngspice=forms), "xpix.xsf", "nmos", "gm")
+
+
+def test_ihp_without_an_ngspice_section_fails():
+    kit = {k: v for k, v in IHP.items() if k != "ngspice"}
+    with pytest.raises(decks.DeckError, match="ngspice.op_params"):
+        decks.op_vector(kit, "xpix.xsf", "nmos", "gm")

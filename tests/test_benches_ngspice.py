@@ -146,3 +146,51 @@ def test_empty_log_is_a_failure():
         parse("", CURRENT_NAMES, KIT)
     with pytest.raises(MeasurementError):
         temperatures("")
+
+
+# --- the environment of a kit's runs (kit file models.env) ---------------------------------------
+
+IHP = load_kit("ihp-sg13g2")
+
+
+def test_env_of_each_kit():
+    from benches.ngspice import env
+    assert env(IHP) == {"PDK": "ihp-sg13g2"}
+    assert env(KIT) == {}
+
+
+def fake_ngspice(tmp_path, monkeypatch, machine):
+    """An `ngspice` on PATH that prints the PDK variable it was started with; the machine's PDK
+    variable set to `machine` (None: not set)."""
+    if machine is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", machine)
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    tool = bindir / "ngspice"
+    tool.write_text('#!/bin/sh\necho "PDK=${PDK-unset}"\n')
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}:/usr/bin:/bin")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+@pytest.mark.parametrize("machine", ["sky130A", "", "nokit", None])
+def test_ihp_runs_get_pdk_ihp_whatever_the_machines_pdk(tmp_path, monkeypatch, machine):
+    from benches.ngspice import run_text
+    folder = fake_ngspice(tmp_path, monkeypatch, machine)
+    assert run_text(folder, IHP).strip() == "PDK=ihp-sg13g2"
+
+
+@pytest.mark.parametrize("machine", ["sky130A", None])
+def test_sky130A_runs_add_no_pdk_variable(tmp_path, monkeypatch, machine):
+    from benches.ngspice import run_text
+    folder = fake_ngspice(tmp_path, monkeypatch, machine)
+    assert run_text(folder, KIT).strip() == f"PDK={machine or 'unset'}"
+
+
+def test_ihp_harmless_warnings_are_none():
+    assert list(harmless_warnings(IHP)) == []
+    assert problems("Warning: anything at all\n", harmless_warnings(IHP))

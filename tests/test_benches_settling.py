@@ -506,3 +506,116 @@ def test_the_worst_edge_of_a_point_is_its_greatest_in_both_orders(tmp_path):
     run = made_up_run(tmp_path / "b", (60e-9, 100e-9))
     assert se.worst_of(run["nodes"]["hold"], 1e-6) == ("rising", pytest.approx(100.8e-9))
     assert math.isclose(se.edge_figure(run["nodes"]["hold"], 1e-6)["falling"], 60.8e-9)
+
+
+# --- a kit whose pixel is not laid out: the planned wire and the result's note ---------------------
+
+IHP = load_kit("ihp-sg13g2")
+
+
+def test_ihp_planned_wire_from_the_kit_file_and_its_magic_extract_file():
+    assert "layout" not in IHP
+    w = cl.planned_wire(IHP)
+    assert w["planned"] is True and w["gds"] is None
+    assert w["pitch_um"] == 12.0 and w["mean_width_um"] == 0.5 and w["squares"] == 24.0
+    assert w["sheet_ohm_per_sq"] == pytest.approx(0.088)
+    assert w["r_segment_ohm"] == pytest.approx(2.112)
+    assert "ihp-sg13g2-extract.tech" in w["sheet_source"]
+    # A GDS path given or not, a kit with no layout section takes its planned wire.
+    assert cl.wire(IHP, "/nonexistent/pixel.gds") == w
+
+
+def test_ihp_sheet_resistance_is_the_default_variants_88_milliohm():
+    from pathlib import Path
+    from kits.load import pdk_root
+    tech = (Path(pdk_root()) / "ihp-sg13g2" / IHP["column_wire"]["tech_file"]).read_text()
+    assert cl.magic_sheet_resistance(tech, IHP["column_wire"]["resist_types"]) == \
+        pytest.approx(0.088)
+    # The file gives other values in its other variants (103 and 73): the default one is read.
+    values = re.findall(r"^\s*resist \(allm2\)/metal2\s+(\d+)\s*$", tech, re.M)
+    assert values[0] == "88" and {"103", "73"} <= set(values)
+
+
+def ihp_wire(**planned):
+    entry = dict(IHP["column_wire"])
+    if planned.pop("drop", False):
+        entry.pop("planned")
+    else:
+        entry["planned"] = dict(entry["planned"], **planned)
+    return dict(IHP, column_wire=entry)
+
+
+@pytest.mark.parametrize("kit", [
+    ihp_wire(drop=True), ihp_wire(width_um=None), ihp_wire(pitch_um="twelve"),
+    dict(IHP, column_wire=dict(IHP["column_wire"], planned=[12.0, 0.5])),
+    dict(IHP, column_wire={k: v for k, v in IHP["column_wire"].items() if k != "planned"}),
+], ids=["no planned", "no width", "pitch not a number", "planned not a mapping", "removed"])
+def test_no_layout_and_no_planned_wire_fails(kit):
+    with pytest.raises(cl.LineError, match="not laid out and column_wire has no planned"):
+        cl.planned_wire(kit)
+    with pytest.raises(cl.LineError):
+        cl.wire(kit, "/nonexistent/pixel.gds")
+
+
+def test_a_width_key_missing_fails():
+    planned = {"pitch_um": 12.0}
+    with pytest.raises(cl.LineError, match="planned pitch_um and width_um"):
+        cl.planned_wire(dict(IHP, column_wire=dict(IHP["column_wire"], planned=planned)))
+
+
+@pytest.mark.parametrize("pitch, width, ok", [
+    (12.0, 0.0, False), (12.0, -0.5, False), (0.0, 0.5, False), (-12.0, 0.5, False),
+    (12.0, 1e-6, True), (1e-6, 0.5, True),
+])
+def test_a_planned_wire_each_side_of_zero(pitch, width, ok):
+    kit = ihp_wire(pitch_um=pitch, width_um=width)
+    if ok:
+        assert cl.planned_wire(kit)["r_segment_ohm"] == pytest.approx(0.088 * pitch / width)
+    else:
+        with pytest.raises(cl.LineError, match="is not positive"):
+            cl.planned_wire(kit)
+
+
+def test_a_planned_wire_without_its_tech_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(cl.LineError, match="tech file unreadable"):
+        cl.planned_wire(IHP)
+
+
+def test_ihp_setup_takes_the_planned_wire_without_a_gds(tmp_path):
+    spec = se.spec_terms()
+    setup = se.setup_for(IHP, "schematic", tmp_path, None, None, spec)
+    assert setup["wire"] == cl.planned_wire(IHP)
+    assert not (tmp_path / "layout").exists()
+
+
+def planned_result(tmp_path, holds=None):
+    setup = dict(_setup(), wire=cl.planned_wire(IHP))
+    stamp = {"command": "python3 -m benches.settling ...", "commit": "abc+dirty",
+             "kit_version": "sky130A: build/open_pdks 1.0.493"}
+    return se.build_result(KIT, "schematic", outcomes_for(tmp_path, holds or
+                                                          [at_hand(0.92, 0.92)] * 3),
+                           setup, POINTS, "reduced", False, "ci", stamp, SECTIONS)
+
+
+def test_the_result_of_a_planned_wire_carries_the_note(tmp_path):
+    result = planned_result(tmp_path)
+    wire = cl.planned_wire(IHP)
+    assert result["note"] == se.planned_note(wire, SPEC["rows"])
+    for text in ("256 pixels", "planned wire of 2.11 ohm a pixel", "pitch 12 um", "0.5 um wide",
+                 "0.088 ohm/sq", "not laid out", "not the specification's line"):
+        assert text in result["note"], text
+    assert result["conditions"]["wire"]["planned"] is True
+    # A drawn wire carries none.
+    assert "note" not in result_of(tmp_path / "drawn", [at_hand(0.92, 0.92)] * 3)
+
+
+def test_the_note_is_read_by_spec_unmet_and_a_garbled_note_is_refused(tmp_path):
+    result = planned_result(tmp_path)
+    data = read_result(write_result(tmp_path / "ok", result), TABLE, row_index(TABLE))
+    assert data["note"] == result["note"]
+    for bad in (5, ["a note"], "", "   ", None, {"text": "x"}):
+        path = write_result(tmp_path / f"bad{len(str(bad))}{type(bad).__name__}",
+                            dict(result, note=bad))
+        with pytest.raises(Exception, match="'note' missing or not a string"):
+            read_result(path, TABLE, row_index(TABLE))

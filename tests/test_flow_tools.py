@@ -3,6 +3,7 @@ time-out, or a missing or garbled version file fails."""
 import json
 import sys
 import time
+from pathlib import Path
 
 import pytest
 
@@ -133,3 +134,70 @@ def test_commit_is_dirty_with_a_change_or_a_new_file_not_yet_added(tmp_path, mon
     (tmp_path / "new.py").unlink()
     (tmp_path / "a.py").write_text("x = 2\n")                   # a change
     assert provenance.commit().endswith("+dirty")
+
+
+# kit_version from a change log (ihp-sg13g2: version_file CHANGELOG.md, version_pattern).
+
+def ihp_kit_in(tmp_path, monkeypatch, text):
+    """The real ihp-sg13g2 kit file's version entries, reading a change log under tmp_path."""
+    from kits.load import load_kit
+    kit = load_kit("ihp-sg13g2")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    if text is not None:
+        path = tmp_path / kit["pdk_dir"] / kit["version_file"]
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    return kit
+
+
+def test_ihp_kit_version_is_its_change_logs_first_release_heading():
+    import os
+    import re
+    from kits.load import load_kit
+    kit = load_kit("ihp-sg13g2")
+    assert kit["version_file"] == "CHANGELOG.md" and "version_keys" not in kit
+    log = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "CHANGELOG.md").read_text()
+    first = next(line for line in log.splitlines() if line.startswith("## ["))
+    name, date = re.fullmatch(r"## \[(.+)\] - (\S+)\s*", first).groups()
+    assert kit_version(kit) == f"ihp-sg13g2: CHANGELOG.md {name} {date}"
+
+
+LOG_HEAD = "# Changelog\n\nAll notable changes.\n\n"
+
+
+@pytest.mark.parametrize("text, want", [
+    (LOG_HEAD + "## [1.2.0] - 2025-03-01\n### Added\n- x\n## [1.1.0] - 2024-01-02\n",
+     "1.2.0 2025-03-01"),                                            # the first heading, not the last
+    (LOG_HEAD + "## [Unreleased] - 2024-10-14\n\n## [0.9] - 2023-05-06\n", "Unreleased 2024-10-14"),
+    (LOG_HEAD + "- mentions ## [2.0] - 2026-01-01 inside a line\n## [1.0] - 2020-02-03\n",
+     "1.0 2020-02-03"),                                              # only a heading at line start
+])
+def test_ihp_kit_version_reads_the_first_heading(tmp_path, monkeypatch, text, want):
+    kit = ihp_kit_in(tmp_path, monkeypatch, text)
+    assert kit_version(kit) == f"ihp-sg13g2: CHANGELOG.md {want}"
+    assert stamp(kit)["kit_version"] == kit_version(kit)
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "unreadable"),                                            # no change log
+    ("", "version_pattern"),                                         # empty
+    (LOG_HEAD + "### Added\n- x\n", "version_pattern"),              # no release heading
+    (LOG_HEAD + "## [1.2.0]\n", "version_pattern"),                  # no date
+    (LOG_HEAD + "## [1.2.0] - 2025-3-1\n", "version_pattern"),       # a garbled date
+    (LOG_HEAD + "## 1.2.0 - 2025-03-01\n", "version_pattern"),       # no brackets
+    (LOG_HEAD + "## [] - 2025-03-01\n", "version_pattern"),          # no name
+    (LOG_HEAD + "### [1.2.0] - 2025-03-01\n", "version_pattern"),    # a sub-heading
+])
+def test_ihp_change_log_without_a_release_heading_fails(tmp_path, monkeypatch, text, match):
+    kit = ihp_kit_in(tmp_path, monkeypatch, text)
+    with pytest.raises(VersionError, match=match):
+        kit_version(kit)
+    with pytest.raises(VersionError):
+        stamp(kit)
+
+
+def test_a_change_log_that_is_a_folder_fails(tmp_path, monkeypatch):
+    kit = ihp_kit_in(tmp_path, monkeypatch, None)
+    (tmp_path / "ihp-sg13g2" / "CHANGELOG.md").mkdir(parents=True)
+    with pytest.raises(VersionError, match="unreadable"):
+        kit_version(kit)

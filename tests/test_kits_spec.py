@@ -1,5 +1,7 @@
 """Each kit file agrees with the specification: device names, supply, CI corners and
 temperatures, and the device-corner to RC-corner pairs."""
+from pathlib import Path
+
 import pytest
 
 from kits.load import known_kits, load_kit
@@ -44,3 +46,41 @@ def test_an_rc_pair_that_differs_is_caught(tmp_path):
     path = tmp_path / "sky130A.yaml"
     path.write_text(text.replace("ss: nominal", "ss: rcworst"))
     assert load_kit("sky130A", path)["rc_corners"] != SPEC["conditions"]["rc_corner_pairs"]
+
+
+def test_the_kit_parametrization_runs_for_both_kits_of_the_specification():
+    assert sorted(KITS) == sorted(SPEC["kits"]) == ["ihp-sg13g2", "sky130A"]
+
+
+def diode_pins(model):
+    """The pin comment lines under `.subckt <model>` in ihp-sg13g2's diodes.lib, lower case."""
+    from kits.load import pdk_root
+    text = (Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib").read_text()
+    lines = text.splitlines()
+    head = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", model]]
+    assert len(head) == 1, f"diodes.lib holds .subckt {model} {len(head)} times"
+    return " ".join(lines[head[0] + 1:head[0] + 4]).lower()
+
+
+def is_substrate_nplus(model):
+    pins = diode_pins(model)
+    return "substrate" in pins and "nsd" in pins
+
+
+def test_ihp_photodiode_is_the_kits_n_plus_p_substrate_diode():
+    """The specification names ihp-sg13g2's photodiode in words: the kit's diode library must
+    describe the kit file's model as the substrate / n+ (NSD) junction."""
+    assert "n+ / p-substrate" in SPEC["kits"]["ihp-sg13g2"]["photodiode"]
+    assert is_substrate_nplus(load_kit("ihp-sg13g2")["devices"]["photodiode"])
+    assert not is_substrate_nplus("dpantenna")        # the p+ / n-well diode is not it
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_all_points_span_the_specifications_temperatures_at_every_corner(name):
+    from kits.load import corner_names
+    kit = load_kit(name)
+    t = SPEC["conditions"]["temperature_c"]
+    temps = kit["all_points"]["temps_c"]
+    assert min(temps) == t["min"] and max(temps) == t["max"]
+    assert all(t["min"] <= x <= t["max"] for x in temps)
+    assert kit["all_points"]["corners"] == corner_names(kit)

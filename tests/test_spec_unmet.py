@@ -754,3 +754,48 @@ def test_a_job_of_one_kit_still_judges_its_own_rows(tmp_path, capsys, built):
 def test_an_unknown_kit_in_the_job_fails(tmp_path, capsys, built):
     rc, out = run(tmp_path, capsys, "--kits", "sky130A,nokit")
     assert rc == 1 and "nokit, not a kit of the specification" in out
+
+
+# --- a result's note: printed under its row ------------------------------------------------------
+
+NOTE = ("column load from the schematic pixel: 256 pixels with their device capacitances and a "
+        "planned wire of 2.11 ohm a pixel (pitch 12 um, 0.5 um wide, 0.088 ohm/sq): the pixel "
+        "is not laid out on this kit, so this is not the specification's line of extracted pixels")
+
+
+def row_block(out, kit, row, stage):
+    """The verdict lines of one row's result: its head line up to the next row's head line."""
+    lines = out.split("\nBUDGETS")[0].split("\nSTRETCH ROWS")[0].splitlines()
+    head = re.compile(r"^  (sky130A|ihp-sg13g2)\s+\w+\s+(schematic|extracted)\s")
+    start = next(i for i, line in enumerate(lines)
+                 if re.match(rf"^  {re.escape(kit)}\s+{row}\s+{stage}\s", line))
+    end = next((i for i in range(start + 1, len(lines)) if head.match(lines[i])
+                and not re.match(rf"^  {re.escape(kit)}\s+{row}\s+{stage}\s", lines[i])),
+               len(lines))
+    return lines[start:end]
+
+
+@pytest.mark.parametrize("flags", [(), ("--kits", "ihp-sg13g2")])
+def test_a_note_is_printed_under_its_row_alone(tmp_path, capsys, built, flags):
+    edit(result_path(built, "ihp-sg13g2", "settling", "schematic"), lambda d: d.update(note=NOTE))
+    rc, out = run(tmp_path, capsys, *flags)
+    assert rc == 0, out
+    block = row_block(out, "ihp-sg13g2", "settling", "schematic")
+    assert f"        note: {NOTE}" in block
+    assert block.index(f"        note: {NOTE}") < next(i for i, line in enumerate(block)
+                                                      if "made by:" in line)
+    assert out.count("note: ") == 1                      # no other row prints one
+    if not flags:
+        assert "note:" not in "\n".join(row_block(out, "sky130A", "settling", "schematic"))
+    else:
+        assert "kits judged: ihp-sg13g2" in out
+
+
+@pytest.mark.parametrize("note", [5, 0, True, ["a note"], {"text": NOTE}, "", "  ", None])
+def test_a_note_that_is_not_a_string_is_a_garbled_result(tmp_path, capsys, built, note):
+    edit(result_path(built, "ihp-sg13g2", "settling", "schematic"), lambda d: d.update(note=note))
+    rc, out = run(tmp_path, capsys)
+    assert rc == 1, out
+    assert "settling-schematic.json: 'note' missing or not a string" in out
+    assert "column_slice ihp-sg13g2: row settling at stage schematic: planned, result garbled" in \
+        unmet_list(out)
