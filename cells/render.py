@@ -40,6 +40,14 @@ def device_writers(kit):
                            f"{size!r} of {name} does not give") from None
 
     def mos(name, d, g, s, b, kind, size):
+        minimum = kit.get("min_l_um", {}).get(kind)
+        if not isinstance(minimum, (int, float)):
+            raise KitError(f"kit '{kit['kit']}': min_l_um has no least length for {kind}")
+        l_um = size.get("l")
+        if not isinstance(l_um, (int, float)) or isinstance(l_um, bool) \
+                or l_um < minimum - 1e-9:
+            raise KitError(f"kit '{kit['kit']}': {name} ({kind}) L {l_um!r} um is under the "
+                           f"kit's least {minimum:g} um, or not a number")
         return line("mos", dev[kind], name, size, d=d, g=g, s=s, b=b)
 
     def diode(name, anode, cathode, size):

@@ -98,13 +98,21 @@ def test_both_kits_render_the_same_circuit(cell):
 @pytest.mark.parametrize("cell, key, drop, form, inst", [
     ("pixel", "pd", "w", "diode", "pd"), ("pixel", "pd", "l", "diode", "pd"),
     ("pixel", "csn", "l", "cap", "csn"), ("pixel", "rst", "w", "mos", "rst"),
-    ("cds_sample_hold", "cap", "w", "cap", "cr"), ("buffer", "sf", "l", "mos", "sf"),
+    ("cds_sample_hold", "cap", "w", "cap", "cr"),
 ])
 def test_ihp_size_missing_a_key_its_form_needs_fails_naming_it(cell, key, drop, form, inst):
     kit = load_kit("ihp-sg13g2")
     del kit["sizes"][cell][key][drop]
     with pytest.raises(KitError, match=rf"spice\.{form} needs '{drop}'.* of {inst} "):
         render_cell(kit, cell)
+
+
+def test_ihp_mos_size_without_its_length_fails_naming_the_device():
+    """A MOS's L is checked against the kit's least length before the line is written."""
+    kit = load_kit("ihp-sg13g2")
+    del kit["sizes"]["buffer"]["sf"]["l"]
+    with pytest.raises(KitError, match=r"sf \(pmos\) L None um .*not a number"):
+        render_cell(kit, "buffer")
 
 
 def test_ihp_photodiode_sized_as_on_sky130A_fails():

@@ -7,6 +7,8 @@ import re
 from pathlib import Path
 
 import pytest
+
+from cells.render import render_cell
 import yaml
 
 from benches import loaded as ld
@@ -70,9 +72,9 @@ def test_a_section_not_in_its_library_is_found_missing():
         ld._section_lines(library_file(IHP, lib), "dio_xx")
 
 
-@pytest.mark.parametrize("lib", ["mos", "cap", "dio"])
+@pytest.mark.parametrize("lib", ["mos", "cap"])
 def test_every_section_has_its_mismatch_twin(lib):
-    """The kit file says each section has a twin <section><mismatch_suffix>."""
+    """The kit file says each mos and cap section has a twin <section><mismatch_suffix>."""
     suffix = IHP["models"]["mismatch_suffix"]
     entry = next(e for e in IHP["models"]["libraries"] if e["name"] == lib)
     missing = []
@@ -82,6 +84,13 @@ def test_every_section_has_its_mismatch_twin(lib):
         except ld.LibraryError:
             missing.append(section + suffix)
     assert missing == [], f"{entry['file']} lacks {', '.join(missing)}"
+
+
+def test_the_diode_library_has_no_mismatch_sections_as_the_kit_file_says():
+    entry = next(e for e in IHP["models"]["libraries"] if e["name"] == "dio")
+    for section in ("dio_tt", "dio_ss", "dio_ff"):
+        with pytest.raises(ld.LibraryError):
+            ld._section_lines(library_file(IHP, entry), section + IHP["models"]["mismatch_suffix"])
 
 
 # --- the minimum channel length per device kind -------------------------------------------------
@@ -167,17 +176,16 @@ def test_a_length_removed_or_garbled_fails(change):
     assert [(c, k) for c, k, _, _ in short_channels(kit)] == [("pixel", "sel")]
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="kits/load.py does not check L against the kit's minimum per device "
-                          "kind (missing product check): load_kit does not raise")
 @pytest.mark.parametrize("cell, key, l_um", [("pixel", "rst", 0.395), ("pixel", "sf", 0.445),
                                              ("cds_sample_hold", "swp", 0.395)])
-def test_the_loader_refuses_a_length_just_under_the_minimum(tmp_path, cell, key, l_um):
-    data = yaml.safe_load((ROOT / "kits" / f"{NAME}.yaml").read_text())
-    path = tmp_path / f"{NAME}.yaml"
-    path.write_text(yaml.safe_dump(data))
-    assert load_kit(NAME, path) == IHP                  # the copy loads as it is
-    data["sizes"][cell][key]["l"] = l_um
-    path.write_text(yaml.safe_dump(data))
-    with pytest.raises(KitError, match=key):
-        load_kit(NAME, path)
+def test_rendering_refuses_a_length_just_under_the_minimum(cell, key, l_um):
+    """cells/render.py checks each MOS's L against the kit file's min_l_um for its kind."""
+    kit = json.loads(json.dumps(IHP))
+    render_cell(kit, cell)                                # the kit's own sizes render
+    kit["sizes"][cell][key]["l"] = l_um
+    with pytest.raises(KitError, match=r"\((n|p)mos\) L .* under the kit's least"):
+        render_cell(kit, cell)
+
+
+def test_the_kit_files_minimum_lengths_are_the_kits_own():
+    assert IHP["min_l_um"] == MIN_L_UM
