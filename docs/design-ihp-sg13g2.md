@@ -45,8 +45,8 @@ W 4 L 0.4 um with its well on its source; transmission gates NMOS 1/0.45, PMOS 2
 
 ## Attempts
 Scratch sweeps by a helper with its own decks, not the project's benches: the script
-`ihp_sweep.py` and its notes `attempts.md` in the helper's scratch folder (/work/scratch/ihp-design,
-not in the repository), which writes the pixel, sink, buffer and CDS cells by hand from the sizes
+docs/attempts/ihp_sweep.py (copied from the helper's scratch folder; its notes `attempts.md` and run
+folders stayed there and are not in the repository), which writes the pixel, sink, buffer and CDS cells by hand from the sizes
 above and runs four modes: `gain` (the column_chain circuit, a DC sweep of VRST with RST and SH
 closed, gain d v(out) / d v(vrst)), `readout` (benches/readout.yaml's timing, 49 light levels
 0-288 fC in 6 fC steps, photocurrent cut off smoothly as PD nears 0.2 V, reltol 1e-4, tstep 10 ns;
