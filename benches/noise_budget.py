@@ -34,10 +34,24 @@ Assumptions (also written into the result):
 Checks per point: SN's and the hold caps' capacitances against the MIM that the kit's size set
 and model library imply, the gains against the chain-gain hand formula from the deck's own op
 point, the kT/C part of the budget against the same formula written apart
-(benches/noise_hand.py), the noise above the band, the model section and temperature ngspice
-loaded (benches/loaded.py). Exit codes: 0 every point at or below the limit and every check
-agreeing; 1 the result is written but a point is above the limit or a check disagrees; 2 the
-budget could not be computed (no result is written, a stale one is removed).
+(benches/noise_hand.py), the followers' noise above the band (below), the model section and
+temperature ngspice loaded (benches/loaded.py). Exit codes: 0 every point at or below the limit
+and every check agreeing; 1 the result is written but a point is above the limit or a check
+disagrees; 2 the budget could not be computed (no result is written, a stale one is removed).
+
+The tail check judges the spectrum of the terms the budget takes from .noise: the followers'
+groups (FOLLOWER_GROUPS). After each band the deck runs the same .noise at the band's two
+highest frequencies alone and writes every device's and generator's density to noise_<tag>.raw
+in the run folder (benches/noise_log.py read_spectrum; its onoise_spectrum must equal the
+band's two highest points, which the log prints). The followers' power density (their devices'
+generators' squares summed) is carried on above the band as a power law through those two
+points; the power it adds, over the followers' band power, must be at most TAIL_MAX. A density
+that does not fall faster than 1/f has no finite tail: recorded as null with its reason, and it
+fails. The sample_hold group's tail and the total spectrum's are printed and recorded as
+information, not judged: the budget does not take that group's noise from .noise (the hold
+caps' kT/C stands for it), and on ihp-sg13g2 the group holds the MIM model's series resistor
+(cap_cmim's R1, 55 mOhm in capacitors_mod.lib), whose thermal noise is flat at the hold cap up
+to about 1/(2 pi R1 C), some 14 THz.
 """
 import argparse
 import json
@@ -53,6 +67,7 @@ from benches import handcheck as hc
 from benches.run import could_not_run, render_cells
 from flow import provenance, tools
 from kits.load import KitError, bench_points, load_kit
+from spec import checks as spec_checks
 from spec.table import SpecError, checked_table
 
 NAME = "noise_budget"
@@ -61,6 +76,8 @@ UNIT = "V rms"
 LIMIT_ROW = "temporal_noise"
 CELL_FILES = ("bias_sink.spice", "buffer.spice", "cds_sample_hold.spice")
 EXIT_PASS, EXIT_DISAGREED, EXIT_CANT_RUN = 0, 1, 2
+# The spectrum file each copy's deck writes in its run folder (format with tag=).
+SPECTRUM_FILE = "noise_{tag}.raw"
 
 # The terms of the budget, each in V^2 at the CDS output; a point lacking one is not computed.
 TERMS = ("sn_ktc_signal", "sn_ktc_reset", "hold_ktc_vs", "hold_ktc_vr",
@@ -87,10 +104,16 @@ GAIN_FREQ_HZ = 1.0
 CAP_FREQ_HZ = 1e5
 # The .noise band: from 1/row_time_s to 100 GHz, 10 points per decade (ngspice integrates a
 # power law between points; 40 per decade gave the followers' power 0.18 % higher and the total
-# 0.05 %, CI points, sky130A schematic). The density above the band is judged by TAIL_MAX
-# (0.11 % to 0.16 % over the 15 points). Above 100 GHz the models' resistive networks keep a
-# density that falls only as f^-1.06 (0.8 THz): a band to 1 THz added 0.14 % of the band's
-# power and fails the tail check, so the band stops at 100 GHz.
+# 0.05 %, CI points, sky130A schematic). The band's highest point is 81 GHz (the sweep's last
+# below 100 GHz). The followers' density above the band is judged by TAIL_MAX; the runs of
+# `python3 -m benches.noise_budget <kit> --stage schematic --points ci` (branch noisetail on
+# main 9686ce4) gave their tail 3.0e-6 to 3.7e-6 of their band power on sky130A (power density
+# f^-1.9 to f^-2.4) and 8.3e-6 to 3.1e-5 on ihp-sg13g2 (f^-2.9 to f^-3.1). The whole spectrum
+# falls slower: on sky130A its tail was 0.09 % to 0.11 % (f^-1.3 to f^-1.5, the sampling
+# switches), on ihp-sg13g2 it has none (f^-0.6 to f^-1.0: cap_cmim's series resistor). Earlier,
+# with the tail judged on the whole spectrum: above 100 GHz the models' resistive networks keep
+# a density that falls only as f^-1.06 (0.8 THz, sky130A); a band to 1 THz added 0.14 % of the
+# band's power and failed that check, so the band stops at 100 GHz.
 NOISE_F_HIGH_HZ = 1e11
 NOISE_POINTS_PER_DECADE = 10
 
@@ -113,10 +136,16 @@ GAIN_TOL = 0.03
 #   One SN sample left out removes about a third of it, a hold cap about a fifth, a factor 2
 #   on either capacitance 20 % or more; 10 % catches each.
 KTC_TOL = 0.10
-# - noise above the band: the density's power law from the band's two highest points, carried
-#   on to infinity, must add at most 1 % of the band's noise power (a density falling no faster
-#   than 1/f has no finite tail and fails).
+# - noise above the band: the followers' power density (FOLLOWER_GROUPS, from the spectrum
+#   file) as a power law through the band's two highest points, carried on to infinity, must
+#   add at most 1 % of the followers' band power (a density falling no faster than 1/f has no
+#   finite tail and fails). The sample_hold group's and the whole spectrum's are recorded, not
+#   judged (the module's docstring says why).
 TAIL_MAX = 0.01
+# - the spectrum file against the band: its two frequencies against the band's two highest
+#   (the deck passes them with 6 digits) and its onoise_spectrum against the band's there
+#   (7 digits printed). A density that changes as f^-2 moves by 1e-5 over a 5e-6 step in f.
+SPECTRUM_TOL = 1e-4
 # - op point: SN at the asked level, the held cap's node at the sampled cap's level.
 OP_TOL_V = 1e-3
 
@@ -197,7 +226,8 @@ def render_deck(kit, stage, corner, temp_c, ports, pixel_devices, f_low_hz):
         buffer_bias_ref_a=f"{float(kit['bench']['buffer_bias_ref_a']):g}",
         gain_freq_hz=f"{GAIN_FREQ_HZ:g}", cap_freq_hz=f"{CAP_FREQ_HZ:g}",
         noise_f_low_hz=f"{f_low_hz:.6g}", noise_f_high_hz=f"{NOISE_F_HIGH_HZ:g}",
-        noise_points_per_decade=NOISE_POINTS_PER_DECADE, copies=copies)
+        noise_points_per_decade=NOISE_POINTS_PER_DECADE, spectrum_file=SPECTRUM_FILE,
+        copies=copies)
 
 
 def expected():
@@ -216,17 +246,38 @@ def noise_groups():
     return {f"{inst}_{c['tag']}": group for c in COPIES for inst, group in GROUPS.items()}
 
 
-def read_log(text, kit):
-    """{"figures", "temps_c", "noise": {tag: noise_log.read()}} of one deck's log; raise
-    ngspice.MeasurementError when anything is missing or garbled."""
+def read_log(text, kit, spectra):
+    """{"figures", "temps_c", "noise": {tag: noise_log.read()}, "spectra": {tag:
+    noise_log.read_spectrum()}} of one deck's log and its spectrum files' texts (spectra: {tag:
+    text, None when the file is missing}); raise ngspice.MeasurementError when anything is
+    missing or garbled, or a spectrum file is not the band's two highest points."""
     out = {"figures": ngspice.parse(text, expected(), kit), "temps_c": ngspice.temperatures(text)}
     out["noise"] = {c["tag"]: noise_log.read(text, c["tag"], noise_groups(), kit) for c in COPIES}
+    out["spectra"] = {c["tag"]: noise_log.read_spectrum(spectra.get(c["tag"]), c["tag"],
+                                                        noise_groups(), kit) for c in COPIES}
     for c in COPIES:
         t = c["tag"]
         total, printed = out["noise"][t]["total"], out["figures"][f"noise_{t}"]
         if abs(total - printed) > 1e-6 * max(total, printed):
             raise ngspice.MeasurementError(f"noise {t}: block total {total:g} V rms, printed "
                                            f"{printed:g}")
+        spec = out["spectra"][t]
+        for name, key, label in (("f", "freq_hz", "frequency"), ("s", "total", "onoise_spectrum")):
+            for j in (0, 1):
+                got, want = spec[key][j], out["figures"][f"spec_{name}{j + 1}_{t}"]
+                if not abs(got - want) <= SPECTRUM_TOL * abs(want):
+                    raise ngspice.MeasurementError(
+                        f"noise spectrum {t}: {label} {got:.7g} at its point {j}, the band's "
+                        f"is {want:.7g}")
+    return out
+
+
+def spectrum_texts(folder):
+    """{tag: the text of the copy's spectrum file, None when it is missing}."""
+    out = {}
+    for c in COPIES:
+        path = Path(folder) / SPECTRUM_FILE.format(tag=c["tag"])
+        out[c["tag"]] = path.read_text(errors="replace") if path.is_file() else None
     return out
 
 
@@ -282,19 +333,74 @@ def worst_point(points):
     return max(points, key=lambda p: p["total_v"])
 
 
-def tail_fraction(figures, tag):
-    """The noise power above the band over the band's, from the power law through the
-    spectrum's two highest points carried on to infinity; inf when it does not fall faster
-    than 1/f."""
-    f1, s1 = figures[f"spec_f1_{tag}"], figures[f"spec_s1_{tag}"]
-    f2, s2 = figures[f"spec_f2_{tag}"], figures[f"spec_s2_{tag}"]
-    band = figures[f"noise_{tag}"] ** 2
-    if not (0 < f1 < f2) or s1 <= 0 or s2 <= 0 or band <= 0:
-        return math.inf
-    slope = 2 * math.log(s2 / s1) / math.log(f2 / f1)
+def tail_fraction(freq_hz, density_v2_per_hz, band_v2):
+    """The noise power above the band over the band's: the power density (V^2/Hz) at the
+    band's two highest points carried on to infinity as a power law. {"value", "slope",
+    "reason"}: value None, with its reason, when there is no finite figure (a density that
+    does not fall faster than 1/f, or no band power); JSON holds no inf."""
+    (f1, f2), (p1, p2) = freq_hz, density_v2_per_hz
+    if not (0 < f1 < f2) or not all(isinstance(p, (int, float)) and math.isfinite(p)
+                                    and p >= 0 for p in (p1, p2, band_v2)):
+        return {"value": None, "slope": None,
+                "reason": f"no power law through {freq_hz} Hz, {density_v2_per_hz} V^2/Hz"}
+    if p2 == 0:                 # nothing at the band's top: no tail
+        return {"value": 0.0, "slope": None, "reason": None}
+    if p1 == 0:
+        return {"value": None, "slope": None,
+                "reason": "the density rises from zero at the band's top: no finite tail"}
+    slope = math.log(p2 / p1) / math.log(f2 / f1)
     if slope >= -1:
-        return math.inf
-    return s2 * s2 * f2 / (-slope - 1) / band
+        return {"value": None, "slope": slope,
+                "reason": f"the power density falls as f^{slope:.2f}, not faster than 1/f: "
+                          f"no finite tail"}
+    if band_v2 <= 0:
+        return {"value": None, "slope": slope, "reason": "no band power to compare with"}
+    return {"value": p2 * f2 / (-slope - 1) / band_v2, "slope": slope, "reason": None}
+
+
+def group_tail(spectrum, noise, groups):
+    """The tail of `groups` together at one hold cap: their power density (each group's
+    devices' generators' squares) at the spectrum file's two points against their band
+    power."""
+    density = [sum(spectrum["groups"].get(g, [0.0, 0.0])[j] ** 2 for g in groups)
+               for j in (0, 1)]
+    band = sum(noise["groups"].get(g, 0.0) ** 2 for g in groups)
+    return {"groups": list(groups), "freq_hz": list(spectrum["freq_hz"]),
+            "density_v2_per_hz": density, "band_v2": band,
+            **tail_fraction(spectrum["freq_hz"], density, band)}
+
+
+# Why the tails other than the followers' are recorded but not judged.
+NOT_JUDGED = {
+    "sample_hold": "not judged: the budget takes this group's noise from the hold caps' kT/C "
+                   "formula, not from .noise",
+    "total": "not judged: it holds the sample_hold group",
+}
+
+
+def tails(log, tag):
+    """{followers (judged), sample_hold, total (information)}: the tails of copy `tag`."""
+    spectrum, noise, figures = log["spectra"][tag], log["noise"][tag], log["figures"]
+    out = {"followers": dict(group_tail(spectrum, noise, FOLLOWER_GROUPS), judged=True),
+           "sample_hold": dict(group_tail(spectrum, noise, ("sample_hold",)), judged=False,
+                               why=NOT_JUDGED["sample_hold"])}
+    freq = [figures[f"spec_f1_{tag}"], figures[f"spec_f2_{tag}"]]
+    density = [figures[f"spec_s1_{tag}"] ** 2, figures[f"spec_s2_{tag}"] ** 2]
+    band = figures[f"noise_{tag}"] ** 2
+    out["total"] = {"groups": "all", "freq_hz": freq, "density_v2_per_hz": density,
+                    "band_v2": band, **tail_fraction(freq, density, band), "judged": False,
+                    "why": NOT_JUDGED["total"]}
+    return out
+
+
+def tail_check(tail):
+    """The followers' tail as a check: a value None (no finite tail) fails, with its reason."""
+    value = tail["value"]
+    check = {"value": value, "limit": TAIL_MAX, "slope": tail["slope"],
+             "groups": tail["groups"], "pass": value is not None and value <= TAIL_MAX}
+    if tail["reason"]:
+        check["reason"] = tail["reason"]
+    return check
 
 
 def point_checks(kit, corner, temp_c, log, terms, mim, sections):
@@ -317,9 +423,7 @@ def point_checks(kit, corner, temp_c, log, terms, mim, sections):
                                KTC_TOL),
     }
     for c in COPIES:
-        frac = tail_fraction(figures, c["tag"])
-        checks[f"tail_{c['what']}"] = {"value": frac, "limit": TAIL_MAX,
-                                       "pass": bool(frac <= TAIL_MAX)}
+        checks[f"tail_{c['what']}"] = tail_check(tails(log, c["tag"])["followers"])
     sn_v = float(kit["bench"]["vrst_v"])
     offsets = {f"sn_{c['tag']}": figures[f"vsn_{c['tag']}"] - sn_v for c in COPIES}
     offsets.update({f"held_{c['tag']}": figures[f"vheld_{c['tag']}"]
@@ -352,6 +456,7 @@ def build_point(kit, corner, temp_c, run, log, mim, sections, limit_v):
                                     "one_over_f": noise[c["tag"]]["one_over_f"],
                                     "band_total": noise[c["tag"]]["total"]} for c in COPIES},
         "op_v": {k: figures[k] for k in figures if k.startswith("v")},
+        "tails": {c["what"]: tails(log, c["tag"]) for c in COPIES},
         "check": checks,
     }
 
@@ -365,16 +470,38 @@ def _uv(x):
     return f"{1e6 * x:.0f}" if isinstance(x, (int, float)) and math.isfinite(x) else "?"
 
 
+def _tail_text(tail):
+    slope = "" if tail["slope"] is None else f" (power density f^{tail['slope']:.2f})"
+    if tail["value"] is None:
+        return f"no finite tail{slope}"
+    return f"{100 * tail['value']:.3g} %{slope}"
+
+
+def tail_lines(p):
+    """Per copy: the followers' tail (judged against TAIL_MAX), then the sample_hold group's
+    and the total spectrum's (information, each with why it is not judged)."""
+    out = []
+    for what, t in p["tails"].items():
+        verdict = "pass" if p["check"][f"tail_{what}"]["pass"] else "FAILS"
+        out.append(f"  tail above the band, {what}: followers {_tail_text(t['followers'])} "
+                   f"of their band power (limit {100 * TAIL_MAX:g} %, {verdict})")
+        out += [f"    {k} {_tail_text(t[k])}, {t[k]['why']}" for k in ("sample_hold", "total")]
+    return out
+
+
 def point_line(stage, p):
-    """One line per point: every term and the total in uV rms, the capacitances, the verdict."""
+    """One line per point: every term and the total in uV rms, the capacitances, the verdict;
+    then the tails (tail_lines)."""
     terms = ", ".join(f"{TERM_LABELS[t]} {_uv(p['terms_v'][t])}" for t in TERMS)
     caps = p["capacitances_f"]
     failed = [k for k, c in p["check"].items() if k != "pass" and not c["pass"]]
-    return (f"{NAME} {stage} {p['corner']} {p['temp_c']:g} C: {terms}; total "
-            f"{_uv(p['total_v'])} uV rms (limit {_uv(p['limit_v'])}) "
-            f"{'met' if p['met'] else 'MISSED'}; C_SN {1e15 * caps['sn_signal']:.2f} fF, "
-            f"C_hold {1e15 * caps['hold_vs']:.2f} fF, gain {p['gains']['signal']:.4f}; "
-            + ("checks pass" if p["check"]["pass"] else "CHECK FAILED: " + ", ".join(failed)))
+    return "\n".join([
+        f"{NAME} {stage} {p['corner']} {p['temp_c']:g} C: {terms}; total "
+        f"{_uv(p['total_v'])} uV rms (limit {_uv(p['limit_v'])}) "
+        f"{'met' if p['met'] else 'MISSED'}; C_SN {1e15 * caps['sn_signal']:.2f} fF, "
+        f"C_hold {1e15 * caps['hold_vs']:.2f} fF, gain {p['gains']['signal']:.4f}; "
+        + ("checks pass" if p["check"]["pass"] else "CHECK FAILED: " + ", ".join(failed))]
+        + tail_lines(p))
 
 
 def summary(result):
@@ -430,9 +557,35 @@ def _no_constant(name):
     raise BudgetError(f"{name} is not a number")
 
 
+def _tail_pass(check):
+    """What a recorded tail check's 'pass' must be: a finite value (null: no finite tail) at or
+    below its limit."""
+    value, limit = check.get("value"), check.get("limit")
+    numbers = all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                  for x in (value, limit))
+    return numbers and value <= limit
+
+
+def _point_failed(p):
+    """The point's checks that disagree, as the result's check.failed names them; garbled
+    checks (spec/checks.py), or a tail check whose 'pass' its value contradicts (a null value,
+    no finite tail, never reads as a pass), raise BudgetError."""
+    try:
+        named = spec_checks.point_checks(p).checks
+    except spec_checks.CheckError as err:
+        raise BudgetError(str(err)) from err
+    for name, c in p["check"].items():
+        if name.startswith("tail_") and c["pass"] != _tail_pass(c):
+            raise BudgetError(f"point {p['corner']} {p['temp_c']}: {name} says pass "
+                              f"{c['pass']} with value {c.get('value')!r}, limit "
+                              f"{c.get('limit')!r}")
+    return [f"{p['corner']} {p['temp_c']:g} C: {c.name}" for c in named if not c.passed]
+
+
 def read_result(path):
     """A written budget, checked whole: its provenance, every term of every point, each total
-    equal to its terms' power sum, 'met' and 'worst' agreeing with the totals. Missing or
+    equal to its terms' power sum, 'met' and 'worst' agreeing with the totals, each point's
+    checks well formed and the failed list exactly the checks that disagree. Missing or
     garbled raises BudgetError."""
     path = Path(path)
     try:
@@ -466,6 +619,10 @@ def read_result(path):
         if not isinstance(check["pass"], bool) or not isinstance(check["failed"], list) \
                 or check["pass"] == bool(check["failed"]):
             raise BudgetError("check pass and failed disagree")
+        failed = [f for p in data["points"] for f in _point_failed(p)]
+        if sorted(failed) != sorted(check["failed"]):
+            raise BudgetError(f"check failed lists {check['failed']}, the points' checks "
+                              f"that disagree are {failed}")
     except (KeyError, TypeError, AttributeError) as err:
         raise BudgetError(f"{path}: garbled: {err!r}") from err
     except BudgetError as err:
@@ -498,7 +655,8 @@ def prepare(folder, kit, stage, corner, temp_c, netlists, pixel_text, ports, dev
 
 def _run_one(folder, kit):
     try:
-        return read_log(ngspice.run_text(folder, kit), kit)
+        text = ngspice.run_text(folder, kit)
+        return read_log(text, kit, spectrum_texts(folder))
     except (ngspice.MeasurementError, tools.ToolError) as err:
         return err
 

@@ -10,7 +10,8 @@
 * ideal source that is also the AC and .noise input; the held cap's node is set by VHOLD_<copy>
 * to the level the buffer gives its sampled cap (read from a first op). Every figure is printed
 * as `rastel_<name> = <value>`; each .noise prints its integrated-noise plot between
-* `rastel_noise_begin <copy>` and `rastel_noise_end <copy>` (benches/noise_log.py).
+* `rastel_noise_begin <copy>` and `rastel_noise_end <copy>` (benches/noise_log.py); the
+* spectra at the band's two highest points go to a file per copy.
 {{ model_lines }}
 .include pixel.spice
 .include bias_sink.spice
@@ -111,6 +112,13 @@ print rastel_spec_f1_{{ c.tag }}
 print rastel_spec_s1_{{ c.tag }}
 print rastel_spec_f2_{{ c.tag }}
 print rastel_spec_s2_{{ c.tag }}
+* The same .noise at those two frequencies alone, its spectral plot (every device's and
+* generator's density) written to {{ spectrum_file.format(tag=c.tag) }} (benches/noise_log.py read_spectrum) for the
+* tail check; its onoise_spectrum is checked against the two points printed above.
+noise v({{ c.sampled }}_{{ c.tag }}) vsn_{{ c.tag }} lin 2 $&rastel_spec_f1_{{ c.tag }} $&rastel_spec_f2_{{ c.tag }} 1
+setplot previous
+set filetype=ascii
+write {{ spectrum_file.format(tag=c.tag) }}
 {% endfor %}
 echo rastel_done
 .endc
