@@ -21,8 +21,8 @@ The spectra (read_spectrum): after each band the deck runs the same .noise again
 two highest frequencies only and writes that analysis's spectral-density plot with `write` in
 ngspice's ASCII raw form (noise_<tag>.raw, about 50 kB). Its vectors are named as the
 integrated ones with `onoise` for `onoise_total` (onoise_spectrum the total density, V/sqrt(Hz)):
-`onoise_n.xbuf_s.xsf.nsg13_hv_pmos_flicker` (twice, as above), `onoise_r.xsh_s.xcs.r1`,
-`onoise_m.xpix_s.xsf.msky130_fd_pr__nfet_g5v0d10v5.id`. Devices and groups are formed as for
+`onoise_n.xbuf_s.xsf.nsg13_hv_pmos_flicker` (twice, as above) and `onoise_r.xsh_s.xcs.r1` on
+ihp-sg13g2, `onoise.m.xpix_s.xsf.msky130_fd_pr__nfet_g5v0d10v5.id` on sky130A. Devices and groups are formed as for
 the integrated block, point by point. A missing, cut or garbled file (a header count that the
 lines do not hold, a value that is not a finite number >= 0, a repeated name the kit does not
 list, devices that do not add up to onoise_spectrum) is a MeasurementError, never a zero.

@@ -1,7 +1,9 @@
-"""The noise budget (benches/noise_budget.py) on a recorded ngspice log and on made-up terms:
-the power sum, a missing or bad term, the limit just past and just inside, the worst point on
-unequal inputs in both orders, a single point over the limit, a garbled log, the result as JSON
-with its provenance, and the limit read from the specification."""
+"""The noise budget (benches/noise_budget.py) on a recorded ngspice log with its spectrum files
+and on made-up terms: the power sum, a missing or bad term, the limit just past and just inside,
+the worst point on unequal inputs in both orders, a single point over the limit, a garbled log
+or spectrum file, the followers' tail check (just inside and just past TAIL_MAX on each copy, one
+group's bad tail, the flat sample_hold group not judged), the result as JSON with its provenance
+(a tail with no finite figure written as null), and the limit read from the specification."""
 import copy
 import functools
 import json
@@ -12,6 +14,7 @@ import yaml
 
 from benches import noise_budget as nb
 from benches import noise_hand, loaded
+from benches import noise_log as nl
 from benches.ngspice import MeasurementError
 from conftest import ROOT, SHARED
 from kits.load import load_kit
@@ -19,7 +22,8 @@ from kits.load import load_kit
 KIT = load_kit("sky130A")
 from spec.table import checked_table
 
-FIXTURE = ROOT / "tests" / "fixtures" / "noise_budget" / "schematic-tt-27.log"
+FIXTURES = ROOT / "tests" / "fixtures" / "noise_budget"
+FIXTURE = FIXTURES / "schematic-tt-27.log"
 # The sizes and reset level the fixture was made with (its first line).
 FIXTURE_SIZES = {"csn": {"w": 6.0, "l": 6.0}, "cap": {"w": 10.0, "l": 10.0}, "vrst_v": 3.0}
 TT = [{"corner": "tt", "temp_c": 27}]
@@ -35,6 +39,13 @@ def fixture_kit():
 
 def fixture_text():
     return FIXTURE.read_text()
+
+
+def fixture_spectra(prefix=""):
+    """{tag: the recorded spectrum file's text}, without the fixture's first line (which names
+    the run): the rest is as ngspice wrote it."""
+    return {tag: (FIXTURES / f"{prefix}schematic-tt-27-noise_{tag}.raw").read_text()
+            .split("\n", 1)[1] for tag in ("s", "r")}
 
 
 def mim(kit, corner="tt"):
@@ -57,9 +68,10 @@ def sections():
     return dict(_sections())
 
 
-def fixture_point(text=None, kit=None, limit_v=None):
+def fixture_point(text=None, kit=None, limit_v=None, spectra=None):
     kit = kit or fixture_kit()
-    log = nb.read_log(text if text is not None else fixture_text(), KIT)
+    log = nb.read_log(text if text is not None else fixture_text(), KIT,
+                      spectra if spectra is not None else fixture_spectra())
     return nb.build_point(kit, "tt", 27, "runs/x", log, mim(kit), sections(),
                           limit_v or limit())
 
@@ -181,7 +193,7 @@ def _replace(text, old, new, count=1):
 
 def test_the_recorded_log_against_the_wrong_corner_fails_its_section_check():
     kit = fixture_kit()
-    log = nb.read_log(fixture_text(), KIT)
+    log = nb.read_log(fixture_text(), KIT, fixture_spectra())
     p = nb.build_point(kit, "ss", 85, "runs/x", log, mim(kit, "ss"), sections(), limit())
     assert not p["check"]["section"]["pass"] and not p["check"]["temperature"]["pass"]
 
@@ -213,7 +225,7 @@ GARBLED = {
 @pytest.mark.parametrize("case", sorted(GARBLED))
 def test_a_garbled_log_fails(case):
     with pytest.raises(MeasurementError):
-        nb.read_log(GARBLED[case](fixture_text()), KIT)
+        nb.read_log(GARBLED[case](fixture_text()), KIT, fixture_spectra())
 
 
 def test_a_negative_capacitance_cannot_be_computed():
@@ -298,15 +310,16 @@ def recorded(monkeypatch):
     kit = fixture_kit()
     monkeypatch.setattr(nb, "load_kit", lambda name: copy.deepcopy(kit))
     monkeypatch.setattr(nb, "bench_points", lambda kit, which: [dict(p) for p in TT])
-    texts = {"log": fixture_text()}
-    monkeypatch.setattr(nb, "_run_one", lambda folder, kit: _read(texts["log"]))
+    texts = {"log": fixture_text(), "spectra": fixture_spectra()}
+    monkeypatch.setattr(nb, "_run_one",
+                        lambda folder, kit: _read(texts["log"], texts["spectra"]))
     monkeypatch.setenv("RASTEL_JOBS", "2")
     return texts
 
 
-def _read(text):
+def _read(text, spectra):
     try:
-        return nb.read_log(text, KIT)
+        return nb.read_log(text, KIT, spectra)
     except MeasurementError as err:
         return err
 
@@ -414,6 +427,16 @@ GARBLED_RESULTS = {
     "no summary": lambda d: d.update(summary=""),
     "no points": lambda d: d.update(points=[]),
     "check pass with failures": lambda d: d["check"].update(failed=["tt 27 C: hand_ktc"]),
+    "tail null reads as a pass": lambda d: d["points"][0]["check"]["tail_signal"].update(
+        value=None, reason="no finite tail"),
+    "tail infinite": lambda d: d["points"][0]["check"]["tail_signal"].update(value=math.inf),
+    "tail past its limit says pass": lambda d: d["points"][0]["check"]["tail_reset"].update(
+        value=2 * nb.TAIL_MAX),
+    "a failing check left off the failed list": lambda d: (
+        d["points"][0]["check"]["hand_ktc"].update({"pass": False}),
+        d["points"][0]["check"].update({"pass": False})),
+    "a point check pass contradicting its parts": lambda d: d["points"][0]["check"][
+        "op_point"].update({"pass": False}),
 }
 
 
@@ -433,3 +456,207 @@ def test_a_budget_past_the_limit_is_not_ok_for_the_verdict(recorded, tmp_path, m
     nb.main(["sky130A", "--stage", "schematic", "--points", "ci", "--build", str(tmp_path)])
     lines, ok = nb.summary_lines(tmp_path, "sky130A", stages=("schematic",))
     assert not ok and any("ABOVE THE LIMIT" in line for line in lines)
+
+
+# --- the tail above the band: the followers' spectrum (the spectrum files) ----------------------
+
+from test_benches_noise_budget_log import write_raw  # noqa: E402
+
+
+def plant(log_text, spectra, tag, group, factors):
+    """The recorded run with every vector of `group`'s devices in copy `tag`'s spectrum file
+    multiplied by factors[j] at point j; onoise_spectrum (in the file and printed in the log,
+    7 digits as ngspice prints) follows, so the files still add up and match the band."""
+    _, names, rows = nl.read_raw(spectra[tag])
+    inst = {v: k for k, v in nb.GROUPS.items()}[group] + f"_{tag}"
+    before = nl.read_spectrum(spectra[tag], tag, nb.noise_groups(), KIT)
+    rows = [list(r) for r in rows]
+    total = names.index(nl.SPECTRUM)
+    for j, row in enumerate(rows):
+        for k, name in enumerate(names):
+            key = name[len(nl.SPECTRUM_PREFIX):].lstrip(nl.SEPARATORS)
+            if name[:len(nl.SPECTRUM_PREFIX) + 1] in ("onoise.", "onoise_") \
+                    and name != nl.SPECTRUM \
+                    and nl.instance(key) == inst:
+                row[k] *= factors[j]
+        g = before["groups"][group][j]
+        row[total] = math.sqrt(row[total] ** 2 + (factors[j] ** 2 - 1) * g * g)
+        old = f"rastel_spec_s{j + 1}_{tag} = "
+        lines = [f"{old}{row[total]:.6e}" if line.startswith(old) else line
+                 for line in log_text.splitlines()]
+        log_text = "\n".join(lines) + "\n"
+    return log_text, dict(spectra, **{tag: write_raw(names, rows)})
+
+
+def planted_point(plants):
+    text, spectra = fixture_text(), fixture_spectra()
+    for tag, group, factors in plants:
+        text, spectra = plant(text, spectra, tag, group, factors)
+    return fixture_point(text, spectra=spectra)
+
+
+def test_the_recorded_tails_the_followers_judged_the_rest_recorded():
+    p = fixture_point()
+    for what in ("signal", "reset"):
+        check, tails = p["check"][f"tail_{what}"], p["tails"][what]
+        # Figures of the recorded run (sky130A tt 27 C): 3.0e-6 of the followers' band power.
+        assert 1e-6 < check["value"] < 1e-5 and check["pass"]
+        assert check["groups"] == list(nb.FOLLOWER_GROUPS) and check["slope"] < -1
+        assert tails["sample_hold"]["judged"] is False and "kT/C" in tails["sample_hold"]["why"]
+        assert tails["total"]["judged"] is False
+        # The total's tail: the figure the check judged before (0.093 %), now information.
+        assert 5e-4 < tails["total"]["value"] < 2e-3
+    lines = nb.point_line("schematic", p).splitlines()
+    assert any("tail above the band, signal: followers" in line for line in lines)
+    assert any("sample_hold" in line and "not judged" in line for line in lines)
+
+
+def test_tail_fraction_of_a_power_law_just_inside_and_just_past_the_limit():
+    # p = A f^-3: the tail from f2 on is A f2^-2 / 2.
+    f1, f2, a = 6.4e10, 8.1e10, 1e18
+    density = [a * f1 ** -3, a * f2 ** -3]
+    tail = a * f2 ** -2 / 2
+    got = nb.tail_fraction([f1, f2], density, tail / nb.TAIL_MAX)
+    assert got["value"] == pytest.approx(nb.TAIL_MAX, rel=1e-9)
+    assert got["slope"] == pytest.approx(-3, rel=1e-9)
+    for band, ok in ((tail / nb.TAIL_MAX * (1 + 1e-6), True),
+                     (tail / nb.TAIL_MAX * (1 - 1e-6), False)):
+        check = nb.tail_check(dict(nb.tail_fraction([f1, f2], density, band), groups=["x"]))
+        assert check["pass"] is ok
+
+
+@pytest.mark.parametrize("density,why", [
+    ([1e-22, 1e-22], "not faster than 1/f"),                    # flat
+    ([1e-22, 1e-22 * (6.4 / 8.1)], "not faster than 1/f"),     # exactly 1/f
+    ([0.0, 1e-22], "rises from zero"),
+])
+def test_a_density_with_no_finite_tail_is_null_and_fails(density, why):
+    got = nb.tail_fraction([6.4e10, 8.1e10], density, 1e-7)
+    assert got["value"] is None and why in got["reason"]
+    check = nb.tail_check(dict(got, groups=["x"]))
+    assert check["pass"] is False and why in check["reason"]
+    json.dumps(check, allow_nan=False)                 # JSON holds it
+
+
+def test_no_density_at_the_top_is_no_tail():
+    assert nb.tail_fraction([6.4e10, 8.1e10], [0.0, 0.0], 1e-7)["value"] == 0.0
+
+
+@pytest.mark.parametrize("tag,what", [("s", "signal"), ("r", "reset")])
+@pytest.mark.parametrize("scale,ok", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_the_followers_tail_just_inside_and_just_past_the_limit_on_each_copy(tag, what, scale, ok):
+    tail0 = fixture_point()["check"][f"tail_{what}"]["value"]
+    k = math.sqrt(nb.TAIL_MAX * scale / tail0)          # the tail goes as the density squared
+    p = planted_point([(tag, g, (k, k)) for g in ("pixel", "sink", "buffer")])
+    check = p["check"][f"tail_{what}"]
+    assert check["value"] == pytest.approx(nb.TAIL_MAX * scale, rel=1e-9)
+    assert check["pass"] is ok
+    other = "reset" if what == "signal" else "signal"
+    assert p["check"][f"tail_{other}"]["pass"]
+    failed = {k for k, c in p["check"].items() if k != "pass" and not c["pass"]}
+    assert failed == (set() if ok else {f"tail_{what}"})
+
+
+@pytest.mark.parametrize("group", ["pixel", "sink", "buffer"])
+def test_one_followers_group_with_a_bad_tail_fails_while_the_other_terms_pass(group):
+    base = fixture_point()
+    g = base["followers_v"]["signal"]["groups"]
+    # The group made flat at the band's top and 100 times its density: no finite tail.
+    spec = nl.read_spectrum(fixture_spectra()["s"], "s", nb.noise_groups(), KIT)["groups"][group]
+    p = planted_point([("s", group, (100.0, 100.0 * spec[0] / spec[1]))])
+    check = p["check"]["tail_signal"]
+    assert check["value"] is None and "not faster than 1/f" in check["reason"]
+    assert not check["pass"] and not p["check"]["pass"]
+    assert {k for k, c in p["check"].items() if k != "pass" and not c["pass"]} == {"tail_signal"}
+    # The budget's terms are the band's (the log): unchanged.
+    assert p["terms_v2"] == base["terms_v2"] and p["total_v"] == base["total_v"]
+    assert g == p["followers_v"]["signal"]["groups"]
+
+
+def test_a_flat_sample_hold_group_is_recorded_not_judged():
+    spec = nl.read_spectrum(fixture_spectra()["s"], "s", nb.noise_groups(), KIT)["groups"]
+    flat = spec["sample_hold"]
+    p = planted_point([("s", "sample_hold", (10.0, 10.0 * flat[0] / flat[1]))])
+    info = p["tails"]["signal"]["sample_hold"]
+    assert info["value"] is None and "not faster than 1/f" in info["reason"]
+    assert p["tails"]["signal"]["total"]["value"] is None      # the total holds it
+    assert p["check"]["tail_signal"]["pass"] and p["check"]["pass"]
+
+
+def test_the_recorded_ihp_point_its_flat_mim_resistor_does_not_fail_the_tail():
+    ihp = load_kit("ihp-sg13g2")
+    spectra = fixture_spectra("ihp-sg13g2-")
+    log = nb.read_log((FIXTURES / "ihp-sg13g2-schematic-tt-27.log").read_text(), ihp, spectra)
+    p = nb.build_point(ihp, "tt", 27, "runs/x", log, mim(ihp), loaded.section_values(ihp),
+                       limit())
+    for what in ("signal", "reset"):
+        assert p["check"][f"tail_{what}"]["pass"]
+        assert p["check"][f"tail_{what}"]["value"] < 1e-4
+        # The sample-and-hold group (cap_cmim's series resistor) and so the total: no finite
+        # tail (power density about f^-0.8 at tt 27 C), recorded, not judged.
+        assert p["tails"][what]["sample_hold"]["value"] is None
+        assert -1 < p["tails"][what]["sample_hold"]["slope"] < -0.5
+        assert p["tails"][what]["total"]["value"] is None
+    assert p["check"]["pass"], [k for k, c in p["check"].items() if k != "pass"
+                                and not c["pass"]]
+    json.dumps(p, allow_nan=False)
+
+
+def _frequency_moved(spectra):
+    _, names, rows = nl.read_raw(spectra["s"])
+    rows = [list(r) for r in rows]
+    rows[1][0] *= 1.001
+    return dict(spectra, s=write_raw(names, rows))
+
+
+GARBLED_SPECTRA = {
+    "file missing": lambda s: dict(s, r=None),
+    "file cut": lambda s: dict(s, s="\n".join(s["s"].splitlines()[:-40]) + "\n"),
+    "file empty": lambda s: dict(s, s=""),
+    "a value nan": lambda s: dict(s, r="\n".join(s["r"].splitlines()[:-5] + ["\tnan"]
+                                                 + s["r"].splitlines()[-4:]) + "\n"),
+    "not the band's frequencies": _frequency_moved,
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_SPECTRA))
+def test_a_missing_or_garbled_spectrum_file_fails(case):
+    with pytest.raises(MeasurementError):
+        nb.read_log(fixture_text(), KIT, GARBLED_SPECTRA[case](fixture_spectra()))
+
+
+def test_a_spectrum_that_is_not_the_bands_fails():
+    # The band's printed top density changed: the file is not that analysis's.
+    with pytest.raises(MeasurementError, match="onoise_spectrum"):
+        nb.read_log(_scaled(fixture_text(), "spec_s2_r", 1.001), KIT, fixture_spectra())
+
+
+def test_a_missing_spectrum_file_cannot_run(recorded, tmp_path):
+    recorded["spectra"] = dict(recorded["spectra"], s=None)
+    assert nb.main(["sky130A", "--stage", "schematic", "--points", "ci", "--build",
+                    str(tmp_path)]) == nb.EXIT_CANT_RUN
+    assert not (tmp_path / "sky130A" / "budget" / "noise_budget-schematic.json").exists()
+
+
+def test_spectrum_texts_reads_each_copys_file_and_none_when_missing(tmp_path):
+    (tmp_path / "noise_s.raw").write_text("x")
+    assert nb.spectrum_texts(tmp_path) == {"s": "x", "r": None}
+
+
+def test_a_tail_with_no_finite_figure_writes_a_well_formed_failing_result(recorded, tmp_path):
+    spec = nl.read_spectrum(fixture_spectra()["s"], "s", nb.noise_groups(), KIT)["groups"]["sink"]
+    recorded["log"], recorded["spectra"] = plant(fixture_text(), fixture_spectra(), "s", "sink",
+                                                 (100.0, 100.0 * spec[0] / spec[1]))
+    assert nb.main(["sky130A", "--stage", "schematic", "--points", "ci", "--build",
+                    str(tmp_path)]) == nb.EXIT_DISAGREED
+    path = tmp_path / "sky130A" / "budget" / "noise_budget-schematic.json"
+
+    def no_constant(name):
+        raise ValueError(name)
+
+    data = json.loads(path.read_text(), parse_constant=no_constant)
+    check = data["points"][0]["check"]["tail_signal"]
+    assert check["value"] is None and check["pass"] is False and check["reason"]
+    assert data["check"] == {"pass": False, "failed": ["tt 27 C: tail_signal"]}
+    lines, ok = nb.summary_lines(tmp_path, "sky130A", stages=("schematic",))
+    assert not ok and "  check FAILED: tt 27 C: tail_signal" in lines

@@ -138,11 +138,12 @@ def _patched_module(tmp_path):
 
 def test_the_planted_patch_drops_the_reset_ktc_and_the_hand_check_catches_it(tmp_path):
     sys.path.insert(0, str(ROOT / "tests"))
-    from test_benches_noise_budget import fixture_kit, fixture_text, limit, mim, sections
+    from test_benches_noise_budget import (fixture_kit, fixture_spectra, fixture_text, limit,
+                                           mim, sections)
     planted = _patched_module(tmp_path)
     assert "sn_ktc_reset" not in planted.TERMS
     k = fixture_kit()
-    log = planted.read_log(fixture_text(), kit())
+    log = planted.read_log(fixture_text(), kit(), fixture_spectra())
     p = planted.build_point(k, "tt", 27, "runs/x", log, mim(k), sections(),
                             limit())
     assert "sn_ktc_reset" not in p["terms_v2"]
@@ -151,7 +152,7 @@ def test_the_planted_patch_drops_the_reset_ktc_and_the_hand_check_catches_it(tmp
     assert not p["check"]["pass"]
     # The same log through the product passes the same check.
     from benches import noise_budget as nb
-    good = nb.build_point(k, "tt", 27, "runs/x", nb.read_log(fixture_text(), kit()), mim(k),
+    good = nb.build_point(k, "tt", 27, "runs/x", nb.read_log(fixture_text(), kit(), fixture_spectra()), mim(k),
                           sections(), limit())
     assert good["check"]["hand_ktc"]["pass"]
 

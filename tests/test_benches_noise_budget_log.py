@@ -144,3 +144,108 @@ def test_a_kit_without_noise_generator_names_fails():
     kit = dict(KIT, kit="nokit", ngspice={k: v for k, v in KIT["ngspice"].items() if k != "noise"})
     with pytest.raises(MeasurementError, match="ngspice.noise"):
         nl.read(block(LINES), "s", GROUPS, kit)
+
+
+# --- the spectrum file (ngspice's ASCII raw form) ------------------------------------------------
+
+def write_raw(names, rows, plotname=nl.RAW_PLOTNAME, flags="real"):
+    """A plot in the form ngspice 45 writes with `set filetype=ascii` and `write` (the
+    fixtures' files show it): header, one line per vector, then per point its index and scale
+    value, one line per other vector, and a blank line."""
+    lines = ["Title: * self-written", "Date: today", "Command: ngspice-45",
+             f"Plotname: {plotname}", f"Flags: {flags}", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'frequency grid=3' if k == 0 else 'voltage-density'}"
+              for k, name in enumerate(names)]
+    lines.append("Values:")
+    for j, row in enumerate(rows):
+        lines.append(f" {j}\t{row[0]:.15e}")
+        lines += [f"\t{v:.15e}" for v in row[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+# Two points: a MOS follower (generators 3 and 4, then 1.5 and 2 x1e-12), a PSP device whose
+# flicker is written twice (0.6 and 0.8 x1e-12 in power), a flat resistor in the sample-hold.
+SPEC_NAMES = ["frequency", "inoise_spectrum", "onoise_m.xpix_s.xsf.mnmos",
+              "onoise_m.xpix_s.xsf.mnmos.id", "onoise_m.xpix_s.xsf.mnmos.1overf",
+              "onoise_n.xbuf_s.xsf.nsg13_hv_pmos", "onoise_n.xbuf_s.xsf.nsg13_hv_pmos_flicker",
+              "onoise_n.xbuf_s.xsf.nsg13_hv_pmos_flicker", "onoise_r.xsh_s.xcs.r1",
+              "onoise_spectrum"]
+SPEC_ROWS = [[6.4e10, 1.0, 9.0, 3e-12, 4e-12, 7.0, 0.6e-12, 0.8e-12, 2e-12,
+              math.sqrt(25e-24 + 1e-24 + 4e-24)],
+             [8.1e10, 1.0, 9.0, 1.5e-12, 2e-12, 7.0, 0.3e-12, 0.4e-12, 2e-12,
+              math.sqrt(6.25e-24 + 0.25e-24 + 4e-24)]]
+
+
+def test_spectrum_devices_and_groups_per_point():
+    got = nl.read_spectrum(write_raw(SPEC_NAMES, SPEC_ROWS), "s", GROUPS, IHP)
+    assert got["freq_hz"] == [6.4e10, 8.1e10]
+    assert got["groups"]["pixel"] == pytest.approx([5e-12, 2.5e-12], rel=1e-12)
+    assert got["groups"]["buffer"] == pytest.approx([1e-12, 0.5e-12], rel=1e-12)
+    assert got["groups"]["sample_hold"] == pytest.approx([2e-12, 2e-12], rel=1e-12)
+    # The devices' own entries (9.0, 7.0) are not their generators' sum: not used.
+    assert got["devices"]["m.xpix_s.xsf.mnmos"] == pytest.approx([5e-12, 2.5e-12], rel=1e-12)
+
+
+def _rows_with(k, j, value):
+    rows = [list(r) for r in SPEC_ROWS]
+    rows[j][k] = value
+    return rows
+
+
+def _cut(text, n):
+    return "\n".join(text.splitlines()[:-n]) + "\n"
+
+
+GOOD_RAW = write_raw(SPEC_NAMES, SPEC_ROWS)
+GARBLED_RAWS = {
+    "missing": None,
+    "empty": "",
+    "cut in the last point": _cut(GOOD_RAW, 4),
+    "cut in the header": "\n".join(GOOD_RAW.splitlines()[:9]) + "\n",
+    "a value nan": GOOD_RAW.replace("3.000000000000000e-12", "nan", 1),
+    "a value unparsable": GOOD_RAW.replace("3.000000000000000e-12", "3.0e-1x2", 1),
+    "a value negative": GOOD_RAW.replace("3.000000000000000e-12", "-3.000000000000000e-12", 1),
+    "a value missing": GOOD_RAW.replace("\t3.000000000000000e-12\n", "\t\n", 1),
+    "more variables said than written": GOOD_RAW.replace("No. Variables: 10", "No. Variables: 11"),
+    "more points said than written": GOOD_RAW.replace("No. Points: 2", "No. Points: 3"),
+    "lines past the last point": GOOD_RAW + " 2\t1e11\n",
+    "one point only": write_raw(SPEC_NAMES, SPEC_ROWS[:1]),
+    "three points": write_raw(SPEC_NAMES, SPEC_ROWS + [[1e11] + SPEC_ROWS[1][1:]]),
+    "another plot": write_raw(SPEC_NAMES, SPEC_ROWS, plotname="Integrated Noise"),
+    "complex values": write_raw(SPEC_NAMES, SPEC_ROWS, flags="complex"),
+    "frequencies not rising": write_raw(SPEC_NAMES, _rows_with(0, 1, 6.4e10)),
+    "devices do not add up": write_raw(SPEC_NAMES, _rows_with(3, 1, 1.6e-12)),
+    "no onoise_spectrum": write_raw(SPEC_NAMES[:-1], [r[:-1] for r in SPEC_ROWS]),
+    "a device written twice": write_raw(SPEC_NAMES[:-1] + [SPEC_NAMES[2], SPEC_NAMES[-1]],
+                                        [r[:-1] + [r[2], r[-1]] for r in SPEC_ROWS]),
+    "a garbled variable line": GOOD_RAW.replace("\t3\tonoise_m.xpix_s.xsf.mnmos.id",
+                                                "\t4\tonoise_m.xpix_s.xsf.mnmos.id"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_RAWS))
+def test_a_missing_cut_or_garbled_spectrum_fails_never_a_zero(case):
+    with pytest.raises(MeasurementError):
+        nl.read_spectrum(GARBLED_RAWS[case], "s", GROUPS, IHP)
+
+
+def test_a_repeat_the_kit_does_not_list_fails_in_a_spectrum():
+    with pytest.raises(MeasurementError, match="written twice"):
+        nl.read_spectrum(GOOD_RAW, "s", GROUPS, KIT)          # sky130A lists no repeat
+
+
+def test_the_recorded_ihp_spectrum_the_mim_series_resistor_is_flat():
+    # The fixture was written by ngspice at ihp-sg13g2 tt 27 C (its first line).
+    from conftest import ROOT
+    path = ROOT / "tests" / "fixtures" / "noise_budget" / "ihp-sg13g2-schematic-tt-27-noise_s.raw"
+    text = path.read_text().split("\n", 1)[1]
+    groups = {f"{i}_{t}": g for t in "sr" for i, g in
+              {"xpix": "pixel", "xsink": "sink", "xbuf": "buffer", "xsh": "sample_hold"}.items()}
+    got = nl.read_spectrum(text, "s", groups, IHP)
+    assert got["freq_hz"] == pytest.approx([6.43043e10, 8.09543e10], rel=1e-6)
+    r1 = got["devices"]["r.xsh_s.xcs.r1"]
+    assert r1[1] / r1[0] == pytest.approx(1.0, abs=0.01)        # flat: thermal, far below its pole
+    assert max(abs(x) for x in got["closure_rel_diff"]) < 1e-9
+    assert set(got["groups"]) == {"pixel", "sink", "buffer", "sample_hold"}

@@ -52,3 +52,24 @@ def test_extracted_stand_in_pixel_connected_by_port_name(tmp_path, monkeypatch):
     deck = (tmp_path / "sky130A" / "runs" / "noise_budget-extracted-tt-27" / "deck.sp").read_text()
     assert "XPIX_S 0 pd_s col_s row sh rst vrst vdd pixel" in deck
     assert 0.70 < p["gains"]["signal"] < 0.80
+
+
+def test_schematic_at_tt_27_writes_small_spectrum_files_and_judges_the_followers(tmp_path):
+    assert nb.run_budget("sky130A", "schematic", tmp_path) == nb.EXIT_PASS
+    folder = tmp_path / "sky130A" / "runs" / "noise_budget-schematic-tt-27"
+    for tag in ("s", "r"):
+        assert 0 < (folder / nb.SPECTRUM_FILE.format(tag=tag)).stat().st_size < 100_000
+    (p,) = _result(tmp_path, "schematic")["points"]
+    assert p["check"]["tail_signal"]["pass"] and p["check"]["tail_signal"]["value"] < 1e-4
+
+
+def test_ihp_schematic_at_tt_27_passes_with_its_flat_mim_resistor(tmp_path):
+    assert nb.run_budget("ihp-sg13g2", "schematic", tmp_path) == nb.EXIT_PASS
+    data = json.loads((tmp_path / "ihp-sg13g2" / "budget" /
+                       "noise_budget-schematic.json").read_text())
+    (p,) = data["points"]
+    assert p["check"]["pass"] and p["met"]
+    for what in ("signal", "reset"):
+        assert p["check"][f"tail_{what}"]["value"] < 1e-4
+        assert p["tails"][what]["sample_hold"]["value"] is None      # recorded, not judged
+    assert nb.summary_lines(tmp_path, "ihp-sg13g2", stages=("schematic",))[1]
