@@ -4,24 +4,30 @@ Rastel designs one image-sensor pixel column slice (a shuttered voltage-readout 
 bias sink, a CDS sample-and-hold on the kit's MIM capacitor and the column buffer, all on 3.3 V
 devices) and carries it from Jinja2 SPICE templates through ngspice over corners, Magic layout,
 DRC, LVS, a light-shield check and RC extraction with re-simulation, judged against the written
-specification (../shared/specification/column-slice.yaml; the project's copy is spec/table.yaml).
+specification (../shared/specification/column-slice.yaml; the project's copy is spec/table.yaml),
+on two kits: sky130A (laid out and signed off) and ihp-sg13g2 (at the schematic stage so far).
 
 ## Set-up on a fresh machine: two commands
 ```
 make        # the main job on sky130A at the 15 points (tt, ss, ff, sf, fs at -20, 27, 85 C):
             # render, simulate, lay out, sign off, extract, re-simulate, then print the verdict
             # table, the noise budget and the list of unmet figures
-make test   # the main job at the CI points (tt 27, ss 85, ff -20 C), then the tests, the
-            # planted faults included
+make test   # the main job of both kits at the CI points (tt 27, ss 85, ff -20 C), then the
+            # tests, the planted faults included, and the list of unmet figures of both kits
 ```
-`make unmet` prints the list of unmet figures; `.ci/run` installs what is missing and calls
-`make test`. `make POINTS=ci` runs the main job at the CI points only; `make settling-full` runs
+`make KIT=ihp-sg13g2` runs the second kit's job at its 15 points: the schematic stage only, since
+its pixel is not laid out yet (a kit file without a layout section runs no layout, sign-off or
+extraction). `make unmet` prints the list of unmet figures (the other kit's items listed as not run
+in this job); `.ci/run` installs what is missing and calls `make test`. `make POINTS=ci` runs the main job at the CI points only; `make settling-full` runs
 the settling bench on the full 256-instance column line at every point (slow: see below). Both
 need the machine image's tools (ngspice 45, Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8) and
-$PDK_ROOT with sky130A; `make` installs the Python packages of requirements.txt with pip.
+$PDK_ROOT with sky130A and ihp-sg13g2 (ihp-sg13g2's models load through ngspice's OSDI, with the
+kit's own .spiceinit and PDK=ihp-sg13g2 set for each run); `make` installs the Python packages of
+requirements.txt with pip.
 
 Packages: `.ci/run` installs from Debian only what the flow calls and the image lacks: make, git,
-ngspice (Debian's 44, the nearest served to the image's 45) and klayout (Debian's 0.30.0, the
+ngspice (Debian's 44, the nearest served to the image's 45; whether its build loads the OSDI
+models that ihp-sg13g2 needs was not tried: the image's ngspice 45 does) and klayout (Debian's 0.30.0, the
 nearest to the image's 0.30.8). Magic is not served by Debian here, and Debian's `netgen-lvs`
 (1.5.133) installs a binary named `netgen-lvs`, far older than the netgen the kit's setup was
 written for: `.ci/run` does not use it, and fails plainly where the image lacks Magic or netgen.
@@ -38,6 +44,16 @@ row select drive the column line, biased by a 1:1 NMOS sink (W 4, L 4 um, 3 uA);
 with its well on its source buffers the column onto the CDS sample-and-hold (two transmission
 gates onto 10 x 10 um MIM hold caps). docs/design-readout.md gives the analysis and each design
 attempt with its figures and the run that made it.
+
+On ihp-sg13g2 the same four templates render with the kit's devices (sg13_hv_nmos / sg13_hv_pmos,
+PSP 103; the n+ / p-substrate diode dantenna as the photodiode; cap_cmim): the sky130A design
+carried over with the lengths at this kit's least (NMOS 0.45 um, PMOS 0.40 um) and the MIMs resized
+for its 1.5 fF/um^2 (7 x 7 um on SN, about 74 fF; 11.5 x 11.5 um hold caps). Its device corners pair
+a section of each of the kit's three model libraries (kits/ihp-sg13g2.yaml models.corners: ss with
+the MIM's worst-case section, ff with its best-case one). docs/design-ihp-sg13g2.md gives the
+analysis, the attempts, the convergence traps of this kit and the photodiode's leakage (about
+0.24 nA at 2.4 V and 27 C whatever its size: the model's breakdown term; it shifts the dark level
+by a few mV in the 1 us exposure and breaks no binding row).
 
 ## What is built, and what is not
 `make unmet` prints the whole list; in short, on sky130A:
@@ -66,10 +82,18 @@ attempt with its figures and the run that made it.
   each caught by its check for the reason stated there; the two that LVS alone must catch pass
   both DRC decks, the shield check, the RC extraction and every row at both stages.
 
+On ihp-sg13g2, at the schematic stage: chain gain, bias current, cds_swing and settling, each with
+its hand check (and the independent deck for the first two) at every point, and the noise budget;
+settling's column line is 256 schematic pixels (their device capacitances: the kit's MOS models
+compute junction areas from W) with a planned wire (12 um pitch, 0.5 um of Metal2, the sheet
+resistance from the kit's Magic extraction rules) until the pixel is laid out; the verdict prints
+that note under the row.
+
 Not built yet (on the unmet list): the rows temporal_noise and offset_sigma; the stretch rows
 storage_droop, offset_7sigma and dark_doubling_temperature; the layouts of the bias sink, CDS
-sample-and-hold, buffer and the whole slice; the kit ihp-sg13g2; the views (xschem symbol, LEF,
-Verilog-A, datasheet); the line memory.
+sample-and-hold, buffer and the whole slice; on ihp-sg13g2 the pixel's layout, its sign-off, the
+extracted stage of every row and the planted faults; the views (xschem symbol, LEF, Verilog-A,
+datasheet); the line memory.
 
 ## Figures
 Two runs made the figures below, both with the image's tools (ngspice 45, Magic 8.3.629, netgen

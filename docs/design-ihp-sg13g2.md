@@ -294,5 +294,28 @@ PD and SN would lose the whole swing in about 0.45 ms at 27 C (1.8 V x 94 fF / 0
   kit's breakdown fit does with temperature, not what a generation-current law would give.
 
 ## Figures from the project's benches
-TODO (lead): fill from the `make KIT=ihp-sg13g2` run (commit, the 15 points, each row's worst
-point and figure, and the verdict's notes on the planned column wire).
+Run: `make KIT=ihp-sg13g2` (POINTS=all, RASTEL_JOBS=3) in a clean clone of commit 99c6aed, kit
+ihp-sg13g2 (its change log's first heading: Unreleased 2024-10-14), ngspice 45; no Monte Carlo, so
+no seed. The results record the commit as 99c6aed+dirty: the only change in the clone was the
+run's own output file (make.out, untracked, in the clone's root). Every row was met at all 15
+points with every check passing (0 errors in the verdict); about 17 minutes on 3 workers.
+
+| row (specification's limit) | worst (point) | best (point) | hand check (tolerance) |
+|---|---|---|---|
+| chain_gain (min 0.7 V/V) | 0.8325 (ss 85 C) | 0.8487 (ff -20 C) | +0.001 to +0.022 % (0.5 %); independent deck -0.018 to +0.0001 % |
+| bias_current (max 5 uA) | 3.017 uA (ff 85 C) | 2.997 uA (ss -20 C) | within 0.0015 % (2 %); independent within 3.4e-5 % (0.01 %); supply -0.089 to -0.042 % (0.1 %) |
+| cds_swing (min 1.0 V, linear to 1 %) | 1.461 V (ss -20 C) | 1.650 V (ff 85 C) | +8.3 to +9.6 % (10 %): the hand check's floor, the sample switch's threshold, leaves out the switch's subthreshold conduction, which lets SN follow 64 to 84 mV lower; the range's end within 0.09 V (0.15 V) |
+| settling (max 1.95 us, to 0.05 %) | 134.0 ns (ss 85 C) | 104.5 ns (ff -20 C) | -10.0 to -9.6 % (25 %); full 256-instance line at tt 27 C -0.0009 % from the reduced line (2 %) |
+| noise budget (held to temporal_noise's 1 mV rms) | 539 uV (ff 85 C) | 407 uV (ss -20 C) | kT/C and gain checks pass at every point; the followers' tail above 100 GHz judged (the MIM's series resistor's flat noise at the hold node is not: it is the hold cap's kT/C, taken from the formula) |
+
+- The linearity of cds_swing's window came out 0.93 to 1.00 % (limit 1 %) at its end, as the search
+  places it.
+- settling's line is the schematic one, as the verdict's note under the row says: "column load
+  from the schematic pixel: 256 pixels with their device capacitances and a planned wire of 2.11
+  ohm a pixel (pitch 12 um, 0.5 um wide, 0.088 ohm/sq): the pixel is not laid out on this kit, so
+  this is not the specification's line of extracted pixels". The hold cap's rising edge is the
+  worst at every point (the buffer's source charging the hold cap, about 0.2 pF).
+- The noise budget's terms at its worst point (ff 85 C): SN's kT/C 214 uV at each sample, the hold
+  caps' 165 uV each, the followers' 269 uV at each sample; total 539 uV. It leaves out the
+  photodiode leakage's shot noise (section "Photodiode leakage": at most 133 uV by hand), which
+  the temporal_noise row, when built, must carry.
