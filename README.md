@@ -96,14 +96,16 @@ extracted stage of every row and the planted faults; the views (xschem symbol, L
 datasheet); the line memory.
 
 ## Figures
-Two runs made the figures below, both with the image's tools (ngspice 45, Magic 8.3.629, netgen
-1.5.321, KLayout 0.30.8; kit sky130A from open_pdks 1.0.493, commit 3e0e31dc, sky130_fd_pr
-afc63d29); no Monte Carlo ran, so no seed applies:
-- **the 15 points**: `make` (POINTS=all, RASTEL_JOBS=6) at commit 30813eb;
-- **CI**: `bash .ci/run` (which runs `make test`, POINTS=ci) in a clean clone at commit 371c45b,
-  HOME empty, CI=true, on 2 cores (`taskset -c 0,1`): 1701 tests passed, 0 errors, 129 unmet
-  items.
+The runs that made the figures below, all with the image's tools (ngspice 45, Magic 8.3.629,
+netgen 1.5.321, KLayout 0.30.8; kit sky130A from open_pdks 1.0.493, commit 3e0e31dc, sky130_fd_pr
+afc63d29; kit ihp-sg13g2 as its change log's first heading gives it, Unreleased 2024-10-14); no
+Monte Carlo ran, so no seed applies:
+- **the 15 points**: `make` (POINTS=all, RASTEL_JOBS=4) and `make KIT=ihp-sg13g2` (RASTEL_JOBS=3),
+  each in a clean clone of commit 99c6aed (the results say 99c6aed+dirty: the only change in each
+  clone was the run's own output file, make.out, untracked); 0 errors in either verdict;
+- **CI**: see the CI line at the end of this section.
 
+### sky130A
 Worst over the 15 points (`make`), each binding row with the rendered (schematic) pixel and with
 the RC-extracted pixel:
 
@@ -111,11 +113,11 @@ the RC-extracted pixel:
 |---|---|---|---|
 | chain_gain (min 0.7 V/V) | 0.7958 (fs 85 C) | 0.7958 (fs 85 C) | met |
 | bias_current (max 5 uA) | 2.999 uA (sf 85 C) | 2.999 uA (sf 85 C) | met |
-| cds_swing (min 1.0 V, linear to 1 %) | 1.283 V (fs -20 C) | 1.343 V (sf -20 C) | met |
+| cds_swing (min 1.0 V, linear to 1 %) | 1.286 V (fs -20 C) | 1.343 V (sf -20 C) | met |
 | settling (max 1.95 us, to 0.05 %) | 119.2 ns (sf 85 C) | 418.3 ns (fs 85 C) | met |
 | noise budget (this project's, held to temporal_noise's max 1 mV rms) | 584 uV (ss 85 C) | 577 uV (ss 85 C) | within |
 
-At the CI points (tt 27 C / ss 85 C / ff -20 C; the same figures in both runs):
+At the CI points (tt 27 C / ss 85 C / ff -20 C):
 
 | row | stage | tt 27 C | ss 85 C | ff -20 C |
 |---|---|---|---|---|
@@ -123,8 +125,8 @@ At the CI points (tt 27 C / ss 85 C / ff -20 C; the same figures in both runs):
 | chain_gain | extracted | 0.8062 | 0.7963 | 0.8147 |
 | bias_current | schematic | 2.986 uA | 2.984 uA | 2.988 uA |
 | bias_current | extracted | 2.986 uA | 2.984 uA | 2.988 uA |
-| cds_swing | schematic | 1.416 V | 1.372 V | 1.459 V |
-| cds_swing | extracted | 1.453 V | 1.429 V | 1.469 V |
+| cds_swing | schematic | 1.416 V | 1.375 V | 1.459 V |
+| cds_swing | extracted | 1.452 V | 1.429 V | 1.470 V |
 | settling | schematic | 114.7 ns | 118.8 ns | 111.5 ns |
 | settling | extracted | 390.6 ns | 414.2 ns | 371.7 ns |
 | noise budget | schematic | 537 uV | 584 uV | 494 uV |
@@ -140,8 +142,8 @@ At the CI points (tt 27 C / ss 85 C / ff -20 C; the same figures in both runs):
   swing) is printed beside it, which shows what the photodiode's junction C(V) costs. Hand
   check (benches/swing_check.py, its own DC deck: gain and node capacitance by .ac, the sink's
   and the sample switch's limits, the same linearity search on the predicted transfer): within
-  -1.4 to +6.0 % at the schematic stage (tolerance 10 %), the range's end within 0.09 V
-  (tolerance 0.15 V). At most points the PMOS sample switch ends the range (SN 1.13 to 1.47 V);
+  +0.5 to +6.0 % at the schematic stage and +2.7 to +6.5 % at the extracted stage (tolerance
+  10 %), the range's end within 0.05 V (tolerance 0.15 V). At most points the PMOS sample switch ends the range (SN 1.13 to 1.47 V);
   at fs the photodiode's C(V) ends it first.
 - **settling**: the row change between a pixel at the reset level and one 1.43 V lower on SN
   (1.0 V / 0.7 at the output: the specification's least swing through its least gain),
@@ -149,11 +151,11 @@ At the CI points (tt 27 C / ss 85 C / ff -20 C; the same figures in both runs):
   worst (the buffer's source charges the 0.21 pF hold cap); extracted: the column's falling
   edge, slewed by the sink's 3 uA across about 0.75 pF. The judged line is the reduced one (the
   254 idle pixels as four instances with m= on every element line); the full 256-instance line
-  at tt 27 C gave 114.73 ns against the reduced line's 114.72 ns (schematic) and 390.60 ns
+  at tt 27 C gave 114.72 ns against the reduced line's 114.72 ns (schematic) and 390.60 ns
   against 390.63 ns (extracted) in `make`. CI runs that full-line check at the schematic stage
   only: one full line of RC-extracted pixels took 28.5 min on one core (Sparse solver; KLU
   failed on RC pixels). Hand check (slew C dV / I plus C / G ln(2000) per edge, from its own
-  op-point deck): -7.0 to -12.6 % (tolerance 25 %). The rendered pixel carries no junction
+  op-point deck): -7.0 to -8.6 % schematic, -9.9 to -12.2 % extracted (tolerance 25 %). The rendered pixel carries no junction
   areas, so the schematic line is lighter than the extracted one (0.31 fF against 2.9 fF per
   idle pixel): the extracted figure is the sign-off figure.
 - **noise budget**: kT/C of SN (about 76 fF schematic, 87 fF extracted) at both samples, of both
@@ -173,8 +175,34 @@ At the CI points (tt 27 C / ss 85 C / ff -20 C; the same figures in both runs):
   The two faults that LVS alone must catch (a W 1.2 % past the tolerance; two ports swapped on
   the .subckt line) pass both DRC decks, the shield check, the RC extraction and every row at
   both stages.
-- CI time of that run: 43.0 minutes on 2 cores (the specification allows 60); the planted faults,
-  which run every row at both stages in their copies, take about 15 of them.
+
+### ihp-sg13g2 (schematic stage)
+Worst over the 15 points (`make KIT=ihp-sg13g2`); every check passed at every point:
+
+| row (specification's limit) | worst (point) | hand check (tolerance) | verdict |
+|---|---|---|---|
+| chain_gain (min 0.7 V/V) | 0.8325 (ss 85 C) | within 0.023 % (0.5 %); independent deck within 0.02 % | met |
+| bias_current (max 5 uA) | 3.017 uA (ff 85 C) | within 0.002 % (2 %); independent within 3.4e-5 % | met |
+| cds_swing (min 1.0 V, linear to 1 %) | 1.461 V (ss -20 C) | +8.3 to +9.6 % (10 %); end within 0.09 V (0.15 V) | met |
+| settling (max 1.95 us, to 0.05 %) | 134.0 ns (ss 85 C) | -9.6 to -10.0 % (25 %) | met (schematic line) |
+| noise budget (held to temporal_noise's max 1 mV rms) | 539 uV (ff 85 C) | kT/C and gain checks pass | within |
+
+At the CI points (tt 27 C / ss 85 C / ff -20 C): chain_gain 0.8414 / 0.8325 / 0.8487; bias_current
+3.007 / 3.002 / 3.015 uA; cds_swing 1.554 / 1.493 / 1.622 V; settling 118.2 / 134.0 / 104.5 ns;
+noise budget 467 / 489 / 448 uV.
+- cds_swing's hand check runs close to its tolerance here: its floor is the sample switch's
+  threshold, and the PMOS switch's subthreshold conduction lets SN follow 64 to 84 mV lower in the
+  readout. The formula was not changed to fit the kit.
+- settling's line is the schematic one (the verdict's note under the row): 256 schematic pixels and
+  a planned wire of 2.11 ohm a pixel, not the specification's line of extracted pixels, until the
+  pixel is laid out on this kit. The full 256-instance line at tt 27 C agreed with the reduced line
+  within 0.001 %.
+- The photodiode's leakage (docs/design-ihp-sg13g2.md): 0.24 nA at 2.4 V and 27 C at any size, 0.8
+  nA at 85 C; it lowers the dark level by about 3 mV (27 C) to 10 mV (85 C) in the 1 us exposure, a
+  shift every light level shares, so it does not bend the linearity window; no binding row depends
+  on it otherwise.
+
+### CI
 
 
 ## Where things are
