@@ -203,7 +203,10 @@ noise budget 467 / 489 / 448 uV.
   on it otherwise.
 
 ### CI
-
+`bash .ci/run` in a clean clone of commit 7a45109, HOME empty, CI=true, pinned to 2 cores
+(`taskset -c 0,1`): both kits' jobs at the CI points, 2003 tests passed, 0 errors, 124 unmet
+items, CI time 41.1 minutes (the specification allows 60). The planted faults' copies no longer run
+the settling bench's full-line check (CI runs it once per kit in the main job).
 
 ## Where things are
 See DEVELOPERS.md.
