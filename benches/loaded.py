@@ -177,7 +177,7 @@ def section_values(kit):
             if section not in per_section:
                 per_section[section] = section_value(library, section, marker)
             values[corner][lib["name"]] = per_section[section]
-        tol = MARKER_RTOL * max(abs(v) for v in per_section.values())
+        tol = _relative_tolerance(per_section.values())
         for a in per_section:
             for b in per_section:
                 if a < b and abs(per_section[a] - per_section[b]) <= 2 * tol:
@@ -189,7 +189,12 @@ def section_values(kit):
 def marker_tolerance(values, lib):
     """The tolerance on one library's printed marker: MARKER_RTOL of the greatest magnitude
     among its values in `values` (section_values)."""
-    return MARKER_RTOL * max(abs(v[lib]) for v in values.values())
+    return _relative_tolerance(v[lib] for v in values.values())
+
+
+def _relative_tolerance(values):
+    """MARKER_RTOL of the greatest magnitude among one library's marker values."""
+    return MARKER_RTOL * max(abs(v) for v in values)
 
 
 def loaded_section(printed, values):

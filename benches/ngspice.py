@@ -9,6 +9,7 @@ import math
 import re
 from pathlib import Path
 
+from benches.loaded import marker_names
 from flow import tools
 
 LOG = "ngspice.log"
@@ -62,7 +63,6 @@ def problems(text, harmless=()):
 def parse(text, names, kit):
     """Return {name: float} for every expected figure (`names`, and the kit's model markers,
     benches/loaded.py marker_names); raise MeasurementError otherwise."""
-    from benches.loaded import marker_names
     names = list(names) + marker_names(kit)
     bad = problems(text, harmless_warnings(kit))
     if bad:
@@ -127,7 +127,7 @@ def run_text(folder, kit, timeout=tools.DEFAULT_TIMEOUT_S):
                      timeout=timeout, stderr_apart=True)
 
 
-def run(folder, names, kit):
+def run(folder, names, kit, timeout=tools.DEFAULT_TIMEOUT_S):
     """run_text(), then {"figures": {name: float}, "temps_c": [analysis temperatures]}."""
-    text = run_text(folder, kit)
+    text = run_text(folder, kit, timeout)
     return {"figures": parse(text, names, kit), "temps_c": temperatures(text)}

@@ -9,9 +9,9 @@ diode, `_r.<path>[_thermal|_1overf]` for a resistor (seen with ngspice 45 on sky
 `_n.<path>.n<model>[_flicker|_idid|...]` for an OSDI (PSP 103) MOS on ihp-sg13g2, which names
 two of its generators alike (`_flicker` twice: the channel's and the edge transistor's); the
 inoise_total lines are the same divided by the gain. Which generator names are 1/f noise, and
-which a device may print twice, the kit file says (ngspice.noise: flicker, repeated). A device's total is the root sum of squares
-of its generators; the devices' totals add in power to onoise_total (checked here, tolerance
-CLOSURE_TOL).
+which a device may print twice, the kit file says (ngspice.noise: flicker, repeated). A
+device's total is the root sum of squares of its generators; the devices' totals add in power
+to onoise_total (checked here, tolerance CLOSURE_TOL).
 
 Anything else between the markers, a repeated or missing marker, a value that is not a finite
 number >= 0, or a total that the devices do not add up to is a MeasurementError: a garbled
@@ -22,8 +22,8 @@ two highest frequencies only and writes that analysis's spectral-density plot wi
 ngspice's ASCII raw form (noise_<tag>.raw, about 50 kB). Its vectors are named as the
 integrated ones with `onoise` for `onoise_total` (onoise_spectrum the total density, V/sqrt(Hz)):
 `onoise_n.xbuf_s.xsf.nsg13_hv_pmos_flicker` (twice, as above) and `onoise_r.xsh_s.xcs.r1` on
-ihp-sg13g2, `onoise.m.xpix_s.xsf.msky130_fd_pr__nfet_g5v0d10v5.id` on sky130A. Devices and groups are formed as for
-the integrated block, point by point. A missing, cut or garbled file (a header count that the
+ihp-sg13g2, `onoise.m.xpix_s.xsf.msky130_fd_pr__nfet_g5v0d10v5.id` on sky130A. Devices and
+groups are formed as for the integrated block, point by point. A missing, cut or garbled file (a header count that the
 lines do not hold, a value that is not a finite number >= 0, a repeated name the kit does not
 list, devices that do not add up to onoise_spectrum) is a MeasurementError, never a zero.
 """
@@ -66,9 +66,9 @@ def _value(raw, what):
     return value
 
 
-def _may_repeat(name, repeated):
-    return any(name.endswith(SEPARATORS[1] + r) or name.endswith(SEPARATORS[0] + r)
-               for r in repeated)
+def _ends_in(name, words):
+    """Whether the entry's last part (after . or _) is one of `words`."""
+    return any(name.endswith(sep + w) for w in words for sep in SEPARATORS)
 
 
 def entries(lines, tag="?", repeated=()):
@@ -85,7 +85,7 @@ def entries(lines, tag="?", repeated=()):
             raise MeasurementError(f"noise block '{tag}': unparsed line {line!r}")
         name, raw = m.groups()
         value = _value(raw, f"noise block '{tag}': {name}")
-        if name in seen and not _may_repeat(name, repeated):
+        if name in seen and not _ends_in(name, repeated):
             raise MeasurementError(f"noise block '{tag}': {name} printed twice")
         seen.add(name)
         if name.startswith("o"):
@@ -120,9 +120,7 @@ def device_totals(noise, prefix=TOTAL, total=TOTAL):
 
 def one_over_f(noise, flicker=("1overf",)):
     """V rms of every 1/f generator together (names ending in one of `flicker`)."""
-    return math.sqrt(sum(v * v for k, v in noise.items()
-                         if any(k.endswith(SEPARATORS[0] + f) or k.endswith(SEPARATORS[1] + f)
-                                for f in flicker)))
+    return math.sqrt(sum(v * v for k, v in noise.items() if _ends_in(k, flicker)))
 
 
 def instance(device):
@@ -165,8 +163,8 @@ def read(text, tag, groups, kit):
     if not abs(rel) <= CLOSURE_TOL:
         raise MeasurementError(f"noise block '{tag}': devices add up to {summed:.6g} V rms, "
                                f"{TOTAL} is {total:.6g} V rms")
-    return {"total": total, "groups": by_group(devices, groups), "one_over_f": one_over_f(noise, flicker),
-            "closure_rel_diff": rel, "devices": devices}
+    return {"total": total, "groups": by_group(devices, groups),
+            "one_over_f": one_over_f(noise, flicker), "closure_rel_diff": rel, "devices": devices}
 
 
 # ---------------------------------------------------------------------- the spectra (raw file)
@@ -240,7 +238,7 @@ def read_spectrum(text, tag, groups, kit, points=2):
         raise MeasurementError(f"{what}: frequencies {freq} not positive and rising")
     power, seen = {}, set()
     for k, name in enumerate(names[1:], start=1):
-        if name in seen and not _may_repeat(name, repeated):
+        if name in seen and not _ends_in(name, repeated):
             raise MeasurementError(f"{what}: {name} written twice")
         seen.add(name)
         if name == SPECTRUM or name.startswith(SPECTRUM_PREFIX + SEPARATORS[0]) \

@@ -226,12 +226,6 @@ def prepare(job, kit, stage, setup, netlists):
     (folder / ngspice.DECK).write_text(text)
 
 
-def run_deck(folder, names, timeout, kit):
-    """ngspice in the folder; the figures and temperatures from its log (benches/ngspice.py)."""
-    text = ngspice.run_text(folder, kit, timeout=timeout)
-    return {"figures": ngspice.parse(text, names, kit), "temps_c": ngspice.temperatures(text)}
-
-
 def analyse(folder, spec):
     """Per node {swing, edges} of a settling run's waveform."""
     wave = st.read_wave(Path(folder) / WAVE_FILE)
@@ -249,8 +243,8 @@ def analyse(folder, spec):
 def execute(job):
     try:
         if job["deck"] == HAND_DECK:
-            return run_deck(job["folder"], sh.FIGURES, DECK_TIMEOUT_S["reduced"], job["kit"])
-        run = run_deck(job["folder"], SETTLING_FIGURES, DECK_TIMEOUT_S[job["line"]], job["kit"])
+            return ngspice.run(job["folder"], sh.FIGURES, job["kit"], DECK_TIMEOUT_S["reduced"])
+        run = ngspice.run(job["folder"], SETTLING_FIGURES, job["kit"], DECK_TIMEOUT_S[job["line"]])
         run["nodes"] = analyse(job["folder"], job["spec"])
         return run
     except (ngspice.MeasurementError, tools.ToolError, st.WaveError) as err:

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Scratch sizing sweeps of the Rastel column slice on ihp-sg13g2 (not a bench of the flow).
 
-Copied unchanged from the helper's scratch folder (/work/scratch/ihp-design) on 2026-12-17 so
-that the attempts of docs/design-ihp-sg13g2.md can be run again; it writes the four cells by hand
-from its own DEFAULTS (not the project's templates) and its run folders under runs/ beside it.
+Copied from the helper's scratch folder on 2026-12-17 so that the attempts of
+docs/design-ihp-sg13g2.md can be run again; it writes the four cells by hand from its own
+DEFAULTS (not the project's templates) and its run folders under runs/ beside it.
 
 python3 ihp_sweep.py MODE '{"key": value, ...}' [POINTS]
   MODE: gain (DC chain gain + column current), readout (CDS swing vs photocharge),
@@ -11,6 +11,7 @@ python3 ihp_sweep.py MODE '{"key": value, ...}' [POINTS]
   POINTS: all (15, default) | ci (tt 27, ss 85, ff -20) | corner:temp,...
 Sizes in um; defaults in DEFAULTS; a JSON object on the command line overrides them.
 Runs at most 3 ngspice processes at once, PDK=ihp-sg13g2, one run folder per deck under runs/.
+Changed since the copy: only the decks' title line, which named the scratch folder.
 """
 import json, math, os, subprocess, sys, hashlib
 from concurrent.futures import ThreadPoolExecutor
@@ -62,7 +63,7 @@ def cells(p):
 
 def head(p, corner, temp):
     mos, cap, dio = PAIR[corner]
-    return (f"* ihp-design scratch, {corner} {temp} C\n"
+    return (f"* ihp-sg13g2 sizing sweep, {corner} {temp} C\n"
             f".lib {LIB}/cornerMOShv.lib {mos}\n.lib {LIB}/cornerCAP.lib {cap}\n"
             f".lib {LIB}/cornerDIO.lib {dio}\n.temp {temp}\n.option reltol={p['reltol']}\n"
             + (f".option rshunt={p['rshunt']:g}\n" if p['rshunt'] else "") +
