@@ -23,10 +23,14 @@ POINTS ?= all
 # its rows at the schematic stage only (benches/column_line.py reads the same section).
 LAID_OUT := $(shell grep -qs '^layout:' kits/$(KIT).yaml && echo yes)
 KITS := sky130A ihp-sg13g2
+# The kit's second DRC deck beside the specification's (kit file drc.second_deck): the kit's
+# KLayout deck beside Magic's full deck on sky130A; Magic beside the kit's KLayout deck (the
+# specification's there, kit file drc.deck) on ihp-sg13g2.
+SECOND_DRC := $(shell sed -n 's/^  second_deck: *\([a-z_]*\).*/\1/p' kits/$(KIT).yaml)
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
-.PHONY: FORCE all netlists sim cds settling settling-full rows-schematic rows-extracted noise-budget layout drc drc-klayout lvs shield rc sim-extracted fill-factor signoff unmet test clean
+.PHONY: FORCE all netlists sim cds settling settling-full rows-schematic rows-extracted noise-budget layout drc drc-klayout drc-magic lvs shield rc sim-extracted fill-factor signoff unmet test clean
 
 all: $(B)/verdict.txt
 	@cat $<
@@ -63,10 +67,19 @@ layout: $(B)/layout/$(CELL).gds
 $(B)/layout/$(CELL).gds: $(DEPS) $(KIT_FILE) $(LAYOUT)
 	$(PY) -m layout.build $(KIT) $(B)/layout
 
-# DRC: Magic's full deck (the specification's), then the kit's KLayout deck as a second gate.
+# DRC: the specification's deck of the kit (kit file drc.deck: Magic's full deck on sky130A, the
+# kit's KLayout deck through its run_drc.py on ihp-sg13g2), then the kit's second deck.
 drc: $(B)/signoff/$(CELL)-drc.ok
-$(B)/signoff/$(CELL)-drc.ok: $(B)/layout/$(CELL).gds signoff/drc.py signoff/magic_run.py $(KIT_FILE)
+$(B)/signoff/$(CELL)-drc.ok: $(B)/layout/$(CELL).gds signoff/drc.py signoff/klayout_drc_script.py \
+                             signoff/klayout_drc.py signoff/magic_run.py $(KIT_FILE)
 	$(PY) -m signoff.drc $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
+	touch $@
+
+# Magic's DRC beside the kit's KLayout deck (ihp-sg13g2): a gate only when both are clean.
+drc-magic: $(B)/signoff/$(CELL)-drc_magic.ok
+$(B)/signoff/$(CELL)-drc_magic.ok: $(B)/signoff/$(CELL)-drc.ok signoff/drc_magic.py signoff/drc.py \
+                                   signoff/magic_run.py $(KIT_FILE)
+	$(PY) -m signoff.drc_magic $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
 	touch $@
 
 drc-klayout: $(B)/signoff/$(CELL)-drc_klayout.ok
@@ -76,7 +89,8 @@ $(B)/signoff/$(CELL)-drc_klayout.ok: $(B)/layout/$(CELL).gds signoff/klayout_drc
 
 # LVS and the RC extraction read the same modules (the RC run re-extracts the sizes with LVS's
 # code and checks connectivity with netgen).
-LVS_CODE := signoff/lvs.py signoff/netgen_json.py signoff/spice_read.py signoff/magic_run.py
+LVS_CODE := signoff/lvs.py signoff/klayout_lvs.py signoff/netgen_json.py signoff/spice_read.py \
+            signoff/magic_run.py
 
 lvs: $(B)/signoff/$(CELL)-lvs.ok
 $(B)/signoff/$(CELL)-lvs.ok: $(B)/layout/$(CELL).gds $(B)/netlists/$(CELL).spice $(LVS_CODE) \
@@ -90,9 +104,17 @@ $(B)/signoff/$(CELL)-shield.ok: $(B)/layout/$(CELL).gds signoff/shield.py signof
 	$(PY) -m signoff.shield $(KIT) $(CELL) --layout $(B)/layout --out $(B)/signoff
 	touch $@
 
+# The RC extraction: Magic on sky130A; klayout-pex on ihp-sg13g2 (kit file rc.tool), which runs in
+# its own Python 3.12 venv (flow/kpex_env.py installs the release the kit file pins).
+KPEX_ENV := $(shell grep -qs '^  tool: kpex' kits/$(KIT).yaml && echo $(BUILD)/.kpex-venv)
+$(BUILD)/.kpex-venv: flow/kpex_env.py
+	$(PY) -m flow.kpex_env --kit $(KIT)
+	mkdir -p $(BUILD) && touch $@
+
 rc: $(B)/signoff/$(CELL)-rc.spice
 $(B)/signoff/$(CELL)-rc.spice: $(B)/layout/$(CELL).gds $(B)/netlists/$(CELL).spice \
-                               signoff/rc_extract.py $(LVS_CODE) $(KIT_FILE)
+                               signoff/rc_extract.py signoff/rc_kpex.py $(LVS_CODE) $(KIT_FILE) \
+                               $(KPEX_ENV)
 	$(PY) -m signoff.rc_extract $(KIT) $(CELL) --layout $(B)/layout \
 	    --reference $(B)/netlists/$(CELL).spice --out $(B)/signoff
 
@@ -165,7 +187,7 @@ $(B)/results/fill_factor-extracted.json: $(B)/signoff/$(CELL)-rc.spice signoff/f
 	$(PY) -m signoff.fill_factor $(KIT) $(CELL) --layout $(B)/layout \
 	    --rc $(B)/signoff/$(CELL)-rc.spice --build $(BUILD)
 
-signoff: drc drc-klayout lvs shield
+signoff: drc $(subst _,-,$(SECOND_DRC)) lvs shield
 
 # Every binding row built, at one stage (the planted-fault tests run these in a copy).
 ROWS_SCHEMATIC := $(B)/results/chain_gain-schematic.json $(B)/results/cds_swing-schematic.json \
@@ -179,7 +201,7 @@ rows-extracted: $(ROWS_EXTRACTED)
 # kit's items listed as not run in this job). Rows met now are recorded in spec/met.yaml; a
 # recorded row of this kit that is missed fails here.
 ifeq ($(LAID_OUT),yes)
-VERDICT_INPUTS := $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-drc_klayout.ok \
+VERDICT_INPUTS := $(B)/signoff/$(CELL)-drc.ok $(B)/signoff/$(CELL)-$(SECOND_DRC).ok \
                   $(B)/signoff/$(CELL)-lvs.ok $(B)/signoff/$(CELL)-shield.ok $(ROWS_EXTRACTED) \
                   $(B)/results/fill_factor-extracted.json $(B)/budget/noise_budget-extracted.json
 else

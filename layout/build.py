@@ -1,4 +1,6 @@
-"""Build the pixel layout for one kit: write pixel.tcl and run Magic on it.
+"""Build the pixel layout for one kit: write pixel.tcl and run Magic on it (the kit file's
+layout.tool `magic`), or draw it with KLayout Python and the kit's PCells (`klayout`:
+layout/klayout_gds.py).
 
     python3 -m layout.build <kit> <outdir>
 
@@ -58,8 +60,19 @@ def figures(d):
             "fill_factor": round(pd_area / cell.area_um2(), 4)}
 
 
+def layout_tool(kit):
+    """The kit file's layout.tool: magic (this module) or klayout (layout/klayout_gds.py)."""
+    tool = kit.get("layout", {}).get("tool") if isinstance(kit.get("layout"), dict) else None
+    if tool not in ("magic", "klayout"):
+        raise LayoutError(f"kit {kit.get('kit')}: layout.tool is {tool!r}, not magic or klayout")
+    return tool
+
+
 def build(kit_name, outdir):
     kit = load_kit(kit_name)
+    if layout_tool(kit) == "klayout":
+        from layout import klayout_gds
+        return klayout_gds.build(kit, outdir)
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     d, text = pixel_tcl(kit)

@@ -12,6 +12,13 @@ copy): the report keeps it as information, and a report where one of the two is 
 other is not is garbled. Magic's "Total DRC errors found" line is not read: it printed 0 beside 5
 error tiles on this machine.
 The kit's KLayout deck runs as a second gate (signoff/klayout_drc.py).
+The error boxes are listed over the cell's box grown by LIST_MARGIN: a width error of a shape on
+the cell's edge lies outside the cell's bounding box (ihp-sg13g2 M1.a and sky130A met1.1 on a
+narrow strip), and `drc listall why` lists only errors under the box.
+
+ihp-sg13g2: the specification's deck is the kit's KLayout deck run by the kit's own script; the
+kit file's drc.deck says so (run_drc_script) and signoff/klayout_drc_script.py runs it; a kit
+file without drc.deck has Magic's deck as the specification's.
 Exit 0: no error box. Exit 1: errors found. Exit 2: the check could not run or its report was
 missing, cut or had a line that could not be parsed.
 """
@@ -34,13 +41,19 @@ REPORT_LINE = {
     "tiles": re.compile(r"^tiles (\d+)$"),
     "rule": re.compile(r"^rule (\d+) (\S.*)$"),
 }
+# How far around the cell's bounding box errors are checked and listed (Magic's units).
+LIST_MARGIN = "100um"
+# The kit file's drc.deck: which deck is the specification's (absent: Magic's).
+DECKS = ("magic", "run_drc_script")
 
 MAGIC_DRC_TCL = """\
 # DRC of {cell} with Magic style {style}; written by signoff/drc.py.
-# Reads the delivered GDS; on a flattened copy, counts error tiles and lists the boxes of each rule.
+# Reads the delivered GDS; on a flattened copy, counts error tiles and lists the boxes of each rule
+# under the cell's box grown by {margin} (an error of a shape on the cell's edge lies outside it).
 {read_gds}flatten {cell}_drcflat
 load {cell}_drcflat
 select top cell
+box grow c {margin}
 if {{[lsearch -exact [drc listall style] {{{style}}}] < 0}} {{
     error "DRC style {style} is not in this tech file"
 }}
@@ -69,6 +82,15 @@ def deck_for(kit):
         raise SignoffError(f"kit file of '{kit.get('kit')}' names no Magic DRC style "
                            "(drc.magic.style)")
     return style
+
+
+def specification_deck(kit):
+    """Which deck the kit file makes the specification's: drc.deck, 'magic' when absent."""
+    deck = (kit.get("drc") or {}).get("deck", "magic")
+    if deck not in DECKS:
+        raise SignoffError(f"kit file of '{kit.get('kit')}': drc.deck {deck!r} is none of "
+                           f"{', '.join(DECKS)}")
+    return deck
 
 
 def parse_report(path, cell, deck):
@@ -129,7 +151,7 @@ def run_magic_drc(kit, cell, layout_dir, run_dir, style):
     report = f"{cell}-drc-report.txt"
     script = run_dir / f"{cell}-drc.tcl"
     script.write_text(tcl_guard(MAGIC_DRC_TCL.format(cell=cell, style=style, report=report,
-                                                     begin=BEGIN, end=END,
+                                                     begin=BEGIN, end=END, margin=LIST_MARGIN,
                                                      read_gds=read_gds_tcl(cell))))
     run_magic(kit, script, run_dir, run_dir / f"{cell}-drc.log")
     return tool, run_dir / report
@@ -144,6 +166,9 @@ def check(kit_name, cell, layout_dir, out_dir, run_dir=None):
     try:
         check_cell_name(cell)
         kit = load_kit(kit_name)
+        if specification_deck(kit) == "run_drc_script":
+            from signoff import klayout_drc_script
+            return klayout_drc_script.check(kit_name, cell, layout_dir, out_dir, run_dir)
         result.update(stamp(kit))
         style = deck_for(kit)
         result["deck"] = style

@@ -4,9 +4,12 @@
 
 Two figures, from what extraction and the GDS see:
 - drawn: the photodiode's area on the RC-extracted netlist (units already fixed there) over the
-  area of the top cell's bounding box in the GDS;
-- open (the row's value): the same less the part of the photodiode under li or metal, traced in
-  the GDS by the light-shield check's photodiode term (signoff/shield.py).
+  area of the top cell's bounding box in the GDS. The netlist writes the diode in the kit file's
+  own form (spice.diode): its area= (sky130A, um^2 under the kit's scale 1u), or its w= and l=
+  (ihp-sg13g2, `w={w}u`: metres, read back to um), their product;
+- open (the row's value): the same less the part of the photodiode under an opaque layer (li or
+  metal on sky130A, metal on ihp-sg13g2), traced in the GDS by the light-shield check's
+  photodiode term (signoff/shield.py, with the kit's table in signoff/gds_layers.py).
 Cross-checks, like with like, each within 0.5 %: the generator's own figure (<cell>-layout.json,
 from the photodiode's drawn area) against the drawn fill factor, and the photodiode's area traced
 in the GDS against the extracted one. A disagreement, or any missing input, fails (exit 1).
@@ -14,30 +17,66 @@ Writes <build>/<kit>/results/fill_factor-extracted.json.
 """
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
 from flow import provenance
 from kits.load import KitError, load_kit
+from signoff.rc_extract import RCError, spice_number
 from signoff.shield import ShieldError, photodiode_figures
 from signoff.spice_read import SignoffError, read_subckts
 
 AGREE = 0.005          # relative, for both cross-checks
+FORM_PARAM = re.compile(r"^(\w+)=\{(\w+)\}(\S*)$")      # area={area}, w={w}u
+UNIT = {"": 1.0, "u": 1e-6}
 
 
-def photodiode_area_um2(rc_netlist, cell, model):
-    """Sum of area= over the photodiode devices of the cell on the extracted netlist."""
+def diode_form(form):
+    """How the kit file's spice.diode form writes the diode's size: ({field: (parameter,
+    factor)}, 'area' or 'w*l'), where a written value divided by factor is in um (area um^2)."""
+    fields = {}
+    for word in str(form).split():
+        found = FORM_PARAM.match(word)
+        if found:
+            if found.group(3).lower() not in UNIT:
+                raise SignoffError(f"kit file's spice.diode {form!r}: unit {found.group(3)!r} "
+                                   f"of {found.group(2)} not read here")
+            fields[found.group(2)] = (found.group(1).lower(), UNIT[found.group(3).lower()])
+    if "area" in fields:
+        return fields, "area"
+    if "w" in fields and "l" in fields:
+        return fields, "w*l"
+    raise SignoffError(f"kit file's spice.diode {form!r} gives neither area= nor w= and l=")
+
+
+def photodiode_area_um2(rc_netlist, cell, model, form):
+    """Sum of the photodiode devices' areas (um^2) of the cell on the extracted netlist, each
+    read as the kit file's spice.diode form writes it (area=, or w= times l=)."""
+    fields, how = diode_form(form)
     body = read_subckts(rc_netlist).get(cell)
     if body is None:
         raise SignoffError(f"{rc_netlist}: no .subckt {cell}")
     areas = []
     for number, line in body["body"]:
         words = line.split()
-        if model in words:
-            params = dict(w.split("=", 1) for w in words if "=" in w)
-            if "area" not in params:
-                raise SignoffError(f"{rc_netlist}:{number}: photodiode without area")
-            areas.append(float(params["area"]))
+        if model not in words:
+            continue
+        params = {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+        values = {}
+        for field in ("area",) if how == "area" else ("w", "l"):
+            name, factor = fields[field]
+            if name not in params:
+                raise SignoffError(f"{rc_netlist}:{number}: photodiode without {name}= "
+                                   f"(the kit writes its {how} so)")
+            try:
+                # a form without a unit writes the bare figure (sky130A: um^2 under scale 1u)
+                values[field] = (float(params[name]) if factor == 1.0
+                                 else spice_number(params[name]) / factor)
+            except (RCError, ValueError) as err:
+                raise SignoffError(f"{rc_netlist}:{number}: {name}={params[name]} is not a "
+                                   f"number: {err}") from err
+        areas.append(values["area"] if how == "area" else values["w"] * values["l"])
     if not areas:
         raise SignoffError(f"{rc_netlist}: no {model} in {cell}")
     return sum(areas)
@@ -62,7 +101,7 @@ def agree(a, b):
 def measure(kit_name, cell, layout_dir, rc_netlist):
     """(open fill factor in %, check dict with both figures and both cross-checks)."""
     kit = load_kit(kit_name)
-    pd = photodiode_area_um2(rc_netlist, cell, kit["devices"]["photodiode"])
+    pd = photodiode_area_um2(rc_netlist, cell, kit["devices"]["photodiode"], kit["spice"]["diode"])
     term, area = gds_figures(kit_name, Path(layout_dir) / f"{cell}.gds", cell)
     drawn_pct = 100.0 * pd / area
     open_um2 = pd - term["covered_um2"]

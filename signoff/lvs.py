@@ -17,6 +17,8 @@ sky130A trap: Magic 8.3.629 writes diode area and perim with the unit factor app
 the reference stays as the benches simulate it (um^2 and um, `.option scale=1.0u`).
 Exit 0: pass. Exit 1: LVS mismatch. Exit 2: the check could not run or a file was missing,
 cut or garbled.
+A kit whose kit file has `lvs: {tool: klayout}` (ihp-sg13g2) is run by signoff/klayout_lvs.py
+(the kit's KLayout deck) instead; its report has the same keys.
 """
 import re
 import shutil
@@ -225,6 +227,19 @@ def verdict(result):
                   "port order equal")
 
 
+def gate_for(kit):
+    """The module that runs the kit's LVS: signoff.klayout_lvs when the kit file's lvs.tool is
+    klayout (the kit's KLayout deck), else this one (Magic and netgen, DECKS)."""
+    tool = (kit.get("lvs") or {}).get("tool", "magic-netgen")
+    if tool == "klayout":
+        from signoff import klayout_lvs
+        return klayout_lvs
+    if tool != "magic-netgen":
+        raise SignoffError(f"kit file: unknown lvs.tool '{tool}' (klayout, or no lvs section "
+                           "for Magic and netgen)")
+    return sys.modules[__name__]
+
+
 def check(kit_name, cell, layout_dir, reference, out_dir, run_dir=None):
     """Run the gate; return the result dict (also written as <out>/<cell>-lvs.json)."""
     out_dir = Path(out_dir)
@@ -238,9 +253,10 @@ def check(kit_name, cell, layout_dir, reference, out_dir, run_dir=None):
         result.update(stamp(kit))
         run_dir = Path(run_dir) if run_dir else out_dir.parent / "runs" / f"{cell}-lvs"
         result["run_dir"] = str(run_dir)
-        result.update(compare(kit, kit_name, cell, layout_dir, reference, run_dir))
-        result["pass"], result["summary"] = verdict(result)
-        result["reasons"] = reasons(result)
+        gate = gate_for(kit)
+        result.update(gate.compare(kit, kit_name, cell, layout_dir, reference, run_dir))
+        result["pass"], result["summary"] = gate.verdict(result)
+        result["reasons"] = gate.reasons(result)
     except (KitError, VersionError, ToolError, SignoffError, OSError) as err:
         result["pass"] = False
         result["summary"] = f"LVS could not run: {err}"

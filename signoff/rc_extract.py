@@ -25,6 +25,8 @@ What this check judges, and what it leaves to LVS (signoff/lvs.py):
 - At least one R and one C element; every line parses.
 Magic's extraction warnings are judged against the kit file's allow-list in both Magic runs.
 Writes <out>/<cell>-rc.spice only on a pass (it is the make target), and <cell>-rc.json always.
+A kit whose kit file has `rc: {tool: kpex}` (ihp-sg13g2) is extracted by signoff/rc_kpex.py,
+which judges the same points and writes the same two files.
 Exit 0: pass. Exit 1: the netlist failed a check. Exit 2: the extraction could not run.
 """
 import re
@@ -40,8 +42,8 @@ from signoff.magic_run import (SignoffError, allowed_warnings, check_cell_name, 
                                judge_feedback, magic_version, read_feedback, read_gds_tcl,
                                run_magic, stage, tcl_guard)
 
-# How each kit is RC-extracted. ihp-sg13g2 would use klayout-pex (Magic's extresist crashes
-# there); it needs its own runner beside run_magic_rc.
+# How each kit is RC-extracted with Magic. A kit whose kit file says `rc: {tool: kpex}`
+# (ihp-sg13g2: Magic's extresist crashes there) goes to signoff/rc_kpex.py instead (check()).
 DECKS = {
     "sky130A": {"tool": "magic", "extresist_tolerance": 10},
 }
@@ -427,8 +429,20 @@ def schematic_text(kit, cell, reference):
     return render_cell(kit, cell)
 
 
+def rc_tool(kit_name):
+    """The kit file's rc.tool (None without an rc: section or a readable kit file: the Magic
+    path below then reports the kit's error)."""
+    try:
+        return (load_kit(kit_name).get("rc") or {}).get("tool")
+    except KitError:
+        return None
+
+
 def check(kit_name, cell, layout_dir, out_dir, run_dir=None, reference=None):
     """Run the extraction and checks; return the result dict (written as <cell>-rc.json)."""
+    if rc_tool(kit_name) == "kpex":
+        from signoff import rc_kpex
+        return rc_kpex.check(kit_name, cell, layout_dir, out_dir, run_dir, reference)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{cell}-rc.spice"

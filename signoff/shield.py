@@ -2,25 +2,30 @@
 photodiode open to light.
 
 Extraction cannot see a shield, so this check reads the GDS and traces it in KLayout through the
-kit's connectivity (diffusion, poly, contacts, li, met1 to met5 and their vias, the MIM's top
-plate capm joined to met4 only through the via3 cuts over it; signoff/gds_layers.py). On sky130A
-the shield is met4, which is also the top-plate connection of the MIM capacitor on sn (its
-bottom plate, met3, is sn). Three terms, all must hold:
+kit's connectivity in signoff/gds_layers.py: sky130A's diffusion, poly, contacts, li, met1 to
+met5 and their vias, the MIM's top plate capm joined to met4 only through the via3 cuts over it;
+ihp-sg13g2's following its KLayout LVS deck, diffusion and GatPoly through Cont, Metal1 to
+TopMetal2 and their vias, the MIM's top plate joined to TopMetal1 only through the Vmim and
+TopVia1 cuts over it. The shield is the layer that is also the top-plate connection of the MIM
+capacitor on sn (sky130A met4 over the met3 bottom plate; ihp-sg13g2 TopMetal1 over the Metal5
+bottom plate). Three terms, all must hold:
 
 1. storage node: every shape of the net labelled `sn`, grown by the kit file's
    layout.shield.margin_um, lies inside the shield (the kit file's layout.shield layer); the
    net stays below the shield's level.
 2. shield net: all shield shapes form one net, and that net carries the label of the kit file's
    layout.shield.tie_net (vss) and no other label.
-3. photodiode: of the diffusion of the net layout.photodiode.net (pd) inside the diode marker,
-   at most the fraction layout.photodiode.max_covered_fraction lies under li or any metal.
+3. photodiode: of the diffusion of the net layout.photodiode.net (pd) inside the diode marker
+   (less the layers the kit's table takes out of it), at most the fraction
+   layout.photodiode.max_covered_fraction lies under any opaque layer of the kit's table
+   (sky130A li and every metal, ihp-sg13g2 every metal).
 
     python3 -m signoff.shield <kit> <cell> --layout build/<kit>/layout --out build/<kit>/signoff
 
 Writes <out>/<cell>-shield.json. Exit 0: all three hold. Exit 1: one does not. Exit 2: the check
 could not run (klayout not importable, a missing or unreadable GDS, a label missing or on no
-shape or on unconnected nets, no photodiode, a kit file section missing, the kit's version
-unreadable): also a fail.
+shape or on unconnected nets, no photodiode, a kit file section missing, a layer table or the
+kit's layer file wrong, the kit's version unreadable): also a fail.
 """
 import argparse
 import json
@@ -32,6 +37,8 @@ from kits.load import KitError, load_kit
 from signoff.gds_layers import LayerError, kit_layers
 
 NET = "sn"
+# The derived layers' operations (signoff/gds_layers.py): less, and, or.
+OPS = {"-": lambda a, b: a - b, "&": lambda a, b: a & b, "+": lambda a, b: a + b}
 
 
 class ShieldError(Exception):
@@ -95,10 +102,9 @@ class Traced:
         self.l2n = db.LayoutToNetlist(top.name, layout.dbu)
         regions = {key: _region(layout, top, ld) for key, ld in layers["drawing"].items()}
         for key, (base, op, other) in layers["derived"].items():
-            if op not in ("-", "&"):
+            if op not in OPS:
                 raise ShieldError(f"derived layer {key}: unknown operation {op!r}")
-            regions[key] = (regions[base] - regions[other] if op == "-"
-                            else regions[base] & regions[other])
+            regions[key] = OPS[op](regions[base], regions[other])
         for key, reg in regions.items():
             self.l2n.register(reg, key)
         for key in layers["conductors"]:
@@ -231,14 +237,17 @@ def _count(n, word):
 
 
 def photodiode_term(traced, net, bound):
-    """The fraction of the photodiode's area under li or any metal, against the bound."""
+    """The fraction of the photodiode's area under an opaque layer, against the bound."""
     layers, dbu = traced.layers, traced.dbu
     pd_net = traced.net_named(net)
     diffusion = traced.shapes(pd_net, ["sd"]).get("sd", _db().Region())
     diode = (diffusion & traced.marker).merged()
+    for key in layers["diode_not"]:
+        diode = (diode - traced.regions[key]).merged()
     if diode.is_empty():
+        less = f" (less {', '.join(layers['diode_not'])})" if layers["diode_not"] else ""
         raise ShieldError(f"no photodiode: no diffusion of net '{net}' inside the diode marker "
-                          f"{layers['diode_marker'][0]}/{layers['diode_marker'][1]}")
+                          f"{layers['diode_marker'][0]}/{layers['diode_marker'][1]}{less}")
     opaque = traced.regions[layers["opaque"][0]].dup()
     for key in layers["opaque"][1:]:
         opaque += traced.regions[key]
@@ -253,7 +262,8 @@ def photodiode_term(traced, net, bound):
             by_layer[key] = round(part, 6)
     ok = fraction <= bound
     on = f" on {', '.join(sorted(by_layer))}" if by_layer else ""
-    summary = (f"photodiode: {100 * fraction:.3g} % of its {area:g} um^2 under li or metal "
+    summary = (f"photodiode: {100 * fraction:.3g} % of its {area:g} um^2 under "
+               f"{layers['opaque_words']} "
                f"({covered_area:.4g} um^2{on}), {'within' if ok else 'above'} the bound "
                f"{100 * bound:g} %")
     return {"pass": ok, "net": net, "area_um2": round(area, 6),
@@ -328,6 +338,7 @@ def check(kit, cell, gds, margin_um=None):
             "layers": sn["layers"], "uncovered": sn["uncovered"],
             "reaches_shield_level": sn["reaches_shield_level"], "net_bbox_um": sn["net_bbox_um"],
             "shield_layer": list(spec["layers"]["shield"]),
+            "layer_numbers": spec["layers"]["source"],
             "shield_net": tie, "photodiode": pd, "gds": str(gds),
             "summary": "; ".join((sn["summary"], tie["summary"], pd["summary"]))}
 

@@ -2,9 +2,13 @@
 # Never removed: `--check-regressions` fails when one of them is missed.
 # A missing, empty or garbled file fails every run of spec.unmet.
 met:
+- ihp-sg13g2/bias_current/extracted
 - ihp-sg13g2/bias_current/schematic
+- ihp-sg13g2/cds_swing/extracted
 - ihp-sg13g2/cds_swing/schematic
+- ihp-sg13g2/chain_gain/extracted
 - ihp-sg13g2/chain_gain/schematic
+- ihp-sg13g2/settling/extracted
 - ihp-sg13g2/settling/schematic
 - sky130A/bias_current/extracted
 - sky130A/bias_current/schematic

@@ -6,7 +6,8 @@ Items per block (column_slice, line_memory) and kit, as this project reads the s
   stretch    each stretch row (printed, gating nothing)
   layout     each cell layout and the whole block (column slice: its four cells and the block;
              line memory: the bitcell and the block)
-  signoff    per layout: drc, drc_klayout (a second DRC deck), lvs, extraction, and shield on the layouts that hold the storage node
+  signoff    per layout: drc, the kit's second DRC deck (drc_klayout on sky130A, drc_magic on
+             ihp-sg13g2: the kit file's drc.second_deck), lvs, extraction, and shield on the layouts that hold the storage node
              (pixel and the column-slice block); only checks the block's signoff names
   fault      each fault of the block (column slice), per kit
   view       each view (column slice), per kit
@@ -20,11 +21,13 @@ from spec.table import BLOCKS, SPEC_DIR, SpecError, load_yaml
 
 PLAN = SPEC_DIR / "plan.yaml"
 STAGES = ("schematic", "extracted")
-# drc_klayout: the project's second DRC deck (the kit's KLayout deck), judged beside the
-# specification's deck; both must give zero. It answers to the specification's signoff drc.
-CHECKS = ("drc", "drc_klayout", "lvs", "shield", "extraction")
-CHECK_KEY = {"drc": "drc", "drc_klayout": "drc", "lvs": "lvs", "shield": "shield_coverage",
-             "extraction": "extraction"}
+# The project's second DRC deck per kit, judged beside the specification's deck (`drc`), named by
+# the kit file's drc.second_deck; it answers to the specification's signoff drc. sky130A: the
+# kit's KLayout deck beside Magic's full deck (both must give zero). ihp-sg13g2: Magic's DRC
+# beside the kit's KLayout deck (a gate only when both are clean: signoff/drc_magic.py).
+SECOND_DECKS = ("drc_klayout", "drc_magic")
+CHECK_KEY = {"drc": "drc", "drc_klayout": "drc", "drc_magic": "drc", "lvs": "lvs",
+             "shield": "shield_coverage", "extraction": "extraction"}
 SHIELDED = ("pixel",)                 # cells that hold the storage node under the light shield
 KIT_KEYS = ("rows", "stretch", "layout", "faults", "views", "budgets")
 # Budgets the project prints beside the rows (not rows of the specification): name -> stages.
@@ -52,15 +55,28 @@ class Item:
         return f"{where}: {text}"
 
 
-def layouts(block, spec):
-    """{layout name: [checks]} the specification asks for in one block."""
+def checks_of(kit):
+    """The sign-off checks of one layout on this kit, in order."""
+    from kits.load import KitError, load_kit
+    try:
+        second = (load_kit(kit).get("drc") or {}).get("second_deck")
+    except KitError as err:
+        raise SpecError(f"kit {kit}: {err}") from err
+    if second not in SECOND_DECKS:
+        raise SpecError(f"kit {kit}: drc.second_deck is {second!r}, not one of "
+                        f"{', '.join(SECOND_DECKS)}")
+    return ("drc", second, "lvs", "shield", "extraction")
+
+
+def layouts(block, spec, kit="sky130A"):
+    """{layout name: [checks]} the specification asks for in one block on one kit."""
     cells = list(spec.get("cells", {})) if block == "column_slice" else ["bitcell"]
     names = cells + [spec["block"]]
     signoff = spec.get("signoff", {})
     out = {}
     for name in names:
         shielded = name in SHIELDED or (block == "column_slice" and name == spec["block"])
-        out[name] = [c for c in CHECKS if CHECK_KEY[c] in signoff and (c != "shield" or shielded)]
+        out[name] = [c for c in checks_of(kit) if CHECK_KEY[c] in signoff and (c != "shield" or shielded)]
     return out
 
 
@@ -85,7 +101,7 @@ def spec_items(table):
             items.append(Item(block, kit, "kit"))
             items += [Item(block, kit, "row", r, s) for r in spec.get("rows", {}) for s in STAGES]
             items += [Item(block, kit, "stretch", r) for r in spec.get("stretch", {})]
-            for cell, checks in layouts(block, spec).items():
+            for cell, checks in layouts(block, spec, kit).items():
                 items.append(Item(block, kit, "layout", cell))
                 items += [Item(block, kit, "signoff", cell, c) for c in checks]
             items += [Item(block, kit, "fault", f) for f in spec.get("faults", {})]
@@ -151,7 +167,7 @@ def load_plan(table, path=PLAN):
             lay = entry.get("layout") or {}
             if not isinstance(lay, dict):
                 raise SpecError(f"plan {where}.layout: expected a mapping of cell -> checks")
-            spec_layouts = layouts(block, spec)
+            spec_layouts = layouts(block, spec, kit)
             layout = {}
             for cell, checks in lay.items():
                 if cell not in spec_layouts:

@@ -41,15 +41,32 @@ column_slice:
       budgets:
         noise_budget: [schematic, extracted]
     ihp-sg13g2:
-      # The schematic stage only: the pixel is not laid out on this kit yet (no layout,
-      # sign-off, extraction, faults or views), so every such item stays on the unmet list.
+      # Laid out with KLayout and the kit's PCells, signed off with the kit's KLayout decks (DRC,
+      # LVS), Magic's DRC beside them (spec/plan.py SECOND_DRC), RC-extracted with klayout-pex.
       rows:
-        chain_gain: [schematic]
-        bias_current: [schematic]
-        cds_swing: [schematic]
-        settling: [schematic]
+        chain_gain: [schematic, extracted]
+        bias_current: [schematic, extracted]
+        cds_swing: [schematic, extracted]
+        settling: [schematic, extracted]
+      stretch:
+        fill_factor: [extracted]
+      layout:
+        pixel: [drc, drc_magic, lvs, shield, extraction]
+      faults:
+        - bias_sink_l_halved
+        - sample_switch_opened_in_layout
+        - row_select_shorted_to_column
+        - photodiode_to_reset_spacing_cut
+        - light_shield_removed
+        - device_w_or_l_just_past_tolerance
+        - two_ports_swapped_in_subckt_line
+        - key_device_missized
+        - net_shorted_in_layout
+        - net_opened_in_layout
+        - spacing_cut
+      views: []
       budgets:
-        noise_budget: [schematic]
+        noise_budget: [schematic, extracted]
   ci_minutes: true          # measured by `make test` from .ci/run's start
 
 line_memory:

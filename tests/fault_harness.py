@@ -26,6 +26,7 @@ CELL = "pixel"
 SIGNOFF = {
     "drc": ("drc", f"signoff/{CELL}-drc.json"),
     "drc_klayout": ("drc-klayout", f"signoff/{CELL}-drc_klayout.json"),
+    "drc_magic": ("drc-magic", f"signoff/{CELL}-drc_magic.json"),
     "lvs": ("lvs", f"signoff/{CELL}-lvs.json"),
     "shield": ("shield", f"signoff/{CELL}-shield.json"),
     "rc": ("rc", f"signoff/{CELL}-rc.json"),
@@ -33,8 +34,14 @@ SIGNOFF = {
 # Bench stage -> make target that writes every row's build/<kit>/results/<row>-<stage>.json
 # (the Makefile's rows-<stage>: each binding row built).
 STAGE_TARGET = {"schematic": "rows-schematic", "extracted": "rows-extracted"}
-# What an `alone` fault must leave passing, besides its own check.
-ALONE_OTHERS = ("drc", "drc_klayout", "shield", "rc")
+
+
+def alone_others(kit):
+    """What an `alone` fault must leave passing on its kit, besides its own check: both DRC
+    decks (the kit file's drc.second_deck: spec/plan.py checks_of), the shield and the RC
+    extraction."""
+    from spec.plan import checks_of
+    return ("drc", checks_of(kit)[1], "shield", "rc")
 # The benches in a copy run at the kit's CI points (tt 27, ss 85, ff -20 C on sky130A), the set
 # `make test` judges; `make`'s default is every corner at every temperature.
 POINTS = "ci"
@@ -76,6 +83,11 @@ def apply_patch(copy, patch):
         raise HarnessError(f"patch {patch} does not apply: {proc.stderr.strip()}")
 
 
+def kpex_venv():
+    from flow.kpex_env import default_venv
+    return default_venv()
+
+
 def _make(copy, kit, target, jobs):
     # The copy lies away from the repository: it reads the shared specification where the
     # repository does (RASTEL_SHARED, spec/table.py).
@@ -84,7 +96,10 @@ def _make(copy, kit, target, jobs):
                            f"SETTLING_FULL_CHECK={SETTLING_FULL_CHECK}", target],
                           capture_output=True, text=True,
                           env={**os.environ, "RASTEL_JOBS": str(jobs),
-                               "RASTEL_SHARED": str(shared_dir().parent)})
+                               "RASTEL_SHARED": str(shared_dir().parent),
+                               # klayout-pex's venv of this repository (flow/kpex_env.py): a copy
+                               # has no build/ of its own to install one into.
+                               "RASTEL_KPEX_VENV": str(kpex_venv())})
 
 
 def run_signoff(copy, kit, check, jobs=1):
@@ -126,12 +141,23 @@ def judge_row_file(path):
             "checks_pass": data["check"].get("pass"), "summary": summary}
 
 
-def run_rows(copy, kit, stage, jobs=1):
-    """Run the benches of one stage in the copy; return {row: judged row}.
+# The result file that holds a row, where another row's bench writes it (benches/run.py writes
+# bias_current beside chain_gain).
+ROW_FILE = {"bias_current": "chain_gain"}
+
+
+def row_target(kit, row, stage):
+    """The make target (a result file) of one row at one stage."""
+    return f"build/{kit}/results/{ROW_FILE.get(row, row)}-{stage}.json"
+
+
+def run_rows(copy, kit, stage, jobs=1, row=None):
+    """Run the benches of one stage in the copy (only the bench of `row` when it is given);
+    return {row: judged row}.
 
     benches.run exits 1 when a hand or independent check disagreed (results written: the row is
     judged on its values) and 2 when a run could not run (make stops: an error here)."""
-    proc = _make(copy, kit, STAGE_TARGET[stage], jobs)
+    proc = _make(copy, kit, row_target(kit, row, stage) if row else STAGE_TARGET[stage], jobs)
     if proc.returncode != 0:
         raise HarnessError(f"benches ({stage}) could not run in the copy:\n"
                            f"{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
@@ -203,13 +229,14 @@ def reason_given(check, expect, report):
 def plant(entry, workdir, jobs=1):
     """Plant one fault, run its check (and, for 'alone' faults, every other check); return the
     outcome. caught = the check failed AND gave the stated reason."""
-    copy = copy_repo(Path(workdir) / entry["fault"])
+    copy = copy_repo(Path(workdir) / f"{entry['kit']}-{entry['fault']}")
     apply_patch(copy, entry["patch"])
     kit, check, expect = entry["kit"], entry["check"], entry["expect"]
     outcome = {"kit": kit, "fault": entry["fault"], "check": check, "expected": expect,
                "others": {}}
     if check == "specification":
-        rows = {expect["stage"]: run_rows(copy, kit, expect["stage"], jobs)}
+        # Only the bench of the row the fault must fail (an `alone` fault runs every row below).
+        rows = {expect["stage"]: run_rows(copy, kit, expect["stage"], jobs, row=expect["row"])}
         failed = not rows[expect["stage"]].get(expect["row"], {}).get("met", True)
         reason_ok, reason = reason_given(check, expect, rows)
     else:
@@ -220,7 +247,7 @@ def plant(entry, workdir, jobs=1):
     outcome.update(failed=failed, reason_ok=reason_ok, caught=failed and reason_ok,
                    detail=reason if failed else f"{check} passed: {outcome.get('summary', '')}")
     if entry.get("alone"):
-        for other in ALONE_OTHERS:
+        for other in alone_others(kit):
             outcome["others"][other] = run_signoff(copy, kit, other, jobs)[0]
         for stage in ("schematic", "extracted"):
             for row, v in run_rows(copy, kit, stage, jobs).items():

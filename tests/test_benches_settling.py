@@ -510,7 +510,9 @@ def test_the_worst_edge_of_a_point_is_its_greatest_in_both_orders(tmp_path):
 
 # --- a kit whose pixel is not laid out: the planned wire and the result's note ---------------------
 
-IHP = load_kit("ihp-sg13g2")
+# The kit as a job without its layout section sees it (the schematic-stage job before the
+# pixel was laid out): the planned wire of its column_wire section.
+IHP = {k: v for k, v in load_kit("ihp-sg13g2").items() if k != "layout"}
 
 
 def test_ihp_planned_wire_from_the_kit_file_and_its_magic_extract_file():

@@ -15,6 +15,7 @@ from fault_harness import (FAULTS_DIR, HarnessError, apply_patch, copy_repo, loa
 from flow.tools import workers
 
 FAULTS = load_faults()
+IDS = [f"{e['kit']}:{e['fault']}" for e in FAULTS]
 
 
 @pytest.fixture(scope="session")
@@ -22,14 +23,14 @@ def outcomes(tmp_path_factory):
     work = tmp_path_factory.mktemp("faults")
     runs = max(1, workers() // 2)
     with ThreadPoolExecutor(max_workers=runs) as pool:
-        futures = {e["fault"]: (e, pool.submit(plant, e, work)) for e in FAULTS}
+        futures = {(e["kit"], e["fault"]): (e, pool.submit(plant, e, work)) for e in FAULTS}
     results = {}
     for name, (entry, future) in futures.items():
         try:
             results[name] = future.result()
         except HarnessError as err:
             results[name] = err
-            record({"kit": entry["kit"], "fault": name, "check": entry["check"], "caught": False,
+            record({"kit": entry["kit"], "fault": entry["fault"], "check": entry["check"], "caught": False,
                     "failed": False, "reason_ok": False, "expected": entry["expect"],
                     "detail": f"could not run: {err}"})
             continue
@@ -37,9 +38,9 @@ def outcomes(tmp_path_factory):
     return results
 
 
-@pytest.mark.parametrize("entry", FAULTS, ids=[e["fault"] for e in FAULTS])
+@pytest.mark.parametrize("entry", FAULTS, ids=IDS)
 def test_fault_is_caught_by_its_check(entry, outcomes):
-    outcome = outcomes[entry["fault"]]
+    outcome = outcomes[(entry["kit"], entry["fault"])]
     if isinstance(outcome, Exception):
         raise outcome
     assert outcome["failed"], f"{entry['fault']}: {entry['check']} passed: {outcome['detail']}"
@@ -51,7 +52,7 @@ def test_fault_is_caught_by_its_check(entry, outcomes):
             f"{entry['fault']} must fail {entry['check']} alone; other checks: {outcome['others']}"
 
 
-@pytest.mark.parametrize("entry", FAULTS, ids=[e["fault"] for e in FAULTS])
+@pytest.mark.parametrize("entry", FAULTS, ids=IDS)
 def test_patch_says_it_is_a_deliberate_test_bug(entry):
     first = (FAULTS_DIR / entry["patch"]).read_text().splitlines()[0]
     assert first.startswith("Deliberate test bug:"), first
@@ -71,12 +72,15 @@ def test_patch_that_does_not_apply_is_an_error(tmp_path):
         apply_patch(copy, bad.name)  # the second time the context no longer matches
 
 
-@pytest.mark.parametrize("check", ["drc", "drc_klayout", "lvs", "shield", "rc"])
-def test_a_check_that_cannot_run_is_never_a_catch(tmp_path, check):
+@pytest.mark.parametrize("kit, patch, check", [
+    *[("sky130A", "generator_stops.patch", c) for c in ("drc", "drc_klayout", "lvs", "shield", "rc")],
+    *[("ihp-sg13g2", "ihp_generator_stops.patch", c)
+      for c in ("drc", "drc_magic", "lvs", "shield", "rc")]])
+def test_a_check_that_cannot_run_is_never_a_catch(tmp_path, kit, patch, check):
     copy = copy_repo(tmp_path)
-    apply_patch(copy, str(ROOT / "tests" / "cases" / "fault_harness" / "generator_stops.patch"))
+    apply_patch(copy, str(ROOT / "tests" / "cases" / "fault_harness" / patch))
     with pytest.raises(HarnessError, match="wrote no report|could not run"):
-        run_signoff(copy, "sky130A", check)
+        run_signoff(copy, kit, check)
 
 
 def test_a_report_that_says_could_not_run_is_never_a_catch(tmp_path):

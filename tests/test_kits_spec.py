@@ -84,3 +84,49 @@ def test_all_points_span_the_specifications_temperatures_at_every_corner(name):
     assert min(temps) == t["min"] and max(temps) == t["max"]
     assert all(t["min"] <= x <= t["max"] for x in temps)
     assert kit["all_points"]["corners"] == corner_names(kit)
+
+
+# --- sign-off decks of each kit against the specification's kits section and its signoff ---
+
+def deck_words(name):
+    """What the kit file runs as the specification's DRC and LVS decks, in the words the
+    specification uses for them."""
+    kit = load_kit(name)
+    drc = "the kit's KLayout deck" if kit["drc"].get("deck") == "run_drc_script" else \
+        "Magic, the kit's full rule deck" if kit["drc"].get("magic", {}).get("style") == \
+        "drc(full)" else None
+    lvs = "the kit's KLayout deck" if kit.get("lvs", {}).get("tool") == "klayout" else \
+        "netgen, the kit's setup"
+    return drc, lvs
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_drc_and_lvs_decks_are_the_specifications(name):
+    drc, lvs = deck_words(name)
+    assert drc == SPEC["kits"][name]["drc"]
+    assert lvs == SPEC["kits"][name]["lvs"]
+
+
+def test_ihp_drc_leaves_out_only_density_and_fill_as_the_specification_allows():
+    # signoff drc: "zero errors on the kit's full deck; density and fill only on a finished tile"
+    assert "density and fill only on a finished tile" in SPEC["signoff"]["drc"]
+    entry = load_kit("ihp-sg13g2")["drc"]["run_drc_script"]
+    assert set(entry["left_off"]) == {"density"}
+    switched_off = [o for o in entry["options"] if o.startswith(("--no_", "--disable_"))]
+    assert switched_off == ["--no_density"]
+    # every other rule group must be seen running (its category in the report)
+    assert {"feol", "beol", "offgrid", "antenna", "extra_rules"} <= set(entry["groups"])
+
+
+def test_a_kit_file_that_switches_a_rule_group_off_is_caught(tmp_path):
+    text = (load_kit.__globals__["KITS_DIR"] / "ihp-sg13g2.yaml").read_text()
+    path = tmp_path / "ihp-sg13g2.yaml"
+    path.write_text(text.replace("options: [--no_density,", "options: [--no_density, --no_feol,"))
+    entry = load_kit("ihp-sg13g2", path)["drc"]["run_drc_script"]
+    assert [o for o in entry["options"] if o.startswith("--no_")] != ["--no_density"]
+
+
+def test_magic_is_a_second_opinion_on_ihp_only_where_its_tech_file_loads():
+    assert "where the kit's Magic tech file loads" in SPEC["kits"]["ihp-sg13g2"]["magic"]
+    assert load_kit("ihp-sg13g2")["drc"]["second_deck"] == "drc_magic"
+    assert load_kit("sky130A")["drc"]["second_deck"] == "drc_klayout"

@@ -1,7 +1,7 @@
-"""The Makefile's job per kit: a kit whose kit file has a layout section (sky130A) is laid out,
-signed off and extracted before its verdict; one without (ihp-sg13g2, not laid out yet) runs its
-rows and budget at the schematic stage only; `make test` runs both kits' jobs. Read from
-`make -n` (a dry run: nothing is built) and from the Makefile's text."""
+"""The Makefile's job per kit: a kit whose kit file has a layout section (both kits now) is laid
+out, signed off with the kit's decks and extracted before its verdict; one without runs its rows
+and budget at the schematic stage only; `make test` runs both kits' jobs. Read from `make -n`
+(a dry run: nothing is built) and from the Makefile's text."""
 import subprocess
 
 from conftest import ROOT
@@ -22,11 +22,28 @@ def test_sky130A_job_lays_out_signs_off_and_extracts(tmp_path):
         assert step in out, step
 
 
-def test_ihp_job_runs_the_schematic_stage_only(tmp_path):
+def test_ihp_job_lays_out_signs_off_with_its_decks_and_extracts(tmp_path):
     out = dry_run(tmp_path, "KIT=ihp-sg13g2", "POINTS=ci", "all")
+    for step in ("-m layout.build ihp-sg13g2", "-m signoff.drc ihp-sg13g2",
+                 "-m signoff.drc_magic ihp-sg13g2", "-m signoff.lvs ihp-sg13g2",
+                 "-m signoff.shield ihp-sg13g2", "-m signoff.rc_extract ihp-sg13g2",
+                 "-m benches.run ihp-sg13g2 --stage extracted", "--kits ihp-sg13g2"):
+        assert step in out, step
+    # Its second DRC deck is Magic's, not a KLayout deck beside a KLayout deck.
+    assert "signoff.klayout_drc ihp-sg13g2" not in out
+
+
+def test_a_kit_without_a_layout_section_runs_the_schematic_stage_only(tmp_path):
+    from fault_harness import copy_repo
+    copy = copy_repo(tmp_path / "copy")
+    kit_file = copy / "kits" / "ihp-sg13g2.yaml"
+    text = kit_file.read_text()
+    kit_file.write_text(text[:text.index("\nlayout:")] + "\n")
+    proc = subprocess.run(["make", "-n", "-C", str(copy), "KIT=ihp-sg13g2", "POINTS=ci", "all"],
+                          capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 0, proc.stderr
+    out = proc.stdout
     for step in ("-m benches.run ihp-sg13g2 --stage schematic",
-                 "-m benches.readout ihp-sg13g2 --stage schematic",
-                 "-m benches.settling ihp-sg13g2 --stage schematic",
                  "-m benches.noise_budget ihp-sg13g2 --stage schematic", "--kits ihp-sg13g2"):
         assert step in out, step
     for step in ("layout.build", "signoff.", "--stage extracted", "pixel.gds"):

@@ -24,11 +24,14 @@ def test_current_plan_loads_and_names_both_kits():
     fault_list = yaml.safe_load((CASES.parent / "faults" / "faults.yaml").read_text())
     assert sorted(sky["faults"]) == sorted(e["fault"] for e in fault_list if e["kit"] == "sky130A")
     ihp = plan["column_slice"]["kits"]["ihp-sg13g2"]
-    # The second kit at the schematic stage only: no layout, sign-off, faults or views yet.
-    assert ihp["rows"] == {"chain_gain": ["schematic"], "bias_current": ["schematic"],
-                           "cds_swing": ["schematic"], "settling": ["schematic"]}
-    assert ihp["budgets"] == {"noise_budget": ["schematic"]}
-    assert not ihp["layout"] and not ihp["faults"] and not ihp["views"] and not ihp["stretch"]
+    # The second kit laid out and signed off with its own decks: Magic's DRC is its second deck.
+    assert ihp["rows"] == {"chain_gain": both, "bias_current": both, "cds_swing": both,
+                           "settling": both}
+    assert ihp["budgets"] == {"noise_budget": both}
+    assert ihp["layout"] == {"pixel": ["drc", "drc_magic", "lvs", "shield", "extraction"]}
+    assert sorted(ihp["faults"]) == sorted(e["fault"] for e in fault_list
+                                           if e["kit"] == "ihp-sg13g2")
+    assert ihp["stretch"] == {"fill_factor": ["extracted"]} and not ihp["views"]
     assert plan["line_memory"]["kits"] == {}
 
 
@@ -83,3 +86,29 @@ def test_missing_or_garbled_plan_fails(tmp_path):
     (tmp_path / "plan.yaml").write_text("column_slice: [\n")
     with pytest.raises(SpecError):
         load_plan(TABLE, tmp_path / "plan.yaml")
+
+
+def test_the_second_drc_deck_is_the_kit_files():
+    from spec.plan import checks_of
+    assert checks_of("sky130A") == ("drc", "drc_klayout", "lvs", "shield", "extraction")
+    assert checks_of("ihp-sg13g2") == ("drc", "drc_magic", "lvs", "shield", "extraction")
+
+
+@pytest.mark.parametrize("second", [None, "", "drc", "drc_klayout ", 3])
+def test_a_second_deck_missing_or_garbled_in_the_kit_file_fails(monkeypatch, second):
+    import kits.load
+    from spec.plan import checks_of
+    real = kits.load.load_kit
+    def fake(name, path=None):
+        kit = real(name, path)
+        kit["drc"] = dict(kit["drc"], second_deck=second)
+        return kit
+    monkeypatch.setattr(kits.load, "load_kit", fake)
+    with pytest.raises(SpecError, match="drc.second_deck"):
+        checks_of("ihp-sg13g2")
+
+
+def test_an_unknown_kit_has_no_checks():
+    from spec.plan import checks_of
+    with pytest.raises(SpecError, match="kit nokit"):
+        checks_of("nokit")

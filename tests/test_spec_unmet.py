@@ -296,10 +296,13 @@ def test_the_current_plan_with_no_build_fails_and_lists(tmp_path, capsys):
     lines = unmet_list(out)
     assert "column_slice sky130A: row chain_gain at stage schematic: planned, no result" in lines
     assert "column_slice ihp-sg13g2: row chain_gain at stage schematic: planned, no result" in lines
-    # The second kit's layout, sign-off and extracted stage are not built yet.
-    assert "column_slice ihp-sg13g2: layout of pixel: not built" in lines
-    assert "column_slice ihp-sg13g2: row cds_swing at stage extracted: not built" in lines
-    assert "column_slice ihp-sg13g2: fault spacing_cut: not built" in lines
+    # The second kit's pixel is laid out, signed off and extracted: planned, so each item with
+    # no result in this empty build tree is listed as such, and what is not built as not built.
+    assert "column_slice ihp-sg13g2: layout of pixel: planned, no layout file" in lines
+    assert "column_slice ihp-sg13g2: row cds_swing at stage extracted: planned, no result" in lines
+    assert "column_slice ihp-sg13g2: layout of buffer: not built" in lines
+    assert any(line.startswith("column_slice ihp-sg13g2: sign-off drc_magic of pixel: planned")
+               for line in lines)
     assert "planned, but the build tree has no sky130A/results/chain_gain-schematic.json" in out
 
 

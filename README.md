@@ -2,10 +2,12 @@
 
 Rastel designs one image-sensor pixel column slice (a shuttered voltage-readout pixel, the column
 bias sink, a CDS sample-and-hold on the kit's MIM capacitor and the column buffer, all on 3.3 V
-devices) and carries it from Jinja2 SPICE templates through ngspice over corners, Magic layout,
-DRC, LVS, a light-shield check and RC extraction with re-simulation, judged against the written
+devices) and carries it from Jinja2 SPICE templates through ngspice over corners, layout, DRC,
+LVS, a light-shield check and RC extraction with re-simulation, judged against the written
 specification (../shared/specification/column-slice.yaml; the project's copy is spec/table.yaml),
-on two kits: sky130A (laid out and signed off) and ihp-sg13g2 (at the schematic stage so far).
+on two kits, the pixel laid out and signed off on both: sky130A (Magic layout, Magic DRC, netgen
+LVS, Magic RC) and ihp-sg13g2 (KLayout Python with the kit's PCells, the kit's KLayout DRC and LVS
+decks, klayout-pex RC).
 
 ## Set-up on a fresh machine: two commands
 ```
@@ -15,9 +17,9 @@ make        # the main job on sky130A at the 15 points (tt, ss, ff, sf, fs at -2
 make test   # the main job of both kits at the CI points (tt 27, ss 85, ff -20 C), then the
             # tests, the planted faults included, and the list of unmet figures of both kits
 ```
-`make KIT=ihp-sg13g2` runs the second kit's job at its 15 points: the schematic stage only, since
-its pixel is not laid out yet (a kit file without a layout section runs no layout, sign-off or
-extraction). `make unmet` prints the list of unmet figures (the other kit's items listed as not run
+`make KIT=ihp-sg13g2` runs the second kit's job at its 15 points, laid out, signed off and extracted
+as on sky130A with that kit's own tools (a kit file without a layout section would run the
+schematic stage only). `make unmet` prints the list of unmet figures (the other kit's items listed as not run
 in this job); `.ci/run` installs what is missing and calls `make test`. `make POINTS=ci` runs the main job at the CI points only; `make settling-full` runs
 the settling bench on the full 256-instance column line at every point (slow: see below). Both
 need the machine image's tools (ngspice 45, Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8) and
@@ -31,7 +33,10 @@ models that ihp-sg13g2 needs was not tried: the image's ngspice 45 does) and kla
 nearest to the image's 0.30.8). Magic is not served by Debian here, and Debian's `netgen-lvs`
 (1.5.133) installs a binary named `netgen-lvs`, far older than the netgen the kit's setup was
 written for: `.ci/run` does not use it, and fails plainly where the image lacks Magic or netgen.
-The figures below were made with the image's tools.
+ihp-sg13g2's RC extraction runs klayout-pex, which needs Python 3.12: `.ci/run` (and `make`, through
+flow/kpex_env.py) makes a venv under build/kpex-venv with the image's pyenv Python 3.12 and installs
+there from the package registry the release the kit file pins (klayout-pex 0.6.12; pip, as `uv` is
+not on the image). The figures below were made with the image's tools.
 
 ## The design
 The pixel (cells/templates/pixel.spice.j2) is a shuttered voltage-readout pixel: the 5 x 5 um
@@ -54,6 +59,15 @@ the MIM's worst-case section, ff with its best-case one). docs/design-ihp-sg13g2
 analysis, the attempts, the convergence traps of this kit and the photodiode's leakage (about
 0.24 nA at 2.4 V and 27 C whatever its size: the model's breakdown term; it shifts the dark level
 by a few mV in the 1 us exposure and breaks no binding row).
+
+The ihp-sg13g2 pixel (docs/layout-ihp-sg13g2.md) is drawn by layout/klayout_pixel.py in KLayout
+Python: the kit's nmosHV, pmosHV and cmim PCells for single devices, everything else the project's
+own, with the layer numbers read from the kit's layer properties file and every drawn figure
+checked against the rule table of the kit's DRC deck. The photodiode is drawn from the dantenna
+PCell's recipe (N+ Activ under its recognition marker) because that PCell covers the whole diode
+with Metal1. The lines run below the device row, so that none crosses the photodiode; the shield
+is one TopMetal1 plate over the storage node, joined to the MIM's top plate through its Vmim cuts
+and tied to vss. 14.80 x 9.88 um; photodiode 5 x 5 um, 0.29 % of it under metal (its contact).
 
 ## What is built, and what is not
 `make unmet` prints the whole list; in short, on sky130A:
@@ -82,18 +96,34 @@ by a few mV in the 1 us exposure and breaks no binding row).
   each caught by its check for the reason stated there; the two that LVS alone must catch pass
   both DRC decks, the shield check, the RC extraction and every row at both stages.
 
-On ihp-sg13g2, at the schematic stage: chain gain, bias current, cds_swing and settling, each with
-its hand check (and the independent deck for the first two) at every point, and the noise budget;
-settling's column line is 256 schematic pixels (their device capacitances: the kit's MOS models
-compute junction areas from W) with a planned wire (12 um pitch, 0.5 um of Metal2, the sheet
-resistance from the kit's Magic extraction rules) until the pixel is laid out; the verdict prints
-that note under the row.
+On ihp-sg13g2, the same rows, budget and stretch row at both stages, with the kit's own sign-off
+of the pixel on the GDS that `make layout` delivers (the items of the specification's fault list
+are planted on this kit too):
+- DRC: the kit's KLayout deck through its run_drc.py (the specification's deck on this kit), every
+  rule group on but density (judged only on a finished tile; the report says so), verdict by
+  counting every item of every report database; Magic's DRC beside it as a second opinion, a gate
+  only when both are clean (it reports 4 MIM.e boxes on the pixel, which it also reports on the
+  kit's own cmim PCell drawn alone; the KLayout deck passes both, so Magic's count is printed as
+  information).
+- LVS: the kit's KLayout deck through its run_lvs.py, judged from its own log and report (it exits
+  0 on a mismatch), the reference written with the deck's element letters; device sizes compared
+  (the deck has no size tolerance, so "just past the tolerance" is one 5 nm drawing-grid step);
+  the port order checked apart through a GDS property on each port label.
+- the light shield on the kit's layers (read from its layer properties file, connectivity as its
+  LVS deck joins MIM, Vmim and TopMetal1).
+- RC extraction with klayout-pex (2.5D, RC): devices equal to the LVS deck's extraction,
+  connectivity against the schematic in netgen, what kpex leaves out of its resistance network
+  reported (the photodiode's contact), the total capacitance against Magic's C-only extraction of
+  the same GDS (with the tech's sidewall coupling halved: Magic 8.3.629 counts it twice on this kit,
+  docs/flow-notes.md) within x/÷1.25, each port net within x/÷1.5. Resistors below 20 ohm are merged
+  (kits/ihp-sg13g2.yaml rc.min_resistance_ohm gives the reason: the settling line's operating
+  point), which leaves 3 of kpex's resistors in the pixel: its extracted stage is mostly its
+  capacitance.
 
 Not built yet (on the unmet list): the rows temporal_noise and offset_sigma; the stretch rows
 storage_droop, offset_7sigma and dark_doubling_temperature; the layouts of the bias sink, CDS
-sample-and-hold, buffer and the whole slice; on ihp-sg13g2 the pixel's layout, its sign-off, the
-extracted stage of every row and the planted faults; the views (xschem symbol, LEF, Verilog-A,
-datasheet); the line memory.
+sample-and-hold, buffer and the whole slice, on both kits; the views (xschem symbol, LEF,
+Verilog-A, datasheet); the line memory.
 
 ## Figures
 The runs that made the figures below, all with the image's tools (ngspice 45, Magic 8.3.629,

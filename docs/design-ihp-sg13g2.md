@@ -17,7 +17,7 @@ W 4 L 0.4 um with its well on its source; transmission gates NMOS 1/0.45, PMOS 2
 11.5 um MIM hold caps; VRST 3.0 V.
 
 - **Follower gain and body effect (PSP 103 devices).** The pixel follower's gain is about
-  gm / (gm + gmb + gds), the body effect the main loss, as on sky130A. At SN 1.8 V the helper's
+  gm / (gm + gmb + gds), the body effect the main loss, as on sky130A. At SN 1.8 V the scratch sweep's
   op points gave gm 40.5 uS, gmb 5.95 uS, gds 1.13 uS at tt 27 C (0.851) and 33.8 / 5.33 / 0.94 uS
   at ss 85 C (0.843) (scratch runs `gain_dc44efd8_tt_27`, `gain_d0b7e677_ss_85` of attempt 1
   below; PSP names the body transconductance `gmb` and the saturation voltage `vdss`). The PMOS
@@ -25,7 +25,7 @@ W 4 L 0.4 um with its well on its source; transmission gates NMOS 1/0.45, PMOS 2
   at SN 1.8 V (chain_gain limit 0.7) and 0.79-0.82 at the reset level.
 - **The swing's floor: the PMOS sample switch.** Its gate at 0 V and its well on VDD, SH stops
   passing PD's level to SN once PD falls to about |Vtp| (with body effect) above 0 V: SN stopped
-  following near 1.35 V in the helper's level tables, leaving an SN-referred swing of 1.69-1.89 V.
+  following near 1.35 V in the scratch sweep's level tables, leaving an SN-referred swing of 1.69-1.89 V.
   The column was then at 0.29-0.48 V, above the sink's vdss (0.23 V at 3 uA, tt 27 C), so the
   sink is not the floor here (attempts 4 and 5 did not move the swing). The top is SN's dark
   level: VRST plus the switches' gate feedthrough (SN 3.036-3.073 V for VRST 3.0 V); the chain's
@@ -33,7 +33,7 @@ W 4 L 0.4 um with its well on its source; transmission gates NMOS 1/0.45, PMOS 2
 - **SN's capacitance.** The kit's MIM (cap_cmim) is about 1.5 fF/um^2 (cornerCAP.lib cap_carea:
   1.5 typical, 1.65 worst, 1.35 best): 7 x 7 um gives about 74 fF (73.5 fF of area plus the
   model's sidewall term, 1.5 % of it). With the follower's gate and the sample switch's junction
-  the helper's .ac read 75.9 fF on SN at tt, 68.6 fF at ff (cap_bcs) to 83.3 fF at ss (cap_wcs);
+  the scratch sweep's .ac read 75.9 fF on SN at tt, 68.6 fF at ff (cap_bcs) to 83.3 fF at ss (cap_wcs);
   with PD and SN together (exposure) this note's script reads 86-102 fF (Table 4 below). sky130A's
   6 x 6 um MIM (about 2 fF/um^2) gave about 76 fF with the node's other capacitance; 7 x 7 um
   keeps SN's kT/C term where it was.
@@ -44,8 +44,8 @@ W 4 L 0.4 um with its well on its source; transmission gates NMOS 1/0.45, PMOS 2
   "Photodiode leakage").
 
 ## Attempts
-Scratch sweeps by a helper with its own decks, not the project's benches: the script
-docs/attempts/ihp_sweep.py (copied from the helper's scratch folder; its notes `attempts.md` and run
+Scratch sweeps with their own decks, not the project's benches: the script
+docs/attempts/ihp_sweep.py (copied from the scratch folder it ran in; its notes `attempts.md` and run
 folders stayed there and are not in the repository), which writes the pixel, sink, buffer and CDS cells by hand from the sizes
 above and runs four modes: `gain` (the column_chain circuit, a DC sweep of VRST with RST and SH
 closed, gain d v(out) / d v(vrst)), `readout` (benches/readout.yaml's timing, 49 light levels
@@ -53,7 +53,7 @@ closed, gain d v(out) / d v(vrst)), `readout` (benches/readout.yaml's timing, 49
 swing = the largest CDS output from dark within 1 % of its end-point line, to one step, about
 50 mV), `noise` (the budget's form above; `.option rshunt=1e12` in every attempt, without it the op
 failed at tt 27 C) and `settle` (hand settling of the column node from .op/.ac, 255 idle pixels,
-no wire). Kit ihp-sg13g2 under /opt/pdk, ngspice-45, PDK=ihp-sg13g2, the kit's .spiceinit plus
+no wire). Kit ihp-sg13g2 under $PDK_ROOT, ngspice-45, PDK=ihp-sg13g2, the kit's .spiceinit plus
 `set num_threads=1`, at most 3 ngspice at once, the 15 points, no Monte Carlo (no seed); the
 repository read at commit 2bc4a4f. Each deck printed the three section markers
 (sg13g2_hv_nmos_mueo, cap_carea, schottky_nbl1_is) and they were checked against the section asked
@@ -80,7 +80,7 @@ the project's decks: it leaks 3 pA at 3 V and would enter any leakage-based row;
 changed instead (next section).
 
 ## Convergence traps on this kit, and the bench changes they led to
-A helper ran copies of the project's readout deck on this kit (scratch folder /work/scratch/conv,
+Copies of the project's readout deck were run on this kit (in a scratch folder,
 tt 27, ss 85, ff -20 C, the coarse pass, 25 light levels). At tt 27 C every level's operating point
 failed and nothing ran:
 `Error: Transient op failed, timestep too small`,
@@ -115,8 +115,8 @@ What the benches do since (commit 9686ce4):
 
 ## Photodiode leakage
 Measured by docs/attempts/ihp_photodiode_leakage.py (its decks are inline in the script):
-`python3 docs/attempts/ihp_photodiode_leakage.py /tmp/ihpdoc_leak` from the repository's top at
-commit ef10a80, kit ihp-sg13g2 under /opt/pdk, ngspice-45, PDK=ihp-sg13g2, the kit's .spiceinit
+`python3 docs/attempts/ihp_photodiode_leakage.py <scratch folder>` from the repository's top at
+commit ef10a80, kit ihp-sg13g2 under $PDK_ROOT, ngspice-45, PDK=ihp-sg13g2, the kit's .spiceinit
 plus `set num_threads=1`, 3 runs at once, 30 runs, no random part (no seed), no warning or error
 line printed by any run. Every run prints its sections' markers (the dio marker 1.28 / 0.85 / 1.92
 for dio_tt / ss / ff; mos 1.078 / 1.167 / 0.9662; cap 1.5 / 1.65 / 1.35 fF/um^2).
@@ -147,7 +147,7 @@ make the whole reverse current: ngspice's level-1 diode does not scale ibv by th
 so I = ibv exp(-(bv - V) / (nbv kT/q)) whatever the size: 0.232 nA at 2.4 V, 27 C by hand, against
 232.1 pA measured with gmin 1e-15 (Table 2). nbv = 48.9 makes the knee 1.26 V wide at 27 C, so
 the tail reaches down to 0.1 V; the area-scaled saturation current gives about 1e-17 A. (The
-leakage helper, reading the model and ngspice's diode code, found the same, and in a what-if with
+leakage study, reading the model and ngspice's diode code, found the same, and in a what-if with
 `level=3` added to a renamed copy of darea, which scales ibv by area, 5.8 nA at 5 x 5 um and 93 nA
 at 20 x 20 um at 2.4 V, 27 C: whether the kit's fit meant ibv per device or per um^2 is not
 settled here. The benches use the kit's model as it is.)
@@ -207,7 +207,7 @@ PD and SN would lose the whole swing in about 0.45 ms at 27 C (1.8 V x 94 fF / 0
   its exposure. In the dark it shifts VR - VS up by the chain gain at the reset level (0.79-0.82,
   attempt 1) times the SN-referred shift above (hand): at tt 0.89 mV (-20 C), 3.05 mV (27 C),
   9.2 mV (85 C); the largest of the nine points is 10.0 mV at ff 85 C, the least 0.82 mV at ss
-  -20 C. (The convergence helper's scratch copies of the bench deck with the gate fix read a dark
+  -20 C. (The convergence study's scratch copies of the bench deck with the gate fix read a dark
   output of 6.0 mV at tt 27, 11.3 mV at ss 85 and 4.0 mV at ff -20 C, coarse pass; less the
   estimates, 2.9-3.1 mV remain at all three, which points to the switches' feedthrough.) The
   linearity window starts at dark: the line is drawn through the dark level and the window's end,
@@ -235,9 +235,9 @@ PD and SN would lose the whole swing in about 0.45 ms at 27 C (1.8 V x 94 fF / 0
   leakage with SH off, at the kit's SH (PMOS 1/0.4 um) and SF (NMOS 1/0.45 um) sizes, SH's gate and
   well at 3.3 V, the follower's source sunk by 3 uA; current into SN in fA (+ raises SN), PD (SH's
   other side) at 0 V, at 3.0 V, or tied to SN (the drain junction alone); runs `sn_<corner>_<T>`.
-  SN's capacitance with SH open is 75.9 fF at tt (68.6 ff, 83.3 ss; the design helper's noise
-  deck). The follower's gate current was below 1e-17 A in the leakage helper's runs. At -20 and 27 C a term of (PD - SN) x 1 pS
-  dominates (e.g. -20 C, PD 0 V, SN 3.0 V: -3.0 fA); the leakage helper found `.options gmin`
+  SN's capacitance with SH open is 75.9 fF at tt (68.6 ff, 83.3 ss; the design sweep's noise
+  deck). The follower's gate current was below 1e-17 A in the leakage study's runs. At -20 and 27 C a term of (PD - SN) x 1 pS
+  dominates (e.g. -20 C, PD 0 V, SN 3.0 V: -3.0 fA); the leakage study found `.options gmin`
   1e-10 / 1e-12 / 1e-15 leave it unchanged and did not find its origin. At 85 C the drain-well
   junction dominates. Values of about 0.01 fA and below (-20 C) are at the limit of what the
   DC sweep resolves.
@@ -290,7 +290,7 @@ PD and SN would lose the whole swing in about 0.45 ms at 27 C (1.8 V x 94 fF / 0
   21-27 C between -20 and 27 C and 28-37 C between 27 and 85 C, depending on the bias, beside the
   8 C that the reference documents state (Marston, *Solid-state imaging: a critique of the CMOS
   sensor*, §2.3.1 Dark current). In this current the model's temperature terms are kT/q in
-  nbv kT/q and tcv (the leakage helper's reading of the model line): the figure says what the
+  nbv kT/q and tcv (a reading of the model line): the figure says what the
   kit's breakdown fit does with temperature, not what a generation-current law would give.
 
 ## Figures from the project's benches

@@ -137,3 +137,164 @@ handled where the named module says.
 - Python's json accepts NaN and Infinity by default; spec/unmet.py refuses them.
 - `.gitignore`'s `*.log` hides the bench log cases in tests/cases/benches: they are added with
   `git add -f`.
+
+## ihp-sg13g2 DRC: run_drc.py, and Magic beside it (2026-12-17, KLayout 0.30.8, Magic 8.3.629)
+- run_drc.py with `--mp=1` runs the main deck, then the antenna deck (only with `--antenna`), the
+  density deck (unless `--no_density`) and sg13g2_maximal.drc (the extra rules, unless
+  `--disable_extra_rules`), each as its own KLayout process; it merges their report databases
+  into `<gds>_<top>_full.lyrdb` and deletes the parts. A part it cannot parse is skipped with one
+  log line ("Error parsing ... Skipping.") and deleted all the same; a KLayout process that fails
+  crashes the script with exit 1, the exit it also gives on violations, which it judges by the
+  report's eighth element. signoff/klayout_drc_script.py counts every item itself, fails on any
+  other ERROR line or a traceback, wants the closing "Total DRC Run time" line, the decks named
+  in the kit file (main, antenna, sg13g2_maximal: a density run shows) and, per rule group, a
+  category only that group writes (kit file drc.run_drc_script.groups).
+- `--density_thr` (default: every core) is passed as `threads` to every deck, not only density:
+  the kit file passes `--density_thr=1`. Pin and forbidden rules are always on; filler-shape
+  rules (AFil, GFil, M1Fil ...) stay on with density off.
+- With density off the merged report lists 893 categories on a small cell (main 590, of which
+  offgrid 193, angle 210, recommended 11; antenna 31; sg13g2_maximal 272, no name in two decks),
+  found by running the script with `--no_density --mp=1 --density_thr=1 --disable_extra_rules`
+  and each `--no_<group>` in turn on the strip m1_ok of tests/cases/signoff_drc_ihp/cells.py.
+  A run takes 12 to 20 s (`python3 -m signoff.drc ihp-sg13g2 m1_ok ...`).
+- Magic on ihp-sg13g2 reads a GDS that KLayout wrote (PCells included) and has the styles
+  drc(fast), drc(full), drc(routing). drc(full) gives the same width errors as the KLayout deck
+  on the cells of tests/cases/signoff_drc_ihp (M1.a, M2.a; tests/test_signoff_drc_ihp_tools.py).
+- Magic trap (both kits): the error area of a too-narrow shape lies beside it, so on a shape at
+  the cell's edge it lies outside the cell's bounding box, and `drc listall why` lists only the
+  errors under the box: after `select top cell` it listed nothing beside 1 error tile (ihp M1.a on
+  a 0.155 um strip; sky130A met1.1 on a 0.135 um strip), and signoff/drc.py reported the cell as
+  could-not-run. It now checks and lists over the box grown by 100 um.
+- The pixel (the first build/ihp-sg13g2/layout/pixel.gds, 2026-12-17): `python3 -m signoff.drc
+  ihp-sg13g2 pixel --layout build/ihp-sg13g2/layout --out <out>` gave 0 items in 893 categories
+  (21 s); `python3 -m signoff.drc_magic ihp-sg13g2 pixel ...` gave 4 error boxes of Magic's MIM.e
+  ("MiM cap spacing to unrelated metal6 < 0.6um"), a ring 0.41 um wide just inside the MIM edge.
+  The kit's own cmim PCell (w = l = 7u) alone in a GDS written with klayout.db gives the same 4
+  boxes in Magic and 0 items in the KLayout deck (whose MIM.e measures TopMetal1 outside the MIM
+  only). With the KLayout deck clean, Magic's count is the gate (signoff/drc_magic.py), so this
+  fails the pixel's second DRC until it is settled.
+
+### ihp-sg13g2 LVS with the kit's KLayout deck (found 2026-12-17 building signoff/klayout_lvs.py)
+Runs of `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=x.gds
+--netlist=x.cdl --topcell=x --run_dir=D --run_mode=deep` (KLayout 0.30.8) on small cells drawn
+with the kit's PCells (tests/cases/signoff_lvs_ihp/lvscell.py), and reads of its .lvsdb with
+klayout.db 0.30.12 in python3; tests/test_signoff_lvs_klayout_*.py hold each case.
+- The extracted .SUBCKT pin order is KLayout's own: labels written vdd a b y pd ct cb pg pq vss
+  came out `a b vss pg vdd y pd pq cb ct`; a two-NMOS cell gave `a b vss vdd y` with a plain tap
+  and `a b vdd y vss` with a ptap1. Top-level pins are paired by net, so two ports swapped on the
+  reference's .subckt line pass the deck. The gate reads the layout's order from the port labels'
+  GDS property 1 (their place on the .subckt line) and compares it apart.
+- No MOS size tolerance: W 1.005 um against 1 um (one 5 nm grid step) fails, W 1.0000001 um
+  passes (float noise only). cap_cmim w 2.005 against 2 um fails. The diode class (dantenna)
+  allows 1 % on A and P: w 1.009 / 0.991 um on a 1 x 1 um diode pass, 1.011 / 0.989 um fail.
+- A size mismatch is often not a paired "property error": KLayout left the device and the nets
+  only it joins unpaired (layout $5 / reference N2 each alone; nets b, y alone on both sides).
+  A tap with other A/P was paired with status "match with warning". The gate pairs lone devices
+  itself (same class, every terminal on corresponding nets) and names the differing parameter.
+- Pin pairs report status Match even when one side is missing; the gate judges them by the sides
+  and names. Labels of two ports exchanged in the layout: the compare passes (every pair Match)
+  and only the deck's flag_missing_ports step fails the run, with "Port mismatch 'a' vs. 'B'"
+  messages in the .lvsdb. A label on an internal net (sn, for the shield check) becomes an extra
+  layout pin; the deck passes it.
+- The SPICE reader strips the element letter from instance names (MSF is device SF) and upper-
+  cases net and model names (VDD, PTAP1). Model -> letter: the deck's PREFIX_MAP
+  (rule_decks/globals.lvs); taps are R elements, `R1 vss sub ptap1 A=0.6084p P=3.12u` (or w=/l=).
+- The ptap1 / ntap1 PCells (their TEXT 'sub!' / 'well' on 63/0) are extracted as two-terminal
+  devices and the NMOS bulks (ptap1) or PMOS bulks (ntap1) land on a separate, unnamed substrate
+  or well net (`R$1 vss $3 ptap1`, `M$2 ... $3 sg13_hv_nmos`); plain taps are connections.
+- klayout.db 0.30.12 (python3): `each_net()` on a circuit taken from a NetlistCrossReference
+  circuit pair corrupted the heap; the process aborted later in malloc ("unaligned fastbin
+  chunk"). The gate takes the circuits from `lvs.netlist()` / `lvs.reference` and lets every
+  object from the database go before the LayoutVsSchematic. `DeviceClass.equivalent_terminal_id`
+  is a setter only in Python.
+- run_lvs.py resolves a relative --run_dir against its working folder: started inside the run
+  folder with the same relative path it wrote into a nested copy. The gate passes an absolute one.
+- The pixel (build/ihp-sg13g2/layout/pixel.gds of 2026-12-17 21:40): `python3 -m signoff.lvs
+  ihp-sg13g2 pixel --layout build/ihp-sg13g2/layout --reference
+  build/ihp-sg13g2/netlists/pixel.spice --out <out>` gave "Congratulations! Netlists match." with
+  every device's extracted size equal to the reference (RST, SH W 1 L 0.4; SF, SEL W 1 L 0.45;
+  CSN w = l = 7, A 49, P 28; PD A 25, P 20), no net, pin or device error, the internal label sn
+  accepted, no tap device (plain taps); it failed (exit 1) on the port-order term only: that GDS's
+  port labels carried no index property yet (6 s). The GDS of 21:44 (port labels with property
+  1) passed (exit 0, 6 s). Against copies of the rendered reference: rst and sh swapped on the
+  .subckt line failed on the port order alone (positions 3 and 4); SF at w=1.005u failed with the
+  property error "SF w layout 1.0 vs reference 1.005"; tests/fault_harness.py reason_given read
+  both reasons.
+
+## ihp-sg13g2 RC extraction with klayout-pex (found 2026-12-17 building signoff/rc_kpex.py)
+klayout-pex 0.6.12 (kpex) in build/kpex-venv (`python3 -m flow.kpex_env`), KLayout 0.30.8 for its
+LVS step, Magic 8.3.629 for the second C estimate; runs of `build/kpex-venv/bin/kpex extract --pdk
+ihp-sg13g2 --gds x.gds --schematic x.cdl --cell x --2.5D --mode RC --threads 1 --blackbox true
+--cache-lvs false --out-dir D -o x_pex.spice` on the test cells of tests/cases/signoff_rc_ihp and on
+the pixel. tests/test_signoff_rc_kpex*.py hold each case.
+- Python 3.12: the pyenv shim `python3.12` fails under an empty HOME ("pyenv: python3.12: command
+  not found"; `pyenv root` then names $HOME/.pyenv). flow/kpex_env.py runs the command it finds and
+  falls back to <root>/versions/3.12.*/bin/python3.12 under the folder that holds the `pyenv` and
+  shim commands. `uv` is not on this machine: pip installed klayout-pex 0.6.12 and its dependencies
+  (klayout 0.30.12, numpy, matplotlib ...) in 24 s under an empty HOME.
+- This release writes resistor lines `Rext_<n> a b value` without the stray ' R' reported for later
+  ones; nodes are `<net>.$<k>.<layer>`, `<net>.P<k>.<layer>` and unnamed nets `\$<k>` (a backslash
+  in the netlist). signoff/rc_kpex.py renames them <net>.n<k> / unnamed<k>, the form the benches
+  read for Magic's split nets, and fails on any line of another form.
+- kpex places a port where a pin shape (datatype 2, e.g. Metal1.pin 8/2) lies under the label.
+  Without one the port node is a device terminal: on rcihp the 10 um drain wire to the label d
+  carried no resistance in series until an 8/2 box was drawn under the label (then 5.36 ohm, about
+  48 squares at 110 mohm). The check lists such ports (`ports_without_pin_shape`); the pixel's GDS
+  has a pin under every port label.
+- A label without a port index (the pixel's sn) is a port in kpex's netlist (`.SUBCKT pixel col vrst
+  rst row sh sn vdd pd vss`); the check keeps it an internal node named sn and has netgen pair it by
+  name. Two labels on one net without pins give one port named `d|s`.
+- Taps: the kit's ptap1 PCell is extracted as a device between its tie and the global substrate net
+  `sub!`, which becomes a port; the NMOS bodies and the dantenna anode sit on sub!. The check drops
+  the tap and joins its two nodes. With plain taps (the pixel) the substrate is the vss net's own
+  node: kpex then writes capacitors between two nodes of vss (1.91 fF on the pixel), which the C
+  comparison leaves out.
+- Warnings of this release (kpex.log `[WARNING]` entries, judged against the kit file's
+  rc.allowed_warnings): contacts outside the MOS, poly and tap contact layers are left out of the
+  resistance network ("cont_drw (Cont): 25 of 36 shapes are not within ...": all of the dantenna
+  PCell's cathode contacts on rcihp; 1 of 52, the photodiode's contact, on the pixel); the n-well
+  has no sheet resistance (PMOS bulks ideally on vdd); the diode's anode and the tap's body terminal
+  have no node. The left-out contacts are counted per net from kpex's .lvsdb.gz (klayout.db), and
+  the count must equal kpex's.
+- kpex's own LVS step prints "Netlists don't match" when the layout holds a ptap1 and the reference
+  no tap, and goes on to extract: its verdict is recorded, not judged. On the pixel (plain taps) it
+  matched.
+- Test trap: `pytest.approx` has an absolute tolerance of 1e-12 by default, also when `rel=` is
+  given, so any two capacitances in farads compare equal (1.69e-15 == approx(1.76e-15, rel=0.01) is
+  true). tests/test_signoff_rc_kpex*.py compare farads with `abs=0` or in fF;
+  tests/test_signoff_rc.py compares its totals in farads with the default.
+- Coupling counted once: on two stacked 10 x 10 um plates (Metal1 a under Metal2 b) kpex gave a-b
+  6.7225 fF, a-substrate 5.0849 fF, b-substrate 1.3919 fF, the same three figures as Magic's C-only
+  extraction; b's C to the substrate is its fringe alone.
+- Magic 8.3.629 on this kit counts the sidewall coupling of two wires on one layer twice: two Metal1
+  lines 10 um long, 0.22 um apart gave 1.690 fF in Magic (the tech's rule in full, 28.735 aF/um /
+  (0.22 - 0.057) um, is 1.763 fF), 0.845 fF with the rule halved, 0.881 fF in kpex; Sakurai's
+  closed-form estimate for two lines over a ground plane gives about 0.83 fF. kpex's
+  ihp-sg13g2_tech.pb.json carries the Magic tech's Metal1 area, fringe and sidewall coefficients.
+  signoff/rc_kpex.py runs its second estimate in Magic with every `defaultsidewall` coefficient
+  halved (a copy of the kit's tech files in the run folder) and records Magic's figure as shipped
+  beside it.
+- The pixel's first GDS (2026-12-17 21:46), `python3 -m signoff.rc_extract ihp-sg13g2 pixel --layout
+  build/ihp-sg13g2/layout --reference build/ihp-sg13g2/netlists/pixel.spice --out
+  build/ihp-sg13g2/rc-kpex --run-dir build/ihp-sg13g2/rc-kpex/run` (16 s): pass, 112 R, 391 C, 17.07
+  fF of C elements of which 15.16 fF between nets; Magic with the halved rule 14.83 fF, as shipped
+  20.44 fF (the parallel Metal1 lines row, sh, rst: 3.4 to 3.6 fF each in kpex, 5.8 to 5.9 fF in
+  Magic as shipped; vrst 2.6 against 4.0 fF); per net kpex / halved Magic 0.98 (sn 3.66 fF) to 1.07
+  (col), pd 0.52 against 0.81 fF. Devices equal the kit's LVS extraction (run_lvs.py --net_only);
+  netgen "Circuits match uniquely." with sn paired by name. In `ngspice -b` (the deck of
+  tests/test_signoff_rc_kpex_run.py test_pixel_rc_netlist_runs_like_the_schematic_pixel: tt 27 C,
+  VDD 3.3 V, VRST 3.0 V, RST and SH low, ROW high, 3 uA out of col) the RC netlist gave v(col)
+  1.954467 V against 1.954548 V for the schematic pixel, sn 3.000 V in both.
+- Resistors merged below the kit file's rc.min_resistance_ohm (20 ohm): with kpex's milliohm via
+  resistors kept, the settling bench's reduced line (64 idle pixels in one instance, m= on every
+  element) made ngspice's matrix singular ("check node xi3.sn"). With only those below 1 ohm
+  merged, the operating point still failed at tt 27 C and ff -20 C (gmin and source stepping gave
+  up): the idle pixels' follower source node, split by three 17 ohm resistors between the follower
+  and the off row select, is held only by subthreshold currents. Taking out the resistors of that
+  net alone made it converge; taking out any other net's did not matter. ngspice's fallback
+  transient op did find an op there, but left that node off its equilibrium: the column then
+  drifted 0.16 to 0.30 mV per microsecond during the row (pA into fF, a time constant of ms) and
+  neither edge settled. benches/ngspice.py keeps failing such logs. With 20 ohm every CI point
+  converged by plain iteration; ss 85 C, which converged both ways, gave the same figure (260.7 ns)
+  with 1 ohm and with 20 ohm (`python3 -m benches.settling ihp-sg13g2 --stage extracted ... --points
+  ci`, 2026-12-17).
