@@ -51,7 +51,7 @@ from pathlib import Path
 from flow.tools import run
 from kits.load import pdk_root
 from signoff.magic_run import SignoffError, stage
-from signoff.netgen_json import error_reasons
+from signoff.netgen_json import error_reasons, port_order_reason, property_reasons
 from signoff.spice_read import parse_subckts
 
 DECK_TIMEOUT_S = 300
@@ -658,21 +658,11 @@ def reasons(result):
     out = []
     if not result["match"]:
         out.append(f"deck: {result['deck_final']}")
-    for err in result["property_errors"]:
-        lay, ref = err["layout"]["values"], err["reference"]["values"]
-        values = ", ".join(f"{p} layout {lay.get(p)} vs reference {ref.get(p)}"
-                           for p in err["properties"])
-        out.append(f"property error on {err['device']} (layout instance "
-                   f"{err['layout']['instance']}): {values}")
+    out += property_reasons(result)
     out += error_reasons(result)
     order = result["port_order"]
     if not order["pass"]:
-        where = ", ".join(f"position {d['position']} layout {d['layout'] or '(none)'} "
-                          f"reference {d['reference'] or '(none)'}" for d in order["differs"])
-        line = (f"port order: layout {' '.join(order['layout'])} vs reference "
-                f"{' '.join(order['reference'])}")
-        if where:
-            line += f" ({where})"
+        line = port_order_reason(order)
         if order.get("problems"):
             line += "; port labels: " + "; ".join(order["problems"])
         out.append(line)

@@ -203,19 +203,10 @@ def reasons(result):
     out = []
     if not result["match"]:
         out.append(f"netgen: {result['netgen_final']}")
-    for err in result["property_errors"]:
-        lay, ref = err["layout"]["values"], err["reference"]["values"]
-        values = ", ".join(f"{p} layout {lay.get(p)} vs reference {ref.get(p)}"
-                           for p in err["properties"])
-        out.append(f"property error on {err['device']} (layout instance "
-                   f"{err['layout']['instance']}): {values}")
+    out += netgen_json.property_reasons(result)
     out += netgen_json.error_reasons(result)
-    order = result["port_order"]
-    if not order["pass"]:
-        where = ", ".join(f"position {d['position']} layout {d['layout'] or '(none)'} "
-                          f"reference {d['reference'] or '(none)'}" for d in order["differs"])
-        out.append(f"port order: layout {' '.join(order['layout'])} vs reference "
-                   f"{' '.join(order['reference'])} ({where})")
+    if not result["port_order"]["pass"]:
+        out.append(netgen_json.port_order_reason(result["port_order"]))
     return out
 
 

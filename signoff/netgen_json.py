@@ -166,6 +166,28 @@ def error_reasons(found, left="layout", right="reference"):
     return out
 
 
+def property_reasons(found):
+    """One line per property error of an LVS result, naming the device and each property's two
+    values (the netgen and the KLayout LVS gates word them alike)."""
+    out = []
+    for err in found["property_errors"]:
+        lay, ref = err["layout"]["values"], err["reference"]["values"]
+        values = ", ".join(f"{p} layout {lay.get(p)} vs reference {ref.get(p)}"
+                           for p in err["properties"])
+        out.append(f"property error on {err['device']} (layout instance "
+                   f"{err['layout']['instance']}): {values}")
+    return out
+
+
+def port_order_reason(order):
+    """The port-order line of an LVS result whose port order differs."""
+    where = ", ".join(f"position {d['position']} layout {d['layout'] or '(none)'} "
+                      f"reference {d['reference'] or '(none)'}" for d in order["differs"])
+    line = (f"port order: layout {' '.join(order['layout'])} vs reference "
+            f"{' '.join(order['reference'])}")
+    return line + (f" ({where})" if where else "")
+
+
 FINAL = re.compile(r"^Final result:\s*(.*)$")
 
 

@@ -185,7 +185,9 @@ def reason_given(check, expect, report):
     """(True, text) when the failed check's report gives the reason `expect` states."""
     if check == "drc":
         rules = report.get("rules") or {}
-        hits = {r: n for r, n in rules.items() if expect["rule"] in r and n > 0}
+        # The rule's name as a word of the category: NW.d is not NW.d1, diff/tap.1 not diff/tap.15a.
+        name = re.compile(rf"(?<![\w.]){re.escape(expect['rule'])}(?![\w.])")
+        hits = {r: n for r, n in rules.items() if name.search(r) and n > 0}
         return bool(hits), f"DRC rules {hits or rules}"
     if check == "shield":
         layers = sorted({u.get("layer") for u in report.get("uncovered") or []})

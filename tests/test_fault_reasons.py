@@ -32,6 +32,15 @@ def test_drc_rule_named_is_a_catch_and_another_rule_is_not():
                             {"rules": {"N-Diffusion spacing to N-well < 0.34um (diff/tap.9)": 0}})[0]
 
 
+@pytest.mark.parametrize("rule, report_rule, caught", [
+    ("NW.d", "NW.d", True), ("NW.d", "NW.d1", False), ("NW.d1", "NW.d", False),
+    ("Act.b", "Act.b: Min. Activ space (0.21 um)", True), ("Act.b", "Act.bR", False),
+    ("diff/tap.1", "N-Diffusion spacing (diff/tap.15a)", False),
+])
+def test_drc_rule_named_as_a_whole_word_only(rule, report_rule, caught):
+    assert reason_given("drc", {"rule": rule}, {"rules": {report_rule: 3}})[0] is caught
+
+
 def test_lvs_property_of_the_named_device_only():
     right = lvs_report(property_errors=[prop("sky130_fd_pr__nfet_g5v0d10v5:SF",
                                              {"w": "1.0"}, {"w": "1.012"})])

@@ -21,9 +21,12 @@ IDS = [f"{e['kit']}:{e['fault']}" for e in FAULTS]
 @pytest.fixture(scope="session")
 def outcomes(tmp_path_factory):
     work = tmp_path_factory.mktemp("faults")
+    # Copies side by side, each with its share of the workers (one ngspice thread per run).
     runs = max(1, workers() // 2)
+    jobs = max(1, workers() // runs)
     with ThreadPoolExecutor(max_workers=runs) as pool:
-        futures = {(e["kit"], e["fault"]): (e, pool.submit(plant, e, work)) for e in FAULTS}
+        futures = {(e["kit"], e["fault"]): (e, pool.submit(plant, e, work, jobs))
+                   for e in FAULTS}
     results = {}
     for name, (entry, future) in futures.items():
         try:

@@ -319,3 +319,42 @@ points with every check passing (0 errors in the verdict); about 17 minutes on 3
   caps' 165 uV each, the followers' 269 uV at each sample; total 539 uV. It leaves out the
   photodiode leakage's shot noise (section "Photodiode leakage": at most 133 uV by hand), which
   the temporal_noise row, when built, must carry.
+
+## The pixel laid out, signed off and extracted
+The layout and its sign-off are described in docs/layout-ihp-sg13g2.md (KLayout Python with the
+kit's nmosHV, pmosHV and cmim PCells; the photodiode drawn from the dantenna PCell's recipe; the
+lines below the device row; a TopMetal1 shield). The circuit and its sizes are those above: the
+layout changed no size.
+
+CI points, `bash .ci/run` in a clean clone of commit 4d49453 (HOME empty, CI=true, pinned to 2
+cores), kit ihp-sg13g2 (Unreleased 2024-10-14), ngspice 45, klayout-pex 0.6.12; no Monte Carlo, so
+no seed:
+
+| row (limit) | stage | tt 27 C | ss 85 C | ff -20 C |
+|---|---|---|---|---|
+| chain_gain (min 0.7 V/V) | schematic | 0.8414 | 0.8325 | 0.8487 |
+| chain_gain | extracted | 0.8414 | 0.8325 | 0.8487 |
+| bias_current (max 5 uA) | schematic / extracted | 3.007 uA | 3.002 uA | 3.015 uA |
+| cds_swing (min 1.0 V) | schematic | 1.554 V | 1.493 V | 1.622 V |
+| cds_swing | extracted | 1.556 V | 1.495 V | 1.624 V |
+| settling (max 1.95 us) | schematic | 118.2 ns | 134.0 ns | 104.5 ns |
+| settling | extracted | 245.3 ns | 260.7 ns | 232.7 ns |
+| noise budget (1 mV) | schematic | 467 uV | 489 uV | 448 uV |
+| noise budget | extracted | 463 uV | 486 uV | 444 uV |
+
+- Sign-off on the delivered GDS: the kit's KLayout DRC deck 0 items in 893 rule categories
+  (density off); Magic's DRC 4 MIM.e boxes, the 4 it also gives on the kit's cmim PCell alone
+  (information: the specification's deck is the KLayout one); LVS "Netlists match" with every
+  size equal and the port order equal; the shield covers sn's 20 shapes with 0.5 um, one net tied
+  to vss, 0.29 % of the photodiode under metal; RC: 3 R, 379 C, 15.16 fF between nets against
+  14.83 fF from Magic's C-only extraction with the sidewall coupling halved.
+- What moved at the extracted stage, and why: settling doubles (118-134 ns to 233-261 ns) because
+  the laid-out pixel's junctions and wires load the column far more than the schematic pixel's
+  device capacitances did (the column's falling edge, slewed by the sink's 3 uA, becomes the
+  worst; on the schematic line it was the hold cap's rising edge); the column line is now the
+  GDS's pitch (9.88 um of Metal2 a pixel), no longer the planned 12 um wire. cds_swing rises by
+  0.1 to 0.2 %; SN's kT/C falls by 2 to 3 % (about 4 fF more on SN); chain gain and bias current
+  are unchanged to the printed digit.
+- The RC netlist keeps only kpex's resistors of 20 ohm and more (3 in the pixel): kits/ihp-sg13g2.yaml
+  rc.min_resistance_ohm gives the reason (the settling line's operating point), and
+  docs/flow-notes.md the runs.
