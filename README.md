@@ -130,9 +130,14 @@ The runs that made the figures below, all with the image's tools (ngspice 45, Ma
 netgen 1.5.321, KLayout 0.30.8; kit sky130A from open_pdks 1.0.493, commit 3e0e31dc, sky130_fd_pr
 afc63d29; kit ihp-sg13g2 as its change log's first heading gives it, Unreleased 2024-10-14); no
 Monte Carlo ran, so no seed applies:
-- **the 15 points**: `make` (POINTS=all, RASTEL_JOBS=4) and `make KIT=ihp-sg13g2` (RASTEL_JOBS=3),
-  each in a clean clone of commit 99c6aed (the results say 99c6aed+dirty: the only change in each
-  clone was the run's own output file, make.out, untracked); 0 errors in either verdict;
+- **the 15 points, sky130A**: `make` (POINTS=all, RASTEL_JOBS=4) in a clean clone of commit
+  99c6aed (the results say 99c6aed+dirty: the only change in the clone was the run's own output
+  file, make.out, untracked); 0 errors in the verdict. The sky130A flow's code did not change since
+  but for the DRC listing box (signoff/drc.py: grown by 100 um so that an error box beside a cell's
+  edge is listed) and the second deck's name read from the kit file; the CI points' figures of
+  commit 63fa2bc equal those below to the printed digit but cds_swing's extracted figure at tt 27 C
+  (1.453 V; 1.452 V in the CI run at 4d49453);
+- **the 15 points, ihp-sg13g2**: see its section;
 - **CI**: see the CI line at the end of this section.
 
 ### sky130A
@@ -206,37 +211,53 @@ At the CI points (tt 27 C / ss 85 C / ff -20 C):
   the .subckt line) pass both DRC decks, the shield check, the RC extraction and every row at
   both stages.
 
-### ihp-sg13g2 (schematic stage)
-Worst over the 15 points (`make KIT=ihp-sg13g2`); every check passed at every point:
+### ihp-sg13g2 (laid out, signed off and extracted)
+Worst over the 15 points, with the rendered (schematic) pixel and with the RC-extracted pixel:
+`make KIT=ihp-sg13g2` (POINTS=all, RASTEL_JOBS=5) in a clean clone of commit 4d49453 for every row
+but settling at the extracted stage, which that run had not finished when these figures were
+taken (its full 256-instance line of RC-extracted pixels at tt 27 C had run 75 minutes on one
+core); settling at the extracted stage from `python3 -m benches.settling ihp-sg13g2 --stage
+extracted --pixel build/ihp-sg13g2/signoff/pixel-rc.spice --points all --line reduced
+--full-check no` in a copy of that clone's tree. Every check passed at every point; the noise
+budget was not run at the 15 points here (its CI-point figures are below).
 
-| row (specification's limit) | worst (point) | hand check (tolerance) | verdict |
-|---|---|---|---|
-| chain_gain (min 0.7 V/V) | 0.8325 (ss 85 C) | within 0.023 % (0.5 %); independent deck within 0.02 % | met |
-| bias_current (max 5 uA) | 3.017 uA (ff 85 C) | within 0.002 % (2 %); independent within 3.4e-5 % | met |
-| cds_swing (min 1.0 V, linear to 1 %) | 1.461 V (ss -20 C) | +8.3 to +9.6 % (10 %); end within 0.09 V (0.15 V) | met |
-| settling (max 1.95 us, to 0.05 %) | 134.0 ns (ss 85 C) | -9.6 to -10.0 % (25 %) | met (schematic line) |
-| noise budget (held to temporal_noise's max 1 mV rms) | 539 uV (ff 85 C) | kT/C and gain checks pass | within |
+| row (specification's limit) | schematic: worst (point) | extracted pixel: worst (point) | hand check at the extracted stage (tolerance) | verdict |
+|---|---|---|---|---|
+| chain_gain (min 0.7 V/V) | 0.8325 (ss 85 C) | 0.8325 (ss 85 C) | within 0.001 % (0.5 %); independent deck within 0.02 % | met |
+| bias_current (max 5 uA) | 3.017 uA (ff 85 C) | 3.017 uA (ff 85 C) | within 0.002 % (2 %); independent within 0.01 % | met |
+| cds_swing (min 1.0 V, linear to 1 %) | 1.461 V (ss -20 C) | 1.463 V (ss -20 C) | +8.4 to +9.7 % (10 %) | met |
+| settling (max 1.95 us, to 0.05 %) | 134.0 ns (ss 85 C) | 260.7 ns (ss 85 C) | -9.7 to -7.4 % (25 %) | met |
 
-At the CI points (tt 27 C / ss 85 C / ff -20 C): chain_gain 0.8414 / 0.8325 / 0.8487; bias_current
-3.007 / 3.002 / 3.015 uA; cds_swing 1.554 / 1.493 / 1.622 V; settling 118.2 / 134.0 / 104.5 ns;
-noise budget 467 / 489 / 448 uV.
+At the CI points (tt 27 C / ss 85 C / ff -20 C; `bash .ci/run` at 63fa2bc), schematic / extracted:
+chain_gain 0.8414 / 0.8325 / 0.8487 at both stages; bias_current 3.007 / 3.002 / 3.015 uA at both;
+cds_swing 1.554 / 1.493 / 1.622 V and 1.556 / 1.495 / 1.624 V; settling 118.2 / 134.0 / 104.5 ns and
+245.3 / 260.7 / 232.7 ns; noise budget 467 / 489 / 448 uV and 463 / 486 / 444 uV.
+- Pixel layout: 14.80 um x 9.88 um; photodiode 5 um x 5 um, 0.291 % of it under metal (its
+  contact pad; bound 1 %); fill factor 17.05 % on the open area (a stretch row). KLayout DRC: 0
+  items in 893 rule categories; Magic DRC: 4 MIM.e boxes (information, as above); LVS: match, every
+  size equal, port order equal; the storage node's 20 shapes under the TopMetal1 shield with 0.5 um,
+  the shield one net tied to vss. RC: 3 R, 379 C, 15.16 fF between nets (Magic's C-only estimate
+  14.83 fF).
+- settling at the extracted stage is about twice the schematic figure: the laid-out pixel's
+  junctions and wires load the column far more than the schematic pixel's device capacitances, and
+  the column's falling edge, slewed by the sink's 3 uA, becomes the worst edge; the column wire is
+  the GDS's (9.88 um of 0.29 um Metal2 a pixel, 3.0 ohm), no longer the planned 12 um wire.
 - cds_swing's hand check runs close to its tolerance here: its floor is the sample switch's
   threshold, and the PMOS switch's subthreshold conduction lets SN follow 64 to 84 mV lower in the
   readout. The formula was not changed to fit the kit.
-- settling's line is the schematic one (the verdict's note under the row): 256 schematic pixels and
-  a planned wire of 2.11 ohm a pixel, not the specification's line of extracted pixels, until the
-  pixel is laid out on this kit. The full 256-instance line at tt 27 C agreed with the reduced line
-  within 0.001 %.
 - The photodiode's leakage (docs/design-ihp-sg13g2.md): 0.24 nA at 2.4 V and 27 C at any size, 0.8
   nA at 85 C; it lowers the dark level by about 3 mV (27 C) to 10 mV (85 C) in the 1 us exposure, a
   shift every light level shares, so it does not bend the linearity window; no binding row depends
   on it otherwise.
 
 ### CI
-`bash .ci/run` in a clean clone of commit 7a45109, HOME empty, CI=true, pinned to 2 cores
-(`taskset -c 0,1`): both kits' jobs at the CI points, 2003 tests passed, 0 errors, 124 unmet
-items, CI time 41.1 minutes (the specification allows 60). The planted faults' copies no longer run
-the settling bench's full-line check (CI runs it once per kit in the main job).
+`bash .ci/run` in a clean clone of commit 63fa2bc, a copy of shared/ beside it, HOME empty,
+CI=true, pinned to 2 cores (`taskset -c 0,1`): both kits' jobs at the CI points (both laid out,
+signed off and extracted), 2527 tests passed, 0 errors, 102 unmet items, all 22 planted faults
+(11 a kit) caught for their reasons, CI time 25.9 minutes (the specification allows 60). Each
+fault copy runs only its own check (a specification fault only its row's bench), but the two
+that LVS alone must catch run every check and every row; copies run side by side, sharing the
+workers.
 
 ## Where things are
 See DEVELOPERS.md.
