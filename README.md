@@ -132,11 +132,11 @@ afc63d29; kit ihp-sg13g2 as its change log's first heading gives it, Unreleased 
 Monte Carlo ran, so no seed applies:
 - **the 15 points, sky130A**: `make` (POINTS=all, RASTEL_JOBS=4) in a clean clone of commit
   99c6aed (the results say 99c6aed+dirty: the only change in the clone was the run's own output
-  file, make.out, untracked); 0 errors in the verdict. The sky130A flow's code did not change since
-  but for the DRC listing box (signoff/drc.py: grown by 100 um so that an error box beside a cell's
-  edge is listed) and the second deck's name read from the kit file; the CI points' figures of
-  commit 63fa2bc equal those below to the printed digit but cds_swing's extracted figure at tt 27 C
-  (1.453 V; 1.452 V in the CI run at 4d49453);
+  file, make.out, untracked); 0 errors in the verdict. Not run again since: the CI points' figures
+  of the clean-clone CI run at 63fa2bc equal those in the tables below to the printed digit, but
+  cds_swing's extracted figure at tt 27 C, 1.453 V (1.452 V in the table and in the CI run at
+  4d49453: the only difference found between those two runs' RC netlists is the order of Magic's
+  capacitor lines);
 - **the 15 points, ihp-sg13g2**: see its section;
 - **CI**: see the CI line at the end of this section.
 
