@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Scratch sizing sweeps of the Rastel column slice on ihp-sg13g2 (not a bench of the flow).
 
-Copied from the helper's scratch folder on 2026-12-17 so that the attempts of
+Copied from the scratch folder it ran in on 2026-12-17 so that the attempts of
 docs/design-ihp-sg13g2.md can be run again; it writes the four cells by hand from its own
 DEFAULTS (not the project's templates) and its run folders under runs/ beside it.
 
@@ -17,7 +17,8 @@ import json, math, os, subprocess, sys, hashlib
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-LIB = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+LIB = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")   # was the
+# machine's PDK_ROOT written out in the copy that ran
 PAIR = {"tt": ("mos_tt", "cap_typ", "dio_tt"), "ss": ("mos_ss", "cap_wcs", "dio_ss"),
         "ff": ("mos_ff", "cap_bcs", "dio_ff"), "sf": ("mos_sf", "cap_typ", "dio_tt"),
         "fs": ("mos_fs", "cap_typ", "dio_tt")}
@@ -279,7 +280,7 @@ def run(mode, p, corner, temp):
         f.write(head(p, corner, temp) + DECKS[mode](p))
     with open(os.path.join(d, "params.json"), "w") as f:
         json.dump(p, f, sort_keys=True)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT="/opt/pdk")
+    env = dict(os.environ, PDK="ihp-sg13g2")     # PDK_ROOT from the environment (was written out)
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
     with open(os.path.join(d, "log.txt"), "w") as f:
         f.write(r.stdout + "\n--- stderr\n" + r.stderr)
