@@ -213,13 +213,11 @@ At the CI points (tt 27 C / ss 85 C / ff -20 C):
 
 ### ihp-sg13g2 (laid out, signed off and extracted)
 Worst over the 15 points, with the rendered (schematic) pixel and with the RC-extracted pixel:
-`make KIT=ihp-sg13g2` (POINTS=all, RASTEL_JOBS=5) in a clean clone of commit 4d49453 for every row
-but settling at the extracted stage, which that run had not finished when these figures were
-taken (its full 256-instance line of RC-extracted pixels at tt 27 C had run 75 minutes on one
-core); settling at the extracted stage from `python3 -m benches.settling ihp-sg13g2 --stage
-extracted --pixel build/ihp-sg13g2/signoff/pixel-rc.spice --points all --line reduced
---full-check no` in a copy of that clone's tree. Every check passed at every point; the noise
-budget was not run at the 15 points here (its CI-point figures are below).
+`make KIT=ihp-sg13g2` (POINTS=all, RASTEL_JOBS=5) in a clean clone of commit 4d49453 (the results
+say 4d49453+dirty: the only change in the clone was the run's own output file, make.out,
+untracked); 0 errors in the verdict, every check passing at every point. Its full 256-instance
+line of RC-extracted pixels at tt 27 C took about 80 minutes on one core and agreed with the judged
+reduced line within +0.005 % (245.3 ns); the schematic line's within 0.01 %.
 
 | row (specification's limit) | schematic: worst (point) | extracted pixel: worst (point) | hand check at the extracted stage (tolerance) | verdict |
 |---|---|---|---|---|
@@ -227,6 +225,7 @@ budget was not run at the 15 points here (its CI-point figures are below).
 | bias_current (max 5 uA) | 3.017 uA (ff 85 C) | 3.017 uA (ff 85 C) | within 0.002 % (2 %); independent within 0.01 % | met |
 | cds_swing (min 1.0 V, linear to 1 %) | 1.461 V (ss -20 C) | 1.463 V (ss -20 C) | +8.4 to +9.7 % (10 %) | met |
 | settling (max 1.95 us, to 0.05 %) | 134.0 ns (ss 85 C) | 260.7 ns (ss 85 C) | -9.7 to -7.4 % (25 %) | met |
+| noise budget (held to temporal_noise's max 1 mV rms) | 539 uV (ff 85 C) | 534 uV (ff 85 C) | kT/C and gain checks pass | within |
 
 At the CI points (tt 27 C / ss 85 C / ff -20 C; `bash .ci/run` at 63fa2bc), schematic / extracted:
 chain_gain 0.8414 / 0.8325 / 0.8487 at both stages; bias_current 3.007 / 3.002 / 3.015 uA at both;
