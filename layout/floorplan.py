@@ -10,6 +10,8 @@ in one n-well with its n-tap), SF, SEL (NMOS); beside the row the horizontal lin
 first nearest the row), the vdd rail on the top edge, the vss rail on the bottom edge; col one
 vertical line.
 """
+from layout.geometry import GeometryError, LayoutError, to_nm
+
 CELL = "pixel"
 # The pins in .subckt order.
 PORTS = ("vdd", "vrst", "rst", "sh", "row", "col", "pd", "vss")
@@ -24,3 +26,30 @@ TERMINALS = {"rst": ("vrst", "rst", "pd"), "sh": ("pd", "sh", SN),
 LINES = ("vrst", "rst", "sh", "row")
 # The gate each line drives.
 GATE_LINES = {"rst": "rst", "sh": "sh", "sel": "row"}
+
+
+# --- sizes from the kit file's sizes.pixel, in nm on the drawing grid ---------------------------
+
+def size_nm(sizes, name, key):
+    """sizes.pixel.<name>.<key> in nm; LayoutError naming the entry when it can't be drawn."""
+    try:
+        return to_nm(sizes[name][key])
+    except (GeometryError, TypeError, ValueError, KeyError) as err:
+        raise LayoutError(f"sizes.pixel.{name}.{key}: {err}") from err
+
+
+def wl_nm(sizes, name):
+    """(W, L) in nm of one device of the size set."""
+    size = sizes.get(name)
+    if not isinstance(size, dict) or "w" not in size or "l" not in size:
+        raise LayoutError(f"sizes.pixel.{name}: needs w and l")
+    return size_nm(sizes, name, "w"), size_nm(sizes, name, "l")
+
+
+def mos_size_nm(sizes, name):
+    """(W, L) in nm of one pixel transistor; the generators draw one finger."""
+    w, l = wl_nm(sizes, name)
+    if sizes[name].get("nf", 1) != 1:
+        raise LayoutError(f"sizes.pixel.{name}: nf={sizes[name]['nf']}; this generator draws one "
+                          "finger")
+    return w, l

@@ -23,8 +23,9 @@ Metal1 pad lies over it.
 
 Each step is a named function so that a planted fault is a small patch.
 """
-from layout.floorplan import CELL, DEVICES, KINDS, LINES, PORTS, SN, TERMINALS
-from layout.geometry import GeometryError, LayoutError, Rect, to_nm
+from layout.floorplan import (CELL, DEVICES, KINDS, LINES, PORTS, SN, TERMINALS, mos_size_nm,
+                              wl_nm)
+from layout.geometry import LayoutError, Rect, to_nm
 from layout.kit_layers import kit_layer_map, kit_rules, klayout_section
 from layout.klayout_devices import (Figures, KDrawing, _db, cont, cont_pad, load_pcell_library,
                                     ntap_column, photodiode, place_cmim, place_mos, ptap_strip,
@@ -59,29 +60,6 @@ class Env:
         db = _db()
         self.top.insert(db.DCellInstArray(cell.cell_index(),
                                           db.DTrans(db.DVector(x / 1000, y / 1000))))
-
-
-def _nm(sizes, name, key):
-    try:
-        return to_nm(sizes[name][key])
-    except (GeometryError, TypeError, ValueError, KeyError) as err:
-        raise LayoutError(f"sizes.pixel.{name}.{key}: {err}") from err
-
-
-def mos_size_nm(sizes, name):
-    size = sizes.get(name)
-    if not isinstance(size, dict) or "w" not in size or "l" not in size:
-        raise LayoutError(f"sizes.pixel.{name}: needs w and l")
-    if size.get("nf", 1) != 1:
-        raise LayoutError(f"sizes.pixel.{name}: nf={size['nf']}; this generator draws one finger")
-    return _nm(sizes, name, "w"), _nm(sizes, name, "l")
-
-
-def wl_nm(sizes, name):
-    size = sizes.get(name)
-    if not isinstance(size, dict) or "w" not in size or "l" not in size:
-        raise LayoutError(f"sizes.pixel.{name}: needs w and l")
-    return _nm(sizes, name, "w"), _nm(sizes, name, "l")
 
 
 # --- placement ------------------------------------------------------------------------------

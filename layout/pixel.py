@@ -23,7 +23,8 @@ import math
 
 from layout import devices as dev
 from layout import rules as R
-from layout.geometry import Drawing, GeometryError, LayoutError, Rect, snap_up, to_nm
+from layout.geometry import Drawing, LayoutError, Rect, snap_up, to_nm
+from layout.floorplan import mos_size_nm, wl_nm
 
 CELL = "pixel"
 # The pins in .subckt order: `port make N` gives pin N its place in the extracted .subckt line.
@@ -73,30 +74,10 @@ def pd_sides_nm(area_um2, perim_um):
     return w, h
 
 
-def _nm(sizes, name, key):
-    try:
-        return to_nm(sizes[name][key])
-    except (GeometryError, TypeError, ValueError) as err:
-        raise LayoutError(f"sizes.pixel.{name}.{key}: {err}") from err
-
-
-def mos_size_nm(sizes, name):
-    """(W, L) in nm of one pixel transistor from the kit's size set."""
-    size = sizes.get(name)
-    if not isinstance(size, dict) or "w" not in size or "l" not in size:
-        raise LayoutError(f"sizes.pixel.{name}: needs w and l")
-    if size.get("nf", 1) != 1:
-        raise LayoutError(f"sizes.pixel.{name}: nf={size['nf']}; this generator draws one finger")
-    return _nm(sizes, name, "w"), _nm(sizes, name, "l")
-
-
 def mim_size_nm(sizes, name="csn"):
     """(W, L) in nm of the MIM capacitor: W its horizontal side, L its vertical (as Magic
     extracts them)."""
-    size = sizes.get(name)
-    if not isinstance(size, dict) or "w" not in size or "l" not in size:
-        raise LayoutError(f"sizes.pixel.{name}: needs w and l")
-    w, l = _nm(sizes, name, "w"), _nm(sizes, name, "l")
+    w, l = wl_nm(sizes, name)
     if min(w, l) < R.CAPM_W:
         raise LayoutError(f"sizes.pixel.{name}: {w} x {l} nm is below the MIM width rule "
                           f"({R.CAPM_W} nm, capm.1)")

@@ -4,7 +4,7 @@
 # is benches/readout.py. Run by docs/attempts/readout_sweep.py.
 * quick readout exploration
 .param mim=6 vrst=3.0 iph=0 wsink=1 lsink=4 wbs=2 lbs=4 wsel=1 wsf=1 lsf=0.5 wbf=4
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .subckt pixel vdd vrst rst sh row col pd vss
 XRST pd rst vrst vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1

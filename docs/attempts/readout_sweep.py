@@ -5,7 +5,8 @@
 # Run from a scratch folder holding the deck as ro_base.sp and a .spiceinit (one thread).
 import subprocess, sys, os, itertools, json
 from concurrent.futures import ThreadPoolExecutor
-base=open('ro_base.sp').read()
+base=open('ro_base.sp').read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])  # the deck names
+# $PDK_ROOT (the copy that ran had this machine's kit path written out)
 ips=[i*4e-9 for i in range(0,61)]
 ctl='.control\nforeach ip '+' '.join(f'{x:.4g}' for x in ips)+'''
   alterparam iph = $ip
