@@ -250,11 +250,11 @@ cds_swing 1.554 / 1.493 / 1.622 V and 1.556 / 1.495 / 1.624 V; settling 118.2 / 
   on it otherwise.
 
 ### CI
-`bash .ci/run` in a clean clone of commit faaed83 (the commits after it change only this file), a
+`bash .ci/run` in a clean clone of commit 8bab2bb (the commit after it changes only this file), a
 copy of shared/ beside it, HOME empty, CI=true, pinned to 2 cores (`taskset -c 0,1`): both kits'
 jobs at the CI points (both laid out, signed off and extracted), 2527 tests passed, 0 errors, 102
-unmet items, all 22 planted faults (11 a kit) caught for their reasons, CI time 25.2 minutes (the
-specification allows 60; 25.9 minutes at 63fa2bc). Each
+unmet items, all 22 planted faults (11 a kit) caught for their reasons, CI time 25.1 minutes (the
+specification allows 60; 25.2 minutes at faaed83, 25.9 at 63fa2bc). Each
 fault copy runs only its own check (a specification fault only its row's bench), but the two
 that LVS alone must catch run every check and every row; copies run side by side, sharing the
 workers.
